@@ -1,0 +1,220 @@
+Design review
+=============
+
+This table follows every finding of the design reviews of the readout slice
+into the project. Each row gives the case that fails, how much it matters, the
+fix taken (or why there is none), the test or run that covers it, and where that
+cover stands. Findings 1 to 10 come from the review of the plan, which was made
+on schematic-level ngspice decks with an ideal 2 pF column and a 1 pF sample
+capacitor and no extraction. Findings 11 and 12 come from a second review, which
+found its cases by reading the design.
+
+The slice as built contains the eight test pixels, the eight column bias sources
+and the diode-connected bias reference, all laid out by the tool's Magic Tcl.
+Signoff's drc, lvs and pex pass on it, and benches/transfer.sp has been run on
+the extracted slice for the two bias current rows. A row marked open names the
+part that will cover it, and that part is not built yet.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 18 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - No plain transmission gate at L 0.35 um meets both the on-resistance and
+       the pedestal rows. At the bottom of the swing the pfet has no channel,
+       so nothing cancels the charge of the nfet.
+     - blocks spec
+     - Each channel gets a half-size dummy pair on OUT, gated by the opposite
+       phase of its enable and sized with the switch against both rows. The
+       nfet is at least 0.84 um wide because no dummy model exists under
+       0.42 um.
+     - Inject bench at the top, middle and bottom of the swing (pedestal,
+       pedestal_corners). Dummy test on signoff's extracted netlist, widened by
+       finding 12.
+     - Open. Waits for the mux layout, the inject bench and the dummy test.
+   * - 2
+     - Once RST is released the photodiode node leaks 1 to 6 pA and OUT
+       drifts by up to 0.9 mV/us, so a settling figure taken with the pixel
+       floating follows the length of the bench window.
+     - blocks spec
+     - The settle and predict benches hold RST high with VRST at the maximum
+       pixel level and read v(inf) 6 us after the SEL edge. The floating case
+       is printed beside them with its drift.
+     - Settle bench (settling). Floating-case run, with its drift in the
+       datasheet.
+     - Open. Waits for the settle bench with RST held.
+   * - 3
+     - A noise model with thermal noise only and no reference device reads 16%
+       to 42% low, because flicker carries half or more of the output noise
+       power. A separate kT/C term would count the mux noise a second time.
+     - blocks noise_prediction
+     - A thermal factor and a flicker coefficient are fitted per device and
+       corner from .noise at the operating point, with the reset and reference
+       devices included. The model integrates over the bench's band and adds
+       no kT/C term of its own.
+     - noise_prediction at every corner. Unit test of the mux-only integral
+       against kT/C on 1 pF worked by hand.
+     - Open. Waits for the noise fits and the prediction.
+   * - 4
+     - The fits were to be taken at sizes that the size stage had not yet
+       chosen, while the native device's threshold and current per square
+       change strongly with W and L.
+     - wrong figure
+     - A grid fit over both native L bins and a range of widths serves the
+       search. A final fit is then made at the chosen sizes and stored with
+       them, and a prediction for any other sizes is refused.
+     - Test that alters one size in a design file and expects the refusal.
+       The prediction rows.
+     - Open. Waits for the fit stage.
+   * - 5
+     - Near 1.2 uA the follower is in weak inversion, where a power-law fit
+       gives gm/Id of 30.8/V against 22.5/V simulated at tt and puts settling
+       20% early.
+     - risk to settling_prediction
+     - A fit is accepted only when gm/Id at the bias current is within 5%. The
+       prediction integrates the tabulated chain current, and the closed forms
+       are reported beside it.
+     - settling_prediction. Fit test with a case just past the gm/Id limit.
+     - Open. Waits for the fit stage.
+   * - 6
+     - A maximum pixel level set where the row select leaves triode is too
+       high. At ss 85 C and 0.95 V the gain from VRST to OUT drops to 0.29 and
+       the noise rises to 376 uV.
+     - blocks noise, swing
+     - The maximum pixel level is the highest at which the incremental gain
+       is at least 95% of its peak at every corner. W and L of the row select
+       are sizing variables.
+     - Transfer bench (swing) and noise bench at the chosen level, at every
+       corner.
+     - Open. Waits for the maximum pixel level rule in sizing and for the
+       swing part of the transfer bench.
+   * - 7
+     - The row select settles in 3 us only with L near 4 um, which the plan
+       did not let the tool choose. A pinned size that the tool then refused
+       would make the fault's build fail, and signoff counts that as no catch.
+     - CI fails
+     - W and L of the row select can be pinned. A pinned design that is
+       predicted to miss is still written with its misses, and only
+       ``abbot-settle check`` fails on it. row_select_shrunk pins the size
+       predicted to settle in 3 us. bias_reference_3ua raises IBIAS to 3 uA.
+     - Fault entries row_select_shrunk and bias_reference_3ua. Test that the
+       predicted 3 us holds within 5% for the pinned size.
+     - Open. bias_reference_3ua is being planted as a patch to the
+       specification that raises IBIAS to 3 uA, and it must fail
+       spec:bias_current. row_select_shrunk waits for the settle bench.
+   * - 8
+     - When the mux moves from a channel at 0.9 V to one at 0.225 V, the
+       follower cannot sink current and only the bias current discharges the
+       sample capacitor (1196 ns at 1.2 uA, ss 85 C). A lower bias makes this
+       worse, and the specified case never exercises it.
+     - risk
+     - Stretch row settling_channel_switch at every corner. The bias search
+       keeps this case under 2 us.
+     - Second case of the settle bench (settling_channel_switch).
+     - Open. Waits for the settle bench with RST held.
+   * - 9
+     - With IBIAS at 1.5 uA, channel-length modulation at the top of the
+       swing and mirror mismatch carry the worst column past the 1.5 uA limit
+       (1.652 uA over 40 samples with 2/4 um devices).
+     - wrong figure
+     - IBIAS is 1.30 uA, for which the size stage estimates the worst column
+       at 1.41 uA with lambda and 3 sigma of mismatch (see the notes).
+     - bias_current and bias_current_mismatch on the extracted slice. Unit
+       test of the size stage's estimate just past the limit
+       (tests/test_size.py).
+     - Covered. Both rows met at tt (1.309 uA, and 1.386 uA worst of 40
+       samples).
+   * - 10
+     - The native follower's threshold of about -0.25 V holds the column at
+       0.18 to 0.30 V with the pixel at 0 V, so a narrow row select at ss 85 C
+       leaves less than 0.6 V of swing.
+     - risk
+     - The transfer bench sweeps the pixel from 0 V to the maximum pixel level
+       and never forward-biases the photodiode. The search keeps the row
+       select wide enough for the swing row with margin.
+     - swing at every corner.
+     - Open. Waits for the swing part of the transfer bench.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 18 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 11
+     - When RST falls, the overlap and channel charge of the reset device pull
+       a pixel node of a few fF down by tens of mV. A real read then tops out
+       25 to 50 mV below the level that the benches show with RST held high.
+     - wrong figure (swing)
+     - The tool is to set the operating VRST above the maximum pixel level by
+       the extracted reset step, and the swing row is to take its top from
+       the level reached after RST falls.
+     - Reset bench (stretch row reset_step).
+     - Being measured; see benches/reset.sp. PENDING-NUMBERS: on the
+       extracted slice the column falls by xx mV at tt and by xx mV at
+       ss 85 C when RST falls.
+   * - 12
+     - A dummy with its gate on the wrong net passes LVS, which drops shorted
+       dummies, as well as the dummy count and a pedestal run on one channel.
+     - risk (pedestal)
+     - Both pedestal rows take the worst of all eight channels. The dummy test
+       checks the gate, source, drain and body nets of every extracted dummy
+       as well as their count.
+     - pedestal, pedestal_corners and the dummy test.
+     - Open. The mux is a later part, and the rule is carried in the pending
+       rows of the pedestal and mux parts.
+
+Notes
+-----
+
+Bias current (finding 9)
+   benches/transfer.sp holds RST high with VRST at 0.7 V, the maximum pixel
+   level, and prints ibias_ua. This is the current that each column bias source
+   sinks with its column held at the level that the maximum pixel level gives
+   it, taken over the worst of the eight columns. IBIAS was set at 1.30 uA for
+   margin, because 1.30 uA x 1.01 for lambda x (1 + 3 x 2.4%) for mismatch
+   predicts 1.41 uA in the worst column. The run ``signoff sim
+   signoff/readout_slice.toml transfer`` on the extracted slice gave the
+   results below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Condition
+        - Result
+        - Limit
+      * - bias_current
+        - tt
+        - 1.309 uA
+        - at most 1.5 uA
+      * - bias_current_mismatch
+        - tt, worst of 40 mismatch samples (sample 15)
+        - 1.386 uA
+        - at most 1.5 uA
+
+Reset step (finding 11)
+   The numbers in the state of finding 11 are filled in from the run of
+   benches/reset.sp. Until then a swing taken with RST held high can read up to
+   50 mV more than a real read gives.
+
+Dummies (findings 1 and 12)
+   Source and drain of a dummy are one net, so LVS drops it as a shorted
+   device and cannot show a dummy that is missing or wired wrongly. The dummy
+   test therefore reads signoff's extracted netlist directly.

@@ -1,0 +1,67 @@
+"""The abbot-settle command."""
+
+import argparse
+import sys
+
+from . import design as design_file
+from . import layout, netlist, size, spec
+
+DEFAULT_SPEC = "specs/readout_slice.yaml"
+
+
+def command_size(arguments):
+    design = size.run(arguments.spec)
+    print(f"wrote {design_file.DESIGN}")
+    for role, device in design["devices"].items():
+        print(f"  {role:15s} {device['model']:32s} W {device['w']:g} um L {device['l']:g} um (pinned)")
+    point = design["operating_point"]
+    print(f"  VRST {point['vrst']:g} V, IBIAS {point['ibias'] * 1e6:.3f} uA, "
+          f"worst column {design['prediction']['worst_column_current_a'] * 1e6:.3f} uA predicted")
+    for miss in design["misses"]:
+        print(f"  predicted miss: {miss}")
+    return 0
+
+
+def command_check(arguments):
+    design = design_file.read()
+    for miss in design["misses"]:
+        print(f"predicted miss: {miss}")
+    return 1 if design["misses"] else 0
+
+
+def command_netlist(arguments):
+    print(f"wrote {netlist.write()} and {netlist.PARAMETERS}")
+    return 0
+
+
+def command_layout(arguments):
+    design, tcl = layout.write()
+    print(f"wrote {tcl}; column pitch {layout.PITCH_UM:g} um, slice width {design['columns'] * layout.PITCH_UM:g} um")
+    if not arguments.no_magic:
+        print(f"wrote {layout.run_magic(tcl)}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="abbot-settle", description="Sizing of a 3T pixel readout slice on SKY130")
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("size", help="write the design file from a specification")
+    one.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
+    one.set_defaults(run=command_size)
+    one = commands.add_parser("check", help="fail when the design is predicted to miss a row")
+    one.set_defaults(run=command_check)
+    one = commands.add_parser("netlist", help="write the schematic netlist from the design file")
+    one.set_defaults(run=command_netlist)
+    one = commands.add_parser("layout", help="write the Magic Tcl and the GDS from the design file")
+    one.add_argument("--no-magic", action="store_true", help="write the Tcl only")
+    one.set_defaults(run=command_layout)
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except (spec.SpecError, design_file.DesignError, RuntimeError, OSError) as error:
+        print(f"abbot-settle: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

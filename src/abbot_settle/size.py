@@ -1,0 +1,59 @@
+"""Sizing: for now every device is pinned, and the bias current is checked against its row."""
+
+import math
+
+from . import design as design_file
+from . import spec as spec_file
+
+# mirror ratio spread and channel-length modulation at the top of the swing, from schematic runs
+# of 2/4 um devices at tt (design review, finding 9); scaled by area until the device fits exist
+MIRROR_SIGMA_REFERENCE = 0.024
+MIRROR_AREA_REFERENCE_UM2 = 8.0
+LAMBDA_TOP = 0.01
+MISMATCH_SIGMAS = 3.0
+
+
+def worst_column_current(ibias, bias_w, bias_l, reference_w, reference_l):
+    """The column current with lambda at the top of the swing and 3 sigma of mirror mismatch."""
+    if min(ibias, bias_w, bias_l, reference_w, reference_l) <= 0:
+        raise ValueError("bias current and device sizes must be positive")
+    area = min(bias_w * bias_l, reference_w * reference_l)
+    sigma = MIRROR_SIGMA_REFERENCE * math.sqrt(MIRROR_AREA_REFERENCE_UM2 / area)
+    ratio = (bias_w / bias_l) / (reference_w / reference_l)
+    return ibias * ratio * (1 + LAMBDA_TOP) * (1 + MISMATCH_SIGMAS * sigma)
+
+
+def misses(spec, estimate):
+    row = spec.limits.row("bias_current")
+    found = []
+    if row.maximum is not None and estimate > row.maximum * 1e-6:
+        found.append(f"bias_current: worst column {estimate * 1e6:.3f} uA predicted against at most {row.maximum} uA")
+    return found
+
+
+def build(spec):
+    devices = spec.devices
+    estimate = worst_column_current(spec.operating_point["ibias"], devices["column_bias"]["w"], devices["column_bias"]["l"],
+                                    devices["bias_reference"]["w"], devices["bias_reference"]["l"])
+    return {
+        "format": design_file.FORMAT,
+        "cell": spec.cell,
+        "kit": spec.kit,
+        "columns": spec.columns,
+        "devices": devices,
+        "operating_point": spec.operating_point,
+        "pinned": sorted(devices),
+        "prediction": {"worst_column_current_a": estimate},
+        "misses": misses(spec, estimate),
+    }
+
+
+def run(spec_path, design_path=design_file.DESIGN):
+    try:
+        spec = spec_file.read(spec_path)
+    except spec_file.SpecError:
+        design_file.remove(design_path)
+        raise
+    design = build(spec)
+    design_file.write(design, design_path)
+    return design

@@ -1,0 +1,162 @@
+"""The design specification (YAML) and the locked limits file (TOML)."""
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from . import kit
+
+ROLES = ("follower", "row_select", "reset", "photodiode", "column_bias", "bias_reference")
+TOP_KEYS = {"cell", "kit", "limits", "columns", "devices", "operating_point"}
+DEVICE_KEYS = {"model", "w", "l"}
+OPERATING_KEYS = {"vrst", "ibias"}
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass
+class Row:
+    name: str
+    figure: str
+    minimum: float = None
+    maximum: float = None
+    unit: str = ""
+    stretch: bool = False
+    samples: int = 0
+
+
+@dataclass
+class Limits:
+    path: Path
+    kit: str
+    corners: list
+    rows: dict
+
+    def row(self, name):
+        if name not in self.rows:
+            raise SpecError(f"{self.path}: no row {name!r}")
+        return self.rows[name]
+
+
+@dataclass
+class Spec:
+    path: Path
+    cell: str
+    kit: str
+    columns: int
+    devices: dict
+    operating_point: dict
+    limits: Limits = field(repr=False)
+
+
+def read_limits(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"limits file {path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: not valid TOML: {error}") from None
+    try:
+        corners = [Corner(one["name"], one["process"], float(one["vdd"]), float(one["temp"])) for one in data["corner"]]
+        rows = {}
+        for one in data["spec"]:
+            rows[one["name"]] = Row(one["name"], one["figure"], one.get("min"), one.get("max"), one.get("unit", ""),
+                                    bool(one.get("stretch", False)), int(one.get("samples", 0)))
+    except (KeyError, TypeError, ValueError) as error:
+        raise SpecError(f"{path}: a corner or spec entry lacks {error}") from None
+    if not corners:
+        raise SpecError(f"{path}: no corner")
+    return Limits(path, data.get("kit", ""), corners, rows)
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SpecError(f"{where} must be a number, not {value!r}")
+    return float(value)
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"specification {path} does not exist")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise SpecError(f"{path}: not valid YAML: {error}") from None
+    if not isinstance(data, dict):
+        raise SpecError(f"{path}: the specification must be a mapping")
+    if unknown := set(data) - TOP_KEYS:
+        raise SpecError(f"{path}: unknown key {sorted(unknown)[0]!r}")
+    if missing := sorted(TOP_KEYS - set(data)):
+        raise SpecError(f"{path}: missing key {missing[0]!r}")
+
+    kit_name = str(data["kit"])
+    try:
+        kit.kit_path(kit_name)
+    except kit.KitError as error:
+        raise SpecError(f"{path}: {error}") from None
+
+    limits_path = Path(data["limits"])
+    if not limits_path.is_absolute():
+        limits_path = Path.cwd() / limits_path
+    limits = read_limits(limits_path)
+    if limits.kit and limits.kit != kit_name:
+        raise SpecError(f"{path}: kit {kit_name!r} differs from the limits file's {limits.kit!r}")
+
+    columns = data["columns"]
+    if isinstance(columns, bool) or not isinstance(columns, int) or columns < 1:
+        raise SpecError(f"{path}: columns must be a positive whole number, not {columns!r}")
+
+    devices = data["devices"]
+    if not isinstance(devices, dict):
+        raise SpecError(f"{path}: devices must be a mapping")
+    if unknown := set(devices) - set(ROLES):
+        raise SpecError(f"{path}: unknown device {sorted(unknown)[0]!r}")
+    if missing := [role for role in ROLES if role not in devices]:
+        raise SpecError(f"{path}: device {missing[0]!r} is not given")
+    checked = {}
+    for role in ROLES:
+        entry = devices[role]
+        if not isinstance(entry, dict):
+            raise SpecError(f"{path}: device {role} must be a mapping")
+        if unknown := set(entry) - DEVICE_KEYS:
+            raise SpecError(f"{path}: device {role}: unknown key {sorted(unknown)[0]!r}")
+        if missing := sorted(DEVICE_KEYS - set(entry)):
+            raise SpecError(f"{path}: device {role}: missing key {missing[0]!r}")
+        w = _number(entry["w"], f"{path}: device {role}: w")
+        l = _number(entry["l"], f"{path}: device {role}: l")
+        try:
+            kit.device(kit_name, str(entry["model"])).check(w, l, f"device {role}")
+        except kit.KitError as error:
+            raise SpecError(f"{path}: {error}") from None
+        checked[role] = {"model": str(entry["model"]), "w": w, "l": l}
+
+    point = data["operating_point"]
+    if not isinstance(point, dict):
+        raise SpecError(f"{path}: operating_point must be a mapping")
+    if unknown := set(point) - OPERATING_KEYS:
+        raise SpecError(f"{path}: operating_point: unknown key {sorted(unknown)[0]!r}")
+    if missing := sorted(OPERATING_KEYS - set(point)):
+        raise SpecError(f"{path}: operating_point: missing key {missing[0]!r}")
+    vrst = _number(point["vrst"], f"{path}: operating_point: vrst")
+    ibias = _number(point["ibias"], f"{path}: operating_point: ibias")
+    vdd = min(corner.vdd for corner in limits.corners)
+    if not 0 < vrst < vdd:
+        raise SpecError(f"{path}: operating_point: vrst {vrst} V must lie between 0 and {vdd} V")
+    if not 0 < ibias < 1e-3:
+        raise SpecError(f"{path}: operating_point: ibias {ibias} A must be positive and in amperes")
+
+    return Spec(path, str(data["cell"]), kit_name, columns, checked, {"vrst": vrst, "ibias": ibias}, limits)

@@ -1,0 +1,36 @@
+import shutil
+from pathlib import Path
+
+import pytest
+import yaml
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+LIMITS = ROOT / "signoff" / "readout_slice.limits.toml"
+DESIGN = Path("build/design/readout_slice.json")
+
+
+@pytest.fixture
+def workdir(tmp_path, monkeypatch):
+    """A scratch working directory holding a copy of the limits file under its usual relative path."""
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(LIMITS, tmp_path / "signoff" / LIMITS.name)
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+@pytest.fixture
+def stale_design(workdir):
+    # a design file from an earlier run, which a failed sizing must not leave in place
+    path = workdir / DESIGN
+    path.parent.mkdir(parents=True)
+    path.write_text("{}\n")
+    return path
+
+
+def edited_case(folder, role, key, value):
+    data = yaml.safe_load((CASES / "good.yaml").read_text())
+    data["devices"][role][key] = value
+    path = folder / f"{role}_{key}_{value}.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path

@@ -1,0 +1,43 @@
+# abbot-settle
+
+abbot-settle sizes the readout path of a 3T pixel on SKY130 and proves the result on a laid-out block, the readout slice. The slice holds eight columns, each with a test pixel (photodiode, reset, native source follower and row select) and a long-channel column bias source, mirrored from one diode-connected reference at the left edge. The 8:1 mux and the 1 pF sample capacitor are not laid out yet.
+
+The tool reads a specification (specs/readout_slice.yaml), writes the design file that holds every size and the operating point, and from it the schematic netlist and the Magic layout. The limits come from signoff/readout_slice.limits.toml, a locked copy that the tool reads and never restates.
+
+## Commands
+
+| Job | Command |
+|---|---|
+| Main job: design file, netlist and GDS from the default specification | `make slice` |
+| Tests: pytest, a fresh build of every layout and netlist, and the whole sign-off run | `make test` |
+
+Both commands do all set-up on a fresh machine of the project's kind: they install the Python package and its dependencies (PyYAML, Jinja2, NumPy, SciPy, Matplotlib, pytest) from PyPI. `.ci/run` also installs make and patch from Debian where they are missing, runs `make test` and prints signoff/pending.
+
+The stages can be run alone once the package is installed.
+
+| Stage | Command | Writes |
+|---|---|---|
+| size | `abbot-settle size [SPEC]` | build/design/readout_slice.json |
+| check | `abbot-settle check` | exits non-zero when the design is predicted to miss a row |
+| netlist | `abbot-settle netlist` | build/netlist/readout_slice.spice, build/netlist/readout_slice.param.spice |
+| layout | `abbot-settle layout` | build/layout/readout_slice.tcl, build/gds/readout_slice.gds |
+
+## Tools the project needs
+
+The machine provides Magic, netgen, ngspice, KLayout and the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`. The project does not install or change them.
+
+`signoff run signoff/readout_slice.toml` is the project's sign-off: DRC in KLayout and Magic, LVS with Magic and netgen, extraction, the specification's rows over the five corners and 40 mismatch samples, and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed items, all listed in signoff/pending with their reasons.
+
+## Layout
+
+The columns sit at a pitch of 10 um, so the slice is 80 um wide. Devices come from Magic's SKY130 generators; wires, vias and substrate taps are painted by the tool's Tcl. Rails run across the slice on metal3, the column lines on metal2. VSS is the only substrate tie.
+
+## Faults
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project before `make stages` rebuilds it.
+
+| Fault | Patch touches | Must fail |
+|---|---|---|
+| bias_reference_3ua | specification: IBIAS 3 uA | spec:bias_current |
+| column_line_open | layout generator: column 3 cut between bias and row select | lvs |
+| poly_spacing_cut | layout generator: row select moved to 0.1 um of the follower's gate poly | drc |
