@@ -16,7 +16,10 @@ BAD_CASES = [
     ("nokit.yaml", r"kit 'nokit' is not known"),
     ("unknown_model.yaml", r"device 'sky130_fd_pr__nfet_99v9' is not in kit 'sky130'"),
     ("narrow_row_select.yaml", r"row_select: sky130_fd_pr__nfet_01v8_lvt has no model bin for W 0\.41 um L 0\.15 um"),
-    ("limits_not_path.yaml", r"limits"),
+    ("limits_not_path.yaml", r"limits must be the path of the limits file"),
+    ("diode_as_bias.yaml", r"device column_bias needs a model of kind nfet, and sky130_fd_pr__diode_pw2nd_05v5 is of kind diode"),
+    ("pfet_as_follower.yaml", r"device follower needs a model of kind nfet, and sky130_fd_pr__pfet_01v8_lvt is of kind pfet"),
+    ("empty_cell.yaml", r"cell must be a cell name"),
 ]
 
 

@@ -89,7 +89,7 @@ def _read_models(text):
     for line in text.split("\n"):
         if match := re.match(r"(?i)\.subckt\s+(sky130_fd_pr__\S+)", line):
             subckt = match[1]
-            found[subckt] = "diode" if "diode" in subckt else "mosfet"
+            found[subckt] = "diode" if "diode" in subckt else "pfet" if "pfet" in subckt else "nfet"
             continue
         if subckt and (match := re.match(r"(?i)[md]\S*\s+(?:\S+\s+){2,4}?(\w+)\s+(?:l|area)\s*=", line)):
             model_of.setdefault(subckt, match[1].lower())
@@ -110,7 +110,7 @@ def _read_models(text):
     for name, kind in found.items():
         ranges = tuple(Bin(one["lmin"], one["lmax"], one["wmin"], one["wmax"]) for one in bins.get(model_of.get(name, ""), [])
                        if len(one) == 4)
-        if kind == "mosfet" and not ranges:
+        if kind != "diode" and not ranges:
             continue
         devices_found[name] = Device(name, kind, ranges)
     return devices_found

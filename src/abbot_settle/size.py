@@ -15,7 +15,7 @@ MISMATCH_SIGMAS = 3.0
 
 def worst_column_current(ibias, bias_w, bias_l, reference_w, reference_l):
     """The column current with lambda at the top of the swing and 3 sigma of mirror mismatch."""
-    if min(ibias, bias_w, bias_l, reference_w, reference_l) <= 0:
+    if not all(value > 0 for value in (ibias, bias_w, bias_l, reference_w, reference_l)):
         raise ValueError("bias current and device sizes must be positive")
     area = min(bias_w * bias_l, reference_w * reference_l)
     sigma = MIRROR_SIGMA_REFERENCE * math.sqrt(MIRROR_AREA_REFERENCE_UM2 / area)
@@ -51,7 +51,7 @@ def build(spec):
 def run(spec_path, design_path=design_file.DESIGN):
     try:
         spec = spec_file.read(spec_path)
-    except spec_file.SpecError:
+    except Exception:
         design_file.remove(design_path)
         raise
     design = build(spec)

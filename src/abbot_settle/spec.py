@@ -9,6 +9,7 @@ import yaml
 from . import kit
 
 ROLES = ("follower", "row_select", "reset", "photodiode", "column_bias", "bias_reference")
+ROLE_KIND = {role: "diode" if role == "photodiode" else "nfet" for role in ROLES}
 TOP_KEYS = {"cell", "kit", "limits", "columns", "devices", "operating_point"}
 DEVICE_KEYS = {"model", "w", "l"}
 OPERATING_KEYS = {"vrst", "ibias"}
@@ -109,6 +110,10 @@ def read(path):
     except kit.KitError as error:
         raise SpecError(f"{path}: {error}") from None
 
+    if not isinstance(data["limits"], str) or not data["limits"]:
+        raise SpecError(f"{path}: limits must be the path of the limits file, not {data['limits']!r}")
+    if not isinstance(data["cell"], str) or not data["cell"].isidentifier():
+        raise SpecError(f"{path}: cell must be a cell name, not {data['cell']!r}")
     limits_path = Path(data["limits"])
     if not limits_path.is_absolute():
         limits_path = Path.cwd() / limits_path
@@ -139,9 +144,12 @@ def read(path):
         w = _number(entry["w"], f"{path}: device {role}: w")
         l = _number(entry["l"], f"{path}: device {role}: l")
         try:
-            kit.device(kit_name, str(entry["model"])).check(w, l, f"device {role}")
+            found = kit.device(kit_name, str(entry["model"]))
+            found.check(w, l, f"device {role}")
         except kit.KitError as error:
             raise SpecError(f"{path}: {error}") from None
+        if found.kind != ROLE_KIND[role]:
+            raise SpecError(f"{path}: device {role} needs a model of kind {ROLE_KIND[role]}, and {found.name} is of kind {found.kind}")
         checked[role] = {"model": str(entry["model"]), "w": w, "l": l}
 
     point = data["operating_point"]
