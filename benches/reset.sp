@@ -25,6 +25,10 @@ ccol7 col7 0 {ccol}
 .control
 set num_threads=1
 option numdgt=7
+
+* the injected charge is under 1 fC, far below the default chgtol of 10 fC, so both
+* tolerances are tightened to keep the time step fine enough across the edge
+option chgtol=1e-18 reltol=1e-4
 tran 1n 6u 0 2n
 
 * levels before the edge and 1 us after it

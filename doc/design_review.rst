@@ -160,15 +160,17 @@ Second review
    * - 11
      - When RST falls, the overlap and channel charge of the reset device pull
        a pixel node of a few fF down by tens of mV. A real read then tops out
-       25 to 50 mV below the level that the benches show with RST held high.
+       below the level that the benches show with RST held high (25 to 50 mV
+       by the reviewer's estimate).
      - wrong figure (swing)
      - The tool is to set the operating VRST above the maximum pixel level by
        the extracted reset step, and the swing row is to take its top from
        the level reached after RST falls.
      - Reset bench (stretch row reset_step).
-     - Being measured; see benches/reset.sp. PENDING-NUMBERS: on the
-       extracted slice the column falls by xx mV at tt and by xx mV at
-       ss 85 C when RST falls.
+     - Holds, and is larger than estimated. On the extracted slice
+       (``signoff sim signoff/readout_slice.toml reset``, 2 ns RST edge) the
+       column falls by 79.8 mV at tt and 74.7 mV at ss 85 C. The VRST rule
+       is not built, so the case stays open as abbot-settle:miss:reset_step.
    * - 12
      - A dummy with its gate on the wrong net passes LVS, which drops shorted
        dummies, as well as the dummy count and a pedestal run on one channel.
@@ -210,9 +212,16 @@ Bias current (finding 9)
         - at most 1.5 uA
 
 Reset step (finding 11)
-   The numbers in the state of finding 11 are filled in from the run of
-   benches/reset.sp. Until then a swing taken with RST held high can read up to
-   50 mV more than a real read gives.
+   benches/reset.sp resets the pixels to VRST with SEL high, lets RST fall in
+   2 ns and reads the column 1 us later. The pixel node holds about 8.4 fF at
+   tt (4.4 fF of diode, 2.9 fF of wiring), and the reset device releases about
+   0.36 fC of channel charge and couples 0.42 fC through 0.29 fF from RST, of
+   which 0.18 fF is the RST rail crossing the pixel wire. That gives 92 mV at
+   the pixel and 80 mV at the column by hand, against 91.5 mV and 79.8 mV
+   simulated. Leakage adds at most 0.6 mV/us. The step also depends on the RST
+   edge: 60.5 mV for 20 ns and 89.9 mV for 0.2 ns at tt. Until the tool raises
+   VRST by this step, a swing taken with RST held high reads about 80 mV more
+   than a real read gives.
 
 Dummies (findings 1 and 12)
    Source and drain of a dummy are one net, so LVS drops it as a shorted
