@@ -131,8 +131,8 @@ Review of the plan
      - bias_current and bias_current_mismatch on the extracted slice. Unit
        test of the size stage's estimate just past the limit
        (tests/test_size.py).
-     - Covered. Both rows met at tt (1.309 uA, and 1.386 uA worst of 40
-       samples).
+     - Covered. Both rows met in the last whole signoff run (1.315 uA worst
+       corner, 1.419 uA worst of 40 samples).
    * - 10
      - The native follower's threshold of about -0.25 V holds the column at
        0.18 to 0.30 V with the pixel at 0 V, so a narrow row select at ss 85 C
@@ -167,10 +167,12 @@ Second review
        the extracted reset step, and the swing row is to take its top from
        the level reached after RST falls.
      - Reset bench (stretch row reset_step).
-     - Holds, and is larger than estimated. On the extracted slice
-       (``signoff sim signoff/readout_slice.toml reset``, 2 ns RST edge) the
-       column falls by 79.8 mV at tt and 74.7 mV at ss 85 C. The VRST rule
-       is not built, so the case stays open as abbot-settle:miss:reset_step.
+     - Holds, and is larger than estimated. The pixel wire no longer runs
+       under the RST rail, which cut the step from 79.8 to 62.0 mV at tt.
+       In the last whole ``signoff run`` the column falls by 54.6 to 70.7 mV
+       over the five corners (62.0 mV at tt, 58.6 mV at ss 85 C). The VRST
+       rule is not built, so the case stays open as
+       abbot-settle:miss:reset_step.
    * - 12
      - A dummy with its gate on the wrong net passes LVS, which drops shorted
        dummies, as well as the dummy count and a pedestal run on one channel.
@@ -191,9 +193,8 @@ Bias current (finding 9)
    sinks with its column held at the level that the maximum pixel level gives
    it, taken over the worst of the eight columns. IBIAS was set at 1.30 uA for
    margin, because 1.30 uA x 1.01 for lambda x (1 + 3 x 2.4%) for mismatch
-   predicts 1.41 uA in the worst column. The run ``signoff sim
-   signoff/readout_slice.toml transfer`` on the extracted slice gave the
-   results below.
+   predicts 1.41 uA in the worst column. The last whole ``signoff run
+   signoff/readout_slice.toml`` on the extracted slice gave the results below.
 
    .. list-table::
       :header-rows: 1
@@ -203,12 +204,12 @@ Bias current (finding 9)
         - Result
         - Limit
       * - bias_current
-        - tt
-        - 1.309 uA
+        - worst of five corners (sf; 1.309 uA at tt)
+        - 1.315 uA
         - at most 1.5 uA
       * - bias_current_mismatch
         - tt, worst of 40 mismatch samples (sample 15)
-        - 1.386 uA
+        - 1.419 uA
         - at most 1.5 uA
 
 Reset step (finding 11)
@@ -216,12 +217,13 @@ Reset step (finding 11)
    2 ns and reads the column 1 us later. The pixel node holds about 8.4 fF at
    tt (4.4 fF of diode, 2.9 fF of wiring), and the reset device releases about
    0.36 fC of channel charge and couples 0.42 fC through 0.29 fF from RST, of
-   which 0.18 fF is the RST rail crossing the pixel wire. That gives 92 mV at
+   which 0.18 fF was the RST rail crossing the pixel wire. That gives 92 mV at
    the pixel and 80 mV at the column by hand, against 91.5 mV and 79.8 mV
-   simulated. Leakage adds at most 0.6 mV/us. The step also depends on the RST
+   simulated in that first layout. The rails were then moved so that the pixel
+   wire crosses none of them. Leakage adds at most 0.6 mV/us. The step also depends on the RST
    edge: 60.5 mV for 20 ns and 89.9 mV for 0.2 ns at tt. Until the tool raises
    VRST by this step, a swing taken with RST held high reads about 80 mV more
-   than a real read gives.
+   than a real read gives (about 62 mV at tt after the move).
 
 Dummies (findings 1 and 12)
    Source and drain of a dummy are one net, so LVS drops it as a shorted

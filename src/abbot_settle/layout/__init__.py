@@ -19,20 +19,21 @@ VIA2_PAD = 0.37
 WIRE = 0.3
 STUB = 0.26
 
-# device rows and rails, bottom to top (centre y, um)
+# device rows and rails, bottom to top (centre y, um); the pixel wire crosses no rail, since
+# an RST rail over it couples the falling reset edge onto the photodiode node
 ROWS = {
     "reference": 2.0,
     "vss": 5.0,
     "ibias": 6.5,
     "bias": 9.5,
-    "row_select": 14.0,
-    "sel": 16.0,
+    "row_select": 13.5,
+    "sel": 15.3,
+    "vdd": 16.6,
     "follower": 19.0,
-    "vdd": 22.5,
-    "reset": 25.0,
-    "rst": 27.0,
-    "vrst": 28.0,
-    "photodiode": 31.0,
+    "photodiode": 23.0,
+    "reset": 26.5,
+    "rst": 28.5,
+    "vrst": 29.5,
 }
 RAIL_WIDTH = {"vss": 1.0, "vdd": 1.0, "ibias": 0.5, "sel": 0.5, "rst": 0.5, "vrst": 0.5}
 RAIL_PORT = {"vdd": "VDD", "vss": "VSS", "vrst": "VRST", "rst": "RST", "sel": "SEL", "ibias": "IBIAS"}
@@ -180,7 +181,7 @@ def build_script(design):
         pixel_y = pad.y0 + STUB / 2
         script.horizontal("metal1", pixel_y, pad.x0, right_track + VIA1 / 2)
         script.via1(right_track, pixel_y)
-        script.vertical("metal2", right_track, pixel_y, ROWS["photodiode"])
+        script.vertical("metal2", right_track, pixel_y, ROWS["reset"])
         script.via1(right_track, ROWS["photodiode"])
         middle_y = stripe_stub(script, follower, centre, y, "right", right_track, y - follower.w / 4)
 
