@@ -42,6 +42,21 @@ def command_layout(arguments):
     return 0
 
 
+def command_study(arguments):
+    # imported here so that the other stages do not load scipy and matplotlib
+    from . import model, study
+    try:
+        lines, plots = study.run()
+    except (model.ModelError, study.StudyError) as error:
+        print(f"abbot-settle: study: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    for path in plots:
+        print(f"wrote {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="abbot-settle", description="Sizing of a 3T pixel readout slice on SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -55,6 +70,8 @@ def main(argv=None):
     one = commands.add_parser("layout", help="write the Magic Tcl and the GDS from the design file")
     one.add_argument("--no-magic", action="store_true", help="write the Tcl only")
     one.set_defaults(run=command_layout)
+    one = commands.add_parser("study", help="settling, energy and swing of the paper's example against bias current")
+    one.set_defaults(run=command_study)
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)

@@ -21,6 +21,7 @@ The stages can be run alone once the package is installed.
 | check | `abbot-settle check` | exits non-zero when the design is predicted to miss a row |
 | netlist | `abbot-settle netlist` | build/netlist/readout_slice.spice, build/netlist/readout_slice.param.spice |
 | layout | `abbot-settle layout` | build/layout/readout_slice.tcl, build/gds/readout_slice.gds |
+| study | `abbot-settle study` | build/study/settling.png, energy.png, swing.png |
 
 ## Tools the project needs
 
@@ -41,3 +42,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 | bias_reference_3ua | specification: IBIAS 3 uA | spec:bias_current |
 | column_line_open | layout generator: column 3 cut between bias and row select | lvs |
 | poly_spacing_cut | layout generator: row select moved to 0.1 um of the follower's gate poly | drc |
+
+## Readout model
+
+`abbot-settle study` evaluates the closed forms of Analysis of APS Readout Circuit Delay (section 2) for the paper's 0.35 um example and integrates the same KCL equations beside them. The paper prints no parameter values for that example, so the study uses assumed ones: VDD 3.3 V, Kn 50 uA/V^2, vT0 0.6 V with no body effect, the pixel at 2.3 V, the column starting at 0 V, C_T 1 pF and 10 bits. It prints settling time, energy and swing for bias currents from 0.1 to 1.9 uA in 0.1 uA steps and writes the three plots (the paper's Figures 2 to 4) to build/study/. For these values a lower bias settles more slowly. Settling rises from 0.310 us at 1.9 uA to 1.043 us at 0.1 uA (3.36 times), in the closed form and the integration alike, which disagrees with the claim of section 2 that lower bias gives shorter settling. The energy does fall with the bias, by 16.0% over the same range against the paper's 20%. doc/model.rst is the model's reference manual, with each derivation and the differences from the printed equations.
