@@ -21,7 +21,7 @@ The stages can be run alone once the package is installed.
 | check | `abbot-settle check` | exits non-zero when the design is predicted to miss a row |
 | netlist | `abbot-settle netlist` | build/netlist/readout_slice.spice, build/netlist/readout_slice.param.spice |
 | layout | `abbot-settle layout` | build/layout/readout_slice.tcl, build/gds/readout_slice.gds |
-| study | `abbot-settle study` | build/study/settling.png, energy.png, swing.png |
+| study | `abbot-settle study` | build/study/settling_vs_bias.png, energy_vs_bias.png, swing_vs_bias.png |
 
 ## Tools the project needs
 
