@@ -7,8 +7,9 @@ STAMP = build/.installed
 
 all: slice
 
+# the dependencies only: the stages run from src/, so a clone never takes over an installed copy
 $(STAMP): pyproject.toml
-	$(PYTHON) -m pip install --quiet -e '.[test]'
+	$(PYTHON) -m pip install --quiet $$($(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"]))')
 	mkdir -p build && touch $@
 
 install: $(STAMP)

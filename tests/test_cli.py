@@ -1,14 +1,15 @@
-import shutil
+import os
 import subprocess
+import sys
 
-from conftest import CASES
+from conftest import CASES, ROOT
 
 
 def test_size_command_reports_bad_spec(stale_design, workdir):
-    command = shutil.which("abbot-settle")
-    assert command, "abbot-settle is not on PATH"
-    done = subprocess.run([command, "size", str(CASES / "unknown_device_key.yaml")], cwd=workdir,
-                          capture_output=True, text=True, timeout=60)
+    # the command as make runs it, from this tree's src/ rather than any installed copy
+    environment = os.environ | {"PYTHONPATH": str(ROOT / "src")}
+    done = subprocess.run([sys.executable, "-m", "abbot_settle", "size", str(CASES / "unknown_device_key.yaml")], cwd=workdir,
+                          capture_output=True, text=True, timeout=60, env=environment)
     assert done.returncode != 0
     assert "device follower: unknown key 'nf'" in done.stderr
     assert "Traceback" not in done.stderr

@@ -1,0 +1,1 @@
+# device fits per corner from ngspice sweeps

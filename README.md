@@ -11,9 +11,9 @@ The tool reads a specification (specs/readout_slice.yaml), writes the design fil
 | Main job: design file, netlist and GDS from the default specification | `make slice` |
 | Tests: pytest, a fresh build of every layout and netlist, and the whole sign-off run | `make test` |
 
-Both commands do all set-up on a fresh machine of the project's kind: they install the Python package and its dependencies (PyYAML, Jinja2, NumPy, SciPy, Matplotlib, pytest) from PyPI. `.ci/run` also installs make and patch from Debian where they are missing, runs `make test` and prints signoff/pending.
+Both commands do all set-up on a fresh machine of the project's kind: they install the Python dependencies (PyYAML, Jinja2, NumPy, SciPy, Matplotlib, pytest) from PyPI. `.ci/run` also installs make and patch from Debian where they are missing, runs `make test` and prints signoff/pending.
 
-The stages can be run alone once the package is installed.
+The stages can be run alone once the package is installed with `pip install -e .`; make runs them from src/ without installing it.
 
 | Stage | Command | Writes |
 |---|---|---|
