@@ -3,7 +3,7 @@ SPEC ?= specs/readout_slice.yaml
 ABBOT = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m abbot_settle
 STAMP = build/.installed
 
-.PHONY: all slice stages check install test pytest signoff clean
+.PHONY: all slice stages fit check install test pytest signoff clean
 
 all: slice
 
@@ -21,6 +21,11 @@ stages:
 	$(ABBOT) size $(SPEC)
 	$(ABBOT) netlist
 	$(ABBOT) layout
+
+# not part of slice yet: no later stage reads the fits, and two fits are refused (signoff/pending)
+fit: $(STAMP)
+	$(ABBOT) size $(SPEC)
+	$(ABBOT) fit
 
 check: $(STAMP)
 	$(ABBOT) check

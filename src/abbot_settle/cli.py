@@ -57,6 +57,32 @@ def command_study(arguments):
     return 0
 
 
+def command_fit(arguments):
+    # imported here so that the other stages do not load scipy
+    from . import fit, kit
+    try:
+        outcome = fit.run_fit(corners=arguments.corner, workers=arguments.workers, grid=not arguments.no_grid)
+    except (fit.FitError, fit.RunError, kit.KitError) as error:
+        print(f"abbot-settle: fit: {error}", file=sys.stderr)
+        return 1
+    for name, result in outcome.results.items():
+        follower = result["follower"]
+        line = f"  {name:8s} follower "
+        if "gm_id_error" in follower:
+            line += f"gm/Id error {100 * follower['gm_id_error']:+.2f}%, residual {follower['residual']:.3f}"
+        else:
+            line += "not fitted"
+        if grid := result.get("grid"):
+            line += f", grid {sum('error' not in entry for entry in grid)} of {len(grid)} sizes fitted"
+        print(line + (f", {len(result['refused'])} fits refused" if result["refused"] else ""))
+    for path in outcome.written.values():
+        print(f"wrote {path}")
+    print(f"wall time {outcome.seconds:.1f} s")
+    for message in outcome.refused:
+        print(f"abbot-settle: fit refused: {message}", file=sys.stderr)
+    return 1 if outcome.refused else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="abbot-settle", description="Sizing of a 3T pixel readout slice on SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -70,6 +96,11 @@ def main(argv=None):
     one = commands.add_parser("layout", help="write the Magic Tcl and the GDS from the design file")
     one.add_argument("--no-magic", action="store_true", help="write the Tcl only")
     one.set_defaults(run=command_layout)
+    one = commands.add_parser("fit", help="sweep the devices in ngspice and fit them at every corner")
+    one.add_argument("--workers", type=int, help="ngspice processes at once (default and cap: the number of cores)")
+    one.add_argument("--corner", nargs="+", action="extend", metavar="NAME", help="corners of the limits file to fit (default: all)")
+    one.add_argument("--no-grid", action="store_true", help="fit at the design's sizes only, without the follower grid")
+    one.set_defaults(run=command_fit)
     one = commands.add_parser("study", help="settling, energy and swing of the paper's example against bias current")
     one.set_defaults(run=command_study)
     arguments = parser.parse_args(argv)

@@ -1,1 +1,185 @@
-# device fits per corner from ngspice sweeps
+"""Device fits per corner from batch ngspice sweeps, written to build/fit/CORNER.json."""
+
+import json
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import design as design_file
+from .. import kit, spec
+from . import runner, sweeps
+from .fits import FitError, check_chain, fit_access_resistance, fit_capacitance, fit_follower, fit_lambda, fit_noise
+from .runner import RunError
+
+LIMITS = Path("signoff/readout_slice.limits.toml")
+FOLDER = Path("build/fit")
+
+# The bias source's lambda is taken above 0.25 V. Below it Id bends away from a line by more than 2%
+# at ss 85 C, where Vdsat is 0.17 V.
+BIAS_VDS_MIN = 0.25
+
+
+@dataclass
+class Outcome:
+    results: dict = field(default_factory=dict)
+    refused: list = field(default_factory=list)
+    written: dict = field(default_factory=dict)
+    sweeps: dict = field(default_factory=dict)
+    seconds: float = 0.0
+
+
+def corner_path(name, folder=FOLDER):
+    return Path(folder) / f"{name}.json"
+
+
+def select_corners(limits, names=None):
+    known = {corner.name: corner for corner in limits.corners}
+    if not names:
+        return list(limits.corners)
+    for name in names:
+        if name not in known:
+            raise spec.SpecError(f"corner {name!r} is not in {limits.path}, which has {', '.join(known)}")
+    return [known[name] for name in dict.fromkeys(names)]
+
+
+def check_devices(design):
+    kit_name = design["kit"]
+    library = kit.model_library(kit_name)
+    if not library.is_file():
+        raise kit.KitError(f"kit {kit_name!r} lacks its model library {library}")
+    for role in sweeps.SLICE_ROLES:
+        device = design["devices"][role]
+        kit.device(kit_name, device["model"]).check(device["w"], device["l"], role)
+    follower = kit.device(kit_name, design["devices"]["follower"]["model"])
+    for size in sweeps.grid_sizes():
+        follower.check(size["w"], size["l"], "follower grid")
+    return library
+
+
+def _plain(value):
+    if isinstance(value, dict):
+        return {str(key): _plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [_plain(item) for item in value]
+    if isinstance(value, np.ndarray):
+        return _plain(value.tolist())
+    if isinstance(value, np.bool_):
+        return bool(value)
+    if isinstance(value, np.generic):
+        return value.item()
+    return value
+
+
+def fit_corner(corner, data, devices, point):
+    """Every fit of one corner at the design's sizes; returns the result, partial where a fit was refused, and the refusals."""
+    ib, vpix = point["ibias"], point["vrst"]
+    found, refused = {}, []
+
+    def attempt(key, function, *arguments):
+        try:
+            found[key] = function(*arguments)
+        except FitError as error:
+            refused.append(str(error))
+
+    attempt("follower", fit_follower, data["follower_idvg"], ib, vpix, corner.name)
+    idvd = data["follower_idvd"]
+    attempt("lambda_f", fit_lambda, idvd["vds"], idvd["id"], corner.name, "follower", corner.vdd - idvd["vs"])
+    bias = data["bias_idvd"]
+    attempt("lambda_i", fit_lambda, bias["vds"], bias["id"], corner.name, "column_bias", BIAS_VDS_MIN)
+    access = data["row_select_ra"]
+    attempt("row_select", fit_access_resistance, access["vcol"], access["vds"], access["id"], corner.name)
+    attempt("capacitance", fit_capacitance, data["capacitance"], corner.name)
+    attempt("chain", check_chain, data["chain"], corner.name)
+    for role, entry in data["noise"].items():
+        attempt(("noise", role), fit_noise, entry, corner.temp, corner.name, role)
+
+    result = {
+        "corner": corner.name,
+        "process": corner.process,
+        "temp": corner.temp,
+        "vdd": corner.vdd,
+        "sizes": {role: {"w": device["w"], "l": device["l"]} for role, device in devices.items()},
+        "ib": ib,
+        "vpix": vpix,
+        "follower": dict(found.get("follower", {}), gate_at_ib=idvd["vg"]),
+        "column_bias": {"gate": bias["vg"]},
+        "row_select": found.get("row_select"),
+        "capacitance": found.get("capacitance"),
+        "chain": found.get("chain"),
+        "noise": {role: found.get(("noise", role)) for role in data["noise"]},
+    }
+    if "lambda_f" in found:
+        result["follower"]["lambda_f"] = found["lambda_f"]
+    if "lambda_i" in found:
+        result["column_bias"]["lambda_i"] = found["lambda_i"]
+    return result, refused
+
+
+def fit_grid(corner, data, point):
+    entries = []
+    for (w, l), idvg in data.items():
+        try:
+            fitted = fit_follower(idvg, point["ibias"], point["vrst"], corner.name, device=f"follower {w:g}/{l:g} um")
+        except FitError as error:
+            entries.append({"w": w, "l": l, "error": str(error)})
+            continue
+        entries.append({"w": w, "l": l, **{key: fitted[key] for key in
+                                           ("kn", "vt0", "eta", "gamma", "residual", "gm_id_error")}})
+    return entries
+
+
+def run_fit(design_path=design_file.DESIGN, limits_path=LIMITS, corners=None, workers=None, grid=True,
+            folder=FOLDER, progress=print):
+    """Sweep and fit every chosen corner at the design's sizes, and the follower grid unless grid is False.
+
+    Every corner is written to folder/CORNER.json. A refused fit leaves its entry out of the file, is
+    named in the file's "refused" list and in the outcome, and a later stage must refuse to use the corner
+    for what is missing.
+    """
+    started = time.monotonic()
+    workers = runner.worker_count(workers)
+    design = design_file.read(design_path)
+    limits = spec.read_limits(limits_path)
+    if limits.kit and limits.kit != design["kit"]:
+        raise spec.SpecError(f"the design's kit {design['kit']!r} differs from {limits.path}'s {limits.kit!r}")
+    chosen = select_corners(limits, corners)
+    library = check_devices(design)
+    devices, point = design["devices"], design["operating_point"]
+    folder = Path(folder)
+    runs = folder / "runs"
+
+    for corner in chosen:
+        corner_path(corner.name, folder).unlink(missing_ok=True)
+
+    # decks
+    decks = {}
+    for corner in chosen:
+        decks[(corner.name, "final")] = sweeps.final_deck(corner, devices, point, library, runs / corner.name / "final")
+        if grid:
+            decks[(corner.name, "grid")] = sweeps.grid_deck(corner, devices["follower"]["model"], library,
+                                                            runs / corner.name / "grid")
+    outputs = runner.run(decks.values(), workers=workers, progress=progress)
+
+    # fits
+    outcome = Outcome()
+    for corner in chosen:
+        deck = decks[(corner.name, "final")]
+        data = sweeps.final_sweeps(deck, outputs[deck.name], corner, devices, point)
+        outcome.sweeps[corner.name] = data
+        result, refused = fit_corner(corner, data, devices, point)
+        if grid:
+            deck = decks[(corner.name, "grid")]
+            result["grid"] = fit_grid(corner, sweeps.grid_sweeps(deck, outputs[deck.name]), point)
+        else:
+            result["grid"] = []
+        outcome.results[corner.name] = result
+        result["refused"] = refused
+        outcome.refused += refused
+        path = corner_path(corner.name, folder)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(_plain(result), indent=1) + "\n")
+        outcome.written[corner.name] = path
+    outcome.seconds = time.monotonic() - started
+    return outcome

@@ -1,0 +1,150 @@
+Device fits
+===========
+
+The fit stage sweeps the slice's devices in ngspice at every corner of the limits file and fits the
+parameters that the readout model and its prediction use. The decks are rendered from the Jinja2
+templates in ``src/abbot_settle/fit/templates``. Each corner gets one deck at the design file's sizes and
+one for the follower grid, both of which include the kit's ``combined/sky130.lib.spice`` with the
+corner's section and run on one thread in their own folder under ``build/fit/runs``. ``abbot-settle
+fit`` writes ``build/fit/CORNER.json`` for every corner, with the sizes the fit was made at.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Device
+     - Sweep
+     - Fit
+   * - Kn, vT0, gamma
+     - follower
+     - Id against Vgs at source levels 0, 0.45 and 0.9 V, drain at VDD
+     - Id = Kn (Vgs - vTF)^gamma from Ib to the current at the start of settling, tied to the sweep's Id
+       and gm/Id at Ib; accepted when gm/Id at Ib is within 5% and the residual within 0.4 (RMS of ln Id)
+   * - eta
+     - follower
+     - the same three levels
+     - vTF = vT0 + eta vs, linear
+   * - lambda_f
+     - follower
+     - Id against Vds at the gate that gives Ib at the top level
+     - Id = I0 (1 + lambda Vds), linear, accepted only with a positive intercept and within 2% of a line
+   * - lambda_i
+     - column bias
+     - Id against Vds, gate set for Ib at 0.5 V
+     - the same form above 0.25 V
+   * - R_a
+     - row select
+     - Vds with Ib forced into the drain, gate at VDD, source across the column levels
+     - largest Vds / Ib
+   * - C per um
+     - every device
+     - operating-point cgg, cgs, cgd, cdb and csb at two widths
+     - slope against W
+   * - chain current
+     - follower and row select
+     - I(vpix, vcol) on a 61 by 61 grid
+     - table
+   * - thermal factor, flicker coefficient
+     - follower, row select, reset, bias source, reference
+     - drain current noise from .noise through a current-sensing CCVS, at the operating point
+     - S_id = 4 k T g x (thermal factor) + K / f^af, with g = gm in saturation and gds in triode
+
+The grid fit covers the native follower at L 0.5 and 0.9 um and W 0.42, 1, 2 and 4 um, for the sizing
+search. A refused grid size is kept in the file with its message.
+
+Results
+-------
+
+``abbot-settle fit`` at the sizes of specs/readout_slice.yaml (follower 2/0.5 um, row select 1/0.15 um,
+reset 0.42/0.5 um, bias and reference 2/4 um, Ib 1.30 uA, pixel 0.7 V). The run took 9.4 s on this
+machine's 8 cores and 59.9 s with ``--workers 1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kn (A/V^gamma)
+     - vT0 (V)
+     - eta
+     - gamma
+     - residual
+     - gm/Id error
+     - lambda_i (1/V)
+     - R_a (kOhm)
+   * - tt
+     - 4.60e-4
+     - -0.386
+     - 0.133
+     - 2.76
+     - 0.363
+     - -2.9%
+     - 0.046
+     - 3.74
+   * - ss_hot
+     - 3.03e-4
+     - -0.446
+     - 0.151
+     - 2.82
+     - 0.313
+     - -2.4%
+     - 0.041
+     - 6.13
+   * - ff_cold
+     - refused
+     - refused
+     - refused
+     - refused
+     - 0.432 at gamma 2.63
+     - refused
+     - 0.055
+     - 2.26
+   * - sf
+     - 4.45e-4
+     - -0.452
+     - 0.133
+     - 2.71
+     - 0.379
+     - -3.0%
+     - 0.046
+     - 2.63
+   * - fs
+     - 4.78e-4
+     - -0.320
+     - 0.132
+     - 2.80
+     - 0.346
+     - -2.8%
+     - 0.046
+     - 7.67
+
+R_a is largest with the column at 0.9 V at every corner. The thermal factors at tt are 0.94 for the
+follower, 0.84 for the row select, 0.87 for the reset device and 2.24 for the bias source and the
+reference. The flicker corners at tt lie at 466 kHz for the follower, 6.2 kHz for the row select and
+105 kHz for the bias devices. The reset device carries no drain current at its operating point, so it
+shows no flicker term.
+
+Refusals
+--------
+
+The follower's gamma lies between 2.7 and 2.8 wherever it is accepted, above the 1 < gamma <= 2 of
+Analysis of APS Readout Circuit Delay, section 4. Held within that range the residual passes the limit
+(0.612 at ff -40 C in the run above), so the law is reported with gamma as fitted, and the closed forms of the readout model cannot take it.
+The prediction integrates the chain-current table instead.
+
+At ff -40 C the power law is refused (residual 0.432 against 0.4), and at every corner the follower's
+lambda_f is refused: at Ib its Id rises from 1.30 to 2.89 uA between Vds 0.9 and 1.8 V, so a line
+through it crosses zero at a positive Vds (dId/dVds over Id is 1.33 to 1.40 /V at 0.9 V), which the
+form I0 (1 + lambda Vds) of section 3 cannot hold. The Id against Vgs sweeps are taken with the drain
+at VDD, so this drain dependence is already part of eta. Both refusals are listed in signoff/pending.
+
+Checks against a second calculation
+-----------------------------------
+
+tests/test_fits.py compares one figure of each kind with an ngspice operating point or a hand
+calculation, from tests/cases/fit/hand_points.json (written by tests/cases/fit/hand_points.py): gm/Id at
+Ib from the fit (23.47 /V) against the operating point (23.23 /V), lambda_i (0.0433 /V) against two
+drain points (0.0448 /V), the flicker term at 1 kHz against a single-frequency noise run, and the
+thermal factor against 4 k T gm or 4 k T gds.

@@ -1,0 +1,237 @@
+"""ngspice decks of one corner and the sweep data read back from them."""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from .runner import Deck, RunError
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+# follower source levels from a column at 0 V to the top of the swing, top last
+SOURCE_LEVELS = (0.0, 0.45, 0.9)
+BIAS_VDS = 0.5
+NOISE_ROLES = ("follower", "row_select", "reset", "column_bias", "bias_reference")
+NOISE_PARAMETERS = ("gm", "gds", "id", "vdsat")
+SLICE_ROLES = ("bias_reference", "column_bias", "follower", "row_select", "reset")
+
+# BSIM4 reports the gate transcapacitances as dQg/dV, which is negative, so they are negated.
+# The drain and source capacitances to the body are the junctions (capbd, capbs).
+CAPACITANCES = (("cgg", "", "cgg"), ("cgs", "-", "cgs"), ("cgd", "-", "cgd"), ("cdb", "", "capbd"), ("csb", "", "capbs"))
+
+GRID_WIDTHS = (0.42, 1.0, 2.0, 4.0)
+GRID_LENGTHS = (0.5, 0.9)
+
+
+@dataclass(frozen=True)
+class Sweep:
+    start: float
+    stop: float
+    step: float
+
+    @property
+    def points(self):
+        return round((self.stop - self.start) / self.step) + 1
+
+    @property
+    def values(self):
+        return self.start + self.step * np.arange(self.points)
+
+
+@dataclass(frozen=True)
+class Noise:
+    per_decade: int = 10
+    start: float = 1.0
+    stop: float = 1e10
+
+    @property
+    def points(self):
+        return round(self.per_decade * math.log10(self.stop / self.start)) + 1
+
+
+FOLLOWER_VG = Sweep(-0.5, 1.8, 0.005)
+ROW_SELECT_VCOL = Sweep(0.2, 0.9, 0.05)
+CHAIN_VPIX = Sweep(0.0, 1.2, 0.02)
+CHAIN_VCOL = Sweep(0.0, 1.2, 0.02)
+NOISE = Noise()
+
+
+def follower_vd(vdd):
+    return Sweep(SOURCE_LEVELS[-1], SOURCE_LEVELS[-1] + vdd, 0.01)
+
+
+def bias_vg(vdd):
+    return Sweep(0.0, vdd, 0.005)
+
+
+def bias_vd(vdd):
+    return Sweep(0.0, vdd, 0.01)
+
+
+def _number(value):
+    return f"{value:.9g}"
+
+
+_environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                  trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+_environment.filters["number"] = _number
+
+
+def render(template, **context):
+    return _environment.get_template(template).render(**context)
+
+
+def _slice_copies(devices, ib):
+    copies = []
+    for index, scale in ((1, 1), (2, 2)):
+        nodes = {"vb": f"vb{index}", "column": f"sc{index}", "middle": f"sm{index}", "pixel": f"sp{index}"}
+        copies.append({
+            "index": index,
+            "ib": ib * scale,
+            "widths": {role: devices[role]["w"] * scale for role in SLICE_ROLES},
+            "nodes": nodes,
+            "devices": [
+                (f"slice{index}_bias_reference", nodes["vb"], nodes["vb"], "0", "bias_reference"),
+                (f"slice{index}_column_bias", nodes["column"], nodes["vb"], "0", "column_bias"),
+                (f"slice{index}_follower", "vdd", nodes["pixel"], nodes["middle"], "follower"),
+                (f"slice{index}_row_select", nodes["middle"], "vdd", nodes["column"], "row_select"),
+                (f"slice{index}_reset", "vrst", "vdd", nodes["pixel"], "reset"),
+            ],
+        })
+    return copies
+
+
+def _noise_bias(nodes):
+    column, middle, pixel, vb = (f"v({nodes[key]})" for key in ("column", "middle", "pixel", "vb"))
+    return {
+        "follower": ("v(vdd)", pixel, middle),
+        "row_select": (middle, "v(vdd)", column),
+        "reset": ("v(vrst)", "v(vdd)", pixel),
+        "column_bias": (column, vb, "0"),
+        "bias_reference": (vb, vb, "0"),
+    }
+
+
+def _title(kind, corner):
+    return f"abbot-settle fit {kind} sweeps, corner {corner.name} ({corner.process}, {corner.temp:g} C, vdd {corner.vdd:g} V)"
+
+
+def final_deck(corner, devices, point, library, folder):
+    """The deck of one corner at the design's sizes: operating point, noise and every dc sweep."""
+    copies = _slice_copies(devices, point["ibias"])
+    probes = [(f"cap_{role}_{copy['index']}_{name}", sign, instance, role, quantity)
+              for copy in copies for instance, _, _, _, role in copy["devices"] for name, sign, quantity in CAPACITANCES]
+    noise_vectors = [f"noise_{role}_{name}" for role in NOISE_ROLES for name in NOISE_PARAMETERS + ("vds",)]
+    vdd = corner.vdd
+    text = render("final.sp.j2", title=_title("final", corner), library=library, process=corner.process,
+                  temp=_number(corner.temp), vdd=vdd, vpix=point["vrst"], ib=point["ibias"], bias_vds=BIAS_VDS,
+                  devices=devices, copies=copies, capacitance_probes=probes, noise_roles=NOISE_ROLES,
+                  noise_parameters=NOISE_PARAMETERS, noise_op_vectors=noise_vectors,
+                  noise_bias=_noise_bias(copies[0]["nodes"]), noise=NOISE, source_levels=SOURCE_LEVELS,
+                  follower_vg=FOLLOWER_VG, follower_vd=follower_vd(vdd), bias_vg=bias_vg(vdd), bias_vd=bias_vd(vdd),
+                  row_select_vcol=ROW_SELECT_VCOL, chain_vpix=CHAIN_VPIX, chain_vcol=CHAIN_VCOL)
+    outputs = {"capacitance.txt": 1, "noise_op.txt": 1}
+    outputs.update({f"noise_{role}.txt": NOISE.points for role in NOISE_ROLES})
+    outputs.update({f"follower_idvg_{index}.txt": FOLLOWER_VG.points for index in range(len(SOURCE_LEVELS))})
+    outputs["follower_idvd.txt"] = follower_vd(vdd).points
+    outputs["bias_idvd.txt"] = bias_vd(vdd).points
+    outputs["row_select_ra.txt"] = ROW_SELECT_VCOL.points
+    outputs["chain.txt"] = CHAIN_VPIX.points * CHAIN_VCOL.points
+    return Deck(f"{corner.name}/final", Path(folder), text, outputs)
+
+
+def grid_sizes():
+    return [{"w": w, "l": l} for l in GRID_LENGTHS for w in GRID_WIDTHS]
+
+
+def grid_deck(corner, model, library, folder):
+    """The deck of one corner for the follower grid: Id against Vg of every grid size at every source level."""
+    text = render("grid.sp.j2", title=_title("grid", corner), library=library, process=corner.process,
+                  temp=_number(corner.temp), vdd=corner.vdd, model=model, sizes=grid_sizes(),
+                  source_levels=SOURCE_LEVELS, follower_vg=FOLLOWER_VG)
+    outputs = {f"grid_idvg_{index}.txt": FOLLOWER_VG.points for index in range(len(SOURCE_LEVELS))}
+    return Deck(f"{corner.name}/grid", Path(folder), text, outputs)
+
+
+def _column(deck_name, output, name, column):
+    if column not in output:
+        raise RunError(f"{deck_name}: {name} lacks the vector {column}")
+    return output[column]
+
+
+def _scale(deck_name, name, output, expected):
+    scale = next(iter(output.values()))
+    if not np.allclose(scale, expected, rtol=0, atol=1e-9 + 1e-6 * np.max(np.abs(expected))):
+        raise RunError(f"{deck_name}: {name} was not swept over {expected[0]:g} to {expected[-1]:g}")
+    return np.asarray(expected, dtype=float)
+
+
+def _constant(deck_name, name, values):
+    if np.ptp(values) > 1e-9:
+        raise RunError(f"{deck_name}: {name} moves by {np.ptp(values):g} V across a sweep where it is held")
+    return float(values[0])
+
+
+def final_sweeps(deck, outputs, corner, devices, point):
+    """The sweep data of a final deck in the form that the fits take."""
+    name = deck.name
+    vdd = corner.vdd
+
+    def get(file, column):
+        return _column(name, outputs[file], file, column)
+
+    idvg = [get(f"follower_idvg_{index}.txt", "id") for index in range(len(SOURCE_LEVELS))]
+    vg = _scale(name, "follower_idvg_0.txt", outputs["follower_idvg_0.txt"], FOLLOWER_VG.values)
+    for index in range(1, len(SOURCE_LEVELS)):
+        _scale(name, f"follower_idvg_{index}.txt", outputs[f"follower_idvg_{index}.txt"], FOLLOWER_VG.values)
+    follower_idvg = {"vs": np.array(SOURCE_LEVELS), "vg": vg, "id": np.vstack(idvg)}
+
+    drain = _scale(name, "follower_idvd.txt", outputs["follower_idvd.txt"], follower_vd(vdd).values)
+    follower_idvd = {"vs": SOURCE_LEVELS[-1], "vg": _constant(name, "the follower gate", get("follower_idvd.txt", "gate")),
+                     "vds": drain - SOURCE_LEVELS[-1], "id": get("follower_idvd.txt", "id")}
+
+    bias_idvd = {"vg": _constant(name, "the bias gate", get("bias_idvd.txt", "gate")),
+                 "vds": _scale(name, "bias_idvd.txt", outputs["bias_idvd.txt"], bias_vd(vdd).values),
+                 "id": get("bias_idvd.txt", "id")}
+
+    row_select_ra = {"vcol": _scale(name, "row_select_ra.txt", outputs["row_select_ra.txt"], ROW_SELECT_VCOL.values),
+                     "vds": get("row_select_ra.txt", "vds"), "id": point["ibias"]}
+
+    capacitance = {}
+    for role in SLICE_ROLES:
+        entry = {"w": [devices[role]["w"] * 1e-6, 2 * devices[role]["w"] * 1e-6]}
+        for parameter, _, _ in CAPACITANCES:
+            entry[parameter] = [float(get("capacitance.txt", f"cap_{role}_{index}_{parameter}")[0]) for index in (1, 2)]
+        capacitance[role] = entry
+
+    vcol = np.tile(CHAIN_VCOL.values, CHAIN_VPIX.points)
+    _scale(name, "chain.txt", outputs["chain.txt"], vcol)
+    chain = {"vpix": CHAIN_VPIX.values, "vcol": CHAIN_VCOL.values,
+             "i": get("chain.txt", "current").reshape(CHAIN_VPIX.points, CHAIN_VCOL.points)}
+
+    noise = {}
+    for role in NOISE_ROLES:
+        spectrum = outputs[f"noise_{role}.txt"]
+        op = {parameter: float(get("noise_op.txt", f"noise_{role}_{parameter}")[0]) for parameter in NOISE_PARAMETERS + ("vds",)}
+        noise[role] = {"f": next(iter(spectrum.values())), "sid": get(f"noise_{role}.txt", "sid"),
+                       "gm": op["gm"], "gds": op["gds"], "id": op["id"],
+                       "region": "saturation" if op["vds"] >= op["vdsat"] else "triode"}
+
+    return {"follower_idvg": follower_idvg, "follower_idvd": follower_idvd, "bias_idvd": bias_idvd,
+            "row_select_ra": row_select_ra, "capacitance": capacitance, "chain": chain, "noise": noise}
+
+
+def grid_sweeps(deck, outputs):
+    """The follower Id against Vg of every grid size, as {(w, l): idvg}."""
+    name = deck.name
+    for index in range(len(SOURCE_LEVELS)):
+        _scale(name, f"grid_idvg_{index}.txt", outputs[f"grid_idvg_{index}.txt"], FOLLOWER_VG.values)
+    found = {}
+    for number, size in enumerate(grid_sizes()):
+        rows = [_column(name, outputs[f"grid_idvg_{index}.txt"], f"grid_idvg_{index}.txt", f"id{number}")
+                for index in range(len(SOURCE_LEVELS))]
+        found[(size["w"], size["l"])] = {"vs": np.array(SOURCE_LEVELS), "vg": FOLLOWER_VG.values, "id": np.vstack(rows)}
+    return found

@@ -1,0 +1,303 @@
+import json
+import math
+import os
+import shutil
+import time
+
+import numpy as np
+import pytest
+
+from abbot_settle import design as design_file
+from abbot_settle import kit, size, spec
+from abbot_settle.cli import main
+from abbot_settle.fit import run_fit, runner, sweeps
+from abbot_settle.fit.runner import Deck, RunError
+from conftest import LIMITS, ROOT
+
+SPEC = ROOT / "specs" / "readout_slice.yaml"
+BOLTZMANN = 1.380649e-23
+
+@pytest.fixture
+def needs_ngspice():
+    # a missing simulator fails these tests rather than skipping them
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+
+
+def fake_deck(folder, outputs, log="Circuit: fake\nNote: Simulation executed from .control section\n"):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = Deck("tt/fake", folder, "fake\n.end\n", outputs)
+    deck.log.write_text(log)
+    return deck
+
+
+def write_design(folder, path="design.json", **changes):
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(ROOT)
+        design = size.build(spec.read(SPEC))
+    design.update(changes)
+    return design_file.write(design, folder / path)
+
+
+# output and log checks, no ngspice
+
+def test_good_output_is_read(tmp_path):
+    deck = fake_deck(tmp_path, {"a.txt": 2})
+    (tmp_path / "a.txt").write_text(" v-sweep  id \n 0.0 1e-6\n 0.1 2e-6\n")
+    found = runner.read_outputs(deck)
+    assert found["a.txt"]["id"].tolist() == [1e-6, 2e-6]
+
+
+def test_garbled_output_names_the_deck(tmp_path):
+    deck = fake_deck(tmp_path, {"a.txt": 3})
+    (tmp_path / "a.txt").write_text(" v-sweep  id \n 0.0 1e-6\n 0.1 2.0e-6x\n 0.2 3e-6\n")
+    with pytest.raises(RunError, match=r"tt/fake: .*a\.txt line 3 cannot be read"):
+        runner.read_outputs(deck)
+
+
+def test_short_line_names_the_deck(tmp_path):
+    deck = fake_deck(tmp_path, {"a.txt": 2})
+    (tmp_path / "a.txt").write_text(" v-sweep  id \n 0.0 1e-6\n 0.1\n")
+    with pytest.raises(RunError, match=r"tt/fake: .*line 3 has 1 fields, not 2"):
+        runner.read_outputs(deck)
+
+
+def test_nan_output_fails(tmp_path):
+    deck = fake_deck(tmp_path, {"a.txt": 2})
+    (tmp_path / "a.txt").write_text(" v-sweep  id \n 0.0 1e-6\n 0.1 nan\n")
+    with pytest.raises(RunError, match="tt/fake: .*not finite"):
+        runner.read_outputs(deck)
+
+
+def test_truncated_output_names_the_deck(tmp_path):
+    deck = fake_deck(tmp_path, {"a.txt": 461})
+    rows = "".join(f" {0.005 * index:.3f} 1e-6\n" for index in range(200))
+    (tmp_path / "a.txt").write_text(" v-sweep  id \n" + rows)
+    with pytest.raises(RunError, match="tt/fake: output .*a.txt is truncated, 200 rows where the sweep has 461"):
+        runner.read_outputs(deck)
+
+
+def test_missing_output_names_the_deck(tmp_path):
+    deck = fake_deck(tmp_path, {"a.txt": 1, "b.txt": 1})
+    (tmp_path / "a.txt").write_text(" v-sweep  id \n 0.0 1e-6\n")
+    with pytest.raises(RunError, match=r"tt/fake: output .*b\.txt is missing"):
+        runner.read_outputs(deck)
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector onoise_spectrum",
+                                  "could not find a valid modelname for xm",
+                                  "noise simulation(s) aborted"])
+def test_log_failure_names_the_deck(tmp_path, line):
+    deck = fake_deck(tmp_path, {"a.txt": 1}, log=f"Circuit: fake\n{line}\n")
+    (tmp_path / "a.txt").write_text(" v-sweep  id \n 0.0 1e-6\n")
+    with pytest.raises(RunError, match="tt/fake: ngspice failed, .*line 2"):
+        runner.read_outputs(deck)
+
+
+def test_worker_count_is_capped_by_the_cores():
+    assert runner.worker_count(None) == os.cpu_count()
+    assert runner.worker_count(10 * os.cpu_count()) == os.cpu_count()
+    assert runner.worker_count(1) == 1
+    with pytest.raises(RunError, match="at least 1"):
+        runner.worker_count(0)
+
+
+# decks, no ngspice
+
+def test_final_deck_is_complete():
+    limits = spec.read_limits(LIMITS)
+    corner = next(one for one in limits.corners if one.name == "ss_hot")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(ROOT)
+        checked = spec.read(SPEC)
+    deck = sweeps.final_deck(corner, checked.devices, checked.operating_point, "/kit/sky130.lib.spice", "unused")
+    lines = deck.text.splitlines()
+    assert lines[0].startswith("abbot-settle fit final sweeps, corner ss_hot")
+    assert lines[1] == ".lib /kit/sky130.lib.spice ss"
+    assert lines[2] == ".temp 85"
+    assert "set num_threads=1" in lines
+    assert lines[-1] == ".end"
+    written = {line.split()[1] for line in lines if line.startswith("wrdata ")}
+    assert written == set(deck.outputs)
+    assert deck.outputs["chain.txt"] == sweeps.CHAIN_VPIX.points * sweeps.CHAIN_VCOL.points
+
+
+def test_grid_deck_covers_both_length_bins():
+    corner = spec.read_limits(LIMITS).corners[0]
+    deck = sweeps.grid_deck(corner, "sky130_fd_pr__nfet_03v3_nvt", "/kit/sky130.lib.spice", "unused")
+    instances = [line for line in deck.text.splitlines() if line.startswith("xfollower")]
+    assert len(instances) == len(sweeps.GRID_WIDTHS) * len(sweeps.GRID_LENGTHS)
+    assert any("w=0.42 l=0.5 " in line for line in instances)
+    assert any("w=4 l=0.9 " in line for line in instances)
+
+
+# corners and kits
+
+def test_unknown_corner_fails(tmp_path):
+    design = write_design(tmp_path)
+    with pytest.raises(spec.SpecError, match="corner 'nocorner' is not in .*tt, ss_hot, ff_cold, sf, fs"):
+        run_fit(design, LIMITS, corners=["tt", "nocorner"], folder=tmp_path / "fit")
+    assert not (tmp_path / "fit" / "runs").exists()
+
+
+def test_unknown_kit_fails(tmp_path):
+    design = write_design(tmp_path, kit="nokit")
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS.read_text().replace('kit = "sky130"', 'kit = "nokit"'))
+    with pytest.raises(kit.KitError, match="kit 'nokit' is not known"):
+        run_fit(design, limits, folder=tmp_path / "fit")
+
+
+def test_kit_not_installed_fails(tmp_path, monkeypatch):
+    design = write_design(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(kit.KitError, match="kit 'sky130' is not installed"):
+        run_fit(design, LIMITS, folder=tmp_path / "fit")
+
+
+def test_fit_command_reports_unknown_corner(workdir, capsys):
+    write_design(workdir, design_file.DESIGN)
+    assert main(["fit", "--corner", "nocorner"]) == 1
+    error = capsys.readouterr().err
+    assert "corner 'nocorner' is not in" in error
+    assert "Traceback" not in error
+
+
+# real ngspice runs
+
+def tiny_deck(folder, index):
+    text = (f"tiny divider {index}\n"
+            "v1 in 0 1\n"
+            f"r1 in out {index + 1}k\n"
+            "r2 out 0 1k\n"
+            ".control\n"
+            "set num_threads=1\n"
+            "set wr_singlescale\n"
+            "set wr_vecnames\n"
+            "dc v1 0 1 0.1\n"
+            "let ratio = v(out)\n"
+            "wrdata out.txt ratio\n"
+            ".endc\n"
+            ".end\n")
+    return Deck(f"tiny/{index}", folder / str(index), text, {"out.txt": 11})
+
+
+@pytest.mark.usefixtures("needs_ngspice")
+def test_pool_gives_the_same_results_for_one_and_several_workers(tmp_path):
+    lines = []
+    alone = runner.run([tiny_deck(tmp_path / "alone", index) for index in range(3)], workers=1, progress=lines.append)
+    together = runner.run([tiny_deck(tmp_path / "together", index) for index in range(3)], workers=3)
+    assert len(lines) == 3 and all("done in" in line for line in lines)
+    assert list(alone) == list(together) == ["tiny/0", "tiny/1", "tiny/2"]
+    for name in alone:
+        for column, values in alone[name]["out.txt"].items():
+            assert np.array_equal(values, together[name]["out.txt"][column])
+    assert alone["tiny/2"]["out.txt"]["ratio"][-1] == pytest.approx(0.25)
+
+
+@pytest.mark.usefixtures("needs_ngspice")
+def test_unknown_model_fails_with_the_deck_name(tmp_path):
+    text = ("bad model\nvd d 0 1\nxm d d 0 0 sky130_fd_pr__nfet_nokit w=1 l=1\n"
+            ".control\nset num_threads=1\nop\n.endc\n.end\n")
+    with pytest.raises(RunError, match="bad/model: ngspice exited with status"):
+        runner.run([Deck("bad/model", tmp_path, text, {"op.txt": 1})], progress=None)
+
+
+@pytest.mark.usefixtures("needs_ngspice")
+def test_error_line_fails_with_the_deck_name(tmp_path):
+    text = ("bad vector\nv1 in 0 1\nr1 in 0 1k\n"
+            ".control\nset num_threads=1\nop\nwrdata op.txt v(nowhere)\n.endc\n.end\n")
+    with pytest.raises(RunError, match=r"bad/vector: ngspice failed, .*deck\.log line \d+: Error"):
+        runner.run([Deck("bad/vector", tmp_path, text, {"op.txt": 1})], progress=None)
+
+
+@pytest.mark.usefixtures("needs_ngspice")
+def test_hung_run_fails(tmp_path):
+    text = ("slow\nv1 in 0 sin(0 1 1meg)\nr1 in out 1k\nc1 out 0 1n\n"
+            ".control\nset num_threads=1\ntran 1p 1\n.endc\n.end\n")
+    with pytest.raises(RunError, match="slow/rc: ngspice did not finish within 1 s"):
+        runner.run([Deck("slow/rc", tmp_path, text, {})], timeout=1, progress=None)
+
+
+@pytest.fixture(scope="module")
+def tt_fit(tmp_path_factory):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so the real tt sweeps cannot run")
+    folder = tmp_path_factory.mktemp("fit")
+    design = write_design(folder)
+    started = time.monotonic()
+    outcome = run_fit(design, LIMITS, corners=["tt"], folder=folder / "fit", progress=None)
+    return outcome, time.monotonic() - started, folder / "fit"
+
+
+def test_real_tt_sweeps_make_sense(tt_fit):
+    outcome, seconds, _ = tt_fit
+    assert seconds < 60
+    data = outcome.sweeps["tt"]
+    ib = 1.3e-6
+
+    # follower near Ib in weak inversion, source pulled up by the body
+    idvg = data["follower_idvg"]
+    assert idvg["id"].shape == (3, sweeps.FOLLOWER_VG.points)
+    gates = []
+    for level, current in zip(idvg["vs"], idvg["id"]):
+        gate = np.interp(math.log(ib), np.log(current), idvg["vg"])
+        slope = np.gradient(np.log(current), idvg["vg"])
+        gates.append(gate - level)
+        assert 18 < np.interp(gate, idvg["vg"], slope) < 28
+    assert -0.35 < gates[0] < -0.15
+    assert gates[0] < gates[1] < gates[2]
+
+    idvd = data["follower_idvd"]
+    assert np.interp(1.8 - idvd["vs"], idvd["vds"], idvd["id"]) == pytest.approx(ib, rel=0.02)
+    bias = data["bias_idvd"]
+    assert np.interp(0.5, bias["vds"], bias["id"]) == pytest.approx(ib, rel=0.01)
+    assert 0.4 < bias["vg"] < 0.9
+
+    access = data["row_select_ra"]["vds"] / data["row_select_ra"]["id"]
+    assert np.all(np.diff(access) > 0)
+    assert 1e3 < access.max() < 1e4
+
+    for role, entry in data["capacitance"].items():
+        assert entry["cgg"][1] / entry["cgg"][0] == pytest.approx(2, rel=0.1), role
+
+    chain = data["chain"]["i"]
+    assert chain.shape == (sweeps.CHAIN_VPIX.points, sweeps.CHAIN_VCOL.points)
+    assert chain.min() > -1e-12
+    assert np.all(np.diff(chain[:, 0]) > 0)
+    assert np.all(np.diff(chain[-1, :30]) < 0)
+
+    regions = {role: entry["region"] for role, entry in data["noise"].items()}
+    assert regions == {"follower": "saturation", "row_select": "triode", "reset": "triode",
+                       "column_bias": "saturation", "bias_reference": "saturation"}
+    follower = data["noise"]["follower"]
+    white = np.median(follower["sid"][(follower["f"] > 1e8) & (follower["f"] < 2e9)])
+    assert 0.6 < white / (4 * BOLTZMANN * 300.15 * follower["gm"]) < 1.4
+    assert follower["sid"][0] > 100 * white
+
+
+def test_real_tt_fit_is_written(tt_fit):
+    outcome, _, folder = tt_fit
+    written = json.loads((folder / "tt.json").read_text())
+    assert written["refused"] == outcome.refused
+    for key in ("corner", "process", "temp", "vdd", "sizes", "ib", "vpix", "follower", "column_bias", "row_select",
+                "capacitance", "chain", "noise", "grid"):
+        assert key in written
+    assert written["sizes"]["follower"] == {"w": 2.0, "l": 0.5}
+    assert len(written["grid"]) == len(sweeps.GRID_WIDTHS) * len(sweeps.GRID_LENGTHS)
+
+
+@pytest.mark.xfail(strict=True, reason="abbot-settle:miss:follower_lambda_f: the native follower's Id against Vds "
+                                       "has no I0 (1 + lambda Vds) form")
+def test_real_tt_fit_refuses_nothing(tt_fit):
+    outcome, _, folder = tt_fit
+    assert outcome.refused == []
+    assert "lambda_f" in json.loads((folder / "tt.json").read_text())["follower"]
+
+
+@pytest.mark.xfail(strict=True, reason="abbot-settle:miss:follower_fit_ff_cold: the power law misses the residual "
+                                       "limit at ff -40 C")
+def test_real_ff_cold_follower_is_accepted(tmp_path):
+    design = write_design(tmp_path)
+    outcome = run_fit(design, LIMITS, corners=["ff_cold"], grid=False, folder=tmp_path / "fit", progress=None)
+    assert not [message for message in outcome.refused if "residual" in message]

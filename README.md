@@ -21,6 +21,7 @@ The stages can be run alone once the package is installed with `pip install -e .
 | check | `abbot-settle check` | exits non-zero when the design is predicted to miss a row |
 | netlist | `abbot-settle netlist` | build/netlist/readout_slice.spice, build/netlist/readout_slice.param.spice |
 | layout | `abbot-settle layout` | build/layout/readout_slice.tcl, build/gds/readout_slice.gds |
+| fit | `abbot-settle fit [--workers N] [--corner NAME] [--no-grid]` | build/fit/CORNER.json |
 | study | `abbot-settle study` | build/study/settling_vs_bias.png, energy_vs_bias.png, swing_vs_bias.png |
 
 ## Tools the project needs
@@ -42,6 +43,10 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 | bias_reference_3ua | specification: IBIAS 3 uA | spec:bias_current |
 | column_line_open | layout generator: column 3 cut between bias and row select | lvs |
 | poly_spacing_cut | layout generator: row select moved to 0.1 um of the follower's gate poly | drc |
+
+## Device fits
+
+`abbot-settle fit` (or `make fit`) sweeps the follower, row select, reset, bias source and reference in ngspice at the five corners of the limits file, in parallel, one ngspice process and one thread per worker, and writes build/fit/CORNER.json with Kn, vT0, gamma, eta, lambda_i, R_a, capacitance per um, the chain-current table and the noise terms of each device, at the sizes of the design file, and a follower grid over both native L bins. It exits non-zero while any fit is refused. Two are refused today: the follower's power law at ff -40 C and the follower's lambda_f at every corner, both listed in signoff/pending and explained in doc/fits.rst. No later stage reads the fits yet, so `make slice` does not run them.
 
 ## Readout model
 
