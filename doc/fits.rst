@@ -21,8 +21,9 @@ Parameters
    * - Kn, vT0, gamma
      - follower
      - Id against Vgs at source levels 0, 0.45 and 0.9 V, drain at VDD
-     - Id = Kn (Vgs - vTF)^gamma from Ib to the current at the start of settling, tied to the sweep's Id
-       and gm/Id at Ib; accepted when gm/Id at Ib is within 5% and the residual within 0.4 (RMS of ln Id)
+     - Id = Kn (Vgs - vTF)^gamma from Ib to the current at the start of settling (the chain current with
+       the pixel at VRST and the column at 0 V), tied to the sweep's Id and gm/Id at Ib; accepted when
+       gm/Id at Ib is within 5% and the residual within 0.4 (RMS of ln Id)
    * - eta
      - follower
      - the same three levels
@@ -59,8 +60,8 @@ Results
 -------
 
 ``abbot-settle fit`` at the sizes of specs/readout_slice.yaml (follower 2/0.5 um, row select 1/0.15 um,
-reset 0.42/0.5 um, bias and reference 2/4 um, Ib 1.30 uA, pixel 0.7 V). The run took 9.4 s on this
-machine's 8 cores and 59.9 s with ``--workers 1``.
+reset 0.42/0.5 um, bias and reference 2/4 um, Ib 1.30 uA, pixel 0.7 V). The run took 8.9 s on this
+machine's 8 cores. An earlier run of the same decks took 59.9 s with ``--workers 1``.
 
 .. list-table::
    :header-rows: 1
@@ -75,48 +76,48 @@ machine's 8 cores and 59.9 s with ``--workers 1``.
      - lambda_i (1/V)
      - R_a (kOhm)
    * - tt
-     - 4.60e-4
-     - -0.386
+     - 5.89e-4
+     - -0.395
      - 0.133
-     - 2.76
-     - 0.363
-     - -2.9%
+     - 2.99
+     - 0.317
+     - -2.8%
      - 0.046
      - 3.74
    * - ss_hot
-     - 3.03e-4
-     - -0.446
+     - 3.78e-4
+     - -0.459
      - 0.151
-     - 2.82
-     - 0.313
-     - -2.4%
+     - 3.07
+     - 0.265
+     - -2.3%
      - 0.041
      - 6.13
    * - ff_cold
-     - refused
-     - refused
-     - refused
-     - refused
-     - 0.432 at gamma 2.63
-     - refused
+     - 1.00e-3
+     - -0.308
+     - 0.112
+     - 2.83
+     - 0.392
+     - -3.5%
      - 0.055
      - 2.26
    * - sf
-     - 4.45e-4
-     - -0.452
+     - 5.62e-4
+     - -0.461
      - 0.133
-     - 2.71
-     - 0.379
-     - -3.0%
+     - 2.93
+     - 0.335
+     - -2.9%
      - 0.046
      - 2.63
    * - fs
-     - 4.78e-4
-     - -0.320
+     - 6.22e-4
+     - -0.330
      - 0.132
-     - 2.80
-     - 0.346
-     - -2.8%
+     - 3.05
+     - 0.299
+     - -2.7%
      - 0.046
      - 7.67
 
@@ -129,16 +130,21 @@ shows no flicker term.
 Refusals
 --------
 
-The follower's gamma lies between 2.7 and 2.8 wherever it is accepted, above the 1 < gamma <= 2 of
-Analysis of APS Readout Circuit Delay, section 4. Held within that range the residual passes the limit
-(0.612 at ff -40 C in the run above), so the law is reported with gamma as fitted, and the closed forms of the readout model cannot take it.
-The prediction integrates the chain-current table instead.
+The follower's gamma lies between 2.8 and 3.1, above the 1 < gamma <= 2 of Analysis of APS Readout
+Circuit Delay, section 4. The fit searches that range first and goes past it only when no gamma there
+meets both limits, which is the case at every corner. The law is therefore reported with gamma as
+fitted, and the closed forms of the readout model cannot take it. The settling prediction, not built
+yet, is to integrate the chain-current table instead.
 
-At ff -40 C the power law is refused (residual 0.432 against 0.4), and at every corner the follower's
-lambda_f is refused: at Ib its Id rises from 1.30 to 2.89 uA between Vds 0.9 and 1.8 V, so a line
-through it crosses zero at a positive Vds (dId/dVds over Id is 1.33 to 1.40 /V at 0.9 V), which the
+At every corner the follower's lambda_f is refused. At Ib its Id rises from 1.30 to 2.89 uA between Vds
+0.9 and 1.8 V, so a line through it crosses zero at a positive Vds (dId/dVds over Id is 1.33 to 1.40 /V at 0.9 V), which the
 form I0 (1 + lambda Vds) of section 3 cannot hold. The Id against Vgs sweeps are taken with the drain
-at VDD, so this drain dependence is already part of eta. Both refusals are listed in signoff/pending.
+at VDD, so this drain dependence is already part of eta. The refusal is listed in signoff/pending.
+
+The current range matters at ff -40 C. Taken up to the follower's own current with its source at 0 V
+(340 uA), the residual was 0.432 and the fit was refused. Settling starts from the chain's current
+instead (264 uA), since the row select holds the follower's source above the column, and over that
+range the fit is accepted with 0.392, the closest of the five corners to the limit.
 
 Checks against a second calculation
 -----------------------------------

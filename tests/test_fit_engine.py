@@ -295,9 +295,11 @@ def test_real_tt_fit_refuses_nothing(tt_fit):
     assert "lambda_f" in json.loads((folder / "tt.json").read_text())["follower"]
 
 
-@pytest.mark.xfail(strict=True, reason="abbot-settle:miss:follower_fit_ff_cold: the power law misses the residual "
-                                       "limit at ff -40 C")
 def test_real_ff_cold_follower_is_accepted(tmp_path):
+    # the closest corner to the residual limit, once the range starts from the chain's current
     design = write_design(tmp_path)
     outcome = run_fit(design, LIMITS, corners=["ff_cold"], grid=False, folder=tmp_path / "fit", progress=None)
     assert not [message for message in outcome.refused if "residual" in message]
+    follower = outcome.results["ff_cold"]["follower"]
+    assert follower["residual"] < 0.4
+    assert follower["current_range"][1] < 3e-4

@@ -156,6 +156,16 @@ def test_sweep_that_never_reaches_ib_is_refused():
     refused(lambda: fits.fit_follower(short, IB, -0.5, "tt"), "follower at tt")
 
 
+def test_given_top_sets_the_current_range():
+    fitted = fits.fit_follower(law_sweep(), IB, VPIX, "tt", top=20 * IB)
+    assert fitted["current_range"] == pytest.approx([IB, 20 * IB])
+
+
+@pytest.mark.parametrize("top", [IB, 0.5 * IB, float("nan"), -1e-6])
+def test_top_at_or_under_ib_or_garbled_is_refused(top):
+    refused(lambda: fits.fit_follower(law_sweep(), IB, VPIX, "tt", top=top), "follower at tt")
+
+
 def test_pixel_too_low_for_ib_is_refused():
     refused(lambda: fits.fit_follower(law_sweep(), IB, -0.2, "tt"), "follower at tt", "not above Ib")
 

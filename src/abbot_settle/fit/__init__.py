@@ -83,7 +83,14 @@ def fit_corner(corner, data, devices, point):
         except FitError as error:
             refused.append(str(error))
 
-    attempt("follower", fit_follower, data["follower_idvg"], ib, vpix, corner.name)
+    # settling starts from the chain's current with the column at its lowest level, since the row select
+    # holds the follower's source above the column
+    attempt("chain", check_chain, data["chain"], corner.name)
+    top = None
+    if "chain" in found:
+        chain = found["chain"]
+        top = float(np.interp(vpix, chain["vpix"], np.asarray(chain["i"])[:, 0]))
+    attempt("follower", fit_follower, data["follower_idvg"], ib, vpix, corner.name, "follower", top)
     idvd = data["follower_idvd"]
     attempt("lambda_f", fit_lambda, idvd["vds"], idvd["id"], corner.name, "follower", corner.vdd - idvd["vs"])
     bias = data["bias_idvd"]
@@ -91,7 +98,6 @@ def fit_corner(corner, data, devices, point):
     access = data["row_select_ra"]
     attempt("row_select", fit_access_resistance, access["vcol"], access["vds"], access["id"], corner.name)
     attempt("capacitance", fit_capacitance, data["capacitance"], corner.name)
-    attempt("chain", check_chain, data["chain"], corner.name)
     for role, entry in data["noise"].items():
         attempt(("noise", role), fit_noise, entry, corner.temp, corner.name, role)
 

@@ -209,11 +209,12 @@ def _tied(vs, vgs_bias, gm_id, ib, gamma):
     return kn, vgs_bias - overdrive, float(intercept - overdrive), float(eta)
 
 
-def fit_follower(idvg, ib, vpix, corner, device="follower"):
+def fit_follower(idvg, ib, vpix, corner, device="follower", top=None):
     """Id = Kn (Vgs - vTF)^gamma with vTF = vt0 + eta vs, tied to the sweep's Id and gm/Id at Ib.
 
-    gamma is chosen by least squares in ln Id over the current range that settling visits, from Ib to the
-    current at vg = vpix on the lowest source level, first within 1 < gamma <= 2 and, only if no gamma
+    gamma is chosen by least squares in ln Id over the current range that settling visits, from Ib to top,
+    the current at the start of settling (by default the follower's own at vg = vpix on the lowest source
+    level, which overstates it where a row select drops voltage), first within 1 < gamma <= 2 and, only if no gamma
     there meets the limits, up to GAMMA_CEILING (then gamma_beyond_paper is true).
     """
     if not isinstance(idvg, dict) or not {"vs", "vg", "id"} <= set(idvg):
@@ -226,7 +227,9 @@ def fit_follower(idvg, ib, vpix, corner, device="follower"):
     if not vg[0] <= vpix <= vg[-1]:
         raise FitError(f"{where(device, corner)}: vpix {vpix:g} V lies outside the swept gate range "
                        f"{vg[0]:g} to {vg[-1]:g} V")
-    top = float(np.interp(vpix, vg, current[0]))
+    if top is None:
+        top = float(np.interp(vpix, vg, current[0]))
+    top = _number(top, "top of the current range", device, corner, positive=True)
     if top <= ib:
         raise FitError(f"{where(device, corner)}: the follower carries only {top:.3g} A at vpix {vpix:g} V "
                        f"and source {vs[0]:g} V, not above Ib = {ib:g} A")

@@ -46,7 +46,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 ## Device fits
 
-`abbot-settle fit` (or `make fit`) sweeps the follower, row select, reset, bias source and reference in ngspice at the five corners of the limits file, in parallel, one ngspice process and one thread per worker, and writes build/fit/CORNER.json with Kn, vT0, gamma, eta, lambda_i, R_a, capacitance per um, the chain-current table and the noise terms of each device, at the sizes of the design file, and a follower grid over both native L bins. It exits non-zero while any fit is refused. Two are refused today: the follower's power law at ff -40 C and the follower's lambda_f at every corner, both listed in signoff/pending and explained in doc/fits.rst. No later stage reads the fits yet, so `make slice` does not run them.
+`abbot-settle fit` (or `make fit`) sweeps the follower, row select, reset, bias source and reference in ngspice at the five corners of the limits file, in parallel, one ngspice process and one thread per worker, and writes build/fit/CORNER.json with Kn, vT0, gamma, eta, lambda_i, R_a, capacitance per um, the chain-current table and the noise terms of each device, at the sizes of the design file, and a follower grid over both native L bins. It exits non-zero while any fit is refused. One is refused today: the follower's lambda_f at every corner, listed in signoff/pending and explained in doc/fits.rst. No later stage reads the fits yet, so `make slice` does not run them.
 
 ## Readout model
 
