@@ -136,7 +136,7 @@ meets both limits, which is the case at every corner. The law is therefore repor
 fitted, and the closed forms of the readout model cannot take it. The settling prediction, not built
 yet, is to integrate the chain-current table instead.
 
-At every corner the follower's lambda_f is refused. At Ib its Id rises from 1.30 to 2.89 uA between Vds
+At every corner the follower's lambda_f is refused. At tt and Ib its Id rises from 1.30 to 2.89 uA between Vds
 0.9 and 1.8 V, so a line through it crosses zero at a positive Vds (dId/dVds over Id is 1.33 to 1.40 /V at 0.9 V), which the
 form I0 (1 + lambda Vds) of section 3 cannot hold. The Id against Vgs sweeps are taken with the drain
 at VDD, so this drain dependence is already part of eta. The refusal is listed in signoff/pending.
