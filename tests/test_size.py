@@ -31,3 +31,11 @@ def test_worst_column_current_rejects_non_positive(argument, value):
     values[argument] = value
     with pytest.raises(ValueError, match="must be positive"):
         size.worst_column_current(**values)
+
+
+def test_worst_column_current_by_hand():
+    # 1.30 uA x 1.01 for lambda x (1 + 3 x 2.4%) with 2/4 um devices, whose area is the reference's
+    assert size.worst_column_current(1.30e-6, 2.0, 4.0, 2.0, 4.0) == pytest.approx(1.30e-6 * 1.01 * 1.072, rel=1e-9)
+
+    # a quarter of the area (2 um2) doubles the spread to 4.8%, and W/L of 2 against 0.5 mirrors 4 times
+    assert size.worst_column_current(1.0e-6, 2.0, 1.0, 1.0, 2.0) == pytest.approx(4 * 1.01 * 1.144e-6, rel=1e-9)
