@@ -63,7 +63,9 @@ Review of the plan
        no kT/C term of its own.
      - noise_prediction at every corner. Unit test of the mux-only integral
        against kT/C on 1 pF worked by hand.
-     - Open. Waits for the noise fits and the prediction.
+     - Open. The thermal and flicker terms of the follower, row select,
+       reset, bias source and reference are fitted (doc/fits.rst). The
+       prediction is not built.
    * - 4
      - The fits were to be taken at sizes that the size stage had not yet
        chosen, while the native device's threshold and current per square
@@ -74,7 +76,9 @@ Review of the plan
        them, and a prediction for any other sizes is refused.
      - Test that alters one size in a design file and expects the refusal.
        The prediction rows.
-     - Open. Waits for the fit stage.
+     - Open. The grid fit and the final fit at the design's sizes are built
+       (doc/fits.rst). The refusal of a prediction for other sizes waits for
+       the prediction.
    * - 5
      - Near 1.2 uA the follower is in weak inversion, where a power-law fit
        gives gm/Id of 30.8/V against 22.5/V simulated at tt and puts settling
@@ -84,7 +88,9 @@ Review of the plan
        prediction integrates the tabulated chain current, and the closed forms
        are reported beside it.
      - settling_prediction. Fit test with a case just past the gm/Id limit.
-     - Open. Waits for the fit stage.
+     - Partly covered. A fit past 5% gm/Id error at Ib is refused
+       (tests/test_fits.py), and the chain-current table is fitted. The
+       prediction that integrates it is not built.
    * - 6
      - A maximum pixel level set where the row select leaves triode is too
        high. At ss 85 C and 0.95 V the gain from VRST to OUT drops to 0.29 and
