@@ -3,6 +3,7 @@ import math
 import os
 import shutil
 import time
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,7 +11,7 @@ import pytest
 from abbot_settle import design as design_file
 from abbot_settle import kit, size, spec
 from abbot_settle.cli import main
-from abbot_settle.fit import run_fit, runner, sweeps
+from abbot_settle.fit import fit_corner, run_fit, runner, sweeps
 from abbot_settle.fit.runner import Deck, RunError
 from conftest import LIMITS, ROOT
 
@@ -303,3 +304,27 @@ def test_real_ff_cold_follower_is_accepted(tmp_path):
     follower = outcome.results["ff_cold"]["follower"]
     assert follower["residual"] < 0.4
     assert follower["current_range"][1] < 3e-4
+
+
+def committed_corner():
+    from abbot_settle.spec import Corner
+    sweeps_case = json.loads((Path(__file__).parent / "cases" / "fit" / "tt_sweeps.json").read_text())
+    corner = Corner(sweeps_case["corner"], sweeps_case["process"], sweeps_case["vdd"], sweeps_case["temp"])
+    devices = {role: {"model": "", **size} for role, size in sweeps_case["sizes"].items()}
+    point = {"ibias": sweeps_case["ib"], "vrst": sweeps_case["vpix"]}
+    return corner, sweeps_case, devices, point
+
+
+def test_follower_range_starts_at_the_chain_current():
+    corner, data, devices, point = committed_corner()
+    result, _ = fit_corner(corner, data, devices, point)
+    start = np.interp(point["vrst"], data["chain"]["vpix"], np.asarray(data["chain"]["i"])[:, 0])
+    assert result["follower"]["current_range"][1] == pytest.approx(start)
+
+
+def test_follower_is_not_fitted_without_its_chain_current():
+    corner, data, devices, point = committed_corner()
+    data["chain"]["i"][0][0] = float("nan")
+    result, refused = fit_corner(corner, data, devices, point)
+    assert "kn" not in result["follower"]
+    assert any(message.startswith("follower at tt: not fitted") for message in refused)

@@ -86,11 +86,12 @@ def fit_corner(corner, data, devices, point):
     # settling starts from the chain's current with the column at its lowest level, since the row select
     # holds the follower's source above the column
     attempt("chain", check_chain, data["chain"], corner.name)
-    top = None
     if "chain" in found:
         chain = found["chain"]
         top = float(np.interp(vpix, chain["vpix"], np.asarray(chain["i"])[:, 0]))
-    attempt("follower", fit_follower, data["follower_idvg"], ib, vpix, corner.name, "follower", top)
+        attempt("follower", fit_follower, data["follower_idvg"], ib, vpix, corner.name, "follower", top)
+    else:
+        refused.append(f"follower at {corner.name}: not fitted, since the chain current that sets its range was refused")
     idvd = data["follower_idvd"]
     attempt("lambda_f", fit_lambda, idvd["vds"], idvd["id"], corner.name, "follower", corner.vdd - idvd["vs"])
     bias = data["bias_idvd"]

@@ -50,4 +50,4 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 ## Readout model
 
-`abbot-settle study` evaluates the closed forms of Analysis of APS Readout Circuit Delay (section 2) for the paper's 0.35 um example and integrates the same KCL equations beside them. The paper prints no parameter values for that example, so the study uses assumed ones: VDD 3.3 V, Kn 50 uA/V^2, vT0 0.6 V with no body effect, the pixel at 2.3 V, the column starting at 0 V, C_T 1 pF and 10 bits. It prints settling time, energy and swing for bias currents from 0.1 to 1.9 uA in 0.1 uA steps and writes the three plots (the paper's Figures 2 to 4) to build/study/. For these values a lower bias settles more slowly. Settling rises from 0.310 us at 1.9 uA to 1.043 us at 0.1 uA (3.36 times), in the closed form and the integration alike, which disagrees with the claim of section 2 that lower bias gives shorter settling. The energy does fall with the bias, by 16.0% over the same range against the paper's 20%. doc/model.rst is the model's reference manual, with each derivation and the differences from the printed equations.
+`abbot-settle study` evaluates the closed forms of Analysis of APS Readout Circuit Delay (section 2) for the paper's 0.35 um example and integrates the same KCL equations beside them. The paper prints no parameter values for that example, so the study uses assumed ones: VDD 3.3 V, Kn 50 uA/V^2, vT0 0.6 V with no body effect, the pixel at 2.3 V, the column starting at 0 V, C_T 1 pF and 10 bits. It prints settling time, energy and swing for bias currents from 0.1 to 1.9 uA in 0.1 uA steps and writes the three plots (the paper's Figures 2 to 4) to build/study/. For these values a lower bias settles more slowly. In the output of `abbot-settle study`, settling rises from 0.310 us at 1.9 uA to 1.043 us at 0.1 uA (3.36 times), in the closed form and the integration alike, which disagrees with the claim of section 2 that lower bias gives shorter settling. The energy does fall with the bias, by 16.0% over the same range against the paper's 20%. doc/model.rst is the model's reference manual, with each derivation and the differences from the printed equations.
