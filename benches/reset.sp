@@ -1,6 +1,5 @@
 readout slice reset bench: column and pixel step when RST falls after a reset to the maximum pixel level
 .include ../build/netlist/readout_slice.param.spice
-.param ccol=2p
 
 xdut vdd 0 vrst rst sel ibias col0 col1 col2 col3 col4 col5 col6 col7 readout_slice
 
@@ -9,8 +8,8 @@ vvrst vrst 0 {vrst}
 vsel sel 0 {vdd}
 iref vdd ibias {ibias}
 
-* reset released at 2 us with a 2 ns edge
-vrst rst 0 pulse({vdd} 0 2u 2n 2n 1 2)
+* reset released at 2 us; the step depends on the edge time, so rst_edge comes from the row
+vrst rst 0 pulse({vdd} 0 2u {rst_edge} {rst_edge} 1 2)
 
 * column loads
 ccol0 col0 0 {ccol}

@@ -1,7 +1,6 @@
 readout slice transfer bench: column bias current at the top of the swing
 * The operating point comes from the design file through the netlist stage.
 .include ../build/netlist/readout_slice.param.spice
-.param ccol=2p
 
 xdut vdd 0 vrst rst sel ibias col0 col1 col2 col3 col4 col5 col6 col7 readout_slice
 
