@@ -11,9 +11,11 @@ found its cases by reading the design.
 
 The slice as built contains the eight test pixels, the eight column bias sources
 and the diode-connected bias reference, all laid out by the tool's Magic Tcl.
-Signoff's drc, lvs and pex pass on it, and benches/transfer.sp has been run on
-the extracted slice for the two bias current rows. A row marked open names the
-part that will cover it, and that part is not built yet.
+Signoff's drc, lvs and pex pass on it. On the extracted slice,
+benches/transfer.sp measures the two bias current rows, and benches/reset.sp
+and benches/pixel_node.sp measure the reset step and the pixel node that it
+lands on. A row marked open names the part that will cover it, and that part is
+not built yet.
 
 Review of the plan
 ------------------
@@ -114,9 +116,10 @@ Review of the plan
        predicted to settle in 3 us. bias_reference_3ua raises IBIAS to 3 uA.
      - Fault entries row_select_shrunk and bias_reference_3ua. Test that the
        predicted 3 us holds within 5% for the pinned size.
-     - Open. bias_reference_3ua is being planted as a patch to the
-       specification that raises IBIAS to 3 uA, and it must fail
-       spec:bias_current. row_select_shrunk waits for the settle bench.
+     - Partly covered. bias_reference_3ua is planted as a patch to the
+       specification that raises IBIAS to 3 uA, and signoff's faults check
+       catches it on spec:bias_current in every whole signoff run.
+       row_select_shrunk waits for the settle bench.
    * - 8
      - When the mux moves from a channel at 0.9 V to one at 0.225 V, the
        follower cannot sink current and only the bias current discharges the
@@ -137,8 +140,9 @@ Review of the plan
      - bias_current and bias_current_mismatch on the extracted slice. Unit
        test of the size stage's estimate just past the limit
        (tests/test_size.py).
-     - Covered. Both rows met in the last whole signoff run (1.315 uA worst
-       corner, 1.419 uA worst of 40 samples).
+     - Covered. Both rows are met in ``signoff run
+       signoff/readout_slice.toml`` on this layout (1.315 uA at the worst
+       corner, 1.419 uA at the worst of 40 samples).
    * - 10
      - The native follower's threshold of about -0.25 V holds the column at
        0.18 to 0.30 V with the pixel at 0 V, so a narrow row select at ss 85 C
@@ -174,10 +178,11 @@ Second review
        the level reached after RST falls.
      - Reset bench (stretch row reset_step).
      - Holds, and is larger than estimated. The pixel wire no longer runs
-       under the RST rail, which cut the step from 79.8 to 62.0 mV at tt.
-       In the last whole ``signoff run`` the column falls by 54.6 to 70.7 mV
-       over the five corners (62.0 mV at tt, 58.6 mV at ss 85 C). The VRST
-       rule is not built, so the case stays open as
+       under the RST rail, which cut the step from 79.8 to 62.0 mV at tt
+       (runs named in the notes). In ``signoff run
+       signoff/readout_slice.toml`` on this layout the column falls by 54.6
+       to 70.7 mV over the five corners (62.0 mV at tt, 58.6 mV at ss 85 C).
+       The VRST rule is not built, so the case stays open as
        abbot-settle:miss:reset_step.
    * - 12
      - A dummy with its gate on the wrong net passes LVS, which drops shorted
@@ -199,8 +204,9 @@ Bias current (finding 9)
    sinks with its column held at the level that the maximum pixel level gives
    it, taken over the worst of the eight columns. IBIAS was set at 1.30 uA for
    margin, because 1.30 uA x 1.01 for lambda x (1 + 3 x 2.4%) for mismatch
-   predicts 1.41 uA in the worst column. The last whole ``signoff run
-   signoff/readout_slice.toml`` on the extracted slice gave the results below.
+   predicts 1.41 uA in the worst column. ``signoff run
+   signoff/readout_slice.toml`` on the extracted slice of this layout gives the
+   results below.
 
    .. list-table::
       :header-rows: 1
@@ -219,17 +225,92 @@ Bias current (finding 9)
         - at most 1.5 uA
 
 Reset step (finding 11)
-   benches/reset.sp resets the pixels to VRST with SEL high, lets RST fall in
-   2 ns and reads the column 1 us later. The pixel node holds about 8.4 fF at
-   tt (4.4 fF of diode, 2.9 fF of wiring), and the reset device releases about
-   0.36 fC of channel charge and couples 0.42 fC through 0.29 fF from RST, of
-   which 0.18 fF was the RST rail crossing the pixel wire. That gives 92 mV at
-   the pixel and 80 mV at the column by hand, against 91.5 mV and 79.8 mV
-   simulated in that first layout. The rails were then moved so that the pixel
-   wire crosses none of them. Leakage adds at most 0.6 mV/us. The step also depends on the RST
-   edge: 60.5 mV for 20 ns and 89.9 mV for 0.2 ns at tt. Until the tool raises
-   VRST by this step, a swing taken with RST held high reads about 80 mV more
-   than a real read gives (about 62 mV at tt after the move).
+   benches/reset.sp resets the pixels to VRST with SEL high, lets RST fall
+   with the edge time rst_edge that its row gives (2 ns for reset_step) and
+   reads the column 1 us later. benches/pixel_node.sp lets RST fall in the
+   same way and then puts 0.1 fC on the pixel node of column 0, which gives
+   the capacitance of the floating pixel node (stretch row pixel_node_cap).
+   The charge that the reset device leaves on the pixel is the pixel step
+   times that capacitance. The wiring capacitance is the sum of the
+   capacitors on the pixel net of column 0 in the extracted netlist of the
+   same run (``build/signoff/readout_slice/netlists/readout_slice.spice``).
+
+   In the first layout the pixel wire ran under the RST rail. The rails were
+   then moved so that the pixel wire crosses none of them. The first layout
+   was run again in a checkout of commit 648c378 with this tree's reset and
+   pixel_node decks (``signoff sim signoff/readout_slice.toml reset
+   pixel_node --corner tt``). The present layout's figures come from
+   ``signoff run signoff/readout_slice.toml``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - At tt, 2 ns edge
+        - First layout
+        - Present layout
+      * - Pixel node capacitance
+        - 8.45 fF
+        - 7.65 fF
+      * - Wiring capacitance on the pixel net
+        - 2.90 fF
+        - 2.12 fF
+      * - Of which to RST
+        - 0.18 fF
+        - 0.05 fF
+      * - Pixel step
+        - 91.5 mV
+        - 71.2 mV
+      * - Column step
+        - 79.8 mV
+        - 62.0 mV
+      * - Charge left on the pixel
+        - 0.77 fC
+        - 0.54 fC
+
+   The step depends on the RST edge, because a slow edge lets more of the
+   channel charge return to VRST. The column steps below come from
+   ``signoff sim signoff/readout_slice.toml reset --at
+   rst_edge=2e-10,2e-9,2e-8`` on the present layout, and on the first layout
+   at tt in the checkout named above.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 0.2 ns
+        - 2 ns
+        - 20 ns
+      * - tt
+        - 72.6 mV
+        - 62.0 mV
+        - 44.1 mV
+      * - ss 85 C
+        - 65.8 mV
+        - 58.6 mV
+        - 42.1 mV
+      * - ff -40 C
+        - 81.8 mV
+        - 66.8 mV
+        - 48.6 mV
+      * - sf
+        - 88.7 mV
+        - 70.7 mV
+        - 49.2 mV
+      * - fs
+        - 60.5 mV
+        - 54.6 mV
+        - 40.5 mV
+      * - tt, first layout
+        - 90.3 mV
+        - 79.8 mV
+        - 61.1 mV
+
+   Once RST has fallen, leakage moves the column by 0.13 to 0.17 mV/us at
+   tt, ff -40 C, sf and fs and by 0.66 mV/us at ss 85 C
+   (column_drift_mv_per_us of the reset bench in ``signoff run
+   signoff/readout_slice.toml``). Until the tool raises VRST by the step, a
+   swing taken with RST held high overstates a real read by the column
+   step, 54.6 to 70.7 mV over the five corners.
 
 Dummies (findings 1 and 12)
    Source and drain of a dummy are one net, so LVS drops it as a shorted
