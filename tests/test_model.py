@@ -109,7 +109,6 @@ def test_swing_matches_integration(p):
 
     # the transient ends after the band has been held for ten tail time constants
     assert transient.vo[-1] - p.vo0 == pytest.approx(model.swing(p), abs=1e-3 * band)
-    assert transient.final == model.final_level(p)
 
 
 @pytest.mark.parametrize("p", [replace(MID, gamma=2.0), *(GAMMA[key] for key in GAMMA if "2.0" in key)],

@@ -5,7 +5,11 @@ import pytest
 
 from abbot_settle import cli, study
 
-TREND_LINE = re.compile(r"^as the bias falls from 1\.9 to 0\.1 uA the settling time (falls|rises) ", re.MULTILINE)
+# for the assumed example the integration gives a settling time that rises as the bias falls, against the
+# claim of Analysis of APS Readout Circuit Delay, section 2; a change of sign must fail here
+TREND_LINE = re.compile(r"^as the bias falls from 1\.9 to 0\.1 uA the settling time rises \(closed form and integration agree\)$",
+                        re.MULTILINE)
+RATIO_LINE = re.compile(r"^settling at 0\.1 uA is ([0-9.]+) times that at 1\.9 uA \(integration ([0-9.]+)\)$", re.MULTILINE)
 PLOTS = ["settling_vs_bias.png", "energy_vs_bias.png", "swing_vs_bias.png"]
 
 
@@ -15,7 +19,10 @@ def test_study_writes_table_trend_and_plots(tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out
 
     assert TREND_LINE.search(printed), printed
-    assert re.search(r"^settling at 0\.1 uA is [0-9.]+ times that at 1\.9 uA", printed, re.MULTILINE)
+    ratio = RATIO_LINE.search(printed)
+    assert ratio, printed
+    assert float(ratio[1]) == pytest.approx(3.362, abs=5e-4)
+    assert float(ratio[2]) == pytest.approx(3.362, abs=5e-4)
     rows = [line for line in printed.splitlines() if re.match(r"^\s+\d+\.\d+\s", line)]
     assert len(rows) == len(study.BIASES)
     for name in PLOTS:
