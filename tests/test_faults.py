@@ -1,0 +1,179 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from abbot_settle.layout import PITCH_UM
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = ROOT / "tests" / "faults"
+POLY_FAULT = FAULTS / "poly_spacing_cut.patch"
+COLUMN = 5
+DEVICE = f"sel{COLUMN}"
+SHIFT_UM = 2.97
+
+GENERATE = """\
+import json, sys
+from abbot_settle import layout
+from abbot_settle.design import read
+print(json.dumps({"module": layout.__file__, "tcl": layout.build_script(read(sys.argv[1])).text()}))
+"""
+
+
+def patch_program():
+    found = shutil.which("patch")
+    assert found, "patch is not on PATH"
+    return found
+
+
+def header(path):
+    return path.read_text().split("\n--- ", 1)[0]
+
+
+def patched_files(path):
+    names = [line[len("--- a/"):].split("\t")[0] for line in path.read_text().splitlines() if line.startswith("--- a/")]
+    assert names, f"{path} names no file to patch"
+    return names
+
+
+def apply(patch, folder, dry_run=False):
+    command = [patch_program(), "-p1", "--force", "--fuzz=0", f"--input={patch}"] + (["--dry-run"] if dry_run else [])
+    return subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=60, stdin=subprocess.DEVNULL)
+
+
+def operations(text):
+    """The painted boxes, ports and device placements of a layout script, with every other line kept as it is."""
+    found = []
+    box = label = device = None
+    for line in text.splitlines():
+        words = line.split() or [""]
+        if len(words) == 5 and words[0] == "box":
+            box = tuple(float(word) for word in words[1:])
+        elif words[0] == "paint":
+            found.append(("paint", words[1], box))
+        elif words[0] == "label":
+            label = (words[1], words[3], box)
+        elif words[:2] == ["port", "make"]:
+            found.append(("port", *label, words[2]))
+        elif words[0] == "magic::gencell":
+            device = (words[1], words[2], " ".join(words[3:]))
+        elif words[:2] == ["move", "to"]:
+            x, y = re.findall(r"\{(-?[\d.]+) - ", line)
+            found.append(("device", *device, float(x), float(y)))
+        else:
+            found.append(("line", line))
+    return found
+
+
+def changes(clean, patched, column):
+    """The differing operations that lie outside the column, and the devices placed elsewhere."""
+    removed = Counter(clean) - Counter(patched)
+    added = Counter(patched) - Counter(clean)
+    low, high = column * PITCH_UM, (column + 1) * PITCH_UM
+    stray, moved = [], {}
+    for side, operation in [("clean", one) for one in removed.elements()] + [("patched", one) for one in added.elements()]:
+        if operation[0] == "device":
+            moved.setdefault(operation[2], {})[side] = operation
+        elif operation[0] == "paint" and low <= operation[2][0] and operation[2][2] <= high:
+            continue
+        else:
+            stray.append((side, operation))
+    return stray, moved
+
+
+@pytest.fixture(scope="module")
+def scripts(tmp_path_factory):
+    """The layout script of the clean and of the patched generator, both from one sized design."""
+    base = tmp_path_factory.mktemp("faults")
+    for name in ("clean", "patched"):
+        shutil.copytree(ROOT / "src", base / name / "src", ignore=shutil.ignore_patterns("__pycache__"))
+    done = apply(POLY_FAULT, base / "patched")
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    work = base / "work"
+    shutil.copytree(ROOT / "specs", work / "specs")
+    (work / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "readout_slice.limits.toml", work / "signoff")
+    environment = os.environ | {"PYTHONPATH": str(base / "clean" / "src")}
+    done = subprocess.run([sys.executable, "-m", "abbot_settle", "size", "specs/readout_slice.yaml"], cwd=work,
+                          capture_output=True, text=True, timeout=120, env=environment, stdin=subprocess.DEVNULL)
+    design = work / "build" / "design" / "readout_slice.json"
+    assert done.returncode == 0 and design.is_file(), done.stdout + done.stderr
+
+    found = {}
+    for name in ("clean", "patched"):
+        environment = os.environ | {"PYTHONPATH": str(base / name / "src")}
+        done = subprocess.run([sys.executable, "-c", GENERATE, str(design)], cwd=work, capture_output=True, text=True,
+                              timeout=120, env=environment, stdin=subprocess.DEVNULL)
+        assert done.returncode == 0, done.stdout + done.stderr
+        result = json.loads(done.stdout)
+        assert Path(result["module"]).is_relative_to(base / name / "src"), result["module"]
+        found[name] = operations(result["tcl"])
+    return found
+
+
+def test_poly_fault_moves_one_row_select(scripts):
+    stray, moved = changes(scripts["clean"], scripts["patched"], COLUMN)
+    assert not stray, stray
+    assert list(moved) == [DEVICE], sorted(moved)
+
+    clean, patched = moved[DEVICE]["clean"], moved[DEVICE]["patched"]
+    assert clean[:4] == patched[:4]
+    assert patched[4] == pytest.approx(clean[4])
+    assert patched[5] - clean[5] == pytest.approx(SHIFT_UM)
+
+
+def test_poly_fault_header_names_its_change():
+    text = " ".join(header(POLY_FAULT).split())
+    assert f"row select of column {COLUMN} up by {SHIFT_UM:g} um" in text, text
+
+
+@pytest.mark.parametrize("x0, stray_count", [(50.0, 0), (49.99, 1)])
+def test_changes_bound_at_column_edge(scripts, x0, stray_count):
+    extra = ("paint", "metal2", (x0, 13.0, 50.3, 14.0))
+    stray, _ = changes(scripts["clean"], scripts["clean"] + [extra], COLUMN)
+    assert len(stray) == stray_count
+
+
+def test_changes_report_a_second_moved_device(scripts):
+    patched = list(scripts["patched"])
+    index = next(index for index, one in enumerate(patched) if one[0] == "device" and one[2] == f"fol{COLUMN}")
+    patched[index] = patched[index][:5] + (patched[index][5] + 0.01,)
+    _, moved = changes(scripts["clean"], patched, COLUMN)
+    assert sorted(moved) == sorted([DEVICE, f"fol{COLUMN}"])
+
+
+def problems(patch, folder):
+    """What keeps a fault patch from being planted: a missing marker line, or a hunk that does not apply."""
+    found = []
+    if "deliberate test bug" not in (patch.read_text().splitlines() or [""])[0]:
+        found.append(f"{patch.name}: the first line does not say 'deliberate test bug'")
+    for name in patched_files(patch):
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, folder / name)
+    done = apply(patch, folder, dry_run=True)
+    if done.returncode != 0:
+        found.append(f"{patch.name}: {done.stdout}{done.stderr}")
+    return found
+
+
+def test_every_fault_patch_is_marked_and_applies(tmp_path):
+    patches = sorted(FAULTS.glob("*.patch"))
+    assert POLY_FAULT in patches, patches
+    found = [problem for patch in patches for problem in problems(patch, tmp_path / patch.stem)]
+    assert not found, "\n".join(found)
+
+
+# a context line that the generator does not hold, and a header without its marker line
+@pytest.mark.parametrize("old, new", [('y = ROWS["row_select"]', 'y = ROWS["row_selected"]'),
+                                      ("deliberate test bug: ", "")])
+def test_broken_patch_is_refused(tmp_path, old, new):
+    broken = tmp_path / "broken.patch"
+    broken.write_text(POLY_FAULT.read_text().replace(old, new, 1))
+    assert len(problems(broken, tmp_path / "copy")) == 1

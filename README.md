@@ -42,7 +42,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 |---|---|---|
 | bias_reference_3ua | specification: IBIAS 3 uA | spec:bias_current |
 | column_line_open | layout generator: column 3 cut between bias and row select | lvs |
-| poly_spacing_cut | layout generator: row select moved to 0.1 um of the follower's gate poly | drc |
+| poly_spacing_cut | layout generator: the row select of column 5 moved 2.97 um up, its gate contact poly 0.15 um from the follower's | drc |
 
 ## Device fits
 
