@@ -20,6 +20,13 @@ def workdir(tmp_path, monkeypatch):
 
 
 @pytest.fixture
+def case_limits(workdir):
+    """The limits files of tests/cases/limits, under limits/ in the scratch directory."""
+    shutil.copytree(CASES / "limits", workdir / "limits")
+    return workdir / "limits"
+
+
+@pytest.fixture
 def stale_design(workdir):
     # a design file from an earlier run, which a failed sizing must not leave in place
     path = workdir / DESIGN

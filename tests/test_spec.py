@@ -1,8 +1,10 @@
 import json
+import math
+import re
 
 import pytest
 
-from abbot_settle import size
+from abbot_settle import size, spec
 from abbot_settle.spec import SpecError
 from conftest import CASES, DESIGN, edited_case
 
@@ -20,11 +22,30 @@ BAD_CASES = [
     ("diode_as_bias.yaml", r"device column_bias needs a model of kind nfet, and sky130_fd_pr__diode_pw2nd_05v5 is of kind diode"),
     ("pfet_as_follower.yaml", r"device follower needs a model of kind nfet, and sky130_fd_pr__pfet_01v8_lvt is of kind pfet"),
     ("empty_cell.yaml", r"cell must be a cell name"),
+    ("kit_differs.yaml", r"kit_differs\.yaml: kit 'sky130' differs from the limits file's 'nokit'"),
+    ("limits_absent.yaml", r"limits file .*limits/absent\.limits\.toml does not exist"),
+    ("limits_garbled.yaml", r"garbled\.limits\.toml: not valid TOML"),
+    ("limits_no_corner.yaml", r"no_corner\.limits\.toml: no \[\[corner\]\] entry"),
+    ("limits_corner_as_table.yaml", r"corner_as_table\.limits\.toml: corner must be written as \[\[corner\]\] tables"),
+    ("limits_corner_not_table.yaml", r"corner_not_table\.limits\.toml: corner 1 must be a table, not 'tt'"),
+    ("limits_corner_lacks_temp.yaml", r"corner_lacks_temp\.limits\.toml: corner 2 \(ss_hot\) lacks 'temp'"),
+    ("limits_corner_lacks_name.yaml", r"corner_lacks_name\.limits\.toml: corner 2 lacks 'name'"),
+    ("limits_corner_vdd_text.yaml", r"corner_vdd_text\.limits\.toml: corner 1 \(tt\): vdd must be a number, not '1\.8V'"),
+    ("limits_corner_temp_nan.yaml", r"corner_temp_nan\.limits\.toml: corner 1 \(tt\): temp must be a number, not nan"),
+    ("limits_no_spec.yaml", r"no_spec\.limits\.toml: no \[\[spec\]\] entry"),
+    ("limits_spec_lacks_figure.yaml", r"spec_lacks_figure\.limits\.toml: spec 1 \(bias_current\) lacks 'figure'"),
+    ("limits_spec_max_text.yaml", r"spec_max_text\.limits\.toml: spec 1 \(bias_current\): max must be a number, not '1\.5 uA'"),
+    ("limits_spec_samples_text.yaml", r"spec 1 \(bias_current\): samples must be a whole number of at least 0, not 'forty'"),
+    ("limits_spec_samples_negative.yaml", r"spec 1 \(bias_current\): samples must be a whole number of at least 0, not -1"),
+    ("vrst_zero.yaml", r"vrst_zero\.yaml: operating_point: vrst 0\.0 V must lie between 0 and 1\.8 V"),
+    ("vrst_at_vdd.yaml", r"vrst_at_vdd\.yaml: operating_point: vrst 1\.8 V must lie between 0 and 1\.8 V"),
+    ("ibias_zero.yaml", r"ibias_zero\.yaml: operating_point: ibias 0\.0 A must lie between 0 and 0\.001 A"),
+    ("ibias_1ma.yaml", r"ibias_1ma\.yaml: operating_point: ibias 0\.001 A must lie between 0 and 0\.001 A"),
 ]
 
 
 @pytest.mark.parametrize("case, message", BAD_CASES, ids=[case for case, _ in BAD_CASES])
-def test_bad_spec_fails_and_removes_design(stale_design, case, message):
+def test_bad_spec_fails_and_removes_design(case_limits, stale_design, case, message):
     with pytest.raises(SpecError, match=message):
         size.run(CASES / case)
     assert not stale_design.exists()
@@ -59,3 +80,217 @@ def test_bin_edges(workdir, stale_design, role, key, value, inside):
     with pytest.raises(SpecError, match=rf"device {role}: .* has no model bin"):
         size.run(case)
     assert not stale_design.exists()
+
+
+# where each value sits in good.yaml, and the text it replaces there
+PLACES = {
+    "columns": ("columns: 8\n", "columns: 8"),
+    "follower.w": ("    model: sky130_fd_pr__nfet_03v3_nvt\n    w: 2.0\n", "w: 2.0"),
+    "follower.l": ("    model: sky130_fd_pr__nfet_03v3_nvt\n    w: 2.0\n    l: 0.5\n", "l: 0.5"),
+    "vrst": ("  vrst: 0.7\n", "vrst: 0.7"),
+    "ibias": ("  ibias: 1.30e-6\n", "ibias: 1.30e-6"),
+}
+
+
+def written_case(folder, key, value, limits=None):
+    """good.yaml with one value written as a designer would type it, and optionally another limits file."""
+    text = (CASES / "good.yaml").read_text()
+    block, old = PLACES[key]
+    assert text.count(block) == 1
+    text = text.replace(block, block.replace(old, f"{key.split('.')[-1]}: {value}"))
+    if limits:
+        text = text.replace("limits: signoff/readout_slice.limits.toml", f"limits: limits/{limits}")
+    path = folder / f"edited_{len(list(folder.glob('edited_*.yaml')))}.yaml"
+    path.write_text(text)
+    return path
+
+
+def design_value(design, key):
+    if key == "columns":
+        return design["columns"]
+    if "." in key:
+        role, name = key.split(".")
+        return design["devices"][role][name]
+    return design["operating_point"][key]
+
+
+# each value sits on, or just inside, an edge of its range; the lowest corner supply is 1.8 V
+RANGES = [
+    ("vrst", "0.001", 0.001),
+    ("vrst", "1.799", 1.799),
+    ("ibias", "1.0e-12", 1e-12),
+    ("ibias", "0.999e-3", 0.999e-3),
+]
+
+
+@pytest.mark.parametrize("key, text, value", RANGES, ids=[f"{key}-{text}" for key, text, _ in RANGES])
+def test_range_just_inside(stale_design, workdir, key, text, value):
+    design = size.run(written_case(workdir, key, text))
+    assert design_value(design, key) == value
+    assert design_value(json.loads(stale_design.read_text()), key) == value
+
+
+# the lowest supply picks the vrst bound, whichever corner holds it
+LOW_SUPPLY = [
+    (limits, vrst, inside)
+    for limits in ("low_vdd_first.limits.toml", "low_vdd_last.limits.toml")
+    for vrst, inside in (("1.59", True), ("1.6", False), ("1.7", False))
+]
+
+
+@pytest.mark.parametrize("limits, vrst, inside", LOW_SUPPLY, ids=[f"{limits.split('.')[0]}-{vrst}" for limits, vrst, _ in LOW_SUPPLY])
+def test_vrst_bound_is_lowest_corner_supply(case_limits, stale_design, workdir, limits, vrst, inside):
+    case = written_case(workdir, "vrst", vrst, limits=limits)
+    if inside:
+        assert size.run(case)["operating_point"]["vrst"] == float(vrst)
+        return
+    with pytest.raises(SpecError, match=rf"vrst {vrst} V must lie between 0 and 1\.6 V"):
+        size.run(case)
+    assert not stale_design.exists()
+
+
+# numbers as a designer writes them, and the value each must give
+WRITTEN = [
+    ("ibias", "2e-6", 2e-6),
+    ("ibias", "2E-6", 2e-6),
+    ("ibias", "1.3u", 1.3e-6),
+    ("ibias", "1300n", 1.3e-6),
+    ("ibias", "1.3U", 1.3e-6),
+    ("ibias", "0.0013m", 1.3e-6),
+    ("ibias", "'1.3u'", 1.3e-6),
+    ("follower.w", "2", 2.0),
+    ("follower.w", "2.0", 2.0),
+    ("follower.w", "2e0", 2.0),
+    ("follower.l", "500e-3", 0.5),
+    ("vrst", "700m", 0.7),
+    ("vrst", "700M", 0.7),
+    ("columns", "8.0", 8),
+    ("columns", "8e0", 8),
+    ("columns", "'8'", 8),
+]
+
+
+@pytest.mark.parametrize("key, text, value", WRITTEN, ids=[f"{key}-{text}" for key, text, _ in WRITTEN])
+def test_written_number_accepted(stale_design, workdir, key, text, value):
+    design = size.run(written_case(workdir, key, text))
+    assert design_value(design, key) == value
+    assert type(design_value(design, key)) is type(value)
+    assert design_value(json.loads(stale_design.read_text()), key) == value
+
+
+# the value as YAML reads it is what the message shows
+REFUSED = [
+    ("ibias", "1.3x", "'1.3x'"),
+    ("ibias", "1.3uu", "'1.3uu'"),
+    ("ibias", "1.3uA", "'1.3uA'"),
+    ("ibias", "1.3 u", "'1.3 u'"),
+    ("ibias", "1.3g", "'1.3g'"),
+    ("ibias", "''", "''"),
+    ("ibias", "", "None"),
+    ("ibias", ".nan", "nan"),
+    ("ibias", "nan", "'nan'"),
+    ("ibias", "NaN", "'NaN'"),
+    ("ibias", ".inf", "inf"),
+    ("ibias", "inf", "'inf'"),
+    ("ibias", "1_0e-6", "'1_0e-6'"),
+    ("ibias", "true", "True"),
+    ("vrst", "-.inf", "-inf"),
+    ("vrst", "700mV", "'700mV'"),
+    ("follower.w", ".inf", "inf"),
+    ("follower.w", "2um", "'2um'"),
+    ("follower.l", ".nan", "nan"),
+    ("follower.l", "false", "False"),
+]
+
+
+@pytest.mark.parametrize("key, text, shown", REFUSED, ids=[f"{key}-{text}" for key, text, _ in REFUSED])
+def test_written_number_refused(stale_design, workdir, key, text, shown):
+    case = written_case(workdir, key, text)
+    where = {"ibias": "operating_point: ibias", "vrst": "operating_point: vrst"}.get(key, "device " + key.replace(".", ": "))
+    with pytest.raises(SpecError, match=rf"{re.escape(case.name)}: {where} must be a number, not {re.escape(shown)}$"):
+        size.run(case)
+    assert not stale_design.exists()
+
+
+COLUMNS_REFUSED = ["8.5", "8u", "0", "-8", ".nan", ".inf", "eight", "''", "true"]
+
+
+@pytest.mark.parametrize("text", COLUMNS_REFUSED)
+def test_columns_refused(stale_design, workdir, text):
+    with pytest.raises(SpecError, match=r"columns must be a positive whole number, not "):
+        size.run(written_case(workdir, "columns", text))
+    assert not stale_design.exists()
+
+
+def test_micrometre_sizes_take_no_spice_unit(stale_design, workdir):
+    # w is already in um, so 2u is 2e-6 um and no bin holds it
+    with pytest.raises(SpecError, match=r"device follower: sky130_fd_pr__nfet_03v3_nvt has no model bin for W 2e-06 um"):
+        size.run(written_case(workdir, "follower.w", "2u"))
+    assert not stale_design.exists()
+
+
+# the parser on its own
+PARSED = [
+    ("2e-6", 2e-6),
+    ("2E-6", 2e-6),
+    ("+2e-6", 2e-6),
+    ("-2e-6", -2e-6),
+    ("2e+0", 2.0),
+    ("1.3u", 1.3e-6),
+    ("1300n", 1.3e-6),
+    ("1.3U", 1.3e-6),
+    ("0.0013m", 1.3e-6),
+    ("1e3n", 1e-6),
+    ("1f", 1e-15),
+    ("1p", 1e-12),
+    ("1n", 1e-9),
+    ("1u", 1e-6),
+    ("1m", 1e-3),
+    ("1M", 1e-3),
+    ("1k", 1e3),
+    ("1K", 1e3),
+    ("1meg", 1e6),
+    ("1MEG", 1e6),
+    ("1Meg", 1e6),
+    ("2.5meg", 2.5e6),
+    (".5", 0.5),
+    ("5.", 5.0),
+    ("0", 0.0),
+    (2, 2.0),
+    (2.0, 2.0),
+    (1.3e-6, 1.3e-6),
+]
+
+
+@pytest.mark.parametrize("value, expected", PARSED, ids=[repr(value) for value, _ in PARSED])
+def test_number_parses(value, expected):
+    found = spec.number(value)
+    assert found == expected
+    assert type(found) is float
+
+
+NOT_NUMBERS = [
+    "", " ", "1.3x", "1.3uu", "1.3uA", "1.3 u", " 1.3u", "1.3u ", "1.3u\n", "1,3u", "1_0", "1.3g", "1.3t", "1.3a", "1mil",
+    "1megm", "1mmeg", "u", "meg", "e5", ".", ".e1", "1e", "1e1.5", "0x10", "1/2",
+    "nan", "NaN", "-nan", "inf", "-inf", "Infinity", "1e400", "1e308k", "1e" + "9" * 30,
+    float("nan"), float("-nan"), float("inf"), float("-inf"), 10 ** 400,
+    True, False, None, [1.0], {"w": 1.0},
+]
+
+
+@pytest.mark.parametrize("value", NOT_NUMBERS, ids=[repr(value)[:20] for value in NOT_NUMBERS])
+def test_number_refuses(value):
+    assert spec.number(value) is None
+
+
+def test_number_scale_order():
+    # meg and m share a letter, so each is checked against the other in both orders
+    assert spec.number("1meg") > spec.number("1k") > spec.number("1") > spec.number("1m") > spec.number("1u")
+    assert spec.number("1m") < spec.number("1meg")
+    assert spec.number("1.3u") != spec.number("1.3n")
+    assert spec.number("1.3n") < spec.number("1.3u")
+
+
+def test_number_keeps_tiny_values_finite():
+    assert spec.number("1e-400") == 0.0
+    assert math.isfinite(spec.number("1f"))

@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from . import design as design_file
-from . import layout, netlist, size, spec
+from . import kit, layout, netlist, size, spec
 
 DEFAULT_SPEC = "specs/readout_slice.yaml"
 
@@ -77,7 +77,7 @@ def command_fit(arguments):
         print(line + (f", {len(result['refused'])} fits refused" if result["refused"] else ""))
     for path in outcome.written.values():
         print(f"wrote {path}")
-    print(f"wall time {outcome.seconds:.1f} s")
+    print(f"{outcome.runs} ngspice runs, wall time {outcome.seconds:.1f} s")
     for message in outcome.refused:
         print(f"abbot-settle: fit refused: {message}", file=sys.stderr)
     return 1 if outcome.refused else 0
@@ -106,7 +106,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (spec.SpecError, design_file.DesignError, RuntimeError, OSError) as error:
+    except (spec.SpecError, design_file.DesignError, kit.KitError, RuntimeError, OSError) as error:
         print(f"abbot-settle: {error}", file=sys.stderr)
         return 1
 

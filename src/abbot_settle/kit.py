@@ -52,7 +52,11 @@ class Device:
 
 
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    root = os.environ.get("PDK_ROOT", "")
+    if not root.strip():
+        raise KitError(f"set PDK_ROOT to the folder that holds the {', '.join(sorted(KITS.values()))} kit "
+                       "(PDK_ROOT is unset or empty)")
+    return Path(root)
 
 
 def kit_path(kit):
@@ -68,10 +72,14 @@ def model_library(kit):
     return kit_path(kit) / "combined" / "sky130.lib.spice"
 
 
-@functools.cache
 def devices(kit):
     """Every subcircuit device of the kit, with the union of its model bins in um."""
-    root = kit_path(kit)
+    return _devices_under(kit, kit_path(kit))
+
+
+# cached by the kit's folder, so that PDK_ROOT is looked up and checked on every call
+@functools.cache
+def _devices_under(kit, root):
     found = {}
     for relative in MODEL_FILES:
         path = root / relative

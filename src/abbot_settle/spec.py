@@ -1,7 +1,10 @@
 """The design specification (YAML) and the locked limits file (TOML)."""
 
+import math
+import re
 import tomllib
 from dataclasses import dataclass, field
+from decimal import Decimal
 from pathlib import Path
 
 import yaml
@@ -13,6 +16,11 @@ ROLE_KIND = {role: "diode" if role == "photodiode" else "nfet" for role in ROLES
 TOP_KEYS = {"cell", "kit", "limits", "columns", "devices", "operating_point"}
 DEVICE_KEYS = {"model", "w", "l"}
 OPERATING_KEYS = {"vrst", "ibias"}
+
+# mantissa, exponent and at most one SPICE scale factor, with m for milli and meg for mega
+NUMBER = re.compile(r"(?P<mantissa>[+-]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+))(?:e(?P<exponent>[+-]?[0-9]+))?(?P<scale>meg|[fpnumk])?",
+                    re.IGNORECASE | re.ASCII)
+SCALES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6}
 
 
 class SpecError(ValueError):
@@ -70,23 +78,79 @@ def read_limits(path):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SpecError(f"{path}: not valid TOML: {error}") from None
-    try:
-        corners = [Corner(one["name"], one["process"], float(one["vdd"]), float(one["temp"])) for one in data["corner"]]
-        rows = {}
-        for one in data["spec"]:
-            rows[one["name"]] = Row(one["name"], one["figure"], one.get("min"), one.get("max"), one.get("unit", ""),
-                                    bool(one.get("stretch", False)), int(one.get("samples", 0)))
-    except (KeyError, TypeError, ValueError) as error:
-        raise SpecError(f"{path}: a corner or spec entry lacks {error}") from None
-    if not corners:
-        raise SpecError(f"{path}: no corner")
+
+    corners = []
+    for where, one in _entries(data, "corner", path):
+        _require(one, ("name", "process", "vdd", "temp"), where)
+        corners.append(Corner(str(one["name"]), str(one["process"]), _limit(one, "vdd", where), _limit(one, "temp", where)))
+
+    rows = {}
+    for where, one in _entries(data, "spec", path):
+        _require(one, ("name", "figure"), where)
+        for key in ("min", "max"):
+            if key in one:
+                _limit(one, key, where)
+        samples = one.get("samples", 0)
+        if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0:
+            raise SpecError(f"{where}: samples must be a whole number of at least 0, not {samples!r}")
+        name = str(one["name"])
+        rows[name] = Row(name, str(one["figure"]), one.get("min"), one.get("max"), one.get("unit", ""),
+                         bool(one.get("stretch", False)), samples)
+
     return Limits(path, data.get("kit", ""), corners, rows)
 
 
-def _number(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise SpecError(f"{where} must be a number, not {value!r}")
+def _entries(data, table, path):
+    entries = data.get(table)
+    if not entries:
+        raise SpecError(f"{path}: no [[{table}]] entry, and the limits file needs at least one")
+    if not isinstance(entries, list):
+        raise SpecError(f"{path}: {table} must be written as [[{table}]] tables")
+    for index, one in enumerate(entries, 1):
+        if not isinstance(one, dict):
+            raise SpecError(f"{path}: {table} {index} must be a table, not {one!r}")
+        name = one.get("name")
+        yield f"{path}: {table} {index}" + (f" ({name})" if isinstance(name, str) else ""), one
+
+
+def _require(entry, keys, where):
+    if missing := [key for key in keys if key not in entry]:
+        raise SpecError(f"{where} lacks {missing[0]!r}")
+
+
+def _limit(entry, key, where):
+    value = entry[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecError(f"{where}: {key} must be a number, not {value!r}")
     return float(value)
+
+
+def number(value):
+    """The value of a YAML number, or of a string such as 2e-6 or 1.3u; None for anything else."""
+    if isinstance(value, bool):
+        return None
+    if isinstance(value, (int, float)):
+        try:
+            result = float(value)
+        except OverflowError:
+            return None
+    elif isinstance(value, str) and (match := NUMBER.fullmatch(value)):
+        # scaled in decimal, so that 1.3u and 1300n give exactly the float of 1.3e-6
+        try:
+            exponent = int(match["exponent"] or 0) + SCALES.get((match["scale"] or "").lower(), 0)
+            result = float(Decimal(f"{match['mantissa']}e{exponent}"))
+        except (ValueError, ArithmeticError):
+            return None
+    else:
+        return None
+    return result if math.isfinite(result) else None
+
+
+def _number(value, where):
+    result = number(value)
+    if result is None:
+        raise SpecError(f"{where} must be a number, not {value!r}")
+    return result
 
 
 def read(path):
@@ -121,9 +185,10 @@ def read(path):
     if limits.kit and limits.kit != kit_name:
         raise SpecError(f"{path}: kit {kit_name!r} differs from the limits file's {limits.kit!r}")
 
-    columns = data["columns"]
-    if isinstance(columns, bool) or not isinstance(columns, int) or columns < 1:
-        raise SpecError(f"{path}: columns must be a positive whole number, not {columns!r}")
+    columns = number(data["columns"])
+    if columns is None or not columns.is_integer() or columns < 1:
+        raise SpecError(f"{path}: columns must be a positive whole number, not {data['columns']!r}")
+    columns = int(columns)
 
     devices = data["devices"]
     if not isinstance(devices, dict):
@@ -165,6 +230,6 @@ def read(path):
     if not 0 < vrst < vdd:
         raise SpecError(f"{path}: operating_point: vrst {vrst} V must lie between 0 and {vdd} V")
     if not 0 < ibias < 1e-3:
-        raise SpecError(f"{path}: operating_point: ibias {ibias} A must be positive and in amperes")
+        raise SpecError(f"{path}: operating_point: ibias {ibias} A must lie between 0 and 0.001 A (the value is in amperes)")
 
     return Spec(path, str(data["cell"]), kit_name, columns, checked, {"vrst": vrst, "ibias": ibias}, limits)

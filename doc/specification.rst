@@ -1,0 +1,171 @@
+Specification file
+==================
+
+The specification is the YAML file from which ``abbot-settle size`` builds the design file
+(specs/readout_slice.yaml for the readout slice). It names the cell, the process kit and the limits
+file, and it gives the model and size of every device of the slice and the operating point. Every key
+is checked before build/design/readout_slice.json is written. The first check that fails stops the
+tool with a message that names the file and the key, and a design file left by an earlier
+run is removed, so that no later stage reads a stale design.
+
+The kit's device models are read from ``$PDK_ROOT/sky130A/libs.tech``. PDK_ROOT must be set to the
+folder that holds the sky130A kit, and the tool stops with an error when it is unset or empty.
+
+Keys
+----
+
+Every key below must be present, and any other key is refused. A size or level is a number in one of
+the forms given under Numbers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Type
+     - Unit
+     - Check
+   * - cell
+     - text
+     -
+     - a cell name (a Python identifier, such as readout_slice)
+   * - kit
+     - text
+     -
+     - a kit the tool serves (sky130 only), installed at ``$PDK_ROOT/sky130A/libs.tech``
+   * - limits
+     - text
+     -
+     - path of the limits file, taken from the working directory unless it is absolute. The file must
+       exist and pass the checks under Limits file. When the limits file gives a kit, it must equal
+       the specification's kit.
+   * - columns
+     - number
+     -
+     - a whole number of at least 1
+   * - devices.ROLE.model
+     - text
+     -
+     - a subcircuit device of the kit's models_fet.spice or models_diodes.spice, of the kind the role
+       needs (see Roles)
+   * - devices.ROLE.w
+     - number
+     - um
+     - greater than 0. For a transistor, W and L must lie together in one model bin of the device,
+       with a tolerance of 1e-6 um on each bin edge.
+   * - devices.ROLE.l
+     - number
+     - um
+     - greater than 0, and in a model bin with W as above
+   * - operating_point.vrst
+     - number
+     - V
+     - 0 < vrst < the lowest vdd of the limits file's corners (both bounds excluded)
+   * - operating_point.ibias
+     - number
+     - A
+     - 0 < ibias < 0.001 (both bounds excluded)
+
+Roles
+-----
+
+``devices`` holds exactly these six roles, each a mapping of model, w and l.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - Device
+     - Model kind
+   * - follower
+     - source follower of the test pixel
+     - nfet
+   * - row_select
+     - row select switch of the test pixel
+     - nfet
+   * - reset
+     - reset switch of the test pixel
+     - nfet
+   * - photodiode
+     - photodiode of the test pixel
+     - diode
+   * - column_bias
+     - column bias source
+     - nfet
+   * - bias_reference
+     - diode-connected reference of the bias mirror
+     - nfet
+
+The kind is taken from the subcircuit name in the kit (a name with ``diode`` is a diode, one with
+``pfet`` a pfet, any other an nfet). A diode has no bin check, only the positive size.
+
+Limits file
+-----------
+
+The specification reads the limits file (TOML) for its kit, its corners and its rows. The file must
+hold at least one ``[[corner]]`` table and at least one ``[[spec]]`` table, and a failed check names
+the file, the table by its position and name (for example ``corner 2 (ss_hot)``) and the key.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Check
+   * - corner.name, corner.process
+     - present
+   * - corner.vdd, corner.temp
+     - present, and a finite TOML number
+   * - spec.name, spec.figure
+     - present
+   * - spec.min, spec.max
+     - a finite TOML number when given
+   * - spec.samples
+     - a whole number of at least 0 when given
+
+Numbers
+-------
+
+PyYAML reads a number with an exponent but no decimal point (``2e-6``) as text, and a SPICE value
+such as ``1.3u`` is text as well. The specification accepts both for every number, as a whole string
+made of a decimal mantissa with an optional sign, an optional exponent and at most one scale suffix.
+The suffix is read without regard to case, so ``M`` is milli, as in SPICE, and mega must be written
+``meg``. Any other text is refused with the message ``FILE: KEY must be a number, not VALUE``
+(``columns`` gives ``columns must be a positive whole number, not VALUE``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Written
+     - Read as
+   * - ``8``, ``0.7``, ``1.30e-6``
+     - YAML integer or float
+   * - ``2e-6``, ``2E-6``, ``2e0``
+     - mantissa and exponent
+   * - ``1.3u``, ``1300n``, ``0.0013m``, ``1e3n``
+     - mantissa, optional exponent and scale suffix
+
+.. list-table::
+   :header-rows: 1
+
+   * - Suffix
+     - Factor
+   * - f
+     - 1e-15
+   * - p
+     - 1e-12
+   * - n
+     - 1e-9
+   * - u
+     - 1e-6
+   * - m
+     - 1e-3
+   * - k
+     - 1e3
+   * - meg
+     - 1e6
+
+SPICE ignores letters that follow a scale factor, but the specification refuses them, so ``1.3uA``
+and ``700mV`` stop the tool. Other SPICE factors (g, t, mil), spaces, underscores, an empty value,
+NaN and infinity (as ``.nan`` and ``.inf`` or as text) and true or false are refused too. The
+suffix scales the number in the key's own unit, and w and l are in um, so ``w: 2u`` means 2e-6 um and
+fails the bin check. ``columns`` must come to a whole number, so ``8.0`` and ``8e0`` are read as 8 and
+``8.5`` is refused.

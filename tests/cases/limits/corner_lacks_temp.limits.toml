@@ -1,0 +1,20 @@
+# the second corner has no temperature
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.8
+
+[[spec]]
+name = "bias_current"
+figure = "transfer.ibias_ua"
+max = 1.5
+unit = "uA"

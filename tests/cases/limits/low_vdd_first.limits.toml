@@ -1,0 +1,21 @@
+# the lowest supply in the first corner
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "ss_low"
+process = "ss"
+vdd = 1.6
+temp = 85
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "bias_current"
+figure = "transfer.ibias_ua"
+max = 1.5
+unit = "uA"

@@ -1,0 +1,21 @@
+# limits locked for a kit other than the specification's
+kind = "analog"
+kit = "nokit"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.8
+temp = 85
+
+[[spec]]
+name = "bias_current"
+figure = "transfer.ibias_ua"
+max = 1.5
+unit = "uA"

@@ -2,7 +2,7 @@
 
 abbot-settle sizes the readout path of a 3T pixel on SKY130 and proves the result on a laid-out block, the readout slice. The slice holds eight columns, each with a test pixel (photodiode, reset, native source follower and row select) and a long-channel column bias source, mirrored from one diode-connected reference at the left edge. The 8:1 mux and the 1 pF sample capacitor are not laid out yet.
 
-The tool reads a specification (specs/readout_slice.yaml), writes the design file that holds every size and the operating point, and from it the schematic netlist and the Magic layout. The limits come from signoff/readout_slice.limits.toml, a locked copy that the tool reads and never restates.
+The tool reads a specification (specs/readout_slice.yaml, whose keys, checks and number forms such as `2e-6` and `1.3u` are given in doc/specification.rst), writes the design file that holds every size and the operating point, and from it the schematic netlist and the Magic layout. The limits come from signoff/readout_slice.limits.toml, a locked copy that the tool reads and never restates.
 
 ## Commands
 
@@ -26,7 +26,7 @@ The stages can be run alone once the package is installed with `pip install -e .
 
 ## Tools the project needs
 
-The machine provides Magic, netgen, ngspice, KLayout and the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`. The project does not install or change them.
+The machine provides Magic, netgen, ngspice, KLayout and the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`. The project does not install or change them. PDK_ROOT must be set to the folder that holds the sky130A kit; the tool stops with an error when it is unset.
 
 `signoff run signoff/readout_slice.toml` is the project's sign-off: DRC in KLayout and Magic, LVS with Magic and netgen, extraction, the specification's rows over the five corners and 40 mismatch samples, and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed items, all listed in signoff/pending with their reasons.
 
