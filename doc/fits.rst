@@ -6,7 +6,9 @@ parameters that the readout model and its prediction use. The decks are rendered
 templates in ``src/abbot_settle/fit/templates``. Each corner gets one deck at the design file's sizes and
 one for the follower grid, both of which include the kit's ``combined/sky130.lib.spice`` with the
 corner's section and run on one thread in their own folder under ``build/fit/runs``. ``abbot-settle
-fit`` writes ``build/fit/CORNER.json`` for every corner, with the sizes the fit was made at.
+fit`` writes ``build/fit/CORNER.json`` for every corner, with the sizes the fit was made at, and prints
+the number of ngspice runs it made, one per deck. That is two per corner with the grid and one with
+``--no-grid``.
 
 Parameters
 ----------
@@ -23,7 +25,7 @@ Parameters
      - Id against Vgs at source levels 0, 0.45 and 0.9 V, drain at VDD
      - Id = Kn (Vgs - vTF)^gamma from Ib to the current at the start of settling (the chain current with
        the pixel at VRST and the column at 0 V), tied to the sweep's Id and gm/Id at Ib; accepted when
-       gm/Id at Ib is within 5% and the residual within 0.4 (RMS of ln Id)
+       gm/Id at Ib is within 5%, the residual within 0.4 (RMS of ln Id) and gamma below 4
    * - eta
      - follower
      - the same three levels
@@ -54,14 +56,19 @@ Parameters
      - S_id = 4 k T g x (thermal factor) + K / f^af, with g = gm in saturation and gds in triode
 
 The grid fit covers the native follower at L 0.5 and 0.9 um and W 0.42, 1, 2 and 4 um, for the sizing
-search. A refused grid size is kept in the file with its message.
+search. Every grid size is fitted over the final fit's current range, from Ib to the chain current at the
+start of settling, and is refused when that chain current is refused. A refused grid size is kept in the
+file with its message, is listed with the corner's other refusals and makes ``abbot-settle fit`` exit
+non-zero.
 
 Results
 -------
 
-``abbot-settle fit`` at the sizes of specs/readout_slice.yaml (follower 2/0.5 um, row select 1/0.15 um,
-reset 0.42/0.5 um, bias and reference 2/4 um, Ib 1.30 uA, pixel 0.7 V). The run took 8.9 s on this
-machine's 8 cores. An earlier run of the same decks took 59.9 s with ``--workers 1``.
+The figures in this section come from ``abbot-settle size`` followed by ``abbot-settle fit --workers 2``
+in the project root, which wrote ``build/fit/CORNER.json`` for the five corners and their decks and
+sweeps under ``build/fit/runs``. The sizes are those of specs/readout_slice.yaml (follower 2/0.5 um, row
+select 1/0.15 um, reset 0.42/0.5 um, bias and reference 2/4 um, Ib 1.30 uA, pixel 0.7 V). The run made
+10 ngspice runs and took 37.2 s of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -122,10 +129,10 @@ machine's 8 cores. An earlier run of the same decks took 59.9 s with ``--workers
      - 7.67
 
 R_a is largest with the column at 0.9 V at every corner. The thermal factors at tt are 0.94 for the
-follower, 0.84 for the row select, 0.87 for the reset device and 2.24 for the bias source and the
-reference. The flicker corners at tt lie at 466 kHz for the follower, 6.2 kHz for the row select and
-105 kHz for the bias devices. The reset device carries no drain current at its operating point, so it
-shows no flicker term.
+follower, 0.84 for the row select, 0.87 for the reset device, 2.24 for the bias source and 2.23 for the
+reference. The flicker corners at tt lie at 466 kHz for the follower, 6.2 kHz for the row select,
+105 kHz for the bias source and 103 kHz for the reference. The reset device carries no drain current at
+its operating point, so it shows no flicker term.
 
 Refusals
 --------
@@ -134,17 +141,41 @@ The follower's gamma lies between 2.8 and 3.1, above the 1 < gamma <= 2 of Analy
 Circuit Delay, section 4. The fit searches that range first and goes past it only when no gamma there
 meets both limits, which is the case at every corner. The law is therefore reported with gamma as
 fitted, and the closed forms of the readout model cannot take it. The settling prediction, not built
-yet, is to integrate the chain-current table instead.
+yet, is to integrate the chain-current table instead. The search past the paper's range runs beyond the
+ceiling of 4, so a steeper law is refused rather than reported as gamma 4.
 
 At every corner the follower's lambda_f is refused. At tt and Ib its Id rises from 1.30 to 2.89 uA between Vds
 0.9 and 1.8 V, so a line through it crosses zero at a positive Vds (dId/dVds over Id is 1.33 to 1.40 /V at 0.9 V), which the
 form I0 (1 + lambda Vds) of section 3 cannot hold. The Id against Vgs sweeps are taken with the drain
 at VDD, so this drain dependence is already part of eta. The refusal is listed in signoff/pending.
 
-The current range matters at ff -40 C. Taken up to the follower's own current with its source at 0 V
-(340 uA), the residual was 0.432 and the fit was refused. Settling starts from the chain's current
-instead (264 uA), since the row select holds the follower's source above the column, and over that
-range the fit is accepted with 0.392, the closest of the five corners to the limit.
+Two grid sizes are refused in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Grid size
+     - Corners
+     - Reason
+   * - 4/0.5 um
+     - every corner
+     - best gamma 4.83 (tt), 4.95 (ss_hot), 4.59 (ff_cold), 4.70 (sf) and 4.97 (fs), at or beyond the
+       ceiling of 4, with a residual of 0.84 to 0.94 at gamma 2
+   * - 0.42/0.5 um
+     - ss_hot
+     - gm/Id at Ib off by -5.1% at gamma 1.67 and at gamma 2
+
+At tt and ss_hot the messages read::
+
+   follower 4/0.5 um at tt: residual 0.889 in ln Id from 1.3e-06 to 0.000213 A (limit 0.4) at gamma 2, and beyond 1 < gamma <= 2 the best gamma 4.83 lies at or beyond the ceiling 4
+   follower 0.42/0.5 um at ss_hot: gm/Id at Ib off by -5.1% (limit 5%) at gamma 1.67, and beyond 1 < gamma <= 2 gm/Id at Ib off by -5.1% (limit 5%) at gamma 2
+
+The current range matters at ff -40 C. At commit ed87132 the grid still took its range up to each
+follower's own current with the source at 0 V, and ``abbot-settle fit --workers 2`` at that commit
+refused the grid's 2/0.5 um at ff_cold with a residual of 0.432 up to 340 uA. Settling starts from the
+chain's current instead (264 uA), since the row select holds the follower's source above the column.
+Over that range, which the grid now shares with the final fit, the same device is accepted with 0.392,
+the closest of the five corners to the limit.
 
 Checks against a second calculation
 -----------------------------------

@@ -1,8 +1,8 @@
+import copy
 import json
 import math
 import os
 import shutil
-import time
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +11,7 @@ import pytest
 from abbot_settle import design as design_file
 from abbot_settle import kit, size, spec
 from abbot_settle.cli import main
+from abbot_settle import fit
 from abbot_settle.fit import fit_corner, run_fit, runner, sweeps
 from abbot_settle.fit.runner import Deck, RunError
 from conftest import LIMITS, ROOT
@@ -226,14 +227,31 @@ def tt_fit(tmp_path_factory):
         pytest.fail("ngspice is not on PATH, so the real tt sweeps cannot run")
     folder = tmp_path_factory.mktemp("fit")
     design = write_design(folder)
-    started = time.monotonic()
     outcome = run_fit(design, LIMITS, corners=["tt"], folder=folder / "fit", progress=None)
-    return outcome, time.monotonic() - started, folder / "fit"
+    return outcome, folder / "fit"
+
+
+def test_real_tt_fit_makes_one_run_per_deck(tt_fit):
+    outcome, _ = tt_fit
+    assert outcome.runs == 2
+
+
+def test_real_tt_grid_shares_the_final_range(tt_fit):
+    # The grid's 2/0.5 um is the design's follower, so over the same range it gets the same law. Its deck
+    # is another circuit, which moves the sweep a little, hence 0.1% and not rounding.
+    outcome, _ = tt_fit
+    result = outcome.results["tt"]
+    fitted = [entry for entry in result["grid"] if "error" not in entry]
+    assert fitted
+    for entry in fitted:
+        assert entry["current_range"] == result["follower"]["current_range"]
+    same = next(entry for entry in fitted if (entry["w"], entry["l"]) == (2.0, 0.5))
+    for key in ("kn", "vt0", "eta", "gamma", "residual", "gm_id_error"):
+        assert same[key] == pytest.approx(result["follower"][key], rel=1e-3)
 
 
 def test_real_tt_sweeps_make_sense(tt_fit):
-    outcome, seconds, _ = tt_fit
-    assert seconds < 60
+    outcome, _ = tt_fit
     data = outcome.sweeps["tt"]
     ib = 1.3e-6
 
@@ -278,7 +296,7 @@ def test_real_tt_sweeps_make_sense(tt_fit):
 
 
 def test_real_tt_fit_is_written(tt_fit):
-    outcome, _, folder = tt_fit
+    outcome, folder = tt_fit
     written = json.loads((folder / "tt.json").read_text())
     assert written["refused"] == outcome.refused
     for key in ("corner", "process", "temp", "vdd", "sizes", "ib", "vpix", "follower", "column_bias", "row_select",
@@ -289,9 +307,10 @@ def test_real_tt_fit_is_written(tt_fit):
 
 
 @pytest.mark.xfail(strict=True, reason="abbot-settle:miss:follower_lambda_f: the native follower's Id against Vds "
-                                       "has no I0 (1 + lambda Vds) form")
+                                       "has no I0 (1 + lambda Vds) form; abbot-settle:miss:follower_grid_w4_l0.5: "
+                                       "the grid's 4/0.5 um follower has its best gamma beyond the ceiling")
 def test_real_tt_fit_refuses_nothing(tt_fit):
-    outcome, _, folder = tt_fit
+    outcome, folder = tt_fit
     assert outcome.refused == []
     assert "lambda_f" in json.loads((folder / "tt.json").read_text())["follower"]
 
@@ -300,6 +319,7 @@ def test_real_ff_cold_follower_is_accepted(tmp_path):
     # the closest corner to the residual limit, once the range starts from the chain's current
     design = write_design(tmp_path)
     outcome = run_fit(design, LIMITS, corners=["ff_cold"], grid=False, folder=tmp_path / "fit", progress=None)
+    assert outcome.runs == 1
     assert not [message for message in outcome.refused if "residual" in message]
     follower = outcome.results["ff_cold"]["follower"]
     assert follower["residual"] < 0.4
@@ -328,3 +348,85 @@ def test_follower_is_not_fitted_without_its_chain_current():
     result, refused = fit_corner(corner, data, devices, point)
     assert "kn" not in result["follower"]
     assert any(message.startswith("follower at tt: not fitted") for message in refused)
+
+
+# the follower grid over the final fit's range, from the committed sweeps
+
+def committed_grid(data, below_ib=False):
+    grid = {(size["w"], size["l"]): copy.deepcopy(size["idvg"]) for size in data["grid"]}
+    if below_ib:
+        # the 2/0.9 um sweep scaled down a millionfold, so that it never reaches Ib
+        idvg = copy.deepcopy(grid[(2.0, 0.9)])
+        idvg["id"] = (np.asarray(idvg["id"]) * 1e-6).tolist()
+        grid[(4.0, 0.9)] = idvg
+    return grid
+
+
+def test_grid_range_is_the_final_fit_range():
+    corner, data, devices, point = committed_corner()
+    result, _ = fit_corner(corner, data, devices, point, committed_grid(data))
+    assert [(entry["w"], entry["l"]) for entry in result["grid"]] == [(0.42, 0.5), (2.0, 0.9)]
+    for entry in result["grid"]:
+        assert entry["current_range"][1] == result["follower"]["current_range"][1]
+
+
+def test_grid_refusal_is_listed():
+    corner, data, devices, point = committed_corner()
+    result, refused = fit_corner(corner, data, devices, point, committed_grid(data, below_ib=True))
+    entry = result["grid"][-1]
+    assert entry["error"].startswith("follower 4/0.9 um at tt: the sweep at source 0 V does not cross Ib")
+    assert entry["error"] in refused
+    assert "kn" not in entry
+
+
+def test_grid_is_not_fitted_without_its_chain_current():
+    corner, data, devices, point = committed_corner()
+    data["chain"]["i"][0][0] = float("nan")
+    result, refused = fit_corner(corner, data, devices, point, committed_grid(data))
+    assert len(result["grid"]) == 2
+    for entry in result["grid"]:
+        assert "kn" not in entry
+        assert entry["error"] in refused
+    assert "follower 0.42/0.5 um at tt: not fitted, since the chain current that sets its range was refused" in refused
+
+
+@pytest.fixture
+def stubbed_runs(workdir, monkeypatch):
+    """run_fit with the committed tt sweeps in place of ngspice, and a follower Id-Vds sweep on an exact line."""
+    write_design(workdir, design_file.DESIGN)
+    _, data, _, _ = committed_corner()
+    vds = np.asarray(data["follower_idvd"]["vds"])
+    data["follower_idvd"]["id"] = (1.3e-6 * (1 + 0.05 * vds)).tolist()
+    choice = {}
+    monkeypatch.setattr(runner, "run", lambda decks, **options: {deck.name: {} for deck in decks})
+    monkeypatch.setattr(sweeps, "final_sweeps", lambda *arguments: copy.deepcopy(data))
+    monkeypatch.setattr(sweeps, "grid_sweeps", lambda *arguments: committed_grid(data, choice["below_ib"]))
+    return choice
+
+
+@pytest.mark.parametrize("below_ib", [False, True])
+def test_grid_refusal_sets_the_fit_command_status(stubbed_runs, capsys, below_ib):
+    stubbed_runs["below_ib"] = below_ib
+    status = main(["fit", "--corner", "tt"])
+    printed = capsys.readouterr()
+    written = json.loads(Path("build/fit/tt.json").read_text())
+
+    assert "2 ngspice runs" in printed.out
+    if below_ib:
+        assert status == 1
+        assert len(written["refused"]) == 1
+        assert written["refused"][0].startswith("follower 4/0.9 um at tt: the sweep at source 0 V does not cross Ib")
+        assert f"abbot-settle: fit refused: {written['refused'][0]}" in printed.err
+        assert "grid 2 of 3 sizes fitted, 1 fits refused" in printed.out
+    else:
+        assert status == 0
+        assert written["refused"] == []
+        assert printed.err == ""
+
+
+def test_fit_without_grid_counts_one_run_per_corner(stubbed_runs):
+    stubbed_runs["below_ib"] = True
+    outcome = run_fit(corners=["tt", "sf"], grid=False, progress=None)
+    assert outcome.runs == 2
+    assert outcome.refused == []
+    assert all(result["grid"] == [] for result in outcome.results.values())

@@ -64,6 +64,20 @@ def test_steep_law_is_fitted_beyond_the_paper_and_flagged():
     assert fitted["gamma"] == pytest.approx(3.5, abs=0.01)
 
 
+@pytest.mark.parametrize("gamma, accepted", [(3.95, True), (4.05, False), (6.0, False), (12.0, False)])
+def test_fit_at_the_gamma_ceiling(gamma, accepted):
+    # an exact power law, so the least-squares gamma is the law's own
+    sweep = law_sweep(gamma=gamma, kn=1e-3)
+    if accepted:
+        fitted = fits.fit_follower(sweep, IB, VPIX, "ss_hot")
+        assert fitted["gamma"] == pytest.approx(gamma, abs=0.01)
+        assert fitted["gamma_beyond_paper"]
+        assert fitted["residual"] < 0.01
+    else:
+        refused(lambda: fits.fit_follower(sweep, IB, VPIX, "ss_hot", device="follower 4/0.5 um"),
+                "follower 4/0.5 um at ss_hot", "at or beyond the ceiling 4")
+
+
 def test_level_order_does_not_matter():
     sweep = law_sweep()
     backward = {"vs": sweep["vs"][::-1], "vg": sweep["vg"], "id": sweep["id"][::-1]}
@@ -215,6 +229,21 @@ def test_lambda_of_an_exact_line():
     assert fits.fit_lambda(vds, current, "tt", "column_bias", 0.3) == pytest.approx(0.05, rel=1e-6)
 
 
+@pytest.mark.parametrize("bend, accepted", [(0.019, True), (0.021, False)])
+def test_lambda_at_the_linearity_limit(bend, accepted):
+    # (+d, -d, -d, +d) at equally spaced Vds is orthogonal to a least-squares line, so the line stays
+    # 1.3 uA (1 + 0.05 Vds) and every residual is d; d over Id is largest at the second point, where it is bend
+    vds = np.array([0.3, 0.6, 0.9, 1.2])
+    line = 1.3e-6 * (1 + 0.05 * vds)
+    step = bend * line[1] / (1 + bend)
+    current = line + step * np.array([1.0, -1.0, -1.0, 1.0])
+    if accepted:
+        assert fits.fit_lambda(vds, current, "ss_hot", "column_bias", 0.3) == pytest.approx(0.05, rel=1e-9)
+    else:
+        refused(lambda: fits.fit_lambda(vds, current, "ss_hot", "column_bias", 0.3), "column_bias at ss_hot",
+                "departs from a line by 2.1% above 0.3 V", "limit 2%")
+
+
 def test_lambda_taken_in_triode_is_refused():
     vds, current = saturated()
     refused(lambda: fits.fit_lambda(vds, current, "tt", "column_bias", 0.05), "column_bias at tt", "line")
@@ -310,6 +339,16 @@ def test_chain_leakage_below_a_picoamp_is_kept():
     fits.check_chain(chain(i=[[1e-5, 1e-9, -5e-13], [5e-5, 1e-6, 0.0], [1e-4, 2e-5, 0.0]]), "tt")
 
 
+@pytest.mark.parametrize("leakage, accepted", [(-0.99e-12, True), (-1.01e-12, False)])
+def test_chain_at_the_leakage_limit(leakage, accepted):
+    table = chain(i=[[1e-5, 1e-9, 0.0], [5e-5, 1e-6, leakage], [1e-4, 2e-5, 0.0]])
+    if accepted:
+        assert fits.check_chain(table, "ss_hot")["i"][1][2] == leakage
+    else:
+        refused(lambda: fits.check_chain(table, "ss_hot"), "chain at ss_hot", "negative current -1.01e-12 A",
+                "vpix 0.35 V, vcol 1 V")
+
+
 @pytest.mark.parametrize("table, word", [
     (chain(i=[[1e-5, np.nan, 0.0], [5e-5, 1e-6, 0.0], [1e-4, 2e-5, 0.0]]), "NaN"),
     (chain(i=[[1e-5, 1e-9, -1e-9], [5e-5, 1e-6, 0.0], [1e-4, 2e-5, 0.0]]), "negative"),
@@ -350,6 +389,67 @@ def test_white_spectrum_has_no_flicker():
     found = fits.fit_noise(spectrum(flicker=0.0, region="triode"), 27, "tt", "reset")
     assert found["flicker_coefficient"] == 0.0
     assert found["corner_frequency_hz"] == 0.0
+
+
+def alternating(size):
+    return np.where(np.arange(size) % 2, 1.0, -1.0)
+
+
+@pytest.mark.parametrize("rise, accepted", [(1.099, True), (1.101, False)])
+def test_flat_spectrum_at_the_limit(rise, accepted):
+    # white everywhere but the lowest frequency, which sits rise times above it
+    entry = spectrum(flicker=0.0, region="triode")
+    entry["sid"][0] *= rise
+    if accepted:
+        found = fits.fit_noise(entry, 27, "ss_hot", "reset")
+        assert found["flicker_coefficient"] == 0.0
+        assert found["white"] == 5e-25
+    else:
+        refused(lambda: fits.fit_noise(entry, 27, "ss_hot", "reset"), "reset at ss_hot", "too little to fit")
+
+
+@pytest.mark.parametrize("rms, accepted", [(0.099, True), (0.101, False)])
+def test_white_level_at_the_fit_limit(rms, accepted):
+    # the top decade is exactly white, so the white level is exact, and the points below it alternate
+    # around it in ln S (the lowest one under it) with the given RMS over the whole spectrum
+    entry = spectrum(flicker=0.0, region="triode")
+    below = entry["f"] < entry["f"][-1] / 10
+    ripple = alternating(below.size) * below
+    ripple *= rms / np.sqrt(np.mean(ripple ** 2))
+    entry["sid"] = 5e-25 * np.exp(ripple)
+    if accepted:
+        found = fits.fit_noise(entry, 27, "ss_hot", "reset")
+        assert found["residual"] == pytest.approx(rms, rel=1e-9)
+        assert found["flicker_coefficient"] == 0.0
+    else:
+        refused(lambda: fits.fit_noise(entry, 27, "ss_hot", "reset"), "reset at ss_hot",
+                "a white level misses the spectrum by 0.101 in ln S", "limit 0.1")
+
+
+@pytest.mark.parametrize("rms, accepted", [(0.099, True), (0.101, False)])
+def test_flicker_fit_at_the_fit_limit(rms, accepted):
+    # An exact white plus 1/f spectrum times a ripple in ln S that is orthogonal to the derivatives of
+    # ln S in ln W, ln K and af. The true parameters then stay the least-squares answer, and the residual
+    # is the ripple's RMS.
+    white, flicker = 5e-25, 2e-19
+    entry = spectrum(white=white, flicker=flicker)
+    frequency = entry["f"]
+    law = white + flicker / frequency
+    part = flicker / frequency / law
+    derivatives = np.column_stack([white / law, part, -np.log(frequency) * part])
+    basis, _ = np.linalg.qr(derivatives)
+    ripple = alternating(frequency.size)
+    ripple -= basis @ (basis.T @ ripple)
+    ripple *= rms / np.sqrt(np.mean(ripple ** 2))
+    entry["sid"] = law * np.exp(ripple)
+    if accepted:
+        found = fits.fit_noise(entry, 27, "ss_hot", "follower")
+        assert found["residual"] == pytest.approx(rms, rel=1e-4)
+        assert found["flicker_coefficient"] == pytest.approx(flicker, rel=1e-3)
+        assert found["flicker_exponent"] == pytest.approx(1.0, abs=1e-4)
+    else:
+        refused(lambda: fits.fit_noise(entry, 27, "ss_hot", "follower"), "follower at ss_hot",
+                "white plus 1/f^af misses the spectrum by 0.101 in ln S", "limit 0.1")
 
 
 def test_spectrum_without_a_white_part_is_refused():

@@ -16,8 +16,10 @@ from .runner import RunError
 LIMITS = Path("signoff/readout_slice.limits.toml")
 FOLDER = Path("build/fit")
 
-# The bias source's lambda is taken above 0.25 V. Below it Id bends away from a line by more than 2%
-# at ss 85 C, where Vdsat is 0.17 V.
+# The bias source's lambda is taken at and above 0.25 V. In the ss_hot sweep of abbot-settle fit
+# (build/fit/runs/ss_hot/final/bias_idvd.txt), the corner that bends most, Id departs from its line by 1.2%
+# from 0.25 V, 1.8% from 0.22 V and 2.1% from 0.21 V, past the 2% limit. The device's Vdsat in the same
+# run is 0.168 V (noise_op.txt, at the slice's operating point).
 BIAS_VDS_MIN = 0.25
 
 
@@ -27,6 +29,7 @@ class Outcome:
     refused: list = field(default_factory=list)
     written: dict = field(default_factory=dict)
     sweeps: dict = field(default_factory=dict)
+    runs: int = 0
     seconds: float = 0.0
 
 
@@ -72,10 +75,19 @@ def _plain(value):
     return value
 
 
-def fit_corner(corner, data, devices, point):
-    """Every fit of one corner at the design's sizes; returns the result, partial where a fit was refused, and the refusals."""
+def settling_start(chain, vpix):
+    """Chain current with the pixel at vpix and the column at its lowest level."""
+    return float(np.interp(vpix, chain["vpix"], np.asarray(chain["i"])[:, 0]))
+
+
+def fit_corner(corner, data, devices, point, grid=None):
+    """Every fit of one corner at the design's sizes, and of the follower grid when its sweeps are given.
+
+    Returns the result, partial where a fit was refused, and the refusals, those of grid sizes included.
+    """
     ib, vpix = point["ibias"], point["vrst"]
     found, refused = {}, []
+    top = None
 
     def attempt(key, function, *arguments):
         try:
@@ -87,8 +99,7 @@ def fit_corner(corner, data, devices, point):
     # holds the follower's source above the column
     attempt("chain", check_chain, data["chain"], corner.name)
     if "chain" in found:
-        chain = found["chain"]
-        top = float(np.interp(vpix, chain["vpix"], np.asarray(chain["i"])[:, 0]))
+        top = settling_start(found["chain"], vpix)
         attempt("follower", fit_follower, data["follower_idvg"], ib, vpix, corner.name, "follower", top)
     else:
         refused.append(f"follower at {corner.name}: not fitted, since the chain current that sets its range was refused")
@@ -121,19 +132,31 @@ def fit_corner(corner, data, devices, point):
         result["follower"]["lambda_f"] = found["lambda_f"]
     if "lambda_i" in found:
         result["column_bias"]["lambda_i"] = found["lambda_i"]
+
+    result["grid"] = fit_grid(corner, grid or {}, point, top)
+    refused += [entry["error"] for entry in result["grid"] if "error" in entry]
     return result, refused
 
 
-def fit_grid(corner, data, point):
+def fit_grid(corner, data, point, top):
+    """The follower law of every grid size over the final fit's current range, from Ib to top.
+
+    With top None, since the chain current was refused, every size is refused.
+    """
     entries = []
     for (w, l), idvg in data.items():
+        device = f"follower {w:g}/{l:g} um"
+        if top is None:
+            entries.append({"w": w, "l": l, "error": f"{device} at {corner.name}: not fitted, since the chain "
+                                                     f"current that sets its range was refused"})
+            continue
         try:
-            fitted = fit_follower(idvg, point["ibias"], point["vrst"], corner.name, device=f"follower {w:g}/{l:g} um")
+            fitted = fit_follower(idvg, point["ibias"], point["vrst"], corner.name, device, top)
         except FitError as error:
             entries.append({"w": w, "l": l, "error": str(error)})
             continue
         entries.append({"w": w, "l": l, **{key: fitted[key] for key in
-                                           ("kn", "vt0", "eta", "gamma", "residual", "gm_id_error")}})
+                                           ("kn", "vt0", "eta", "gamma", "residual", "gm_id_error", "current_range")}})
     return entries
 
 
@@ -143,7 +166,8 @@ def run_fit(design_path=design_file.DESIGN, limits_path=LIMITS, corners=None, wo
 
     Every corner is written to folder/CORNER.json. A refused fit leaves its entry out of the file, is
     named in the file's "refused" list and in the outcome, and a later stage must refuse to use the corner
-    for what is missing.
+    for what is missing. A refused grid size stays in the grid with its message. The outcome counts the
+    ngspice runs, one per deck.
     """
     started = time.monotonic()
     workers = runner.worker_count(workers)
@@ -170,17 +194,16 @@ def run_fit(design_path=design_file.DESIGN, limits_path=LIMITS, corners=None, wo
     outputs = runner.run(decks.values(), workers=workers, progress=progress)
 
     # fits
-    outcome = Outcome()
+    outcome = Outcome(runs=len(outputs))
     for corner in chosen:
         deck = decks[(corner.name, "final")]
         data = sweeps.final_sweeps(deck, outputs[deck.name], corner, devices, point)
         outcome.sweeps[corner.name] = data
-        result, refused = fit_corner(corner, data, devices, point)
+        grid_data = None
         if grid:
             deck = decks[(corner.name, "grid")]
-            result["grid"] = fit_grid(corner, sweeps.grid_sweeps(deck, outputs[deck.name]), point)
-        else:
-            result["grid"] = []
+            grid_data = sweeps.grid_sweeps(deck, outputs[deck.name])
+        result, refused = fit_corner(corner, data, devices, point, grid_data)
         outcome.results[corner.name] = result
         result["refused"] = refused
         outcome.refused += refused

@@ -10,16 +10,19 @@ CELSIUS = 273.15
 GM_ID_LIMIT = 0.05
 
 # Settling is spent mostly in the tail near Ib, where the tie to the sweep's own Id and gm/Id holds the law.
-# With an RMS error r in ln Id over the range, the integrated settling time of the follower moved by at most
-# its gm/Id error plus 0.31 r (native follower from 0.42/0.5 to 2/0.9 um, gamma 1.5 to 4, tt, ss 85 C and
-# ff -40 C, column from 0 V). Of the 25% prediction row, 5% goes to the gm/Id limit and 8% is kept for the
-# quasi-static treatment, the access resistance and extraction, which leaves 12% and so r at most 0.4.
+# The limit rests on an estimate, not on a run kept in this repository: with an RMS error r in ln Id over
+# the range, the follower's integrated settling time is taken to move by at most its gm/Id error plus 0.31 r.
+# Of the 25% prediction row, 5% goes to the gm/Id limit and 8% is kept for the quasi-static treatment, the
+# access resistance and extraction, which leaves 12% and so r at most 0.4.
 RESIDUAL_LIMIT = 0.4
 
 GAMMA_PAPER = 2.0
 # a law steeper than this is no longer a power law in any useful sense
 GAMMA_CEILING = 4.0
 GAMMA_FLOOR = 1.0 + 1e-6
+# The search beyond the paper's range runs past the ceiling. Bounded at the ceiling, it would stop there
+# and hand a steeper law back as gamma 4.
+GAMMA_SEARCH = 2 * GAMMA_CEILING
 
 # points per level at which the residual is taken, spaced evenly in ln Id
 RESIDUAL_POINTS = 64
@@ -215,7 +218,8 @@ def fit_follower(idvg, ib, vpix, corner, device="follower", top=None):
     gamma is chosen by least squares in ln Id over the current range that settling visits, from Ib to top,
     the current at the start of settling (by default the follower's own at vg = vpix on the lowest source
     level, which overstates it where a row select drops voltage), first within 1 < gamma <= 2 and, only if no gamma
-    there meets the limits, up to GAMMA_CEILING (then gamma_beyond_paper is true).
+    there meets the limits, beyond it (then gamma_beyond_paper is true). A best gamma at or beyond
+    GAMMA_CEILING is refused.
     """
     if not isinstance(idvg, dict) or not {"vs", "vg", "id"} <= set(idvg):
         raise FitError(f"{where(device, corner)}: the Id-Vgs sweep needs vs, vg and id")
@@ -245,8 +249,11 @@ def fit_follower(idvg, ib, vpix, corner, device="follower", top=None):
 
     # gamma by least squares, beyond the paper's range only when the data demand it
     failures = []
-    for low, high in ((GAMMA_FLOOR, GAMMA_PAPER), (GAMMA_PAPER, GAMMA_CEILING)):
+    for low, high in ((GAMMA_FLOOR, GAMMA_PAPER), (GAMMA_PAPER, GAMMA_SEARCH)):
         gamma = float(minimize_scalar(residual, bounds=(low, high), method="bounded", options={"xatol": 1e-4}).x)
+        if failures and gamma >= GAMMA_CEILING:
+            raise FitError(f"{where(device, corner)}: {failures[0]}, and beyond 1 < gamma <= 2 the best gamma "
+                           f"{gamma:.3g} lies at or beyond the ceiling {GAMMA_CEILING:g}")
         kn, vtf, vt0, eta = _tied(vs, vgs_bias, gm_id, ib, gamma)
         try:
             fit_residual, error = check_power_law(vg, vs, current, ib, kn, vt0 + eta * vs, gamma, corner, device, top)
