@@ -22,7 +22,7 @@ stages:
 	$(ABBOT) netlist
 	$(ABBOT) layout
 
-# not part of slice yet: no later stage reads the fits, and the follower lambda_f is refused (signoff/pending)
+# not part of slice yet: no later stage reads the fits, and some are refused (signoff/pending)
 fit: $(STAMP)
 	$(ABBOT) size $(SPEC)
 	$(ABBOT) fit

@@ -26,7 +26,7 @@ The stages can be run alone once the package is installed with `pip install -e .
 
 ## Tools the project needs
 
-The machine provides Magic, netgen, ngspice, KLayout and the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`. The project does not install or change them. PDK_ROOT must be set to the folder that holds the sky130A kit; the tool stops with an error when it is unset.
+The machine provides Magic, netgen, ngspice, KLayout and the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`. The project does not install or change them. PDK_ROOT must be set to the folder that holds the sky130A kit, and the tool stops with an error when it is unset.
 
 `signoff run signoff/readout_slice.toml` is the project's sign-off: DRC in KLayout and Magic, LVS with Magic and netgen, extraction, the specification's rows over the five corners and 40 mismatch samples, and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed items, all listed in signoff/pending with their reasons.
 
@@ -46,7 +46,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 ## Device fits
 
-`abbot-settle fit` (or `make fit`) sweeps the follower, row select, reset, bias source and reference in ngspice at the five corners of the limits file, in parallel, one ngspice process and one thread per worker, and writes build/fit/CORNER.json with Kn, vT0, gamma, eta, lambda_i, R_a, capacitance per um, the chain-current table and the noise terms of each device, at the sizes of the design file, and a follower grid over both native L bins. It exits non-zero while any fit is refused. One is refused today: the follower's lambda_f at every corner, listed in signoff/pending and explained in doc/fits.rst. No later stage reads the fits yet, so `make slice` does not run them.
+`abbot-settle fit` (or `make fit`) sweeps the follower, row select, reset, bias source and reference in ngspice at the five corners of the limits file, in parallel, one ngspice process and one thread per worker, and writes build/fit/CORNER.json with Kn, vT0, gamma, eta, lambda_i, R_a, capacitance per um, the chain-current table and the noise terms of each device, at the sizes of the design file, and a follower grid over both native L bins. It exits non-zero while any fit is refused, grid sizes included, and prints each refusal and the number of ngspice runs it made. Three are refused today, each listed in signoff/pending and explained in doc/fits.rst: the follower's lambda_f at every corner, the grid's 4/0.5 um follower at every corner (best gamma beyond the ceiling of 4) and the grid's 0.42/0.5 um follower at ss_hot (gm/Id at Ib off by 5.1%). No later stage reads the fits yet, so `make slice` does not run them.
 
 ## Readout model
 
