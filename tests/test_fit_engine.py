@@ -11,7 +11,6 @@ import pytest
 from abbot_settle import design as design_file
 from abbot_settle import kit, size, spec
 from abbot_settle.cli import main
-from abbot_settle import fit
 from abbot_settle.fit import fit_corner, run_fit, runner, sweeps
 from abbot_settle.fit.runner import Deck, RunError
 from conftest import LIMITS, ROOT
