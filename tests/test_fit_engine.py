@@ -11,8 +11,9 @@ import pytest
 from abbot_settle import design as design_file
 from abbot_settle import kit, size, spec
 from abbot_settle.cli import main
-from abbot_settle.fit import fit_corner, run_fit, runner, sweeps
+from abbot_settle.fit import fit_corner, fits, load, run_fit, runner, store, sweeps, table
 from abbot_settle.fit.runner import Deck, RunError
+from abbot_settle.fit.store import StaleFit
 from conftest import LIMITS, ROOT
 
 SPEC = ROOT / "specs" / "readout_slice.yaml"
@@ -221,36 +222,61 @@ def test_hung_run_fails(tmp_path):
 
 
 @pytest.fixture(scope="module")
-def tt_fit(tmp_path_factory):
+def real_fit(tmp_path_factory):
+    """abbot-settle fit of every corner with the grid, as doc/fits.rst quotes it."""
     if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH, so the real tt sweeps cannot run")
+        pytest.fail("ngspice is not on PATH, so the real sweeps cannot run")
     folder = tmp_path_factory.mktemp("fit")
     design = write_design(folder)
-    outcome = run_fit(design, LIMITS, corners=["tt"], folder=folder / "fit", progress=None)
+    outcome = run_fit(design, LIMITS, folder=folder / "fit", progress=None)
     return outcome, folder / "fit"
 
 
-def test_real_tt_fit_makes_one_run_per_deck(tt_fit):
-    outcome, _ = tt_fit
-    assert outcome.runs == 2
+def test_real_fit_makes_one_run_per_deck(real_fit):
+    outcome, _ = real_fit
+    assert outcome.runs == 2 * len(spec.read_limits(LIMITS).corners)
 
 
-def test_real_tt_grid_shares_the_final_range(tt_fit):
-    # The grid's 2/0.5 um is the design's follower, so over the same range it gets the same law. Its deck
-    # is another circuit, which moves the sweep a little, hence 0.1% and not rounding.
-    outcome, _ = tt_fit
+def listed_misses():
+    rows = (ROOT / "signoff" / "pending").read_text().splitlines()
+    return {row.split()[0] for row in rows if row.startswith("abbot-settle:miss:")}
+
+
+def test_real_fit_refuses_only_listed_grid_sizes(real_fit):
+    # every refusal is a grid size with its own miss row, at any corner
+    outcome, _ = real_fit
+    for message in outcome.refused:
+        size = message.split(" at ")[0]
+        assert size.startswith("follower ") and size.endswith(" um"), message
+        w, l = size[len("follower "):-len(" um")].split("/")
+        assert f"abbot-settle:miss:follower_grid_w{w}_l{l}" in listed_misses(), message
+
+
+def test_real_results_table_is_the_one_the_documents_quote(real_fit):
+    outcome, _ = real_fit
+    assert outcome.table.read_text() == (ROOT / "doc" / "fit_results.rst").read_text(), (
+        "doc/fit_results.rst differs from the table of this run; copy build/fit/results.rst over it after "
+        "abbot-settle fit")
+
+
+def test_real_tt_grid_shares_the_final_regions(real_fit):
+    # The grid's 2/0.5 um is the design's follower, so it gets the same laws. Its deck is another circuit,
+    # which moves the sweep a little, hence 0.1% and not rounding.
+    outcome, _ = real_fit
     result = outcome.results["tt"]
     fitted = [entry for entry in result["grid"] if "error" not in entry]
     assert fitted
     for entry in fitted:
-        assert entry["current_range"] == result["follower"]["current_range"]
+        assert entry["strong_inversion"]["top"] == result["settling_start_current"]
     same = next(entry for entry in fitted if (entry["w"], entry["l"]) == (2.0, 0.5))
-    for key in ("kn", "vt0", "eta", "gamma", "residual", "gm_id_error"):
-        assert same[key] == pytest.approx(result["follower"][key], rel=1e-3)
+    for region, keys in (("weak_inversion", ("n", "specific_current", "vgs_at_ib")),
+                         ("strong_inversion", ("kn", "vt0", "eta", "gamma"))):
+        for key in keys:
+            assert same[region][key] == pytest.approx(result["follower"][region][key], rel=1e-3), key
 
 
-def test_real_tt_sweeps_make_sense(tt_fit):
-    outcome, _ = tt_fit
+def test_real_tt_sweeps_make_sense(real_fit):
+    outcome, _ = real_fit
     data = outcome.sweeps["tt"]
     ib = 1.3e-6
 
@@ -259,15 +285,23 @@ def test_real_tt_sweeps_make_sense(tt_fit):
     assert idvg["id"].shape == (3, sweeps.FOLLOWER_VG.points)
     gates = []
     for level, current in zip(idvg["vs"], idvg["id"]):
-        gate = np.interp(math.log(ib), np.log(current), idvg["vg"])
-        slope = np.gradient(np.log(current), idvg["vg"])
+        rising = current > 1e-11
+        gate = np.interp(math.log(ib), np.log(current[rising]), idvg["vg"][rising])
+        slope = np.gradient(np.log(current[rising]), idvg["vg"][rising])
         gates.append(gate - level)
-        assert 18 < np.interp(gate, idvg["vg"], slope) < 28
+        assert 18 < np.interp(gate, idvg["vg"][rising], slope) < 28
+        # the sweep starts at the leakage floor, below weak inversion
+        assert current[0] < ib * 1e-4
     assert -0.35 < gates[0] < -0.15
     assert gates[0] < gates[1] < gates[2]
 
-    idvd = data["follower_idvd"]
-    assert np.interp(1.8 - idvd["vs"], idvd["vds"], idvd["id"]) == pytest.approx(ib, rel=0.02)
+    # Id against Vds at each level, at the gates for Ib and for the start of settling
+    start = outcome.results["tt"]["settling_start_current"]
+    assert [(entry["vs"], entry["point"]) for entry in data["follower_idvd"]] == [
+        (level, point) for level in sweeps.SOURCE_LEVELS for point in sweeps.FOLLOWER_POINTS]
+    for entry in data["follower_idvd"]:
+        target = ib if entry["point"] == "settled" else start
+        assert np.interp(1.8 - entry["vs"], entry["vds"], entry["id"]) == pytest.approx(target, rel=0.02)
     bias = data["bias_idvd"]
     assert np.interp(0.5, bias["vds"], bias["id"]) == pytest.approx(ib, rel=0.01)
     assert 0.4 < bias["vg"] < 0.9
@@ -294,35 +328,109 @@ def test_real_tt_sweeps_make_sense(tt_fit):
     assert follower["sid"][0] > 100 * white
 
 
-def test_real_tt_fit_is_written(tt_fit):
-    outcome, folder = tt_fit
+def test_real_tt_fit_is_written(real_fit):
+    outcome, folder = real_fit
     written = json.loads((folder / "tt.json").read_text())
-    assert written["refused"] == outcome.refused
-    for key in ("corner", "process", "temp", "vdd", "sizes", "ib", "vpix", "follower", "column_bias", "row_select",
-                "capacitance", "chain", "noise", "grid"):
+    assert written["refused"] == [message for message in outcome.refused if " at tt:" in message]
+    for key in ("corner", "process", "temp", "vdd", "provenance", "ib", "vpix", "settling_start_current", "follower",
+                "column_bias", "row_select", "capacitance", "chain", "noise", "grid"):
         assert key in written
-    assert written["sizes"]["follower"] == {"w": 2.0, "l": 0.5}
+    assert written["provenance"]["sizes"]["follower"] == {"w": 2.0, "l": 0.5}
+    assert written["provenance"]["format"] == store.FORMAT
     assert len(written["grid"]) == len(sweeps.GRID_WIDTHS) * len(sweeps.GRID_LENGTHS)
+    assert not list(folder.glob("*.tmp"))
 
 
-@pytest.mark.xfail(strict=True, reason="abbot-settle:miss:follower_lambda_f: the native follower's Id against Vds "
-                                       "has no I0 (1 + lambda Vds) form; abbot-settle:miss:follower_grid_w4_l0.5: "
-                                       "the grid's 4/0.5 um follower has its best gamma beyond the ceiling")
-def test_real_tt_fit_refuses_nothing(tt_fit):
-    outcome, folder = tt_fit
+def test_real_tt_laws_hold_in_their_regions(real_fit):
+    outcome, _ = real_fit
+    follower = outcome.results["tt"]["follower"]
+    weak, strong = follower["weak_inversion"], follower["strong_inversion"]
+    assert abs(weak["worst_gm_id_error"]) <= fits.GM_ID_LIMIT
+    assert weak["worst_residual"] <= fits.LAW_RESIDUAL_LIMIT
+    # the body effect: the slope factor falls as the source rises
+    assert weak["n"][0] > weak["n"][1] > weak["n"][2] > 1
+    assert all(coefficient < 1 for coefficient in weak["ic_at_ib"])
+    assert strong["residual"] <= fits.LAW_RESIDUAL_LIMIT
+    assert strong["ic_low"] > 1
+    assert strong["eta"] > 0
+
+
+def test_real_tt_lambda_f_is_undefined_only_at_the_settled_point(real_fit):
+    outcome, _ = real_fit
+    entries = outcome.results["tt"]["follower"]["drain"]["lambda_f"]
+    assert len(entries) == len(sweeps.SOURCE_LEVELS) * len(sweeps.FOLLOWER_POINTS)
+    for entry in entries:
+        if entry["point"] == "settled":
+            assert entry["lambda_f"] is None
+            assert entry["undefined"]
+        else:
+            assert 0 < entry["lambda_f"] < 1
+            assert entry["window"][0] <= entry["vds"] <= entry["window"][1]
+
+
+@pytest.mark.xfail(strict=True, reason="abbot-settle:miss:follower_grid_w0.42_l0.9: at Ib the grid's 0.42/0.9 um "
+                                       "follower lies beyond moderate inversion, so its tail law is refused")
+def test_real_fit_refuses_nothing(real_fit):
+    outcome, _ = real_fit
     assert outcome.refused == []
-    assert "lambda_f" in json.loads((folder / "tt.json").read_text())["follower"]
 
 
-def test_real_ff_cold_follower_is_accepted(tmp_path):
-    # the closest corner to the residual limit, once the range starts from the chain's current
-    design = write_design(tmp_path)
-    outcome = run_fit(design, LIMITS, corners=["ff_cold"], grid=False, folder=tmp_path / "fit", progress=None)
-    assert outcome.runs == 1
-    assert not [message for message in outcome.refused if "residual" in message]
-    follower = outcome.results["ff_cold"]["follower"]
-    assert follower["residual"] < 0.4
-    assert follower["current_range"][1] < 3e-4
+def test_real_tt_results_table(real_fit):
+    outcome, folder = real_fit
+    text = outcome.table.read_text()
+    assert outcome.table == folder / "results.rst"
+    assert text.startswith(".. generated by abbot-settle fit")
+    assert "Made from 5 corners of readout_slice.limits.toml (tt, ss_hot, ff_cold, sf, fs) in 10 ngspice runs." in text
+    assert f"* {outcome.refused[0]}" in text
+    strong = outcome.results["tt"]["follower"]["strong_inversion"]
+    assert f"{strong['gamma']:.3f} (inside 1 to 2)" in text
+
+
+# a fit read by a later stage
+
+def test_fit_is_refused_at_other_sizes(real_fit, tmp_path):
+    _, folder = real_fit
+    corner = spec.read_limits(LIMITS).corners[0]
+    design = design_file.read(write_design(tmp_path))
+    load(corner, design, folder)
+    design["devices"]["follower"]["w"] = 4.0
+    with pytest.raises(StaleFit, match=r"tt\.json: .*made at other sizes: follower w 2 um in the file, 4 um"):
+        load(corner, design, folder)
+
+
+def test_fit_is_refused_after_a_sweep_changes(real_fit, tmp_path, monkeypatch):
+    _, folder = real_fit
+    corner = spec.read_limits(LIMITS).corners[0]
+    design = design_file.read(write_design(tmp_path))
+    monkeypatch.setattr(sweeps, "FOLLOWER_VG", sweeps.Sweep(-0.5, 1.8, 0.005))
+    with pytest.raises(StaleFit, match=r"deck final differs.*sweep follower_vg differs"):
+        load(corner, design, folder)
+
+
+def test_fit_is_refused_after_a_model_file_changes(real_fit, tmp_path, monkeypatch):
+    _, folder = real_fit
+    corner = spec.read_limits(LIMITS).corners[0]
+    design = design_file.read(write_design(tmp_path))
+    hashes = store.model_hashes
+
+    def edited(library, section):
+        found = hashes(library, section)
+        found["continuous/models_fet.spice"] = "0" * 64
+        return found
+
+    monkeypatch.setattr(store, "model_hashes", edited)
+    with pytest.raises(StaleFit, match="made from other model files: continuous/models_fet.spice changed"):
+        load(corner, design, folder)
+
+
+def test_fit_without_its_grid_is_refused_where_the_grid_is_needed(tmp_path):
+    design_path = write_design(tmp_path)
+    corner = next(one for one in spec.read_limits(LIMITS).corners if one.name == "ff_cold")
+    run_fit(design_path, LIMITS, corners=["ff_cold"], grid=False, folder=tmp_path / "fit", progress=None)
+    design = design_file.read(design_path)
+    load(corner, design, tmp_path / "fit", grid=False)
+    with pytest.raises(StaleFit, match="ff_cold.json"):
+        load(corner, design, tmp_path / "fit")
 
 
 def committed_corner():
@@ -334,22 +442,31 @@ def committed_corner():
     return corner, sweeps_case, devices, point
 
 
-def test_follower_range_starts_at_the_chain_current():
+def test_follower_range_ends_at_the_chain_current():
     corner, data, devices, point = committed_corner()
     result, _ = fit_corner(corner, data, devices, point)
     start = np.interp(point["vrst"], data["chain"]["vpix"], np.asarray(data["chain"]["i"])[:, 0])
-    assert result["follower"]["current_range"][1] == pytest.approx(start)
+    assert result["settling_start_current"] == pytest.approx(start)
+    assert result["follower"]["strong_inversion"]["top"] == pytest.approx(start)
 
 
 def test_follower_is_not_fitted_without_its_chain_current():
     corner, data, devices, point = committed_corner()
     data["chain"]["i"][0][0] = float("nan")
     result, refused = fit_corner(corner, data, devices, point)
-    assert "kn" not in result["follower"]
+    assert "weak_inversion" not in result["follower"]
     assert any(message.startswith("follower at tt: not fitted") for message in refused)
 
 
-# the follower grid over the final fit's range, from the committed sweeps
+def test_unreadable_drain_sweep_is_refused_and_the_rest_kept():
+    corner, data, devices, point = committed_corner()
+    data["follower_idvd"][0]["id"][3] = float("nan")
+    result, refused = fit_corner(corner, data, devices, point)
+    assert refused == ["follower (settled point, source 0 V) at tt: id holds NaN or infinity"]
+    assert len(result["follower"]["drain"]["lambda_f"]) == len(data["follower_idvd"]) - 1
+
+
+# the follower grid, from the committed sweeps
 
 def committed_grid(data, below_ib=False):
     grid = {(size["w"], size["l"]): copy.deepcopy(size["idvg"]) for size in data["grid"]}
@@ -361,12 +478,12 @@ def committed_grid(data, below_ib=False):
     return grid
 
 
-def test_grid_range_is_the_final_fit_range():
+def test_grid_range_ends_at_the_final_fit_top():
     corner, data, devices, point = committed_corner()
     result, _ = fit_corner(corner, data, devices, point, committed_grid(data))
     assert [(entry["w"], entry["l"]) for entry in result["grid"]] == [(0.42, 0.5), (2.0, 0.9)]
     for entry in result["grid"]:
-        assert entry["current_range"][1] == result["follower"]["current_range"][1]
+        assert entry["strong_inversion"]["top"] == result["settling_start_current"]
 
 
 def test_grid_refusal_is_listed():
@@ -375,7 +492,7 @@ def test_grid_refusal_is_listed():
     entry = result["grid"][-1]
     assert entry["error"].startswith("follower 4/0.9 um at tt: the sweep at source 0 V does not cross Ib")
     assert entry["error"] in refused
-    assert "kn" not in entry
+    assert "weak_inversion" not in entry
 
 
 def test_grid_is_not_fitted_without_its_chain_current():
@@ -384,18 +501,16 @@ def test_grid_is_not_fitted_without_its_chain_current():
     result, refused = fit_corner(corner, data, devices, point, committed_grid(data))
     assert len(result["grid"]) == 2
     for entry in result["grid"]:
-        assert "kn" not in entry
+        assert "weak_inversion" not in entry
         assert entry["error"] in refused
     assert "follower 0.42/0.5 um at tt: not fitted, since the chain current that sets its range was refused" in refused
 
 
 @pytest.fixture
 def stubbed_runs(workdir, monkeypatch):
-    """run_fit with the committed tt sweeps in place of ngspice, and a follower Id-Vds sweep on an exact line."""
+    """run_fit with the committed tt sweeps in place of ngspice."""
     write_design(workdir, design_file.DESIGN)
     _, data, _, _ = committed_corner()
-    vds = np.asarray(data["follower_idvd"]["vds"])
-    data["follower_idvd"]["id"] = (1.3e-6 * (1 + 0.05 * vds)).tolist()
     choice = {}
     monkeypatch.setattr(runner, "run", lambda decks, **options: {deck.name: {} for deck in decks})
     monkeypatch.setattr(sweeps, "final_sweeps", lambda *arguments: copy.deepcopy(data))
@@ -429,3 +544,17 @@ def test_fit_without_grid_counts_one_run_per_corner(stubbed_runs):
     assert outcome.runs == 2
     assert outcome.refused == []
     assert all(result["grid"] == [] for result in outcome.results.values())
+
+
+def test_results_table_names_each_refusal():
+    corner, data, devices, point = committed_corner()
+    data["chain"]["i"][0][0] = float("nan")
+    result, refused = fit_corner(corner, data, devices, point, committed_grid(data))
+    result["refused"] = refused
+    text = table.render({"tt": result}, spec.read_limits(LIMITS), 2)
+
+    assert "Made from 1 corners of readout_slice.limits.toml (tt) in 2 ngspice runs." in text
+    assert "   * - tt\n     - refused\n" in text
+    for message in refused:
+        assert f"* {message}" in text
+    assert "(limit 5%)" in text and "(limit 0.02)" in text and "(limit 0.1)" in text

@@ -1,275 +1,677 @@
-import json
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from abbot_settle.fit import fits
-from abbot_settle.fit.fits import FitError
+from abbot_settle.fit.fits import FitError, NoLine
 
-CASES = Path(__file__).resolve().parent / "cases" / "fit"
-HAND = json.loads((CASES / "hand_points.json").read_text())
 IB = 1.3e-6
-VPIX = 0.7
-LEVELS = (0.2, 0.5, 0.8)
+TEMP = 27
+UT = fits.thermal_voltage(TEMP)
+TOP = 2e-4
+LEVELS = (0.0, 0.45, 0.9)
+# slope factor and inversion coefficient at Ib of each level
+TAILS = ((1.59, 0.08), (1.50, 0.11), (1.45, 0.15))
+GATE = np.arange(-1.0, 1.8 + 1e-9, 0.002)
+# the tail law gives way to the power law at this inversion coefficient, above 3 Ib at every level
+JOINT = 0.5
 FOUR_KT = 4 * fits.BOLTZMANN * (27 + fits.CELSIUS)
 
 
-def law_sweep(gamma=1.6, kn=1e-4, vt0=-0.3, eta=0.15, levels=LEVELS, step=0.002):
-    vg = np.arange(-1.0, 1.8 + step / 2, step)
-    rows = [kn * np.clip(vg - level - (vt0 + eta * level), 0, None) ** gamma + 1e-15 for level in levels]
-    return {"vs": list(levels), "vg": vg, "id": np.array(rows)}
-
-
-def slope_sweep(gm_id, gamma=2.0, levels=LEVELS, step=0.002):
-    """Each level an exact power law through Ib with its own gm/Id there, Vgs at Ib linear in the level."""
-    vg = np.arange(-1.0, 1.8 + step / 2, step)
-    rows = []
-    for level, slope in zip(levels, gm_id):
-        overdrive = gamma / slope
-        vgs_bias = -0.2 + 0.15 * level
-        rows.append(IB * np.clip((vg - level - vgs_bias) / overdrive + 1, 0, None) ** gamma + 1e-15)
-    return {"vs": list(levels), "vg": vg, "id": np.array(rows)}
-
-
-def refused(call, *words):
-    with pytest.raises(FitError) as caught:
+def refused(call, *words, error=FitError):
+    with pytest.raises(error) as caught:
         call()
     for word in words:
         assert word in str(caught.value)
     return str(caught.value)
 
 
-# follower power law
-
-def test_exact_power_law_is_recovered():
-    fitted = fits.fit_follower(law_sweep(), IB, VPIX, "tt")
-
-    assert fitted["gamma"] == pytest.approx(1.6, abs=2e-3)
-    assert fitted["kn"] == pytest.approx(1e-4, rel=0.01)
-    assert fitted["vt0"] == pytest.approx(-0.3, abs=1e-3)
-    assert fitted["eta"] == pytest.approx(0.15, abs=1e-3)
-    assert fitted["residual"] < 0.01
-    assert abs(fitted["gm_id_error"]) < 1e-3
-    assert not fitted["gamma_beyond_paper"]
-    top = 1e-4 * (VPIX - 0.2 + 0.3 - 0.15 * 0.2) ** 1.6
-    assert fitted["current_range"] == pytest.approx([IB, top], rel=1e-3)
+def charge_at(coefficient):
+    return (math.sqrt(1 + 4 * coefficient) - 1) / 2
 
 
-def test_steep_law_is_fitted_beyond_the_paper_and_flagged():
-    fitted = fits.fit_follower(law_sweep(gamma=3.5, kn=1e-3), IB, VPIX, "tt")
-
-    assert fitted["gamma_beyond_paper"]
-    assert fitted["gamma"] == pytest.approx(3.5, abs=0.01)
+def power_law(gamma=1.1, kn=None, vt0=-0.35, eta=0.15):
+    return {"kn": kn or 3e-4 / 0.6 ** gamma, "vt0": vt0, "eta": eta, "gamma": gamma}
 
 
-@pytest.mark.parametrize("gamma, accepted", [(3.95, True), (4.05, False), (6.0, False), (12.0, False)])
-def test_fit_at_the_gamma_ceiling(gamma, accepted):
-    # an exact power law, so the least-squares gamma is the law's own
-    sweep = law_sweep(gamma=gamma, kn=1e-3)
-    if accepted:
-        fitted = fits.fit_follower(sweep, IB, VPIX, "ss_hot")
-        assert fitted["gamma"] == pytest.approx(gamma, abs=0.01)
-        assert fitted["gamma_beyond_paper"]
-        assert fitted["residual"] < 0.01
-    else:
-        refused(lambda: fits.fit_follower(sweep, IB, VPIX, "ss_hot", device="follower 4/0.5 um"),
-                "follower 4/0.5 um at ss_hot", "at or beyond the ceiling 4")
+def tail_gate(log_current, vgs_ib, n, specific):
+    """Vgs of the tail law at ln Id."""
+    q = (np.sqrt(1 + 4 * np.exp(log_current) / specific) - 1) / 2
+    at_ib = charge_at(IB / specific)
+    return vgs_ib + n * UT * (2 * q + np.log(q) - 2 * at_ib - math.log(at_ib))
+
+
+def power_gate(log_current, power, level):
+    vtf = power["vt0"] + power["eta"] * level
+    return vtf + (np.exp(log_current) / power["kn"]) ** (1 / power["gamma"])
+
+
+def follower_sweep(power=None, tails=TAILS, gate=GATE):
+    """Each level the tail law up to IC JOINT and the power law above, with Vgs at Ib set where the two meet."""
+    power = power or power_law()
+    rows, at_ib = [], []
+    for level, (n, coefficient) in zip(LEVELS, tails):
+        specific = IB / coefficient
+        joint = math.log(JOINT * specific)
+        vgs_ib = float(power_gate(joint, power, level) - tail_gate(joint, 0.0, n, specific))
+        vgs = gate - level
+        below = vgs < power_gate(joint, power, level)
+        tail = fits.tail_current(np.where(below, vgs, vgs_ib), vgs_ib, IB, n, specific, UT)
+        overdrive = np.clip(vgs - power["vt0"] - power["eta"] * level, 1e-30, None)
+        rows.append(np.where(below, tail, power["kn"] * overdrive ** power["gamma"]))
+        at_ib.append(vgs_ib)
+    return {"vs": list(LEVELS), "vg": gate, "id": np.array(rows)}, at_ib
+
+
+def reversed_levels(sweep):
+    return {"vs": sweep["vs"][::-1], "vg": sweep["vg"], "id": sweep["id"][::-1]}
+
+
+def reshape(sweep, index, log_current, vgs):
+    """Id of one level replaced over the given Vgs, which rises with the given ln Id."""
+    gate = sweep["vg"] - sweep["vs"][index]
+    inside = (gate > vgs[0]) & (gate < vgs[-1])
+    sweep["id"][index][inside] = np.exp(np.interp(gate[inside], vgs, log_current))
+
+
+def ripple(samples, inverse, columns, shapes, target):
+    """Coefficients of a ripple r over the shapes in ln Id, with the sweep at inverse(ln Id + r).
+
+    The law then misses the sweep by exactly r at the samples. r is made orthogonal there to the law's
+    derivatives in its parameters, so that the true parameters stay the least-squares answer, and its RMS
+    is the target.
+    """
+    basis = shapes(samples)
+    offset = np.zeros(samples.size)
+    for _ in range(5):
+        direction = np.linalg.svd(columns(inverse(samples + offset)).T @ basis)[2][-1]
+        direction *= np.sign(direction[np.argmax(np.abs(direction))])
+        coefficients = direction * target / np.sqrt(np.mean((basis @ direction) ** 2))
+        offset = basis @ coefficients
+    return coefficients
+
+
+def tail_columns(vgs_ib, n, specific):
+    def columns(vgs):
+        def log_law(scale_n, scale_specific):
+            return np.log(fits.tail_current(vgs, vgs_ib, IB, n * scale_n, specific * scale_specific, UT))
+        step = 1e-6
+        return np.stack([(log_law(math.exp(step), 1) - log_law(math.exp(-step), 1)) / (2 * step),
+                         (log_law(1, math.exp(step)) - log_law(1, math.exp(-step))) / (2 * step)], axis=-1)
+    return columns
+
+
+def power_columns(power, level):
+    def columns(vgs):
+        overdrive = vgs - power["vt0"] - power["eta"] * level
+        gamma = power["gamma"]
+        return np.stack([np.ones_like(overdrive), -gamma / overdrive, np.log(overdrive)], axis=-1)
+    return columns
+
+
+def tail_shapes(log_current):
+    # zero with zero slope at Ib, so Vgs and gm/Id at Ib are those of the law
+    t = (np.asarray(log_current) - math.log(IB)) / math.log(fits.TAIL_SPAN)
+    base = np.where(np.abs(t) <= 1, t * t * (1 - t * t), 0.0)
+    return np.stack([base, base * t, base * t * t], axis=-1)
+
+
+def sine_shapes(low, high):
+    def shapes(log_current):
+        t = (np.asarray(log_current) - low) / (high - low)
+        inside = (t >= 0) & (t <= 1)
+        return np.stack([np.where(inside, np.sin(k * np.pi * t), 0.0) for k in range(1, 5)], axis=-1)
+    return shapes
+
+
+def weak_rippled(residuals):
+    """The follower sweep with the tail law missing each level by the given RMS in ln Id over Ib / 3 to 3 Ib."""
+    sweep, at_ib = follower_sweep()
+    samples = np.linspace(math.log(IB / fits.TAIL_SPAN), math.log(IB * fits.TAIL_SPAN), fits.LAW_POINTS)
+    for index, (target, (n, coefficient), vgs_ib) in enumerate(zip(residuals, TAILS, at_ib)):
+        if target:
+            specific = IB / coefficient
+            inverse = lambda log_current: tail_gate(log_current, vgs_ib, n, specific)
+            found = ripple(samples, inverse, tail_columns(vgs_ib, n, specific), tail_shapes, target)
+            dense = np.linspace(samples[0], samples[-1], 4001)
+            reshape(sweep, index, dense, inverse(dense + tail_shapes(dense) @ found))
+    return sweep
+
+
+def strong_rippled(targets, power, tails=TAILS, top=TOP, high=None, gate=GATE):
+    """The follower sweep with the power law missing each level by the given RMS in ln Id over IC 1 to top.
+
+    The ripple lies between IC 1 and IC high, or top.
+    """
+    sweep, _ = follower_sweep(power, tails, gate)
+    for index, (target, level, (_, coefficient)) in enumerate(zip(targets, LEVELS, tails)):
+        if target:
+            specific = IB / coefficient
+            low = math.log(specific)
+            samples = np.linspace(low, math.log(top), fits.LAW_POINTS)
+            shapes = sine_shapes(low, math.log(high * specific) if high else math.log(top))
+            inverse = lambda log_current: power_gate(log_current, power, level)
+            found = ripple(samples, inverse, power_columns(power, level), shapes, target)
+            dense = np.linspace(low, math.log(top), 4001)
+            vgs = inverse(dense + shapes(dense) @ found)
+            assert np.all(np.diff(vgs) > 0)
+            reshape(sweep, index, dense, vgs)
+    return sweep
+
+
+def gm_id_shifted(errors):
+    """The follower sweep with a local change of slope at Ib that moves the law's gm/Id error to each given value."""
+    sweep, at_ib = follower_sweep()
+    width = 0.01
+    for index, (error, level, (n, coefficient), vgs_ib) in enumerate(zip(errors, LEVELS, TAILS, at_ib)):
+        # x (1 - 2 x^2 / 3 w^2) exp(-x^2 / w^2) has slope 1 at Ib and no first moment, so the fitted n holds
+        x = sweep["vg"] - level - vgs_ib
+        bump = x * (1 - 2 * x * x / (3 * width * width)) * np.exp(-(x / width) ** 2)
+        law = 1 / (n * UT * (1 + charge_at(coefficient)))
+        sweep["id"][index] *= np.exp(-law * error / (1 + error) * bump)
+    return sweep
+
+
+# follower in weak inversion
+
+def test_exact_tail_law_is_recovered():
+    sweep, at_ib = follower_sweep()
+    fitted = fits.fit_weak_inversion(sweep, IB, TEMP, "tt")
+
+    assert fitted["vs"] == list(LEVELS)
+    assert fitted["n"] == pytest.approx([n for n, _ in TAILS], rel=1e-5)
+    assert fitted["specific_current"] == pytest.approx([IB / ic for _, ic in TAILS], rel=1e-5)
+    assert fitted["ic_at_ib"] == pytest.approx([ic for _, ic in TAILS], rel=1e-5)
+    assert fitted["vgs_at_ib"] == pytest.approx(at_ib, abs=1e-8)
+    laws = [1 / (n * UT * (1 + charge_at(ic))) for n, ic in TAILS]
+    assert fitted["gm_id_at_ib"] == pytest.approx(laws, rel=1e-5)
+    assert abs(fitted["worst_gm_id_error"]) < 1e-5
+    assert fitted["worst_residual"] < 1e-5
+    assert fitted["window"] == pytest.approx([IB / 3, 3 * IB])
 
 
 def test_level_order_does_not_matter():
-    sweep = law_sweep()
-    backward = {"vs": sweep["vs"][::-1], "vg": sweep["vg"], "id": sweep["id"][::-1]}
+    sweep, _ = follower_sweep()
+    forward = fits.fit_weak_inversion(sweep, IB, TEMP, "tt")
+    backward = fits.fit_weak_inversion(reversed_levels(sweep), IB, TEMP, "tt")
 
-    forward = fits.fit_follower(sweep, IB, VPIX, "tt")
-    reverse = fits.fit_follower(backward, IB, VPIX, "tt")
-    for key in ("kn", "vt0", "eta", "gamma", "residual", "gm_id_error"):
-        assert reverse[key] == pytest.approx(forward[key], rel=1e-9, abs=1e-12)
+    assert backward["vs"] == list(LEVELS)
+    for key in ("n", "specific_current", "vgs_at_ib", "gm_id_error", "residual"):
+        assert backward[key] == pytest.approx(forward[key], rel=1e-9, abs=1e-12)
 
 
-@pytest.mark.parametrize("error, accepted", [(0.051, False), (0.049, True)])
-def test_fit_at_the_gm_id_limit(error, accepted):
-    # with one common law the best worst error over two slopes g and r g is (r - 1) / (r + 1)
-    ratio = (1 + error) / (1 - error)
-    sweep = slope_sweep([20.0, 20.0 * math.sqrt(ratio), 20.0 * ratio])
+def test_thermal_voltage_at_27_c():
+    assert fits.thermal_voltage(27) == pytest.approx(0.025865, rel=1e-4)
+
+
+@pytest.mark.parametrize("error, accepted", [(0.049, True), (0.051, False), (-0.049, True), (-0.051, False)])
+def test_weak_fit_at_the_gm_id_limit(error, accepted):
+    sweep = gm_id_shifted([0.0, error, 0.0])
     if accepted:
-        fitted = fits.fit_follower(sweep, IB, VPIX, "ss_hot")
-        assert abs(fitted["gm_id_error"]) == pytest.approx(error, abs=5e-4)
+        fitted = fits.fit_weak_inversion(sweep, IB, TEMP, "ss_hot")
+        assert fitted["worst_gm_id_error"] == pytest.approx(error, abs=1e-4)
+        assert fitted["worst_residual"] < 0.002
     else:
-        refused(lambda: fits.fit_follower(sweep, IB, VPIX, "ss_hot"), "follower at ss_hot", "gm/Id at Ib off by",
-                "limit 5%")
+        refused(lambda: fits.fit_weak_inversion(sweep, IB, TEMP, "ss_hot", device="follower 2/0.5 um"),
+                "follower 2/0.5 um at ss_hot", f"tail law's gm/Id at Ib is off by {100 * error:.1f}% at source 0.45 V",
+                "(limit 5%)")
 
 
-def test_fit_past_the_residual_limit_names_device_and_corner():
-    # an exponential over three decades is no power law with gamma up to 4
-    vg = np.arange(-1.0, 1.8, 0.002)
-    rows = [IB * np.exp(np.clip((vg - level - 0.1 * level) * 25, -40, 7.5)) for level in LEVELS]
-    sweep = {"vs": list(LEVELS), "vg": vg, "id": np.array(rows)}
-
-    refused(lambda: fits.fit_follower(sweep, IB, 0.6, "ff_cold", device="follower 2/0.5 um"),
-            "follower 2/0.5 um at ff_cold", "residual", "limit 0.4")
-
-
-def check(sweep, kn, vtf, gamma, corner="tt", top=60 * IB):
-    return fits.check_power_law(sweep["vg"], sweep["vs"], sweep["id"], IB, kn, vtf, gamma, corner, "follower", top)
+@pytest.mark.parametrize("errors, worst", [
+    ((0.02, -0.04, 0.0), -0.04), ((-0.04, 0.02, 0.0), -0.04), ((0.04, -0.02, 0.0), 0.04), ((-0.02, 0.04, 0.0), 0.04),
+])
+def test_worst_gm_id_error_in_either_order(errors, worst):
+    fitted = fits.fit_weak_inversion(gm_id_shifted(errors), IB, TEMP, "tt")
+    assert fitted["worst_gm_id_error"] == pytest.approx(worst, abs=1e-4)
+    assert fitted["gm_id_error"][:2] == pytest.approx(errors[:2], abs=1e-4)
 
 
-def true_thresholds(vt0=-0.3, eta=0.15):
-    return [vt0 + eta * level for level in LEVELS]
+@pytest.mark.parametrize("errors, level", [((0.03, -0.051, 0.0), "0.45"), ((-0.051, 0.03, 0.0), "0")])
+def test_gm_id_refusal_names_the_worst_level_in_either_order(errors, level):
+    refused(lambda: fits.fit_weak_inversion(gm_id_shifted(errors), IB, TEMP, "tt"),
+            f"off by -5.1% at source {level} V")
 
 
-@pytest.mark.parametrize("shift, accepted", [(0.401, False), (0.399, True), (-0.401, False), (-0.399, True)])
-def test_check_at_the_residual_limit(shift, accepted):
-    # a scaled kn moves ln Id by the same amount everywhere and leaves gm/Id alone
-    sweep = law_sweep()
+@pytest.mark.parametrize("residual, accepted", [(0.019, True), (0.021, False)])
+def test_weak_fit_at_the_residual_limit(residual, accepted):
+    sweep = weak_rippled([0.0, residual, 0.0])
     if accepted:
-        residual, error = check(sweep, 1e-4 * math.exp(shift), true_thresholds(), 1.6)
-        assert residual == pytest.approx(abs(shift), abs=1e-4)
-        assert abs(error) < 1e-3
+        fitted = fits.fit_weak_inversion(sweep, IB, TEMP, "ff_cold")
+        assert fitted["worst_residual"] == pytest.approx(residual, abs=5e-5)
+        assert fitted["residual"][1] == fitted["worst_residual"]
+        assert abs(fitted["worst_gm_id_error"]) < 1e-3
     else:
-        refused(lambda: check(sweep, 1e-4 * math.exp(shift), true_thresholds(), 1.6, corner="ss_hot"),
-                "follower at ss_hot", "residual 0.401", "limit 0.4")
+        refused(lambda: fits.fit_weak_inversion(sweep, IB, TEMP, "ff_cold"), "follower at ff_cold",
+                "tail law misses the sweep by 0.0210 in ln Id at source 0.45 V from Ib / 3 to 3 Ib", "(limit 0.02)")
 
 
-@pytest.mark.parametrize("error, accepted", [(0.051, False), (0.049, True), (-0.051, False), (-0.049, True)])
-def test_check_at_the_gm_id_limit(error, accepted):
-    # the same overdrive at Ib with a steeper law: Id at Ib holds and gm/Id moves by exactly the factor
-    sweep = law_sweep()
-    overdrive = (IB / 1e-4) ** (1 / 1.6)
-    gamma = 1.6 * (1 + error)
-    kn = IB / overdrive ** gamma
+@pytest.mark.parametrize("residuals, worst", [((0.012, 0.018, 0.0), 1), ((0.018, 0.012, 0.0), 0)])
+def test_worst_residual_in_either_order(residuals, worst):
+    fitted = fits.fit_weak_inversion(weak_rippled(residuals), IB, TEMP, "tt")
+    assert fitted["worst_residual"] == pytest.approx(0.018, abs=5e-5)
+    assert fitted["residual"][worst] == fitted["worst_residual"]
+
+
+@pytest.mark.parametrize("residuals, level", [((0.015, 0.021, 0.0), "0.45"), ((0.021, 0.015, 0.0), "0")])
+def test_residual_refusal_names_the_worst_level_in_either_order(residuals, level):
+    refused(lambda: fits.fit_weak_inversion(weak_rippled(residuals), IB, TEMP, "tt"),
+            f"by 0.0210 in ln Id at source {level} V")
+
+
+def tail_only(tails, at_ib=(-0.2, -0.13, -0.06), gate=GATE):
+    rows = [fits.tail_current(gate - level, vgs_ib, IB, n, IB / ic, UT)
+            for level, (n, ic), vgs_ib in zip(LEVELS, tails, at_ib)]
+    return {"vs": list(LEVELS), "vg": gate, "id": np.array(rows)}
+
+
+@pytest.mark.parametrize("n, accepted", [(1.01, True), (0.99, False), (4.9, True), (5.5, False)])
+def test_slope_factor_at_its_bounds(n, accepted):
+    sweep = tail_only([(1.59, 0.08), (n, 0.11), (1.45, 0.15)], gate=np.arange(-3.0, 3.0, 0.002))
     if accepted:
-        residual, found = check(sweep, kn, true_thresholds(), gamma)
-        assert found == pytest.approx(error, abs=1e-4)
-        assert residual < fits.RESIDUAL_LIMIT
+        assert fits.fit_weak_inversion(sweep, IB, TEMP, "tt")["n"][1] == pytest.approx(n, rel=1e-5)
     else:
-        refused(lambda: check(sweep, kn, true_thresholds(), gamma, corner="ss_hot"),
-                "follower at ss_hot", f"gm/Id at Ib off by {100 * error:.1f}%", "limit 5%")
+        bound = "1" if n < 1 else "5"
+        refused(lambda: fits.fit_weak_inversion(sweep, IB, TEMP, "tt"), "follower at tt",
+                f"at source 0.45 V the tail law needs the slope factor at its bound {bound}",
+                "Ib does not lie in weak or moderate inversion")
 
 
-@pytest.mark.parametrize("reverse", [False, True])
-def test_check_reports_the_worst_level_in_either_order(reverse):
-    # level 0 sits 2% high and level 1 4% low; the larger magnitude is reported
-    low, high = 20.0, 20.0 * 1.02 / 0.96
-    sweep = slope_sweep([low, high], levels=(0.2, 0.5))
-    common = 2.0 / (1.02 * low)
-    vtf = [-0.2 + 0.15 * level - common for level in (0.2, 0.5)]
-    if reverse:
-        sweep = {"vs": sweep["vs"][::-1], "vg": sweep["vg"], "id": sweep["id"][::-1]}
-        vtf = vtf[::-1]
-
-    _, error = fits.check_power_law(sweep["vg"], sweep["vs"], sweep["id"], IB, IB / common ** 2, vtf, 2.0, "tt",
-                                    top=20 * IB)
-    assert error == pytest.approx(-0.04, abs=1e-4)
+@pytest.mark.parametrize("coefficient, accepted", [(1.1e-3, True), (0.9e-3, False), (900.0, True), (1100.0, False)])
+def test_inversion_coefficient_at_its_bounds(coefficient, accepted):
+    sweep = tail_only([(1.59, 0.08), (1.5, coefficient), (1.45, 0.15)], at_ib=(-0.2, 0.5, -0.06),
+                      gate=np.arange(-3.0, 3.0, 0.002))
+    if accepted:
+        fitted = fits.fit_weak_inversion(sweep, IB, TEMP, "tt")
+        assert fitted["ic_at_ib"][1] == pytest.approx(coefficient, rel=1e-4)
+    else:
+        bound = "0.001" if coefficient < 1 else "1000"
+        refused(lambda: fits.fit_weak_inversion(sweep, IB, TEMP, "tt"), "follower at tt",
+                f"at source 0.45 V the tail law needs the inversion coefficient at Ib at its bound {bound}")
 
 
-def test_sweep_that_never_reaches_ib_is_refused():
-    sweep = law_sweep()
-    short = {"vs": sweep["vs"], "vg": sweep["vg"][:300], "id": sweep["id"][:, :300]}
-    refused(lambda: fits.fit_follower(short, IB, -0.5, "tt"), "follower at tt")
+def test_pure_exponential_reaches_the_coefficient_bound():
+    sweep, at_ib = follower_sweep()
+    for index, ((n, _), level, vgs_ib) in enumerate(zip(TAILS, LEVELS, at_ib)):
+        sweep["id"][index] = IB * np.exp(np.minimum((sweep["vg"] - level - vgs_ib) / (n * UT), 40))
+    refused(lambda: fits.fit_weak_inversion(sweep, IB, TEMP, "tt"), "at source 0 V",
+            "inversion coefficient at Ib at its bound 0.001")
 
 
-def test_given_top_sets_the_current_range():
-    fitted = fits.fit_follower(law_sweep(), IB, VPIX, "tt", top=20 * IB)
-    assert fitted["current_range"] == pytest.approx([IB, 20 * IB])
+def edited(change, index=1):
+    sweep, _ = follower_sweep()
+    sweep["id"][index] = change(sweep["id"][index])
+    return sweep
 
 
-@pytest.mark.parametrize("top", [IB, 0.5 * IB, float("nan"), -1e-6])
-def test_top_at_or_under_ib_or_garbled_is_refused(top):
-    refused(lambda: fits.fit_follower(law_sweep(), IB, VPIX, "tt", top=top), "follower at tt")
+def first_above_ib(row):
+    return int(np.flatnonzero(row >= IB)[0])
 
 
-def test_pixel_too_low_for_ib_is_refused():
-    refused(lambda: fits.fit_follower(law_sweep(), IB, -0.2, "tt"), "follower at tt", "not above Ib")
+@pytest.mark.parametrize("change, words", [
+    (lambda row: np.maximum(row, 1.01 * IB), "does not cross Ib = 1.3e-06 A"),
+    (lambda row: np.minimum(row, 0.99 * IB), "does not cross Ib = 1.3e-06 A"),
+    (lambda row: np.minimum(row, row[first_above_ib(row)]), "does not rise steadily with Vgs through Ib"),
+    (lambda row: np.maximum(row, row[first_above_ib(row) - 1]), "does not rise steadily with Vgs through Ib"),
+], ids=["starts_above_ib", "never_reaches_ib", "stalls_at_ib", "flat_below_ib"])
+def test_sweep_that_does_not_carry_the_tail_is_refused(change, words):
+    refused(lambda: fits.fit_weak_inversion(edited(change), IB, TEMP, "sf"), "follower at sf", "source 0.45 V",
+            words)
 
 
-def garble(key, value):
-    sweep = law_sweep()
+@pytest.mark.parametrize("change, accepted", [
+    (lambda row: np.minimum(row, 3.1 * IB), True),
+    (lambda row: np.minimum(row, 2.9 * IB), False),
+    (lambda row: np.maximum(row, IB / 3.1), True),
+    (lambda row: np.maximum(row, IB / 2.9), False),
+], ids=["stalls_above_3ib", "stalls_under_3ib", "starts_under_ib_over_3", "starts_above_ib_over_3"])
+def test_sweep_at_the_span_of_the_tail(change, accepted):
+    if accepted:
+        assert fits.fit_weak_inversion(edited(change), IB, TEMP, "sf")["n"][1] == pytest.approx(1.5, rel=1e-3)
+    else:
+        refused(lambda: fits.fit_weak_inversion(edited(change), IB, TEMP, "sf"), "follower at sf",
+                "the sweep at source 0.45 V does not span Ib / 3 to 3 Ib")
+
+
+def garbled(key, value):
+    sweep, _ = follower_sweep()
     sweep[key] = value
     return sweep
 
 
 def with_nan():
-    sweep = law_sweep()
+    sweep, _ = follower_sweep()
     sweep["id"][1, 700] = np.nan
     return sweep
 
 
-@pytest.mark.parametrize("sweep", [
-    with_nan(),
-    garble("id", law_sweep()["id"][:2]),
-    garble("id", law_sweep()["id"][0]),
-    garble("vg", np.array([])),
-    garble("vg", law_sweep()["vg"][::-1]),
-    garble("vs", [0.2, 0.2, 0.8]),
-    garble("vs", ["a", "b", "c"]),
-    {"vs": list(LEVELS), "vg": law_sweep()["vg"]},
-    None,
-], ids=["nan", "too_few_rows", "one_dimension", "empty", "gate_backwards", "repeated_level", "text", "no_id", "none"])
-def test_garbled_follower_sweep_is_refused(sweep):
-    refused(lambda: fits.fit_follower(sweep, IB, VPIX, "tt"), "follower at tt")
+GARBLED = [
+    (None, "needs vs, vg and id"),
+    ({"vs": list(LEVELS), "vg": GATE}, "needs vs, vg and id"),
+    (with_nan(), "id holds NaN or infinity"),
+    (garbled("id", follower_sweep()[0]["id"][:2]), "id has shape (2, 1401), expected (3, 1401)"),
+    (garbled("id", follower_sweep()[0]["id"][0]), "id must have 2 dimension(s)"),
+    (garbled("vg", np.array([])), "vg is empty"),
+    (garbled("vg", GATE[::-1]), "vg is not strictly increasing"),
+    (garbled("vs", ["a", "b", "c"]), "vs is not numeric"),
+    (garbled("vs", [0.0, 0.45, 0.45]), "needs at least two distinct source levels"),
+    ({"vs": [0.45], "vg": GATE, "id": follower_sweep()[0]["id"][1:2]}, "needs at least two distinct source levels"),
+    ({"vs": list(LEVELS), "vg": GATE[:4], "id": follower_sweep()[0]["id"][:, :4]}, "needs at least five gate points"),
+]
+GARBLED_IDS = ["none", "no_id", "nan", "too_few_rows", "one_dimension", "empty_gate", "gate_backwards", "text",
+               "repeated_level", "one_level", "four_gate_points"]
 
 
-@pytest.mark.parametrize("ib", [float("nan"), 0.0, -1e-6, "1u"])
-def test_bad_bias_current_is_refused(ib):
-    refused(lambda: fits.fit_follower(law_sweep(), ib, VPIX, "tt"), "follower at tt")
+@pytest.mark.parametrize("sweep, words", GARBLED, ids=GARBLED_IDS)
+def test_garbled_follower_sweep_is_refused(sweep, words):
+    refused(lambda: fits.fit_weak_inversion(sweep, IB, TEMP, "tt"), "follower at tt", words)
+    refused(lambda: fits.fit_follower(sweep, IB, TEMP, TOP, "tt"), "follower at tt", words)
+
+
+@pytest.mark.parametrize("ib, words", [
+    (float("nan"), "ib is not finite"), (0.0, "ib must be positive"), (-1e-6, "ib must be positive"),
+    ("1u", "ib must be a number, got '1u'"), (True, "ib must be a number, got True"), (None, "ib must be a number"),
+])
+def test_bad_bias_current_is_refused(ib, words):
+    refused(lambda: fits.fit_weak_inversion(follower_sweep()[0], ib, TEMP, "tt"), "follower at tt", words)
+    refused(lambda: fits.fit_follower(follower_sweep()[0], ib, TEMP, TOP, "tt"), "follower at tt", words)
+
+
+@pytest.mark.parametrize("temp, words", [
+    (float("nan"), "temperature is not finite"), ("hot", "temperature must be a number, got 'hot'"),
+    (None, "temperature must be a number"), (True, "temperature must be a number, got True"),
+])
+def test_bad_temperature_is_refused(temp, words):
+    refused(lambda: fits.fit_weak_inversion(follower_sweep()[0], IB, temp, "tt"), "follower at tt", words)
+
+
+@pytest.mark.parametrize("temp", [-273.15, -300.0])
+def test_temperature_at_or_below_absolute_zero_is_refused(temp):
+    refused(lambda: fits.fit_weak_inversion(follower_sweep()[0], IB, temp, "tt"), "follower at tt", "temperature")
+
+
+# follower in strong inversion
+
+def strong_case(gamma):
+    power = power_law(gamma)
+    return power, follower_sweep(power)[0]
+
+
+@pytest.mark.parametrize("gamma, in_range", [
+    (1.1, True), (1.02, True), (0.98, False), (0.9, False), (1.98, True), (2.02, False), (2.5, False),
+])
+def test_exact_power_law_is_recovered_and_gamma_reported_as_fitted(gamma, in_range):
+    power, sweep = strong_case(gamma)
+    fitted = fits.fit_follower(sweep, IB, TEMP, TOP, "tt")["strong_inversion"]
+
+    assert fitted["gamma"] == pytest.approx(gamma, abs=1e-4)
+    assert fitted["gamma_in_paper_range"] is in_range
+    assert fitted["kn"] == pytest.approx(power["kn"], rel=1e-4)
+    assert fitted["vt0"] == pytest.approx(-0.35, abs=1e-5)
+    assert fitted["eta"] == pytest.approx(0.15, abs=1e-5)
+    assert fitted["residual"] < 1e-4
+    assert fitted["ic_low"] == 1.0
+    assert fitted["vs"] == list(LEVELS)
+    assert fitted["vtf"] == pytest.approx([-0.35 + 0.15 * level for level in LEVELS], abs=1e-5)
+    specific = [IB / ic for _, ic in TAILS]
+    assert np.array(fitted["current_range"]) == pytest.approx(np.array([[one, TOP] for one in specific]), rel=1e-5)
+    assert np.array(fitted["ic_range"]) == pytest.approx(np.array([[1.0, TOP / one] for one in specific]), rel=1e-5)
+    assert fitted["top"] == TOP
+
+
+def test_follower_fit_holds_both_regions():
+    _, sweep = strong_case(1.1)
+    fitted = fits.fit_follower(sweep, IB, TEMP, TOP, "tt")
+    assert set(fitted) == {"weak_inversion", "strong_inversion"}
+    assert fitted["weak_inversion"]["n"] == pytest.approx([n for n, _ in TAILS], rel=1e-5)
+
+
+def test_strong_fit_of_reversed_levels_is_the_same():
+    _, sweep = strong_case(1.1)
+    forward = fits.fit_follower(sweep, IB, TEMP, TOP, "tt")["strong_inversion"]
+    backward = fits.fit_follower(reversed_levels(sweep), IB, TEMP, TOP, "tt")["strong_inversion"]
+    for key in ("kn", "vt0", "eta", "gamma", "residual"):
+        assert backward[key] == pytest.approx(forward[key], rel=1e-9, abs=1e-12)
+
+
+def test_level_that_stalls_ends_its_range_there():
+    _, sweep = strong_case(1.1)
+    stall = 5 * IB / TAILS[2][1]
+    sweep["id"][2] = np.minimum(sweep["id"][2], stall)
+    fitted = fits.fit_follower(sweep, IB, TEMP, TOP, "tt")["strong_inversion"]
+
+    assert fitted["gamma"] == pytest.approx(1.1, abs=1e-3)
+    assert fitted["current_range"][2][1] == pytest.approx(stall, rel=1e-6)
+    assert fitted["ic_range"][2][1] == pytest.approx(5.0, rel=1e-5)
+
+
+@pytest.mark.parametrize("stalled, accepted", [((2,), True), ((1, 2), False)])
+def test_two_levels_must_reach_the_strong_range(stalled, accepted):
+    _, sweep = strong_case(1.1)
+    for index in stalled:
+        sweep["id"][index] = np.minimum(sweep["id"][index], 0.9 * IB / TAILS[index][1])
+    if accepted:
+        assert fits.fit_follower(sweep, IB, TEMP, TOP, "tt")["strong_inversion"]["vs"] == [0.0, 0.45]
+    else:
+        refused(lambda: fits.fit_follower(sweep, IB, TEMP, TOP, "ss_hot"), "follower at ss_hot",
+                "fewer than two source levels reach from IC 1 up to the start of settling at 0.0002 A")
+
+
+@pytest.mark.parametrize("residual, accepted", [(0.019, True), (0.021, False)])
+def test_strong_fit_at_the_residual_limit_moves_up_the_ladder(residual, accepted):
+    # The ripple lies between IC 1 and IC 3.16 at every level. Past the limit the fit moves up one rung to
+    # IC 1.33, where what is left of it passes. The gate steps by 1 mV to resolve the ripple.
+    power = power_law(1.1)
+    sweep = strong_rippled([residual] * 3, power, high=fits.IC_LADDER[4], gate=np.arange(-1.0, 1.8 + 1e-9, 0.001))
+    fitted = fits.fit_follower(sweep, IB, TEMP, TOP, "tt")["strong_inversion"]
+    if accepted:
+        assert fitted["ic_low"] == 1.0
+        assert fitted["residual"] == pytest.approx(residual, abs=5e-5)
+    else:
+        assert fitted["ic_low"] == fits.IC_LADDER[1]
+        assert fitted["residual"] <= fits.LAW_RESIDUAL_LIMIT
+
+
+@pytest.mark.parametrize("residual, accepted", [(0.019, True), (0.021, False)])
+def test_strong_fit_at_the_residual_limit_with_one_rung(residual, accepted):
+    # Under a top of 20 uA only the levels at 0.45 and 0.9 V reach IC 1, and IC 1.33 leaves one, so the
+    # ladder has a single rung. The level at 0.9 V carries all of the ripple.
+    tails = ((1.59, 0.04), (1.50, 0.08), (1.45, 0.15))
+    power = power_law(1.1, kn=IB / 0.15 / 0.1 ** 1.1)
+    sweep = strong_rippled([0.0, 0.0, residual * math.sqrt(2)], power, tails, top=20e-6)
+    if accepted:
+        fitted = fits.fit_follower(sweep, IB, TEMP, 20e-6, "tt")["strong_inversion"]
+        assert fitted["vs"] == [0.45, 0.9]
+        assert fitted["ic_low"] == 1.0
+        assert fitted["residual"] == pytest.approx(residual, abs=5e-5)
+    else:
+        refused(lambda: fits.fit_follower(sweep, IB, TEMP, 20e-6, "ff_cold"), "follower at ff_cold",
+                "in strong inversion the power law misses the sweep by 0.021 in ln Id at best, from IC 1 up to "
+                "2e-05 A", "(limit 0.02)")
+
+
+@pytest.mark.parametrize("gamma, accepted", [(19.0, True), (25.0, False), (0.15, False)])
+def test_gamma_at_its_search_bound_is_refused(gamma, accepted):
+    # a law steeper than the bound 20 or flatter than 0.2 is fitted at the bound
+    _, sweep = strong_case(gamma)
+    if accepted:
+        fitted = fits.fit_follower(sweep, IB, TEMP, TOP, "tt")["strong_inversion"]
+        assert fitted["gamma"] == pytest.approx(gamma, abs=1e-4)
+        assert not fitted["gamma_in_paper_range"]
+    else:
+        refused(lambda: fits.fit_follower(sweep, IB, TEMP, TOP, "tt"), "follower at tt", "gamma", "bound")
+
+
+@pytest.mark.parametrize("top, words", [
+    (IB, "the current at the start of settling, 1.3e-06 A, is not above Ib = 1.3e-06 A"),
+    (0.5 * IB, "the current at the start of settling, 6.5e-07 A, is not above Ib"),
+    (1.01 * IB, "fewer than two source levels reach from IC 1 up to the start of settling at 1.31e-06 A"),
+    (float("nan"), "start of settling current is not finite"),
+    (-1e-6, "start of settling current must be positive"),
+    ("top", "start of settling current must be a number"),
+])
+def test_top_at_or_under_ib_or_garbled_is_refused(top, words):
+    refused(lambda: fits.fit_follower(strong_case(1.1)[1], IB, TEMP, top, "tt"), "follower at tt", words)
+
+
+def test_strong_fit_takes_the_weak_levels_in_any_order():
+    _, sweep = strong_case(1.1)
+    weak = fits.fit_weak_inversion(sweep, IB, TEMP, "tt")
+    backward = {"vs": weak["vs"][::-1], "specific_current": weak["specific_current"][::-1]}
+
+    forward = fits.fit_strong_inversion(sweep, IB, weak, TOP, "tt")
+    reverse = fits.fit_strong_inversion(sweep, IB, backward, TOP, "tt")
+    assert reverse["gamma"] == pytest.approx(forward["gamma"], rel=1e-12)
+    assert reverse["current_range"] == forward["current_range"]
+
+
+@pytest.mark.parametrize("weak, words", [
+    (None, "needs the weak-inversion fit's specific current"),
+    ({"vs": list(LEVELS)}, "needs the weak-inversion fit's specific current"),
+    ({"vs": [0.0, 0.45], "specific_current": [1e-5, 1e-5]}, "the weak-inversion fit's levels [0.0, 0.45] differ"),
+    ({"vs": list(LEVELS), "specific_current": [1e-5, -1e-5, 1e-5]}, "specific current must be positive"),
+    ({"vs": list(LEVELS), "specific_current": [1e-5, np.nan, 1e-5]}, "specific current holds NaN"),
+    ({"vs": list(LEVELS), "specific_current": [1e-5, 1e-5]}, "specific current has shape (2,), expected (3,)"),
+], ids=["none", "no_specific_current", "other_levels", "negative", "nan", "shape"])
+def test_strong_fit_refuses_a_garbled_weak_fit(weak, words):
+    _, sweep = strong_case(1.1)
+    refused(lambda: fits.fit_strong_inversion(sweep, IB, weak, TOP, "tt"), "follower at tt", words)
 
 
 # output conductance
 
-def saturated(lam=0.05, vdsat=0.2, current=1.3e-6):
-    vds = np.linspace(0, 1.8, 181)
-    triode = np.clip(vds / vdsat * (2 - vds / vdsat), 0, 1)
-    return vds, current * np.where(vds < vdsat, triode, 1.0) * (1 + lam * vds)
+VDS = np.round(np.arange(0.0, 1.8 + 1e-9, 0.01), 10)
 
 
-def test_lambda_of_an_exact_line():
-    vds, current = saturated()
-    assert fits.fit_lambda(vds, current, "tt", "column_bias", 0.3) == pytest.approx(0.05, rel=1e-6)
+def line(vds, lam=0.05, current=1.3e-6):
+    return current * (1 + lam * np.asarray(vds))
+
+
+def test_lambda_of_an_exact_line_with_its_window():
+    # halved below 0.4 V, so the line holds from 0.4 V up
+    current = np.where(VDS < 0.4 - 1e-9, 0.5, 1.0) * line(VDS)
+    found = fits.fit_lambda(VDS, current, 1.0, "tt", "column_bias")
+
+    assert found["lambda"] == pytest.approx(0.05, rel=1e-9)
+    assert found["window"] == pytest.approx([0.4, 1.8])
+    assert found["bend"] < 1e-12
+    assert found["vds"] == 1.0
+
+
+def bent(bend, low, high, points):
+    # x^2 less its mean is orthogonal to a line over points spaced evenly about the middle, so the least-squares
+    # line stays 1.3 uA (1 + 0.05 Vds) and Id departs from it most at the low end, by the given fraction
+    vds = np.round(np.linspace(low, high, points), 10)
+    x = vds - (low + high) / 2
+    shape = x * x - np.mean(x * x)
+    straight = line(vds)
+    return vds, straight + bend * straight[0] / (1 - bend) / shape[0] * shape
 
 
 @pytest.mark.parametrize("bend, accepted", [(0.019, True), (0.021, False)])
-def test_lambda_at_the_linearity_limit(bend, accepted):
-    # (+d, -d, -d, +d) at equally spaced Vds is orthogonal to a least-squares line, so the line stays
-    # 1.3 uA (1 + 0.05 Vds) and every residual is d; d over Id is largest at the second point, where it is bend
-    vds = np.array([0.3, 0.6, 0.9, 1.2])
-    line = 1.3e-6 * (1 + 0.05 * vds)
-    step = bend * line[1] / (1 + bend)
-    current = line + step * np.array([1.0, -1.0, -1.0, 1.0])
+def test_lambda_at_the_linearity_limit_over_one_window(bend, accepted):
+    # a sweep of 0.1 V holds a single window
+    vds, current = bent(bend, 0.95, 1.05, 11)
     if accepted:
-        assert fits.fit_lambda(vds, current, "ss_hot", "column_bias", 0.3) == pytest.approx(0.05, rel=1e-9)
+        found = fits.fit_lambda(vds, current, 1.0, "ss_hot", "column_bias")
+        assert found["lambda"] == pytest.approx(0.05, rel=1e-9)
+        assert found["bend"] == pytest.approx(bend, rel=1e-9)
+        assert found["window"] == pytest.approx([0.95, 1.05])
     else:
-        refused(lambda: fits.fit_lambda(vds, current, "ss_hot", "column_bias", 0.3), "column_bias at ss_hot",
-                "departs from a line by 2.1% above 0.3 V", "limit 2%")
+        refused(lambda: fits.fit_lambda(vds, current, 1.0, "ss_hot", "column_bias"), "column_bias at ss_hot",
+                "Id departs from every line by more than 2% over any window of 0.1 V or more about Vds 1 V",
+                "(least 2.1%)", error=NoLine)
 
 
-def test_lambda_taken_in_triode_is_refused():
-    vds, current = saturated()
-    refused(lambda: fits.fit_lambda(vds, current, "tt", "column_bias", 0.05), "column_bias at tt", "line")
+@pytest.mark.parametrize("bend, full", [(0.019, True), (0.021, False)])
+def test_bend_past_the_limit_narrows_the_window(bend, full):
+    vds, current = bent(bend, 0.5, 1.5, 101)
+    found = fits.fit_lambda(vds, current, 1.0, "tt", "column_bias")
+    if full:
+        assert found["window"] == pytest.approx([0.5, 1.5])
+        assert found["bend"] == pytest.approx(bend, rel=1e-9)
+    else:
+        assert found["window"][1] - found["window"][0] < 1.0
+        assert found["bend"] <= fits.LAMBDA_LINEARITY
 
 
-def test_lambda_of_a_drain_induced_shift_is_refused():
-    # Id exponential in Vds has no form I0 (1 + lambda Vds) with I0 > 0
-    vds = np.linspace(0.05, 1.8, 176)
-    current = 1e-7 * np.exp(1.4 * vds)
-    refused(lambda: fits.fit_lambda(vds, current, "tt", "follower", 0.9), "follower at tt", "I0 (1 + lambda Vds)")
+def notch(half):
+    # a line over the given half width about 1 V, falling away by 10% a step outside it
+    vds = np.round(np.arange(0.5, 1.5 + 1e-9, 0.005), 10)
+    outside = np.clip(np.abs(vds - 1.0) - half - 1e-9, 0, None)
+    return vds, line(vds) * np.exp(-20 * outside)
 
 
-def test_falling_current_is_refused():
-    vds, current = saturated(lam=-0.05)
-    refused(lambda: fits.fit_lambda(vds, current, "sf", "column_bias", 0.3), "column_bias at sf", "falls")
+def test_line_over_less_than_the_window_is_refused():
+    vds, current = notch(0.045)
+    refused(lambda: fits.fit_lambda(vds, current, 1.0, "tt", "column_bias"), "column_bias at tt",
+            "departs from every line by more than 2% over any window of 0.1 V or more about Vds 1 V", error=NoLine)
 
 
-@pytest.mark.parametrize("vds, current", [
-    (np.linspace(0, 1.8, 10), np.full(10, np.nan)),
-    (np.linspace(0, 1.8, 10), np.ones(9)),
-    (np.array([]), np.array([])),
-    (np.linspace(0, 1.8, 10), np.ones((2, 10))),
-    (np.linspace(0, 0.25, 10), np.ones(10)),
-], ids=["nan", "lengths", "empty", "two_dimensions", "no_point_above_vmin"])
-def test_garbled_drain_sweep_is_refused(vds, current):
-    refused(lambda: fits.fit_lambda(vds, current, "tt", "column_bias", 0.3), "column_bias at tt")
+def test_line_over_more_than_the_window_is_accepted():
+    vds, current = notch(0.055)
+    found = fits.fit_lambda(vds, current, 1.0, "tt", "column_bias")
+    assert found["window"] == pytest.approx([0.945, 1.055])
+    assert found["lambda"] == pytest.approx(0.05, rel=1e-9)
+
+
+@pytest.mark.parametrize("left, right", [(0.3, 0.2), (0.2, 0.3)])
+def test_widest_window_is_taken_on_either_side(left, right):
+    # a line of lambda 0.05 below 0.8 V and one of slope 1 /V of Id at 0.8 V above it, each ending in a steep fall
+    vds = np.round(np.arange(0.0, 1.8 + 1e-9, 0.05), 10)
+    knee = line(0.8)
+    current = np.where(vds <= 0.8, line(vds), knee * (1 + (vds - 0.8)))
+    current = np.where(vds < 0.8 - left - 1e-9, current * np.exp(-3 * (0.8 - left - vds)), current)
+    current = np.where(vds > 0.8 + right + 1e-9, knee * (1 + right) * np.exp(-3 * (vds - 0.8 - right)), current)
+    found = fits.fit_lambda(vds, current, 0.8, "tt", "column_bias")
+    if left > right:
+        assert found["window"] == pytest.approx([0.8 - left, 0.8])
+        assert found["lambda"] == pytest.approx(0.05, rel=1e-9)
+    else:
+        assert found["window"] == pytest.approx([0.8, 0.8 + right])
+        assert found["lambda"] == pytest.approx(1 / (1 - 0.8), rel=1e-9)
+
+
+def test_drain_induced_exponential_has_no_line_of_the_paper_form():
+    # dId/dVds over Id is 3 /V, so every line through the sweep about 0.9 V crosses zero above Vds 0
+    refused(lambda: fits.fit_lambda(VDS, 1e-7 * np.exp(3 * VDS), 0.9, "tt", "follower (settled point, source 0 V)"),
+            "follower (settled point, source 0 V) at tt", "no line about Vds 0.9 V reaches a positive Id at Vds 0",
+            "dId/dVds over Id is 3 /V there", "I0 (1 + lambda Vds) form", error=NoLine)
+
+
+def test_falling_current_has_no_line():
+    refused(lambda: fits.fit_lambda(VDS, line(VDS, lam=-0.05), 0.3, "sf", "column_bias"), "column_bias at sf",
+            "Id falls with Vds about 0.3 V", error=NoLine)
+
+
+@pytest.mark.parametrize("vds, current, vop, words", [
+    (VDS, line(VDS), 1.9, "Vds 1.9 V lies outside the sweep 0 to 1.8 V"),
+    (VDS, line(VDS), -0.1, "Vds -0.1 V lies outside the sweep 0 to 1.8 V"),
+    (VDS, line(VDS), "mid", "operating Vds must be a number, got 'mid'"),
+    (VDS, line(VDS), float("nan"), "operating Vds is not finite"),
+    (VDS, np.where(VDS == 0.5, np.nan, line(VDS)), 1.0, "id holds NaN or infinity"),
+    (VDS, line(VDS)[:-1], 1.0, "id has shape (180,), expected (181,)"),
+    (VDS, np.ones((2, 181)), 1.0, "id must have 1 dimension(s), got shape (2, 181)"),
+    (VDS[::-1], line(VDS), 1.0, "vds is not strictly increasing"),
+    (np.array([0.0, 0.5, 0.5, 1.0]), np.ones(4), 0.3, "vds is not strictly increasing"),
+    (np.round(np.linspace(0.9, 0.99, 10), 10), np.ones(10), 0.95, "the drain sweep spans less than 0.1 V"),
+    (np.array([]), np.array([]), 0.3, "vds is empty"),
+    (["a", "b"], [1.0, 1.0], 0.3, "vds is not numeric"),
+    (VDS, np.where(VDS >= 0.995, 0.0, line(VDS)), 1.0, "Id is not positive at Vds 1 V"),
+], ids=["above", "below", "text_point", "nan_point", "nan", "lengths", "two_dimensions", "backwards", "repeated",
+        "too_short", "empty", "text", "no_current"])
+def test_unreadable_drain_sweep_is_a_fit_error_not_a_missing_line(vds, current, vop, words):
+    message = refused(lambda: fits.fit_lambda(vds, current, vop, "ss_hot", "column_bias"), "column_bias at ss_hot",
+                      words)
+    with pytest.raises(FitError) as caught:
+        fits.fit_lambda(vds, current, vop, "ss_hot", "column_bias")
+    assert type(caught.value) is FitError, message
+
+
+def test_sweep_of_exactly_the_window_is_read():
+    vds = np.linspace(0.85, 0.95, 11)
+    found = fits.fit_lambda(vds, line(vds), 0.9, "tt", "column_bias")
+    assert found["window"] == pytest.approx([0.85, 0.95])
 
 
 # access resistance
@@ -476,87 +878,3 @@ def test_garbled_noise_is_refused(entry):
     refused(lambda: fits.fit_noise(entry, 27, "tt", "column_bias"), "column_bias at tt")
 
 
-# hand comparisons against ngspice operating points
-
-def test_kn_and_gamma_against_an_operating_point():
-    # gm/Id = gamma / (Vgs - vTF) and Id = Kn (Vgs - vTF)^gamma at the operating point where Id = Ib
-    fitted = fits.fit_follower(HAND["follower_idvg"], HAND["ib"], HAND["vpix"], HAND["corner"])
-    point = HAND["follower_op"]
-    overdrive = point["vgs"] - (fitted["vt0"] + fitted["eta"] * point["vs"])
-
-    assert fitted["gamma"] / overdrive == pytest.approx(point["gm"] / point["id"], rel=0.05)
-    assert fitted["kn"] * overdrive ** fitted["gamma"] == pytest.approx(point["id"], rel=0.05)
-    assert fitted["gm_id_at_ib"][0] == pytest.approx(point["gm"] / point["id"], rel=0.01)
-
-
-def test_lambda_against_two_drain_points():
-    points = HAND["bias_drain_points"]
-    (v1, v2), (i1, i2) = points["vds"], points["id"]
-    by_hand = (i2 - i1) / (i1 * v2 - i2 * v1)
-
-    sweep = HAND["bias_idvd"]
-    assert fits.fit_lambda(sweep["vds"], sweep["id"], "tt", "column_bias", v1) == pytest.approx(by_hand, rel=0.1)
-
-
-def test_native_follower_drain_dependence_is_not_of_the_paper_form():
-    # two drain points by hand: I0 = (i1 v2 - i2 v1) / (v2 - v1) is negative, and the fit refuses likewise
-    points = HAND["follower_drain_points"]
-    (v1, v2), (i1, i2) = points["vds"], points["id"]
-    assert i1 * v2 - i2 * v1 < 0
-
-    sweep = HAND["follower_idvd"]
-    refused(lambda: fits.fit_lambda(sweep["vds"], sweep["id"], "tt", "follower", v1), "follower at tt",
-            "I0 (1 + lambda Vds)")
-
-
-@pytest.mark.parametrize("role", ["follower", "column_bias"])
-def test_flicker_against_the_density_at_1khz(role):
-    entry = HAND["noise"][role]
-    found = fits.fit_noise(entry, HAND["temp"], "tt", role)
-    flicker_by_hand = entry["sid_1khz"] - found["white"]
-
-    assert found["flicker_coefficient"] / 1e3 ** found["flicker_exponent"] == pytest.approx(flicker_by_hand, rel=0.05)
-
-
-@pytest.mark.parametrize("role, conductance", [("follower", "gm"), ("column_bias", "gm"), ("reset", "gds")])
-def test_thermal_factor_against_4kt_g(role, conductance):
-    entry = HAND["noise"][role]
-    found = fits.fit_noise(entry, HAND["temp"], "tt", role)
-    top = entry["sid"][-1] - found["flicker_coefficient"] / entry["f"][-1] ** found["flicker_exponent"]
-
-    assert found["thermal_factor"] == pytest.approx(top / (FOUR_KT * entry[conductance]), rel=0.02)
-
-
-def test_reset_with_no_current_has_no_flicker():
-    entry = HAND["noise"]["reset"]
-    assert fits.fit_noise(entry, HAND["temp"], "tt", "reset")["flicker_coefficient"] == 0.0
-    assert entry["sid_1khz"] == pytest.approx(entry["sid_1mhz"], rel=0.01)
-
-
-# the committed tt sweeps at the design's sizes
-
-SWEEPS = json.loads((CASES / "tt_sweeps.json").read_text())
-
-
-def test_follower_of_the_committed_sweeps_is_accepted():
-    fitted = fits.fit_follower(SWEEPS["follower_idvg"], SWEEPS["ib"], SWEEPS["vpix"], SWEEPS["corner"])
-
-    assert fitted["residual"] <= fits.RESIDUAL_LIMIT
-    assert abs(fitted["gm_id_error"]) <= fits.GM_ID_LIMIT
-    assert fitted["eta"] > 0
-    for size in SWEEPS["grid"]:
-        fits.fit_follower(size["idvg"], SWEEPS["ib"], SWEEPS["vpix"], SWEEPS["corner"],
-                          device=f"follower {size['w']}/{size['l']} um")
-
-
-def test_other_fits_of_the_committed_sweeps_are_accepted():
-    corner = SWEEPS["corner"]
-    bias = SWEEPS["bias_idvd"]
-    assert 0 < fits.fit_lambda(bias["vds"], bias["id"], corner, "column_bias", 0.2) < 0.2
-
-    access = SWEEPS["row_select_ra"]
-    assert fits.fit_access_resistance(access["vcol"], access["vds"], access["id"], corner)["ra"] > 0
-    assert fits.fit_capacitance(SWEEPS["capacitance"], corner)["follower"]["cgg"] > 0
-    fits.check_chain(SWEEPS["chain"], corner)
-    for role, entry in SWEEPS["noise"].items():
-        assert fits.fit_noise(entry, SWEEPS["temp"], corner, role)["thermal_factor"] > 0

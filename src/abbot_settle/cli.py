@@ -68,15 +68,21 @@ def command_fit(arguments):
     for name, result in outcome.results.items():
         follower = result["follower"]
         line = f"  {name:8s} follower "
-        if "gm_id_error" in follower:
-            line += f"gm/Id error {100 * follower['gm_id_error']:+.2f}%, residual {follower['residual']:.3f}"
+        if "weak_inversion" in follower:
+            weak, strong = follower["weak_inversion"], follower["strong_inversion"]
+            line += (f"n {min(weak['n']):.3f} to {max(weak['n']):.3f}, gm/Id error {100 * weak['worst_gm_id_error']:+.2f}%, "
+                     f"gamma {strong['gamma']:.3f} from IC {strong['ic_low']:.3g}"
+                     + ("" if strong["gamma_in_paper_range"] else " (outside the paper's 1 < gamma <= 2)"))
         else:
             line += "not fitted"
+        undefined = sum(entry["lambda_f"] is None for entry in follower["drain"]["lambda_f"])
+        line += f", lambda_f undefined at {undefined} of {len(follower['drain']['lambda_f'])} points"
         if grid := result.get("grid"):
             line += f", grid {sum('error' not in entry for entry in grid)} of {len(grid)} sizes fitted"
         print(line + (f", {len(result['refused'])} fits refused" if result["refused"] else ""))
     for path in outcome.written.values():
         print(f"wrote {path}")
+    print(f"wrote {outcome.table}")
     print(f"{outcome.runs} ngspice runs, wall time {outcome.seconds:.1f} s")
     for message in outcome.refused:
         print(f"abbot-settle: fit refused: {message}", file=sys.stderr)

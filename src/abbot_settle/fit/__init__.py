@@ -1,6 +1,5 @@
 """Device fits per corner from batch ngspice sweeps, written to build/fit/CORNER.json."""
 
-import json
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,17 +9,13 @@ import numpy as np
 from .. import design as design_file
 from .. import kit, spec
 from . import runner, sweeps
-from .fits import FitError, check_chain, fit_access_resistance, fit_capacitance, fit_follower, fit_lambda, fit_noise
+from . import store, table
+from .fits import (FitError, NoLine, check_chain, fit_access_resistance, fit_capacitance, fit_follower,
+                   fit_lambda, fit_noise)
 from .runner import RunError
 
 LIMITS = Path("signoff/readout_slice.limits.toml")
 FOLDER = Path("build/fit")
-
-# The bias source's lambda is taken at and above 0.25 V. In the ss_hot sweep of abbot-settle fit
-# (build/fit/runs/ss_hot/final/bias_idvd.txt), the corner that bends most, Id departs from its line by 1.2%
-# from 0.25 V, 1.8% from 0.22 V and 2.1% from 0.21 V, past the 2% limit. The device's Vdsat in the same
-# run is 0.168 V (noise_op.txt, at the slice's operating point).
-BIAS_VDS_MIN = 0.25
 
 
 @dataclass
@@ -31,6 +26,7 @@ class Outcome:
     sweeps: dict = field(default_factory=dict)
     runs: int = 0
     seconds: float = 0.0
+    table: Path = None
 
 
 def corner_path(name, folder=FOLDER):
@@ -80,6 +76,29 @@ def settling_start(chain, vpix):
     return float(np.interp(vpix, chain["vpix"], np.asarray(chain["i"])[:, 0]))
 
 
+def fit_drain(entries, vdd, corner):
+    """lambda_f at each source level and gate point, about the Vds that the drain at vdd gives there.
+
+    Where no line holds, lambda_f is None with the reason. Returns the entries and the refusals of sweeps that
+    cannot be read.
+    """
+    found, refused = [], []
+    for entry in entries:
+        device = f"follower ({entry['point']} point, source {entry['vs']:g} V)"
+        one = {"vs": entry["vs"], "point": entry["point"], "vg": entry["vg"], "vds": vdd - entry["vs"]}
+        try:
+            line = fit_lambda(entry["vds"], entry["id"], one["vds"], corner, device)
+        except NoLine as reason:
+            one.update(lambda_f=None, undefined=str(reason).split(": ", 1)[1])
+        except FitError as error:
+            refused.append(str(error))
+            continue
+        else:
+            one.update(lambda_f=line["lambda"], window=line["window"], bend=line["bend"])
+        found.append(one)
+    return found, refused
+
+
 def fit_corner(corner, data, devices, point, grid=None):
     """Every fit of one corner at the design's sizes, and of the follower grid when its sweeps are given.
 
@@ -100,13 +119,13 @@ def fit_corner(corner, data, devices, point, grid=None):
     attempt("chain", check_chain, data["chain"], corner.name)
     if "chain" in found:
         top = settling_start(found["chain"], vpix)
-        attempt("follower", fit_follower, data["follower_idvg"], ib, vpix, corner.name, "follower", top)
+        attempt("follower", fit_follower, data["follower_idvg"], ib, corner.temp, top, corner.name, "follower")
     else:
         refused.append(f"follower at {corner.name}: not fitted, since the chain current that sets its range was refused")
-    idvd = data["follower_idvd"]
-    attempt("lambda_f", fit_lambda, idvd["vds"], idvd["id"], corner.name, "follower", corner.vdd - idvd["vs"])
+    drain, unread = fit_drain(data["follower_idvd"], corner.vdd, corner.name)
+    refused += unread
     bias = data["bias_idvd"]
-    attempt("lambda_i", fit_lambda, bias["vds"], bias["id"], corner.name, "column_bias", BIAS_VDS_MIN)
+    attempt("lambda_i", fit_lambda, bias["vds"], bias["id"], sweeps.BIAS_VDS, corner.name, "column_bias")
     access = data["row_select_ra"]
     attempt("row_select", fit_access_resistance, access["vcol"], access["vds"], access["id"], corner.name)
     attempt("capacitance", fit_capacitance, data["capacitance"], corner.name)
@@ -118,20 +137,19 @@ def fit_corner(corner, data, devices, point, grid=None):
         "process": corner.process,
         "temp": corner.temp,
         "vdd": corner.vdd,
-        "sizes": {role: {"w": device["w"], "l": device["l"]} for role, device in devices.items()},
         "ib": ib,
         "vpix": vpix,
-        "follower": dict(found.get("follower", {}), gate_at_ib=idvd["vg"]),
-        "column_bias": {"gate": bias["vg"]},
+        "settling_start_current": top,
+        # the Id against Vgs sweeps hold the drain at vdd, so the drain's effect is part of the laws there
+        "follower": {**found.get("follower", {}), "drain": {"held_at": "vdd", "lambda_f": drain}},
+        "column_bias": {"gate": bias["vg"], **({"lambda_i": found["lambda_i"]["lambda"],
+                                                "window": found["lambda_i"]["window"],
+                                                "bend": found["lambda_i"]["bend"]} if "lambda_i" in found else {})},
         "row_select": found.get("row_select"),
         "capacitance": found.get("capacitance"),
         "chain": found.get("chain"),
         "noise": {role: found.get(("noise", role)) for role in data["noise"]},
     }
-    if "lambda_f" in found:
-        result["follower"]["lambda_f"] = found["lambda_f"]
-    if "lambda_i" in found:
-        result["column_bias"]["lambda_i"] = found["lambda_i"]
 
     result["grid"] = fit_grid(corner, grid or {}, point, top)
     refused += [entry["error"] for entry in result["grid"] if "error" in entry]
@@ -139,7 +157,7 @@ def fit_corner(corner, data, devices, point, grid=None):
 
 
 def fit_grid(corner, data, point, top):
-    """The follower law of every grid size over the final fit's current range, from Ib to top.
+    """The follower laws of every grid size, each over its own regions, up to top as in the final fit.
 
     With top None, since the chain current was refused, every size is refused.
     """
@@ -151,13 +169,37 @@ def fit_grid(corner, data, point, top):
                                                      f"current that sets its range was refused"})
             continue
         try:
-            fitted = fit_follower(idvg, point["ibias"], point["vrst"], corner.name, device, top)
+            fitted = fit_follower(idvg, point["ibias"], corner.temp, top, corner.name, device)
         except FitError as error:
             entries.append({"w": w, "l": l, "error": str(error)})
             continue
-        entries.append({"w": w, "l": l, **{key: fitted[key] for key in
-                                           ("kn", "vt0", "eta", "gamma", "residual", "gm_id_error", "current_range")}})
+        entries.append({"w": w, "l": l, **fitted})
     return entries
+
+
+def provenance(corner, design, library, decks=None, grid=True):
+    """What a fit of this corner is made from: model files, decks, sweep ranges, sizes and bias.
+
+    decks maps "final" and "grid" to the text that was run; by default they are rendered afresh from the
+    templates, which is how a later stage checks an old fit against today's decks.
+    """
+    devices, point = design["devices"], design["operating_point"]
+    if decks is None:
+        decks = {"final": sweeps.final_deck(corner, devices, point, library, FOLDER).text}
+        if grid:
+            decks["grid"] = sweeps.grid_deck(corner, devices["follower"]["model"], library, FOLDER).text
+    sizes = {role: {"w": device["w"], "l": device["l"]} for role, device in devices.items()}
+    sizes["grid"] = [[size["w"], size["l"]] for size in sweeps.grid_sizes()] if "grid" in decks else []
+    return store.record(store.model_hashes(library, corner.process),
+                        {kind: store.deck_hash(text, library) for kind, text in decks.items()},
+                        sweeps.ranges(corner.vdd), sizes,
+                        {"ibias": point["ibias"], "vrst": point["vrst"]})
+
+
+def load(corner, design, folder=FOLDER, grid=True):
+    """The fit of one corner, refused when it was made from other model files, decks, sweeps, sizes or bias."""
+    library = check_devices(design)
+    return store.read(corner_path(corner.name, folder), provenance(corner, design, library, grid=grid))
 
 
 def run_fit(design_path=design_file.DESIGN, limits_path=LIMITS, corners=None, workers=None, grid=True,
@@ -204,12 +246,15 @@ def run_fit(design_path=design_file.DESIGN, limits_path=LIMITS, corners=None, wo
             deck = decks[(corner.name, "grid")]
             grid_data = sweeps.grid_sweeps(deck, outputs[deck.name])
         result, refused = fit_corner(corner, data, devices, point, grid_data)
-        outcome.results[corner.name] = result
+        texts = {kind: decks[(corner.name, kind)].text for kind in ("final", "grid") if (corner.name, kind) in decks}
+        result["provenance"] = provenance(corner, design, library, texts)
         result["refused"] = refused
         outcome.refused += refused
-        path = corner_path(corner.name, folder)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(_plain(result), indent=1) + "\n")
-        outcome.written[corner.name] = path
+        outcome.written[corner.name] = store.write(corner_path(corner.name, folder), _plain(result))
+
+    # the results table is made from the files as a later stage reads them
+    for corner in chosen:
+        outcome.results[corner.name] = load(corner, design, folder, grid)
+    outcome.table = table.write(outcome.results, limits, outcome.runs, folder / "results.rst")
     outcome.seconds = time.monotonic() - started
     return outcome

@@ -2,35 +2,42 @@ import math
 
 import numpy as np
 from scipy.interpolate import CubicSpline, PchipInterpolator
-from scipy.optimize import brentq, least_squares, minimize_scalar
+from scipy.optimize import brentq, least_squares
+from scipy.special import lambertw
 
 BOLTZMANN = 1.380649e-23
 CELSIUS = 273.15
 
 GM_ID_LIMIT = 0.05
 
-# Settling is spent mostly in the tail near Ib, where the tie to the sweep's own Id and gm/Id holds the law.
-# The limit rests on an estimate, not on a run kept in this repository: with an RMS error r in ln Id over
-# the range, the follower's integrated settling time is taken to move by at most its gm/Id error plus 0.31 r.
-# Of the 25% prediction row, 5% goes to the gm/Id limit and 8% is kept for the quasi-static treatment, the
-# access resistance and extraction, which leaves 12% and so r at most 0.4.
-RESIDUAL_LIMIT = 0.4
+# The tail law is fitted over Ib / 3 to 3 Ib, evenly in ln Id about Ib. The column approaches its settled level
+# from below after a precharge and from above after a channel switch, so the follower's current reaches Ib
+# from either side.
+TAIL_SPAN = 3.0
+# A law holds where it stays within this RMS error in ln Id of the sweep, in either region. At 0.05 the
+# strong-inversion range reaches down to IC near 2, and the curvature of moderate inversion raises gamma by
+# about 0.2 over its value from IC 5 up (abbot-settle fit, every corner).
+LAW_RESIDUAL_LIMIT = 0.02
+# bounds of the tail law's search; a fit that reaches one is refused
+SLOPE_FACTOR_BOUNDS = (1.0, 5.0)
+IC_AT_IB_BOUNDS = (1e-3, 1e3)
 
-GAMMA_PAPER = 2.0
-# a law steeper than this is no longer a power law in any useful sense
-GAMMA_CEILING = 4.0
-GAMMA_FLOOR = 1.0 + 1e-6
-# The search beyond the paper's range runs past the ceiling. Bounded at the ceiling, it would stop there
-# and hand a steeper law back as gamma 4.
-GAMMA_SEARCH = 2 * GAMMA_CEILING
+# The strong-inversion range starts at the lowest inversion coefficient of this ladder, eight steps a decade
+# from 1, at which the power law holds up to the start of settling.
+IC_LADDER = tuple(10 ** (step / 8) for step in range(25))
+GAMMA_PAPER = (1.0, 2.0)
+# bounds of the gamma search, far outside any law of a MOS device; a fit that reaches one is refused
+GAMMA_BOUNDS = (0.2, 20.0)
 
-# points per level at which the residual is taken, spaced evenly in ln Id
-RESIDUAL_POINTS = 64
+# points per level at which a law is compared with the sweep, spaced evenly in ln Id
+LAW_POINTS = 64
 # the gm/Id spline uses the sweep points within this factor of Ib on either side
 GM_ID_WINDOW = 20.0
 
-# Id above vmin may bend away from a straight line by at most this fraction of Id
+# Id may bend away from its line by at most this fraction of Id over a lambda window
 LAMBDA_LINEARITY = 0.02
+# Over less than this any smooth Id passes as a line at the linearity limit.
+LAMBDA_WINDOW = 0.1
 
 # the spectrum may differ from white plus 1/f^af by at most this RMS error in ln S
 NOISE_FIT_LIMIT = 0.1
@@ -41,12 +48,18 @@ NOISE_FLAT = 0.1
 # Chain currents down to minus this are gmin leakage in a device that is off, not a wrong sign.
 CHAIN_LEAKAGE = 1e-12
 
+BOLTZMANN_OVER_Q = BOLTZMANN / 1.602176634e-19
+
 CAPACITANCES = ("cgg", "cgs", "cgd", "cdb", "csb")
 REGIONS = ("saturation", "triode")
 
 
 class FitError(ValueError):
     """A sweep that cannot be fitted, or a fit outside its limits."""
+
+
+class NoLine(FitError):
+    """Id against Vds with no window about the point where a line of the form I0 (1 + lambda Vds) holds."""
 
 
 def where(device, corner):
@@ -103,45 +116,142 @@ def _idvg(vg, vs, current, device, corner):
     return vg, vs[order], current[order]
 
 
-# operating point of one level
+# one level of the Id-Vgs sweep
 
-def _at_bias(vg, vs, current, ib, device, corner):
-    """Vgs where the level carries ib, and gm/Id there from a spline of ln Id."""
-    distance = np.abs(np.log(np.clip(current, 1e-300, None) / ib))
-    near = np.flatnonzero((current > 0) & (distance <= math.log(GM_ID_WINDOW)))
-    if near.size == 0 or current.max() < ib or current[near[0]] > ib:
-        raise FitError(f"{where(device, corner)}: the sweep at source {vs:g} V does not cross Ib = {ib:g} A")
-    window = np.arange(near[0], near[-1] + 1)
-    below = np.count_nonzero(current[window] < ib)
-    if window.size < 5 or below < 2 or window.size - below < 2:
-        raise FitError(f"{where(device, corner)}: the sweep at source {vs:g} V has too few points around Ib = {ib:g} A "
-                       f"({below} below, {window.size - below} above)")
-    log_current = np.log(current[window])
-    if np.any(np.diff(log_current) <= 0):
-        raise FitError(f"{where(device, corner)}: Id at source {vs:g} V does not rise steadily with Vgs near Ib")
-
-    spline = CubicSpline(vg[window], log_current)
-    cross = np.flatnonzero(current[window] >= ib)[0]
-    gate = brentq(lambda v: spline(v) - math.log(ib), vg[window][cross - 1], vg[window][cross], xtol=1e-12)
-    return gate - vs, float(spline(gate, 1))
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_Q * (temp_c + CELSIUS)
 
 
-def _range_points(vg, vs, current, ib, top):
-    """Vgs at currents spaced evenly in ln Id from ib up to top, or to where the level stops rising."""
-    start = max(np.flatnonzero(current >= ib)[0] - 1, 0)
-    log_current = np.log(np.clip(current[start:], 1e-300, None))
-    stall = np.flatnonzero(np.diff(log_current) <= 0)
-    end = stall[0] + 1 if stall.size else log_current.size
-    gate, log_current = vg[start:start + end], log_current[:end]
-
-    upper = min(math.log(top), log_current[-1])
-    if end < 2 or upper <= math.log(ib):
-        return np.empty(0), np.empty(0)
-    levels = np.linspace(math.log(ib), upper, RESIDUAL_POINTS)
-    return PchipInterpolator(log_current, gate)(levels) - vs, levels
+def _thermal(temp_c, device, corner):
+    temp_c = _number(temp_c, "temperature", device, corner)
+    if temp_c <= -CELSIUS:
+        raise FitError(f"{where(device, corner)}: temperature {temp_c:g} C is not above absolute zero")
+    return thermal_voltage(temp_c)
 
 
-# follower power law
+def _rising(vg, level, current, ib, device, corner):
+    """Gate and ln Id over the stretch about Ib where Id rises steadily with the gate."""
+    if current.max() < ib or current[0] >= ib:
+        raise FitError(f"{where(device, corner)}: the sweep at source {level:g} V does not cross Ib = {ib:g} A")
+    cross = int(np.flatnonzero(current >= ib)[0])
+    with np.errstate(divide="ignore", invalid="ignore"):
+        log_current = np.where(current > 0, np.log(np.clip(current, 1e-300, None)), -np.inf)
+    low = cross
+    while low > 0 and log_current[low - 1] > -np.inf and log_current[low - 1] < log_current[low]:
+        low -= 1
+    high = cross
+    while high + 1 < current.size and log_current[high + 1] > log_current[high]:
+        high += 1
+    if cross - low < 2 or high - cross < 1:
+        raise FitError(f"{where(device, corner)}: Id at source {level:g} V does not rise steadily with Vgs "
+                       f"through Ib = {ib:g} A")
+    return vg[low:high + 1], log_current[low:high + 1]
+
+
+def charge(v):
+    """Normalized inversion charge q of the charge-based model, the root of 2 q + ln q = v."""
+    # above v = 300 exp(v) leaves the float range, and q = v / 2 is exact to 1e-3 there
+    v = np.asarray(v, dtype=float)
+    small = np.real(lambertw(2 * np.exp(np.minimum(v, 300.0)))) / 2
+    return np.where(v < 300.0, small, v / 2 - np.log(np.maximum(v / 2, 1.0)) / 2)
+
+
+def tail_current(vgs, vgs_ib, ib, n, specific, ut):
+    """Id of the tail law: Ispec (q^2 + q) with 2 q + ln q = (Vgs - Vgs at Ib) / (n UT) + 2 q_b + ln q_b."""
+    at_ib = (math.sqrt(1 + 4 * ib / specific) - 1) / 2
+    q = charge((np.asarray(vgs, dtype=float) - vgs_ib) / (n * ut) + 2 * at_ib + math.log(at_ib))
+    return specific * (q * q + q)
+
+
+def _weak_level(vg, level, current, ib, ut, device, corner):
+    gate, log_current = _rising(vg, level, current, ib, device, corner)
+    spline = CubicSpline(gate, log_current)
+
+    # gate and gm/Id at Ib
+    cross = int(np.flatnonzero(log_current >= math.log(ib))[0])
+    gate_ib = brentq(lambda v: spline(v) - math.log(ib), gate[cross - 1], gate[cross], xtol=1e-12)
+    gm_id_ib = float(spline(gate_ib, 1))
+
+    # tail law through the gate at Ib
+    levels = np.linspace(math.log(ib / TAIL_SPAN), math.log(ib * TAIL_SPAN), LAW_POINTS)
+    if log_current[0] > levels[0] or log_current[-1] < levels[-1]:
+        raise FitError(f"{where(device, corner)}: the sweep at source {level:g} V does not span Ib / {TAIL_SPAN:g} "
+                       f"to {TAIL_SPAN:g} Ib")
+    vgs = PchipInterpolator(log_current, gate)(levels)
+
+    def misfit(parameters):
+        n, specific = math.exp(parameters[0]), ib / math.exp(parameters[1])
+        return np.log(tail_current(vgs, gate_ib, ib, n, specific, ut)) - levels
+
+    bounds = ([math.log(SLOPE_FACTOR_BOUNDS[0]), math.log(IC_AT_IB_BOUNDS[0])],
+              [math.log(SLOPE_FACTOR_BOUNDS[1]), math.log(IC_AT_IB_BOUNDS[1])])
+    best = None
+    for coefficient in (0.03, 0.3, 3.0):
+        start = [math.log(min(max(1 / (ut * gm_id_ib), 1.05), 4.9)), math.log(coefficient)]
+        solution = least_squares(misfit, start, bounds=bounds)
+        if best is None or solution.cost < best.cost:
+            best = solution
+    n, coefficient = math.exp(best.x[0]), math.exp(best.x[1])
+    for value, (low, high), name in ((n, SLOPE_FACTOR_BOUNDS, "the slope factor"),
+                                      (coefficient, IC_AT_IB_BOUNDS, "the inversion coefficient at Ib")):
+        if not low * (1 + 1e-6) < value < high * (1 - 1e-6):
+            raise FitError(f"{where(device, corner)}: at source {level:g} V the tail law needs {name} at its bound "
+                           f"{low if value <= low * (1 + 1e-6) else high:g}, so Ib does not lie in weak or "
+                           f"moderate inversion")
+    at_ib = (math.sqrt(1 + 4 * coefficient) - 1) / 2
+    return {
+        "vgs_at_ib": gate_ib - level,
+        "gm_id_at_ib": gm_id_ib,
+        "n": n,
+        "specific_current": ib / coefficient,
+        "ic_at_ib": coefficient,
+        "gm_id_error": 1 / (n * ut * (1 + at_ib)) / gm_id_ib - 1,
+        "residual": math.sqrt(2 * best.cost / levels.size),
+    }
+
+
+def _worst(values):
+    """Index of the value largest in magnitude, the first of equals."""
+    magnitudes = np.abs(np.asarray(values, dtype=float))
+    return int(np.flatnonzero(magnitudes == magnitudes.max())[0])
+
+
+# follower in weak inversion
+
+def fit_weak_inversion(idvg, ib, temp_c, corner, device="follower"):
+    """The law of the tail of settling at each source level, exponential in weak inversion.
+
+    Id = Ispec (q^2 + q) with 2 q + ln q = (Vgs - Vgs at Ib) / (n UT) + 2 q_b + ln q_b, the charge-based model
+    of the MOS transistor, which is Id = Ib exp((Vgs - Vgs at Ib) / (n UT)) deep in weak inversion and carries
+    the law on into moderate inversion. The slope factor n and the specific current Ispec are fitted by least
+    squares in ln Id from Ib / TAIL_SPAN to TAIL_SPAN Ib. The law is accepted when its gm/Id at Ib,
+    1 / (n UT (1 + q_b)), lies within GM_ID_LIMIT of the sweep's and its residual within LAW_RESIDUAL_LIMIT at
+    every level.
+    """
+    if not isinstance(idvg, dict) or not {"vs", "vg", "id"} <= set(idvg):
+        raise FitError(f"{where(device, corner)}: the Id-Vgs sweep needs vs, vg and id")
+    vg, vs, current = _idvg(idvg["vg"], idvg["vs"], idvg["id"], device, corner)
+    ib = _number(ib, "ib", device, corner, positive=True)
+    ut = _thermal(temp_c, device, corner)
+
+    levels = [_weak_level(vg, level, row, ib, ut, device, corner) for level, row in zip(vs, current)]
+    found = {key: [one[key] for one in levels] for key in levels[0]}
+    worst = _worst(found["gm_id_error"])
+    error = found["gm_id_error"][worst]
+    if not abs(error) <= GM_ID_LIMIT:
+        raise FitError(f"{where(device, corner)}: in weak inversion the tail law's gm/Id at Ib is off by {100 * error:.1f}% at "
+                       f"source {vs[worst]:g} V (limit {100 * GM_ID_LIMIT:.0f}%)")
+    residual = max(found["residual"])
+    if not residual <= LAW_RESIDUAL_LIMIT:
+        level = vs[found["residual"].index(residual)]
+        raise FitError(f"{where(device, corner)}: in weak inversion the tail law misses the sweep by "
+                       f"{residual:.4f} in ln Id at source {level:g} V from Ib / {TAIL_SPAN:g} to {TAIL_SPAN:g} Ib "
+                       f"(limit {LAW_RESIDUAL_LIMIT})")
+    return {"vs": vs.tolist(), **found, "worst_gm_id_error": error, "worst_residual": residual,
+            "window": [ib / TAIL_SPAN, ib * TAIL_SPAN]}
+
+
+# follower in strong inversion
 
 def _law(kn, vtf, gamma, vgs):
     overdrive = vgs - vtf
@@ -149,167 +259,179 @@ def _law(kn, vtf, gamma, vgs):
         return np.where(overdrive > 0, math.log(kn) + gamma * np.log(np.clip(overdrive, 1e-300, None)), -np.inf)
 
 
-def _measure(vg, vs, current, ib, kn, vtf, gamma, top, device, corner):
-    """Residual and worst gm/Id error of the law against the sweep, without judging them."""
-    squares, count, worst = 0.0, 0, 0.0
-    for level, row, threshold in zip(vs, current, vtf):
-        vgs_bias, gm_id = _at_bias(vg, level, row, ib, device, corner)
-        overdrive = vgs_bias - threshold
-        error = gamma / overdrive / gm_id - 1 if overdrive > 0 else math.inf
-        if abs(error) > abs(worst):
-            worst = error
-
-        vgs, log_current = _range_points(vg, level, row, ib, top)
-        difference = _law(kn, threshold, gamma, vgs) - log_current
-        squares += float(np.sum(difference ** 2))
-        count += vgs.size
-    if count == 0:
-        raise FitError(f"{where(device, corner)}: no sweep point lies between Ib = {ib:g} A and {top:g} A")
-    return math.sqrt(squares / count), worst
+def _strong_points(vg, vs, current, ib, bottoms, top, device, corner):
+    """Vgs at currents spaced evenly in ln Id from each level's bottom to top, or to where the level stalls."""
+    points = []
+    for level, row, bottom in zip(vs, current, bottoms):
+        gate, log_current = _rising(vg, level, row, ib, device, corner)
+        upper = min(math.log(top), log_current[-1])
+        if upper <= math.log(bottom) or log_current[0] > math.log(bottom):
+            points.append(None)
+            continue
+        levels = np.linspace(math.log(bottom), upper, LAW_POINTS)
+        points.append((PchipInterpolator(log_current, gate)(levels) - level, levels))
+    return points
 
 
-def check_power_law(vg, vs, id, ib, kn, vtf, gamma, corner, device="follower", top=None):
-    """Residual (RMS of ln Id) and worst gm/Id error at Ib of Id = kn (Vgs - vtf)^gamma against the sweep.
+def _power_fit(vs, points):
+    """Kn, vT0, eta and gamma of the least RMS error in ln Id over the given points."""
+    def misfit(parameters):
+        kn, vt0, eta, gamma = math.exp(parameters[0]), parameters[1], parameters[2], parameters[3]
+        parts = []
+        for level, (vgs, log_current) in zip(vs, points):
+            overdrive = np.clip(vgs - (vt0 + eta * level), 1e-12, None)
+            parts.append(math.log(kn) + gamma * np.log(overdrive) - log_current)
+        return np.concatenate(parts)
 
-    The residual is taken from ib up to top at every source level; top defaults to the largest current of
-    the lowest level. Raises FitError past GM_ID_LIMIT or RESIDUAL_LIMIT.
-    """
-    vg, vs_sorted, current = _idvg(vg, vs, id, device, corner)
-    order = np.argsort(_array(vs, "vs", device, corner))
-    vtf = _array(vtf, "vtf", device, corner, shape=(vs_sorted.size,))[order]
-    ib = _number(ib, "ib", device, corner, positive=True)
-    kn = _number(kn, "kn", device, corner, positive=True)
-    gamma = _number(gamma, "gamma", device, corner, positive=True)
-    top = current[0].max() if top is None else _number(top, "top of the current range", device, corner, positive=True)
-
-    residual, error = _measure(vg, vs_sorted, current, ib, kn, vtf, gamma, top, device, corner)
-    if not abs(error) <= GM_ID_LIMIT:
-        raise FitError(f"{where(device, corner)}: gm/Id at Ib off by {100 * error:.1f}% "
-                       f"(limit {100 * GM_ID_LIMIT:.0f}%)")
-    if not residual <= RESIDUAL_LIMIT:
-        raise FitError(f"{where(device, corner)}: residual {residual:.3f} in ln Id from {ib:.3g} to {top:.3g} A "
-                       f"(limit {RESIDUAL_LIMIT})")
-    return residual, error
-
-
-def _tied(vs, vgs_bias, gm_id, ib, gamma):
-    """Kn, vTF per level, vt0 and eta that give the sweep's Id at Ib and the least worst gm/Id error there.
-
-    With vTF = vt0 + eta vs fitted to the Vgs at Ib, every level's overdrive at Ib is one common value plus
-    that level's misfit of the line, and the common value is chosen to balance the largest gm/Id errors.
-    """
-    eta, intercept = np.polyfit(vs, vgs_bias, 1)
-    misfit = vgs_bias - (intercept + eta * vs)
-
-    def balance(overdrive):
-        ratio = gamma / ((overdrive + misfit) * gm_id)
-        return ratio.max() + ratio.min() - 2
-
-    low = -misfit.min() + 1e-9
-    high = low + 10 * gamma / gm_id.min()
-    overdrive = brentq(balance, low, high, xtol=1e-12)
-    kn = ib / overdrive ** gamma
-    return kn, vgs_bias - overdrive, float(intercept - overdrive), float(eta)
+    best = None
+    for gamma in (1.0, 1.5, 2.0, 3.0):
+        # a start from lines of Id^(1/gamma) against Vgs at each level
+        slopes, thresholds = [], []
+        for vgs, log_current in points:
+            slope, offset = np.polyfit(vgs, np.exp(log_current / gamma), 1)
+            slopes.append(slope)
+            thresholds.append(-offset / slope)
+        eta, vt0 = np.polyfit(vs, thresholds, 1)
+        start = [gamma * math.log(max(np.mean(slopes), 1e-30)), vt0 - 1e-3, eta, gamma]
+        solution = least_squares(misfit, start, bounds=([-np.inf, -np.inf, -np.inf, GAMMA_BOUNDS[0]],
+                                                        [np.inf, np.inf, np.inf, GAMMA_BOUNDS[1]]))
+        if best is None or solution.cost < best.cost:
+            best = solution
+    count = sum(vgs.size for vgs, _ in points)
+    kn, vt0, eta, gamma = math.exp(best.x[0]), float(best.x[1]), float(best.x[2]), float(best.x[3])
+    return kn, vt0, eta, gamma, math.sqrt(2 * best.cost / count)
 
 
-def fit_follower(idvg, ib, vpix, corner, device="follower", top=None):
-    """Id = Kn (Vgs - vTF)^gamma with vTF = vt0 + eta vs, tied to the sweep's Id and gm/Id at Ib.
+def fit_strong_inversion(idvg, ib, weak, top, corner, device="follower"):
+    """Id = Kn (Vgs - vTF)^gamma with vTF = vT0 + eta vs over the strong-inversion part of settling.
 
-    gamma is chosen by least squares in ln Id over the current range that settling visits, from Ib to top,
-    the current at the start of settling (by default the follower's own at vg = vpix on the lowest source
-    level, which overstates it where a row select drops voltage), first within 1 < gamma <= 2 and, only if no gamma
-    there meets the limits, beyond it (then gamma_beyond_paper is true). A best gamma at or beyond
-    GAMMA_CEILING is refused.
+    The range runs from the lowest inversion coefficient of IC_LADDER at which the law holds to
+    LAW_RESIDUAL_LIMIT up to top, the current at the start of settling, with the inversion coefficient of
+    each level taken on the specific current of the weak-inversion fit. A level takes part where its sweep
+    reaches above the bottom of the range, and at least two must. vT0 is the power-law intercept over that range.
+    gamma is reported as fitted, inside or outside the 1 < gamma <= 2 of Analysis of APS Readout Circuit Delay,
+    section 4.
     """
     if not isinstance(idvg, dict) or not {"vs", "vg", "id"} <= set(idvg):
         raise FitError(f"{where(device, corner)}: the Id-Vgs sweep needs vs, vg and id")
     vg, vs, current = _idvg(idvg["vg"], idvg["vs"], idvg["id"], device, corner)
+    if not isinstance(weak, dict) or "specific_current" not in weak or "vs" not in weak:
+        raise FitError(f"{where(device, corner)}: the strong-inversion fit needs the weak-inversion fit's "
+                       f"specific current")
+    weak_vs = _array(weak["vs"], "weak-inversion vs", device, corner)
+    specific = _array(weak["specific_current"], "specific current", device, corner, shape=weak_vs.shape,
+                      positive=True)
+    if weak_vs.shape != vs.shape or not np.array_equal(np.sort(weak_vs), vs):
+        raise FitError(f"{where(device, corner)}: the weak-inversion fit's levels {weak_vs.tolist()} differ from "
+                       f"the sweep's {vs.tolist()}")
+    specific = specific[np.argsort(weak_vs)]
     ib = _number(ib, "ib", device, corner, positive=True)
-    vpix = _number(vpix, "vpix", device, corner)
+    top = _number(top, "start of settling current", device, corner, positive=True)
 
-    # current range
-    if not vg[0] <= vpix <= vg[-1]:
-        raise FitError(f"{where(device, corner)}: vpix {vpix:g} V lies outside the swept gate range "
-                       f"{vg[0]:g} to {vg[-1]:g} V")
-    if top is None:
-        top = float(np.interp(vpix, vg, current[0]))
-    top = _number(top, "top of the current range", device, corner, positive=True)
-    if top <= ib:
-        raise FitError(f"{where(device, corner)}: the follower carries only {top:.3g} A at vpix {vpix:g} V "
-                       f"and source {vs[0]:g} V, not above Ib = {ib:g} A")
-
-    # sweep's own operating point at Ib
-    bias = [_at_bias(vg, level, row, ib, device, corner) for level, row in zip(vs, current)]
-    vgs_bias = np.array([one[0] for one in bias])
-    gm_id = np.array([one[1] for one in bias])
-
-    def residual(gamma):
-        kn, _, vt0, eta = _tied(vs, vgs_bias, gm_id, ib, gamma)
-        return _measure(vg, vs, current, ib, kn, vt0 + eta * vs, gamma, top, device, corner)[0]
-
-    # gamma by least squares, beyond the paper's range only when the data demand it
-    failures = []
-    for low, high in ((GAMMA_FLOOR, GAMMA_PAPER), (GAMMA_PAPER, GAMMA_SEARCH)):
-        gamma = float(minimize_scalar(residual, bounds=(low, high), method="bounded", options={"xatol": 1e-4}).x)
-        if failures and gamma >= GAMMA_CEILING:
-            raise FitError(f"{where(device, corner)}: {failures[0]}, and beyond 1 < gamma <= 2 the best gamma "
-                           f"{gamma:.3g} lies at or beyond the ceiling {GAMMA_CEILING:g}")
-        kn, vtf, vt0, eta = _tied(vs, vgs_bias, gm_id, ib, gamma)
-        try:
-            fit_residual, error = check_power_law(vg, vs, current, ib, kn, vt0 + eta * vs, gamma, corner, device, top)
+    closest = None
+    for coefficient in IC_LADDER:
+        bottoms = coefficient * specific
+        points = _strong_points(vg, vs, current, ib, bottoms, top, device, corner)
+        used = [index for index, one in enumerate(points) if one is not None]
+        if len(used) < 2:
             break
-        except FitError as refused:
-            failures.append(f"{str(refused).split(': ', 1)[1]} at gamma {gamma:.3g}")
-    else:
-        raise FitError(f"{where(device, corner)}: {failures[0]}, and beyond 1 < gamma <= 2 {failures[1]}")
+        kn, vt0, eta, gamma, residual = _power_fit(vs[used], [points[index] for index in used])
+        at_bound = not GAMMA_BOUNDS[0] * (1 + 1e-3) < gamma < GAMMA_BOUNDS[1] * (1 - 1e-3)
+        if residual <= LAW_RESIDUAL_LIMIT and at_bound:
+            bound = min(GAMMA_BOUNDS, key=lambda value: abs(value - gamma))
+            raise FitError(f"{where(device, corner)}: in strong inversion the power law from IC {coefficient:.3g} up "
+                           f"needs gamma at its search bound {bound:g}")
+        if closest is None or residual < closest[1]:
+            closest = (coefficient, residual)
+        if residual <= LAW_RESIDUAL_LIMIT:
+            tops = [min(top, math.exp(points[index][1][-1])) for index in used]
+            return {
+                "kn": kn,
+                "vt0": vt0,
+                "eta": eta,
+                "gamma": gamma,
+                "gamma_in_paper_range": GAMMA_PAPER[0] < gamma <= GAMMA_PAPER[1],
+                "residual": residual,
+                "ic_low": coefficient,
+                "vs": vs[used].tolist(),
+                "vtf": (vt0 + eta * vs[used]).tolist(),
+                "current_range": [[float(bottoms[index]), high] for index, high in zip(used, tops)],
+                "ic_range": [[coefficient, high / float(specific[index])] for index, high in zip(used, tops)],
+                "top": top,
+            }
+    if closest is None:
+        raise FitError(f"{where(device, corner)}: fewer than two source levels reach from IC {IC_LADDER[0]:g} "
+                       f"up to the start of settling at {top:.3g} A")
+    raise FitError(f"{where(device, corner)}: in strong inversion the power law misses the sweep by "
+                   f"{closest[1]:.3f} in ln Id at best, from IC {closest[0]:.3g} up to {top:.3g} A "
+                   f"(limit {LAW_RESIDUAL_LIMIT})")
 
-    if eta < 0:
-        raise FitError(f"{where(device, corner)}: vTF falls with the source level (eta {eta:.4g})")
-    return {
-        "kn": kn,
-        "vt0": vt0,
-        "eta": eta,
-        "gamma": gamma,
-        "gamma_beyond_paper": gamma > GAMMA_PAPER,
-        "vtf": vtf.tolist(),
-        "vs": vs.tolist(),
-        "vgs_at_ib": vgs_bias.tolist(),
-        "gm_id_at_ib": gm_id.tolist(),
-        "residual": float(fit_residual),
-        "gm_id_error": float(error),
-        "current_range": [ib, top],
-    }
+
+def fit_follower(idvg, ib, temp_c, top, corner, device="follower"):
+    """The follower's weak-inversion tail law and its strong-inversion power law, each over its own range."""
+    ib = _number(ib, "ib", device, corner, positive=True)
+    top = _number(top, "start of settling current", device, corner, positive=True)
+    if top <= ib:
+        raise FitError(f"{where(device, corner)}: the current at the start of settling, {top:.3g} A, is not above "
+                       f"Ib = {ib:g} A")
+    weak = fit_weak_inversion(idvg, ib, temp_c, corner, device)
+    strong = fit_strong_inversion(idvg, ib, weak, top, corner, device)
+    return {"weak_inversion": weak, "strong_inversion": strong}
 
 
 # output conductance
 
-def fit_lambda(vds, id, corner, device, vmin):
-    """lambda of Id = I0 (1 + lambda Vds) from the points at Vds >= vmin."""
+def fit_lambda(vds, id, vop, corner, device):
+    """lambda of Id = I0 (1 + lambda Vds) over the widest window of Vds about vop where that line holds.
+
+    A window spans at least LAMBDA_WINDOW, and Id may depart from its line by LAMBDA_LINEARITY. Raises NoLine
+    with the reason when no window holds, and FitError on a sweep that cannot be read.
+    """
     vds = _array(vds, "vds", device, corner)
     current = _array(id, "id", device, corner, shape=vds.shape)
-    vmin = _number(vmin, "vmin", device, corner)
+    vop = _number(vop, "operating Vds", device, corner)
     _increasing(vds, "vds", device, corner)
+    if not vds[0] <= vop <= vds[-1]:
+        raise FitError(f"{where(device, corner)}: Vds {vop:g} V lies outside the sweep {vds[0]:g} to {vds[-1]:g} V")
+    if vds[-1] - vds[0] < LAMBDA_WINDOW - 1e-9:
+        raise FitError(f"{where(device, corner)}: the drain sweep spans less than {LAMBDA_WINDOW:g} V")
+    point = int(np.argmin(np.abs(vds - vop)))
+    if current[point] <= 0:
+        raise FitError(f"{where(device, corner)}: Id is not positive at Vds {vop:g} V")
 
-    above = vds >= vmin
-    if np.count_nonzero(above) < 3:
-        raise FitError(f"{where(device, corner)}: fewer than three drain points at or above {vmin:g} V")
-    vds, current = vds[above], current[above]
-    if np.any(current <= 0):
-        raise FitError(f"{where(device, corner)}: Id is not positive above {vmin:g} V")
+    # every window about the point, as first and last index, by the sums of a least-squares line
+    first, last = np.meshgrid(np.arange(point + 1), np.arange(point, vds.size), indexing="ij")
+    first, last = first.ravel(), last.ravel()
+    keep = (vds[last] - vds[first] >= LAMBDA_WINDOW - 1e-9) & (last - first >= 2)
+    first, last = first[keep], last[keep]
+    sums = [np.concatenate([[0.0], np.cumsum(values)]) for values in
+            (np.ones_like(vds), vds, current, vds * vds, vds * current)]
+    count, sx, sy, sxx, sxy = (total[last + 1] - total[first] for total in sums)
+    slope = (count * sxy - sx * sy) / (count * sxx - sx * sx)
+    intercept = (sy - slope * sx) / count
 
-    slope, intercept = np.polyfit(vds, current, 1)
-    if intercept <= 0:
-        raise FitError(f"{where(device, corner)}: Id above {vmin:g} V is not of the form I0 (1 + lambda Vds), since "
-                       f"its line reaches {intercept:.3g} A at Vds 0 (dId/dVds over Id is "
-                       f"{slope / current[0]:.3g} /V at {vds[0]:g} V)")
-    bend = np.max(np.abs(intercept + slope * vds - current) / current)
-    if bend > LAMBDA_LINEARITY:
-        raise FitError(f"{where(device, corner)}: Id departs from a line by {100 * bend:.1f}% above {vmin:g} V "
-                       f"(limit {100 * LAMBDA_LINEARITY:.0f}%)")
-    value = slope / intercept
-    if value < 0:
-        raise FitError(f"{where(device, corner)}: Id falls with Vds (lambda {value:.3g} /V)")
-    return float(value)
+    order = np.lexsort((first, -(vds[last] - vds[first])))
+    least = None
+    for index in order:
+        window = slice(first[index], last[index] + 1)
+        if intercept[index] <= 0 or slope[index] < 0 or np.any(current[window] <= 0):
+            continue
+        bend = float(np.max(np.abs(intercept[index] + slope[index] * vds[window] - current[window]) / current[window]))
+        if bend <= LAMBDA_LINEARITY:
+            return {"lambda": float(slope[index] / intercept[index]), "window": [float(vds[first[index]]),
+                    float(vds[last[index]])], "bend": bend, "vds": vop}
+        least = bend if least is None else min(least, bend)
+
+    # the reason, from the slope at the point itself
+    conductance = float(np.gradient(current, vds)[point] / current[point])
+    if conductance < 0:
+        raise NoLine(f"{where(device, corner)}: Id falls with Vds about {vop:g} V")
+    if conductance * vds[point] >= 1:
+        raise NoLine(f"{where(device, corner)}: no line about Vds {vop:g} V reaches a positive Id at Vds 0, since "
+                     f"dId/dVds over Id is {conductance:.3g} /V there, so Id has no I0 (1 + lambda Vds) form")
+    bend = "" if least is None else f" (least {100 * least:.1f}%)"
+    raise NoLine(f"{where(device, corner)}: Id departs from every line by more than {100 * LAMBDA_LINEARITY:.0f}% "
+                 f"over any window of {LAMBDA_WINDOW:g} V or more about Vds {vop:g} V{bend}")
 
 
 # access resistance

@@ -17,6 +17,9 @@ BIAS_VDS = 0.5
 NOISE_ROLES = ("follower", "row_select", "reset", "column_bias", "bias_reference")
 NOISE_PARAMETERS = ("gm", "gds", "id", "vdsat")
 SLICE_ROLES = ("bias_reference", "column_bias", "follower", "row_select", "reset")
+# follower gates of the Id against Vds sweeps: Id = Ib at the settled point, and the chain current at the
+# start of settling, each with the drain at vdd
+FOLLOWER_POINTS = ("settled", "start")
 
 # BSIM4 reports the gate transcapacitances as dQg/dV, which is negative, so they are negated.
 # The drain and source capacitances to the body are the junctions (capbd, capbs).
@@ -52,7 +55,9 @@ class Noise:
         return round(self.per_decade * math.log10(self.stop / self.start)) + 1
 
 
-FOLLOWER_VG = Sweep(-0.5, 1.8, 0.005)
+# The gate starts at -1 V so that the sweep at a source level of 0 V reaches the largest gm/Id of weak
+# inversion, below which gmin leakage flattens Id.
+FOLLOWER_VG = Sweep(-1.0, 1.8, 0.005)
 ROW_SELECT_VCOL = Sweep(0.2, 0.9, 0.05)
 CHAIN_VPIX = Sweep(0.0, 1.2, 0.02)
 CHAIN_VCOL = Sweep(0.0, 1.2, 0.02)
@@ -60,7 +65,8 @@ NOISE = Noise()
 
 
 def follower_vd(vdd):
-    return Sweep(SOURCE_LEVELS[-1], SOURCE_LEVELS[-1] + vdd, 0.01)
+    """Drain sweeps, one per source level, over Vds 0 to vdd."""
+    return [Sweep(level, level + vdd, 0.01) for level in SOURCE_LEVELS]
 
 
 def bias_vg(vdd):
@@ -69,6 +75,26 @@ def bias_vg(vdd):
 
 def bias_vd(vdd):
     return Sweep(0.0, vdd, 0.01)
+
+
+def ranges(vdd):
+    """Every sweep of the decks as [start, stop, step], and the levels and points they are taken at."""
+    def sweep(one):
+        return [one.start, one.stop, one.step]
+
+    return {
+        "source_levels": list(SOURCE_LEVELS),
+        "follower_points": list(FOLLOWER_POINTS),
+        "follower_vg": sweep(FOLLOWER_VG),
+        "follower_vd": [sweep(one) for one in follower_vd(vdd)],
+        "bias_vds": BIAS_VDS,
+        "bias_vg": sweep(bias_vg(vdd)),
+        "bias_vd": sweep(bias_vd(vdd)),
+        "row_select_vcol": sweep(ROW_SELECT_VCOL),
+        "chain_vpix": sweep(CHAIN_VPIX),
+        "chain_vcol": sweep(CHAIN_VCOL),
+        "noise": [NOISE.per_decade, NOISE.start, NOISE.stop],
+    }
 
 
 def _number(value):
@@ -131,12 +157,13 @@ def final_deck(corner, devices, point, library, folder):
                   devices=devices, copies=copies, capacitance_probes=probes, noise_roles=NOISE_ROLES,
                   noise_parameters=NOISE_PARAMETERS, noise_op_vectors=noise_vectors,
                   noise_bias=_noise_bias(copies[0]["nodes"]), noise=NOISE, source_levels=SOURCE_LEVELS,
-                  follower_vg=FOLLOWER_VG, follower_vd=follower_vd(vdd), bias_vg=bias_vg(vdd), bias_vd=bias_vd(vdd),
+                  follower_vg=FOLLOWER_VG, follower_vd=follower_vd(vdd), follower_points=FOLLOWER_POINTS, bias_vg=bias_vg(vdd), bias_vd=bias_vd(vdd),
                   row_select_vcol=ROW_SELECT_VCOL, chain_vpix=CHAIN_VPIX, chain_vcol=CHAIN_VCOL)
     outputs = {"capacitance.txt": 1, "noise_op.txt": 1}
     outputs.update({f"noise_{role}.txt": NOISE.points for role in NOISE_ROLES})
     outputs.update({f"follower_idvg_{index}.txt": FOLLOWER_VG.points for index in range(len(SOURCE_LEVELS))})
-    outputs["follower_idvd.txt"] = follower_vd(vdd).points
+    outputs.update({f"follower_idvd_{point}_{index}.txt": drain.points for point in FOLLOWER_POINTS
+                    for index, drain in enumerate(follower_vd(vdd))})
     outputs["bias_idvd.txt"] = bias_vd(vdd).points
     outputs["row_select_ra.txt"] = ROW_SELECT_VCOL.points
     outputs["chain.txt"] = CHAIN_VPIX.points * CHAIN_VCOL.points
@@ -189,9 +216,13 @@ def final_sweeps(deck, outputs, corner, devices, point):
         _scale(name, f"follower_idvg_{index}.txt", outputs[f"follower_idvg_{index}.txt"], FOLLOWER_VG.values)
     follower_idvg = {"vs": np.array(SOURCE_LEVELS), "vg": vg, "id": np.vstack(idvg)}
 
-    drain = _scale(name, "follower_idvd.txt", outputs["follower_idvd.txt"], follower_vd(vdd).values)
-    follower_idvd = {"vs": SOURCE_LEVELS[-1], "vg": _constant(name, "the follower gate", get("follower_idvd.txt", "gate")),
-                     "vds": drain - SOURCE_LEVELS[-1], "id": get("follower_idvd.txt", "id")}
+    follower_idvd = []
+    for index, (level, sweep) in enumerate(zip(SOURCE_LEVELS, follower_vd(vdd))):
+        for gate_point in FOLLOWER_POINTS:
+            file = f"follower_idvd_{gate_point}_{index}.txt"
+            drain = _scale(name, file, outputs[file], sweep.values)
+            follower_idvd.append({"vs": level, "point": gate_point, "vg": _constant(name, "the follower gate", get(file, "gate")),
+                                  "vds": drain - level, "id": get(file, "id")})
 
     bias_idvd = {"vg": _constant(name, "the bias gate", get("bias_idvd.txt", "gate")),
                  "vds": _scale(name, "bias_idvd.txt", outputs["bias_idvd.txt"], bias_vd(vdd).values),

@@ -1,8 +1,10 @@
 # Generates the committed sweep cases in this folder (tt_sweeps.json) from real ngspice runs; run it again rather than edit them.
-"""Run from the project root: python tests/cases/fit/generate.py
+"""Run from the project root: PYTHONPATH=src python3 tests/cases/fit/generate.py
 
 The final sweeps of corner tt are taken at the sizes of specs/readout_slice.yaml, with the follower's Id against
-Vg at two grid sizes, 0.42/0.5 and 2/0.9 um. Values keep seven significant digits.
+Vg at two grid sizes, 0.42/0.5 and 2/0.9 um. Every sweep of the final deck is kept, the follower's Id against Vds
+as one entry per source level and gate point, since tests/test_fit_hand.py fits the whole corner. Values keep
+seven significant digits.
 """
 
 import json

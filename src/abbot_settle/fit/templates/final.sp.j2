@@ -27,8 +27,8 @@ vrc rc 0 0
 irs 0 rd {{ ib | number }}
 {{ device("row_select", "rd", "vdd", "rc", "row_select") }}
 
-* chain of follower and row select into a forced column
-vpix pix 0 0
+* chain of follower and row select into a forced column, at the start of settling until swept
+vpix pix 0 {{ vpix | number }}
 vcol col 0 0
 {{ device("chain_follower", "vdd", "pix", "chain_mid", "follower") }}
 {{ device("chain_row_select", "chain_mid", "vdd", "col", "row_select") }}
@@ -58,8 +58,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* slice operating point and capacitances
+* slice operating point and capacitances, and the chain current at the start of settling
 op
+let start_current = i(vcol)
+set settling_start = "$&start_current"
 {% for vector, sign, name, role, quantity in capacitance_probes %}
 let {{ vector }} = {{ sign }}{{ op(name, role, quantity) }}
 {% endfor %}
@@ -90,22 +92,31 @@ let sid = onoise_spectrum * onoise_spectrum
 wrdata noise_{{ role }}.txt sid
 {% endfor %}
 
-* follower Id against Vg, drain at vdd, top source level last
+* follower Id against Vg at each source level, drain at vdd
+* The gates for Ib and for the start of settling are kept as variables, since a vector of one dc plot
+* is gone once the next sweep runs.
 {% for level in source_levels %}
+{% set index = loop.index0 %}
+{% set drain = follower_vd[index] %}
 alter vfs dc = {{ level | number }}
+alter vfd dc = {{ vdd | number }}
+alter vfg dc = 0
 dc vfg {{ follower_vg.start | number }} {{ follower_vg.stop | number }} {{ follower_vg.step | number }}
 let id = -i(vfd)
-wrdata follower_idvg_{{ loop.index0 }}.txt id
-{% endfor %}
-
-* follower Id against Vds with the gate set for Ib at the top level
-meas dc follower_gate when id={{ ib | number }}
-alter vfg dc = follower_gate
-dc vfd {{ follower_vd.start | number }} {{ follower_vd.stop | number }} {{ follower_vd.step | number }}
+wrdata follower_idvg_{{ index }}.txt id
+meas dc gate_settled when id={{ ib | number }}
+meas dc gate_start when id=$settling_start
+set settled_gate = "$&gate_settled"
+set start_gate = "$&gate_start"
+{% for point in follower_points %}
+alter vfg dc = ${{ point }}_gate
+dc vfd {{ drain.start | number }} {{ drain.stop | number }} {{ drain.step | number }}
 let id = -i(vfd)
 let gate = v(fg)
-wrdata follower_idvd.txt id gate
+wrdata follower_idvd_{{ point }}_{{ index }}.txt id gate
+{% endfor %}
 
+{% endfor %}
 * column bias gate for Ib at its reference drain level, then Id against Vds
 dc vbg {{ bias_vg.start | number }} {{ bias_vg.stop | number }} {{ bias_vg.step | number }}
 let id = -i(vbd)
