@@ -22,7 +22,7 @@ stages:
 	$(ABBOT) netlist
 	$(ABBOT) layout
 
-# not part of slice yet: no later stage reads the fits, and some are refused (signoff/pending)
+# not part of slice yet: no later stage reads the fits, and one grid size is refused (signoff/pending)
 fit: $(STAMP)
 	$(ABBOT) size $(SPEC)
 	$(ABBOT) fit

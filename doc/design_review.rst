@@ -79,8 +79,10 @@ Review of the plan
      - Test that alters one size in a design file and expects the refusal.
        The prediction rows.
      - Open. The grid fit and the final fit at the design's sizes are built
-       (doc/fits.rst). The refusal of a prediction for other sizes waits for
-       the prediction.
+       (doc/fits.rst). Each fit file records the sizes, model files, decks and
+       sweeps it was made from, and ``abbot_settle.fit.load`` refuses one made
+       at other sizes (tests/test_fit_engine.py). The prediction that reads it
+       is not built.
    * - 5
      - Near 1.2 uA the follower is in weak inversion, where a power-law fit
        gives gm/Id of 30.8/V against 22.5/V simulated at tt and puts settling
@@ -90,7 +92,8 @@ Review of the plan
        prediction integrates the tabulated chain current, and the closed forms
        are reported beside it.
      - settling_prediction. Fit test with a case just past the gm/Id limit.
-     - Partly covered. A fit past 5% gm/Id error at Ib is refused
+     - Partly covered. The tail of settling has its own law, fitted from
+       Ib / 3 to 3 Ib and refused past 5% gm/Id error at Ib
        (tests/test_fits.py), and the chain-current table is fitted. The
        prediction that integrates it is not built.
    * - 6

@@ -1,14 +1,82 @@
 Device fits
 ===========
 
-The fit stage sweeps the slice's devices in ngspice at every corner of the limits file and fits the
-parameters that the readout model and its prediction use. The decks are rendered from the Jinja2
-templates in ``src/abbot_settle/fit/templates``. Each corner gets one deck at the design file's sizes and
-one for the follower grid, both of which include the kit's ``combined/sky130.lib.spice`` with the
-corner's section and run on one thread in their own folder under ``build/fit/runs``. ``abbot-settle
-fit`` writes ``build/fit/CORNER.json`` for every corner, with the sizes the fit was made at, and prints
-the number of ngspice runs it made, one per deck. That is two per corner with the grid and one with
+The fit stage sweeps the slice's devices in ngspice at every corner of the limits file and fits the laws
+that the readout model and its prediction use. Each law is fitted only over the region where it holds, and
+the fit states that region. The decks are rendered from the Jinja2 templates in
+``src/abbot_settle/fit/templates``. Each corner gets one deck at the design file's sizes and one for the
+follower grid, both of which include the kit's ``combined/sky130.lib.spice`` with the corner's section and
+run on one thread in their own folder under ``build/fit/runs``. ``abbot-settle fit`` writes
+``build/fit/CORNER.json`` for every corner and the results table ``build/fit/results.rst``, and prints the
+number of ngspice runs it made, one per deck. That is two per corner with the grid and one with
 ``--no-grid``.
+
+Regions and laws
+----------------
+
+The follower settles from the chain current at the start of settling (the follower and row select with
+the pixel at VRST and the column at 0 V, about 210 uA at tt) down to Ib, 1.3 uA. Ib lies in weak
+inversion, and most of the settling time is spent in the tail within a few times Ib, so the follower has
+two laws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Region
+     - Law
+     - Range
+     - Accepted when
+   * - tail (weak and moderate inversion)
+     - Id = Ispec (q^2 + q) with 2 q + ln q = (Vgs - Vgs,b) / (n UT) + 2 q_b + ln q_b, where Vgs,b is
+       the gate voltage at Ib and q_b = (sqrt(1 + 4 Ib / Ispec) - 1) / 2
+     - Ib / 3 to 3 Ib at each source level
+     - gm/Id at Ib, 1 / (n UT (1 + q_b)), within 5% of the sweep's, and the residual within 0.02
+   * - strong inversion
+     - Id = Kn (Vgs - vTF)^gamma with vTF = vT0 + eta vs
+     - from the lowest inversion coefficient at which the law holds up to the start of settling
+     - the residual within 0.02, with at least two source levels in the range
+
+The tail law is the charge-based model of the MOS transistor. Deep in weak inversion it is the exponential
+Id = Ib exp((Vgs - Vgs,b) / (n UT)), and it carries the exponential on into moderate inversion with one
+more parameter, the specific current Ispec. n and Ispec are fitted by least squares in ln Id at each
+source level. The window is taken on both sides of Ib because the column reaches its settled level from
+below after a precharge and from above after a channel switch. The gm/Id at Ib of the law against that of
+the sweep is this region's acceptance test, because the last time constants of settling are set by gm at
+Ib. A fit that needs n at 1 or the inversion coefficient at Ib at 1000 (the bounds of its search) is
+refused, since Ib then lies beyond moderate inversion.
+
+The inversion coefficient IC = Id / Ispec of each source level follows from the tail fit. The
+strong-inversion range starts at the lowest rung of a ladder of IC values, eight a decade from 1, at which
+the power law holds to 0.02 in ln Id from there up to the start of settling, and a level takes part where
+its sweep reaches above the bottom of the range. With a limit of 0.05 the range would reach down to IC near
+2, where the curvature of moderate inversion raises gamma by about 0.2. gamma is reported as fitted, with
+its range, inside or outside the 1 < gamma <= 2 of Analysis of APS Readout Circuit Delay, section 4, and is
+never clamped. A fit that needs gamma at a bound of its search (0.2 or 20) is refused. vT0 is the intercept of the power law over that range and is not a threshold voltage. The
+residual is the RMS error in ln Id over 64 points a level, spaced evenly in ln Id.
+
+Drain dependence
+----------------
+
+lambda_f and lambda_i are each fitted as a line Id = I0 (1 + lambda Vds) over the widest window of Vds,
+at least 0.1 V wide, that contains the operating point and over which Id stays within 2% of its line with
+a positive I0. Over a narrower window any smooth curve passes as a line at that limit. The follower is
+swept at each source level (0, 0.45 and 0.9 V) with the gate held at two points: the settled point, where
+Id = Ib with the drain at VDD, and the start of settling, where Id is the chain current above. Its
+operating Vds is VDD - vs. The column bias is swept with its gate set for Ib at Vds 0.5 V.
+
+At the settled point no window exists at any level or corner. dId/dVds over Id is 0.64 to 0.66 /V at
+Vds 1.8 V, 0.845 to 0.874 /V at 1.35 V and 1.22 to 1.30 /V at 0.9 V, each above 1/Vds, so a line about
+the operating point crosses zero at a positive Vds and Id has no I0 (1 + lambda Vds) form there. This is
+the weak-inversion drain effect, with Id close to a power of Vds. lambda_f is therefore reported as
+undefined there, with the reason. In strong inversion, at the start of settling, the line holds
+from 0.57 to 0.71 V up to VDD with lambda_f between 0.18 and 0.31 /V.
+
+The Id against Vgs sweeps of both laws hold the drain at VDD, so Vds = VDD - vs at each level and the
+drain effect of the real circuit is already part of the laws, through vTF(vs) and the tail's Vgs,b at each
+level. No (1 + lambda_f (VDD - vo)) factor is applied on top of them, which would count the drain twice.
+The follower's lambda_f, listed until now as a miss because the old fit took it as a refusal, is resolved
+by this: it is undefined at the settled point for the reason above, defined in strong inversion, and used
+nowhere.
 
 Parameters
 ----------
@@ -20,24 +88,22 @@ Parameters
      - Device
      - Sweep
      - Fit
-   * - Kn, vT0, gamma
+   * - n, Ispec, Vgs at Ib
      - follower
-     - Id against Vgs at source levels 0, 0.45 and 0.9 V, drain at VDD
-     - Id = Kn (Vgs - vTF)^gamma from Ib to the current at the start of settling (the chain current with
-       the pixel at VRST and the column at 0 V), tied to the sweep's Id and gm/Id at Ib; accepted when
-       gm/Id at Ib is within 5%, the residual within 0.4 (RMS of ln Id) and gamma below 4
-   * - eta
+     - Id against Vgs from -1 to 1.8 V at source levels 0, 0.45 and 0.9 V, drain at VDD
+     - tail law, per level
+   * - Kn, vT0, eta, gamma
      - follower
-     - the same three levels
-     - vTF = vT0 + eta vs, linear
+     - the same sweeps
+     - power law over the strong-inversion range
    * - lambda_f
      - follower
-     - Id against Vds at the gate that gives Ib at the top level
-     - Id = I0 (1 + lambda Vds), linear, accepted only with a positive intercept and within 2% of a line
+     - Id against Vds from 0 to VDD at each level, gate at the settled point and at the start of settling
+     - line over its window, or undefined with the reason
    * - lambda_i
      - column bias
-     - Id against Vds, gate set for Ib at 0.5 V
-     - the same form above 0.25 V
+     - Id against Vds from 0 to VDD, gate set for Ib at 0.5 V
+     - line over its window
    * - R_a
      - row select
      - Vds with Ib forced into the drain, gate at VDD, source across the column levels
@@ -55,133 +121,84 @@ Parameters
      - drain current noise from .noise through a current-sensing CCVS, at the operating point
      - S_id = 4 k T g x (thermal factor) + K / f^af, with g = gm in saturation and gds in triode
 
-The grid fit covers the native follower at L 0.5 and 0.9 um and W 0.42, 1, 2 and 4 um, for the sizing
-search. Every grid size is fitted over the final fit's current range, from Ib to the chain current at the
+The grid covers the native follower at L 0.5 and 0.9 um and W 0.42, 1, 2 and 4 um, for the sizing
+search. Every grid size gets both laws with the same regions, up to the final fit's chain current at the
 start of settling, and is refused when that chain current is refused. A refused grid size is kept in the
 file with its message, is listed with the corner's other refusals and makes ``abbot-settle fit`` exit
 non-zero.
 
+The fit file
+------------
+
+Each ``build/fit/CORNER.json`` holds a provenance record: a format number, the SHA-256 of every model file
+that the corner's section of the kit library includes (by path relative to the library, so that moving
+PDK_ROOT changes nothing), the SHA-256 of each rendered deck with the library path taken out, the sweep
+ranges, the sizes of every device and of the grid, and Ib and VRST. The file is written through a
+temporary name and replaced whole. A later stage reads it only through ``abbot_settle.fit.load``, which
+renders the decks afresh from today's templates and design file, hashes today's model files, and refuses
+the file when any part differs, naming each difference (for example ``made at other sizes: follower w 2 um
+in the file, 4 um in the design``). A kit update therefore cannot pass through an old fit.
+
 Results
 -------
 
-The figures in this section come from ``abbot-settle size`` followed by ``abbot-settle fit --workers 2``
-in the project root, which wrote ``build/fit/CORNER.json`` for the five corners and their decks and
-sweeps under ``build/fit/runs``. The sizes are those of specs/readout_slice.yaml (follower 2/0.5 um, row
-select 1/0.15 um, reset 0.42/0.5 um, bias and reference 2/4 um, Ib 1.30 uA, pixel 0.7 V). The run made
-10 ngspice runs and took 37.2 s of wall time.
+The table below is ``doc/fit_results.rst``, a copy of the ``build/fit/results.rst`` that ``abbot-settle
+size`` followed by ``abbot-settle fit --workers 2`` wrote in the project root at the sizes of
+specs/readout_slice.yaml (follower 2/0.5 um, row select 1/0.15 um, reset 0.42/0.5 um, bias and reference
+2/4 um, Ib 1.30 uA, VRST 0.7 V). That run made 10 ngspice runs in 58.7 s of wall time on this machine.
+``tests/test_fit_engine.py`` repeats the whole fit and fails when its table differs from the copy.
 
-.. list-table::
-   :header-rows: 1
+.. include:: fit_results.rst
 
-   * - Corner
-     - Kn (A/V^gamma)
-     - vT0 (V)
-     - eta
-     - gamma
-     - residual
-     - gm/Id error
-     - lambda_i (1/V)
-     - R_a (kOhm)
-   * - tt
-     - 5.89e-4
-     - -0.395
-     - 0.133
-     - 2.99
-     - 0.317
-     - -2.8%
-     - 0.046
-     - 3.74
-   * - ss_hot
-     - 3.78e-4
-     - -0.459
-     - 0.151
-     - 3.07
-     - 0.265
-     - -2.3%
-     - 0.041
-     - 6.13
-   * - ff_cold
-     - 1.00e-3
-     - -0.308
-     - 0.112
-     - 2.83
-     - 0.392
-     - -3.5%
-     - 0.055
-     - 2.26
-   * - sf
-     - 5.62e-4
-     - -0.461
-     - 0.133
-     - 2.93
-     - 0.335
-     - -2.9%
-     - 0.046
-     - 2.63
-   * - fs
-     - 6.22e-4
-     - -0.330
-     - 0.132
-     - 3.05
-     - 0.299
-     - -2.7%
-     - 0.046
-     - 7.67
-
-R_a is largest with the column at 0.9 V at every corner. The thermal factors at tt are 0.94 for the
-follower, 0.84 for the row select, 0.87 for the reset device, 2.24 for the bias source and 2.23 for the
-reference. The flicker corners at tt lie at 466 kHz for the follower, 6.2 kHz for the row select,
-105 kHz for the bias source and 103 kHz for the reference. The reset device carries no drain current at
-its operating point, so it shows no flicker term.
+In the tail, n is 1.56 to 1.62 at a source level of 0 V and falls to 1.43 to 1.47 at 0.9 V, as the body
+effect of the native device weakens with reverse body bias. Ib lies at IC 0.07 to 0.18. In strong
+inversion gamma is 1.03 (ff_cold) to 1.19 (ss_hot), inside the paper's range at every corner, from IC 3.2
+to 5.6 up to the start of settling.
 
 Refusals
 --------
 
-The follower's gamma lies between 2.8 and 3.1, above the 1 < gamma <= 2 of Analysis of APS Readout
-Circuit Delay, section 4. The fit searches that range first and goes past it only when no gamma there
-meets both limits, which is the case at every corner. The law is therefore reported with gamma as
-fitted, and the closed forms of the readout model cannot take it. The settling prediction, not built
-yet, is to integrate the chain-current table instead. The search past the paper's range runs beyond the
-ceiling of 4, so a steeper law is refused rather than reported as gamma 4.
+The grid's 0.42/0.9 um follower is refused at every corner. At Ib it lies beyond moderate inversion, and
+the tail law reaches its bound of n = 1. Its refusal is listed in signoff/pending as
+abbot-settle:miss:follower_grid_w0.42_l0.9. Every other fit is accepted at every corner.
 
-At every corner the follower's lambda_f is refused. At tt and Ib its Id rises from 1.30 to 2.89 uA between Vds
-0.9 and 1.8 V, so a line through it crosses zero at a positive Vds (dId/dVds over Id is 1.33 to 1.40 /V at 0.9 V), which the
-form I0 (1 + lambda Vds) of section 3 cannot hold. The Id against Vgs sweeps are taken with the drain
-at VDD, so this drain dependence is already part of eta. The refusal is listed in signoff/pending.
+Checks against a second run
+---------------------------
 
-Two grid sizes are refused in the same run.
+tests/test_fit_hand.py compares one figure of each kind with a second ngspice run of its own decks,
+tests/cases/fit/hand_points.py, which wrote tests/cases/fit/hand_points.json at tt with the follower at
+2/0.5 um and its source at 0.2, 0.5 and 0.8 V. The fits are taken on that file's sweeps.
 
 .. list-table::
    :header-rows: 1
 
-   * - Grid size
-     - Corners
-     - Reason
-   * - 4/0.5 um
-     - every corner
-     - best gamma 4.83 (tt), 4.95 (ss_hot), 4.59 (ff_cold), 4.70 (sf) and 4.97 (fs), at or beyond the
-       ceiling of 4, with a residual of 0.84 to 0.94 at gamma 2
-   * - 0.42/0.5 um
-     - ss_hot
-     - gm/Id at Ib off by -5.1% at gamma 1.67 and at gamma 2
+   * - Figure
+     - Fit
+     - Second run
+     - Limit
+   * - strong-inversion current at Vgs 0.2174 V, source 0.5 V
+     - 98.82 uA
+     - 100.00 uA
+     - 5%
+   * - tail-law gm/Id at Ib, source 0.2, 0.5 and 0.8 V
+     - 23.237, 23.648, 23.632 /V
+     - 23.229, 23.644, 23.635 /V
+     - 5%
+   * - tail-law current 30 mV below and above Vgs at Ib, source 0.5 V
+     - 0.6283 and 2.5817 uA
+     - 0.6285 and 2.5810 uA
+     - 3%
+   * - lambda_f at the start of settling, source 0.5 V
+     - 0.2457 /V
+     - 0.2490 /V from Vds 0.8 and 1.6 V
+     - 10%
+   * - lambda_i about Vds 0.5 V
+     - 0.0482 /V
+     - 0.0448 /V from Vds 0.5 and 1.5 V
+     - 10%
 
-At tt and ss_hot the messages read::
-
-   follower 4/0.5 um at tt: residual 0.889 in ln Id from 1.3e-06 to 0.000213 A (limit 0.4) at gamma 2, and beyond 1 < gamma <= 2 the best gamma 4.83 lies at or beyond the ceiling 4
-   follower 0.42/0.5 um at ss_hot: gm/Id at Ib off by -5.1% (limit 5%) at gamma 1.67, and beyond 1 < gamma <= 2 gm/Id at Ib off by -5.1% (limit 5%) at gamma 2
-
-The current range matters at ff -40 C. At commit ed87132 the grid still took its range up to each
-follower's own current with the source at 0 V, and ``abbot-settle fit --workers 2`` at that commit
-refused the grid's 2/0.5 um at ff_cold with a residual of 0.432 up to 340 uA. Settling starts from the
-chain's current instead (264 uA), since the row select holds the follower's source above the column.
-Over that range, which the grid now shares with the final fit, the same device is accepted with 0.392,
-the closest of the five corners to the limit.
-
-Checks against a second calculation
------------------------------------
-
-tests/test_fits.py compares one figure of each kind with an ngspice operating point or a hand
-calculation, from tests/cases/fit/hand_points.json (written by tests/cases/fit/hand_points.py): gm/Id at
-Ib from the fit (23.47 /V) against the operating point (23.23 /V), lambda_i (0.0433 /V) against two
-drain points (0.0448 /V), the flicker term at 1 kHz against a single-frequency noise run, and the
-thermal factor against 4 k T gm or 4 k T gds.
+At the settled point (source 0.5 V) the two drain points of the second run, 1.1850 uA at Vds 1.2 V and
+1.4173 uA at 1.4 V, give a line that reaches zero at Vds 0.179 V, and the fit finds no lambda_f on the same
+sweep. Doubling or halving n, or reversing the sign of the gate drive in the tail law, misses the second
+run by 28% to 311%. The flicker term at 1 kHz and the thermal factor against 4 k T g are compared in the
+same file.

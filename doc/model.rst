@@ -273,7 +273,9 @@ Follower lambda
 The follower's lambda_f multiplies the drive by 1 + lambda_f (V_DD - v_o),
 and the paper gives no closed settling time for it (section 3). It is only
 integrated, and inputs for which 1 + lambda_f (V_DD - v_o) is not positive up
-to the follower's cut-off are refused.
+to the follower's cut-off are refused. The native follower has no such form at the
+settled point, and the fitted laws already hold its drain at V_DD
+(doc/fits.rst), so a model fed from the fits keeps lambda_f at 0.
 
 Gamma series
 ------------

@@ -21,7 +21,7 @@ The stages can be run alone once the package is installed with `pip install -e .
 | check | `abbot-settle check` | exits non-zero when the design is predicted to miss a row |
 | netlist | `abbot-settle netlist` | build/netlist/readout_slice.spice, build/netlist/readout_slice.param.spice |
 | layout | `abbot-settle layout` | build/layout/readout_slice.tcl, build/gds/readout_slice.gds |
-| fit | `abbot-settle fit [--workers N] [--corner NAME] [--no-grid]` | build/fit/CORNER.json |
+| fit | `abbot-settle fit [--workers N] [--corner NAME] [--no-grid]` | build/fit/CORNER.json, build/fit/results.rst |
 | study | `abbot-settle study` | build/study/settling_vs_bias.png, energy_vs_bias.png, swing_vs_bias.png |
 
 ## Tools the project needs
@@ -46,7 +46,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 ## Device fits
 
-`abbot-settle fit` (or `make fit`) sweeps the follower, row select, reset, bias source and reference in ngspice at the five corners of the limits file, in parallel, one ngspice process and one thread per worker, and writes build/fit/CORNER.json with Kn, vT0, gamma, eta, lambda_i, R_a, capacitance per um, the chain-current table and the noise terms of each device, at the sizes of the design file, and a follower grid over both native L bins. It exits non-zero while any fit is refused, grid sizes included, and prints each refusal and the number of ngspice runs it made. Three are refused today, each listed in signoff/pending and explained in doc/fits.rst: the follower's lambda_f at every corner, the grid's 4/0.5 um follower at every corner (best gamma beyond the ceiling of 4) and the grid's 0.42/0.5 um follower at ss_hot (gm/Id at Ib off by 5.1%). No later stage reads the fits yet, so `make slice` does not run them.
+`abbot-settle fit` (or `make fit`) sweeps the follower, row select, reset, bias source and reference in ngspice at the five corners of the limits file, in parallel, one ngspice process and one thread per worker. Each law is fitted over the region where it holds: the follower's tail law (slope factor n and specific current, exponential in weak inversion) from Ib / 3 to 3 Ib, its power law (Kn, vT0, eta, gamma) over strong inversion up to the start of settling, and lambda_f and lambda_i as lines over the window of Vds where they hold. It writes build/fit/CORNER.json, with a record of the model files, decks, sweeps and sizes it was made from that any later stage checks, and build/fit/results.rst, the table that doc/fits.rst quotes from its copy doc/fit_results.rst. It exits non-zero while any fit is refused, grid sizes included, and prints each refusal and the number of ngspice runs it made. One is refused today, listed in signoff/pending and explained in doc/fits.rst: the grid's 0.42/0.9 um follower, which lies beyond moderate inversion at Ib. At the settled point the follower's lambda_f is undefined (Id has no I0 (1 + lambda Vds) form there), and the drain is held at VDD in the Id against Vgs sweeps so that its effect is counted once. No later stage reads the fits yet, so `make slice` does not run them, but `make test` repeats the whole fit in pytest and compares its table with doc/fit_results.rst.
 
 ## Readout model
 
