@@ -26,7 +26,7 @@ LIBRARY = """* fake kit
 FET = """* .include parts/commented.spice
 .model nfet nmos level=54
 + .include parts/continued.spice
-.Include ../shared/global.spice
+.Include ../common/global.spice
 """
 
 SWEEPS = {"follower_vg": [-1.0, 1.8, 0.005], "bias_vds": [0.0, 1.8, 0.01]}
@@ -46,7 +46,7 @@ def library(tmp_path):
     write_text(models / "parts" / "fet.spice", FET)
     write_text(models / "parts" / "corner_tt.spice", ".param dvth=0\n")
     write_text(models / "parts" / "corner_ss.spice", ".param dvth=0.05\n")
-    write_text(models / "shared" / "global.spice", ".param tox=4.1e-9\n")
+    write_text(models / "common" / "global.spice", ".param tox=4.1e-9\n")
     return write_text(models / "fake.lib.spice", LIBRARY)
 
 
@@ -72,7 +72,7 @@ def message(path, expected):
 def test_model_files_follow_the_section(library):
     models = library.parent
     assert store.model_files(library, "tt") == [library, models / "parts" / "fet.spice",
-                                                models / "shared" / "global.spice",
+                                                models / "common" / "global.spice",
                                                 models / "parts" / "corner_tt.spice"]
 
 
@@ -82,7 +82,7 @@ def test_section_names_match_in_any_case(library):
 
 def test_model_hashes_key_by_path_from_library_folder(library):
     hashes = store.model_hashes(library, "tt")
-    assert list(hashes) == ["fake.lib.spice", "parts/fet.spice", "shared/global.spice", "parts/corner_tt.spice"]
+    assert list(hashes) == ["fake.lib.spice", "parts/fet.spice", "common/global.spice", "parts/corner_tt.spice"]
     assert hashes["parts/corner_tt.spice"] == hashlib.sha256(b".param dvth=0\n").hexdigest()
 
 
@@ -200,7 +200,7 @@ def drop_include(models):
 @pytest.mark.parametrize("edit, change", [
     (edit_fet, "parts/fet.spice changed"),
     (add_include, "fake.lib.spice changed, parts/corner_ss.spice added"),
-    (drop_include, "parts/fet.spice changed, shared/global.spice removed"),
+    (drop_include, "common/global.spice removed, parts/fet.spice changed"),
 ])
 def test_model_file_changes_are_named(library, tmp_path, edit, change):
     path = fit_file(tmp_path, provenance(store.model_hashes(library, "tt")))
