@@ -388,29 +388,30 @@ def test_real_tt_results_table(real_fit):
 
 # a fit read by a later stage
 
-def test_fit_is_refused_at_other_sizes(real_fit, tmp_path):
-    _, folder = real_fit
-    corner = spec.read_limits(LIMITS).corners[0]
+@pytest.fixture
+def tt_stage(real_fit, tmp_path):
+    """A later stage's view of the real fit: the tt corner, the design it was made at and the fit folder."""
     design = design_file.read(write_design(tmp_path))
+    return spec.read_limits(LIMITS).corners[0], design, real_fit[1]
+
+
+def test_fit_is_refused_at_other_sizes(tt_stage):
+    corner, design, folder = tt_stage
     load(corner, design, folder)
     design["devices"]["follower"]["w"] = 4.0
     with pytest.raises(StaleFit, match=r"tt\.json: .*made at other sizes: follower w 2 um in the file, 4 um"):
         load(corner, design, folder)
 
 
-def test_fit_is_refused_after_a_sweep_changes(real_fit, tmp_path, monkeypatch):
-    _, folder = real_fit
-    corner = spec.read_limits(LIMITS).corners[0]
-    design = design_file.read(write_design(tmp_path))
+def test_fit_is_refused_after_a_sweep_changes(tt_stage, monkeypatch):
+    corner, design, folder = tt_stage
     monkeypatch.setattr(sweeps, "FOLLOWER_VG", sweeps.Sweep(-0.5, 1.8, 0.005))
     with pytest.raises(StaleFit, match=r"deck final differs.*sweep follower_vg differs"):
         load(corner, design, folder)
 
 
-def test_fit_is_refused_after_a_model_file_changes(real_fit, tmp_path, monkeypatch):
-    _, folder = real_fit
-    corner = spec.read_limits(LIMITS).corners[0]
-    design = design_file.read(write_design(tmp_path))
+def test_fit_is_refused_after_a_model_file_changes(tt_stage, monkeypatch):
+    corner, design, folder = tt_stage
     hashes = store.model_hashes
 
     def edited(library, section):

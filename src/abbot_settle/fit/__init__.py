@@ -8,8 +8,7 @@ import numpy as np
 
 from .. import design as design_file
 from .. import kit, spec
-from . import runner, sweeps
-from . import store, table
+from . import runner, store, sweeps, table
 from .fits import (FitError, NoLine, check_chain, fit_access_resistance, fit_capacitance, fit_follower,
                    fit_lambda, fit_noise)
 from .runner import RunError

@@ -221,46 +221,39 @@ def _number(value):
     return _text(value)
 
 
-def _model_changes(old, new):
+def _keyed_changes(old, new, record, added, removed, changed):
+    """One message for each key added, removed or changed between two tables, in key order."""
     if not isinstance(old, dict):
-        return ["the model record in the file is not a table"]
+        return [f"the {record} record in the file is not a table"]
     changes = []
-    for name in sorted(set(old) | set(new)):
-        if name not in old:
-            changes.append(f"{name} added")
-        elif name not in new:
-            changes.append(f"{name} removed")
-        elif old[name] != new[name]:
-            changes.append(f"{name} changed")
+    for key in sorted(set(old) | set(new)):
+        if key not in old:
+            changes.append(added(key, new[key]))
+        elif key not in new:
+            changes.append(removed(key, old[key]))
+        elif old[key] != new[key]:
+            changes.append(changed(key, old[key], new[key]))
+    return changes
+
+
+def _model_changes(old, new):
+    changes = _keyed_changes(old, new, "model", lambda name, _: f"{name} added", lambda name, _: f"{name} removed",
+                             lambda name, *_: f"{name} changed")
+    if changes and not isinstance(old, dict):
+        return changes
     return [f"made from other model files: {', '.join(changes)}"] if changes else []
 
 
 def _deck_changes(old, new):
-    if not isinstance(old, dict):
-        return ["the deck record in the file is not a table"]
-    changes = []
-    for kind in sorted(set(old) | set(new)):
-        if kind not in old:
-            changes.append(f"deck {kind} was not run for the file")
-        elif kind not in new:
-            changes.append(f"deck {kind} was run for the file but is not rendered now")
-        elif old[kind] != new[kind]:
-            changes.append(f"deck {kind} differs from the one the current templates render")
-    return changes
+    return _keyed_changes(old, new, "deck", lambda kind, _: f"deck {kind} was not run for the file",
+                          lambda kind, _: f"deck {kind} was run for the file but is not rendered now",
+                          lambda kind, *_: f"deck {kind} differs from the one the current templates render")
 
 
 def _sweep_changes(old, new):
-    if not isinstance(old, dict):
-        return ["the sweep record in the file is not a table"]
-    changes = []
-    for name in sorted(set(old) | set(new)):
-        if name not in old:
-            changes.append(f"sweep {name} is not in the file (now {_text(new[name])})")
-        elif name not in new:
-            changes.append(f"sweep {name} is in the file only ({_text(old[name])})")
-        elif old[name] != new[name]:
-            changes.append(f"sweep {name} differs (file {_text(old[name])}, now {_text(new[name])})")
-    return changes
+    return _keyed_changes(old, new, "sweep", lambda name, now: f"sweep {name} is not in the file (now {_text(now)})",
+                          lambda name, then: f"sweep {name} is in the file only ({_text(then)})",
+                          lambda name, then, now: f"sweep {name} differs (file {_text(then)}, now {_text(now)})")
 
 
 def _grid_label(entry):
