@@ -35,6 +35,20 @@ def stale_design(workdir):
     return path
 
 
+# the switch sizes that the mux stage would write, for tests of later stages that need no fit
+MUX_SIZES = {"mux_nfet": ("sky130_fd_pr__nfet_01v8_lvt", 1.0), "mux_pfet": ("sky130_fd_pr__pfet_01v8_lvt", 3.0),
+             "mux_dummy_nfet": ("sky130_fd_pr__nfet_01v8_lvt", 0.5), "mux_dummy_pfet": ("sky130_fd_pr__pfet_01v8_lvt", 1.5)}
+
+
+def with_mux(design):
+    """The design with mux switches and dummies written in, as the mux stage leaves it."""
+    from abbot_settle import design as design_file
+    for role, (model, w) in MUX_SIZES.items():
+        design["devices"][role] = {"model": model, "w": w, "l": 0.35}
+    design_file.write(design)
+    return design
+
+
 def edited_case(folder, role, key, value):
     data = yaml.safe_load((CASES / "good.yaml").read_text())
     data["devices"][role][key] = value

@@ -4,10 +4,12 @@ from collections import Counter
 import pytest
 
 from abbot_settle import netlist, size
-from conftest import CASES
+from abbot_settle.design import DesignError
+from conftest import CASES, with_mux
 
 ROLES = {"PD": "photodiode", "RST": "reset", "FOL": "follower", "SEL": "row_select", "BIAS": "column_bias",
-         "REF": "bias_reference"}
+         "REF": "bias_reference", "MN": "mux_nfet", "MP": "mux_pfet", "DN": "mux_dummy_nfet", "DP": "mux_dummy_pfet",
+         "IN": "inverter_nfet", "IP": "inverter_pfet", "CS": "sample_cap"}
 
 
 def instances(text, cell):
@@ -16,7 +18,7 @@ def instances(text, cell):
 
 
 def test_netlist_matches_design(workdir):
-    design = size.run(CASES / "good.yaml")
+    design = with_mux(size.run(CASES / "good.yaml"))
     text = netlist.write().read_text()
     assert (workdir / netlist.NETLIST).is_file()
 
@@ -41,4 +43,36 @@ def test_netlist_matches_design(workdir):
     columns = design["columns"]
     assert columns == 8
     assert roles == {"photodiode": columns, "reset": columns, "follower": columns, "row_select": columns,
-                     "column_bias": columns, "bias_reference": 1}
+                     "column_bias": columns, "bias_reference": 1, "mux_nfet": columns, "mux_pfet": columns,
+                     "mux_dummy_nfet": columns, "mux_dummy_pfet": columns, "inverter_nfet": columns,
+                     "inverter_pfet": columns, "sample_cap": 1}
+
+
+def test_mux_channels_are_wired_by_phase(workdir):
+    with_mux(size.run(CASES / "good.yaml"))
+    lines = instances(netlist.write().read_text(), "readout_slice")
+    terminals = {line.split()[0]: line.split()[1:5] for line in lines if not line.startswith("XCS")}
+    for channel in range(8):
+        enable, inverted, column = f"EN[{channel}]", f"ENB{channel}", f"COL[{channel}]"
+        assert terminals[f"XMN{channel}"] == [column, enable, "OUT", "VSS"]
+        assert terminals[f"XMP{channel}"] == [column, inverted, "OUT", "VDD"]
+        assert terminals[f"XDN{channel}"] == ["OUT", inverted, "OUT", "VSS"]
+        assert terminals[f"XDP{channel}"] == ["OUT", enable, "OUT", "VDD"]
+        assert terminals[f"XIN{channel}"] == [inverted, enable, "VSS", "VSS"]
+        assert terminals[f"XIP{channel}"] == [inverted, enable, "VDD", "VDD"]
+    capacitor = next(line.split() for line in lines if line.startswith("XCS"))
+    assert capacitor[1:4] == ["OUT", "VSS", "sky130_fd_pr__cap_mim_m3_1"]
+
+
+def test_ports_end_with_enables_and_out(workdir):
+    with_mux(size.run(CASES / "good.yaml"))
+    header = netlist.write().read_text().split(".subckt ", 1)[1].splitlines()[0].split()
+    columns = [f"COL[{index}]" for index in range(8)]
+    enables = [f"EN[{index}]" for index in range(8)]
+    assert header == ["readout_slice", "VDD", "VSS", "VRST", "RST", "SEL", "IBIAS", *columns, *enables, "OUT"]
+
+
+def test_netlist_refuses_a_design_without_its_mux(workdir):
+    size.run(CASES / "good.yaml")
+    with pytest.raises(DesignError, match="no mux_nfet; run 'abbot-settle mux'"):
+        netlist.write()

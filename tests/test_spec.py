@@ -3,6 +3,7 @@ import math
 import re
 
 import pytest
+import yaml
 
 from abbot_settle import size, spec
 from abbot_settle.spec import SpecError
@@ -294,3 +295,85 @@ def test_number_scale_order():
 def test_number_keeps_tiny_values_finite():
     assert spec.number("1e-400") == 0.0
     assert math.isfinite(spec.number("1f"))
+
+
+def buffer_case(folder, **values):
+    data = yaml.safe_load((CASES / "good.yaml").read_text())
+    for key, value in values.items():
+        if value is None:
+            del data["column_buffer"][key]
+        else:
+            data["column_buffer"][key] = value
+    path = folder / f"buffer_{len(list(folder.glob('buffer_*.yaml')))}.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path
+
+
+def test_column_buffer_is_carried_in_farads(workdir):
+    design = size.run(buffer_case(workdir, c_in="150f"))
+    assert design["column_buffer"] == {"c_in": 1.5e-13, "c_out": 2e-13, "c_adc": 2e-12}
+
+
+BUFFER_FAULTS = [
+    ({"c_in": None}, "column_buffer: missing key 'c_in'"),
+    ({"c_in": "0"}, r"column_buffer: c_in 0\.0 F must lie between 0 and 1 nF"),
+    ({"c_adc": "1n"}, r"column_buffer: c_adc 1e-09 F must lie between 0 and 1 nF"),
+    ({"c_out": "lots"}, "column_buffer: c_out must be a number"),
+    ({"c_load": "1p"}, "column_buffer: unknown key 'c_load'"),
+]
+
+
+@pytest.mark.parametrize("values, message", BUFFER_FAULTS, ids=[next(iter(values)) + "-" + str(next(iter(values.values())))
+                                                                for values, _ in BUFFER_FAULTS])
+def test_column_buffer_faults(stale_design, workdir, values, message):
+    with pytest.raises(SpecError, match=message):
+        size.run(buffer_case(workdir, **values))
+    assert not stale_design.exists()
+
+
+def test_column_buffer_just_under_a_nanofarad(workdir):
+    assert size.run(buffer_case(workdir, c_adc="0.999n"))["column_buffer"]["c_adc"] == pytest.approx(0.999e-9)
+
+
+def mux_case(folder, role, model, w, l=0.35):
+    data = yaml.safe_load((CASES / "good.yaml").read_text())
+    data["devices"][role] = {"model": model, "w": w, "l": l}
+    path = folder / f"mux_{len(list(folder.glob('mux_*.yaml')))}.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path
+
+
+NFET, PFET = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"
+
+
+def test_pinned_mux_switch_is_kept(workdir):
+    design = size.run(mux_case(workdir, "mux_nfet", NFET, 0.84))
+    assert design["devices"]["mux_nfet"] == {"model": NFET, "w": 0.84, "l": 0.35}
+    assert "mux_nfet" in design["pinned"]
+    assert "mux_pfet" not in design["devices"]
+
+
+MUX_FAULTS = [
+    ("mux_nfet", NFET, 0.83, 0.35, "mux_nfet needs W of at least 0.84 um"),
+    ("mux_nfet", NFET, 1.0, 0.5, "mux_nfet must have L 0.35 um, not 0.5 um"),
+    ("mux_nfet", "sky130_fd_pr__nfet_01v8", 1.0, 0.35, f"mux_nfet must be {NFET}"),
+    ("mux_pfet", NFET, 2.0, 0.35, "mux_pfet needs a model of kind pfet"),
+    ("mux_pfet", PFET, 2.0, 0.3, "no model bin"),
+    ("mux_pfet", "sky130_fd_pr__pfet_01v8", 2.0, 0.35, f"mux_pfet must be {PFET}"),
+]
+
+
+@pytest.mark.parametrize("role, model, w, l, message", MUX_FAULTS, ids=[f"{role}-{w}-{l}-{model[-8:]}" for role, model, w, l, _ in MUX_FAULTS])
+def test_pinned_mux_switch_faults(stale_design, workdir, role, model, w, l, message):
+    with pytest.raises(SpecError, match=message):
+        size.run(mux_case(workdir, role, model, w, l))
+    assert not stale_design.exists()
+
+
+def test_fixed_mux_parts_and_sample_capacitance(workdir):
+    devices = size.run(CASES / "good.yaml")["devices"]
+    assert devices["inverter_nfet"] == {"model": "sky130_fd_pr__nfet_01v8", "w": 0.42, "l": 0.15}
+    assert devices["inverter_pfet"] == {"model": "sky130_fd_pr__pfet_01v8", "w": 0.84, "l": 0.15}
+    # 2 fF/um2 over (22.21 + 0.15) um squared
+    assert devices["sample_cap"]["capacitance"] == pytest.approx(2e-15 * 22.36 ** 2, rel=1e-12)
+    assert devices["sample_cap"]["capacitance"] == pytest.approx(1e-12, rel=1e-3)

@@ -5,12 +5,22 @@ from pathlib import Path
 from . import design as design_file
 from .layout import PORTS, column_ports
 
+MUX_DEVICES = ("mux_nfet", "mux_pfet", "mux_dummy_nfet", "mux_dummy_pfet", "inverter_nfet", "inverter_pfet", "sample_cap")
+
 NETLIST = Path("build/netlist/readout_slice.spice")
 PARAMETERS = Path("build/netlist/readout_slice.param.spice")
 
 
-def mosfet(name, drain, gate, source, device):
-    return f"X{name} {drain} {gate} {source} VSS {device['model']} W={device['w']:g} L={device['l']:g} nf=1"
+def mosfet(name, drain, gate, source, device, body="VSS"):
+    return f"X{name} {drain} {gate} {source} {body} {device['model']} W={device['w']:g} L={device['l']:g} nf=1"
+
+
+def mim(name, top, bottom, device):
+    return f"X{name} {top} {bottom} {device['model']} W={device['w']:g} L={device['l']:g}"
+
+
+def enable_ports(columns):
+    return [f"EN[{index}]" for index in range(columns)]
 
 
 def diode(name, anode, cathode, device):
@@ -22,7 +32,9 @@ def diode(name, anode, cathode, device):
 def subcircuit(design):
     sizes = design["devices"]
     columns = design["columns"]
-    ports = PORTS + column_ports(columns)
+    if missing := [role for role in MUX_DEVICES if role not in sizes]:
+        raise design_file.DesignError(f"the design has no {missing[0]}; run 'abbot-settle mux' after the fit first")
+    ports = PORTS + column_ports(columns) + enable_ports(columns) + ["OUT"]
     lines = [f".subckt {design['cell']} {' '.join(ports)}"]
     for column in range(columns):
         pixel, middle, line = f"PIX{column}", f"MID{column}", f"COL[{column}]"
@@ -35,6 +47,18 @@ def subcircuit(design):
             mosfet(f"BIAS{column}", line, "IBIAS", "VSS", sizes["column_bias"]),
         ]
     lines += ["* bias reference", mosfet("REF", "IBIAS", "IBIAS", "VSS", sizes["bias_reference"])]
+    for channel in range(columns):
+        enable, inverted, line = f"EN[{channel}]", f"ENB{channel}", f"COL[{channel}]"
+        lines += [
+            f"* mux channel {channel}",
+            mosfet(f"MN{channel}", line, enable, "OUT", sizes["mux_nfet"]),
+            mosfet(f"MP{channel}", line, inverted, "OUT", sizes["mux_pfet"], "VDD"),
+            mosfet(f"DN{channel}", "OUT", inverted, "OUT", sizes["mux_dummy_nfet"]),
+            mosfet(f"DP{channel}", "OUT", enable, "OUT", sizes["mux_dummy_pfet"], "VDD"),
+            mosfet(f"IN{channel}", inverted, enable, "VSS", sizes["inverter_nfet"]),
+            mosfet(f"IP{channel}", inverted, enable, "VDD", sizes["inverter_pfet"], "VDD"),
+        ]
+    lines += ["* sample capacitor, top plate on OUT", mim("CS", "OUT", "VSS", sizes["sample_cap"])]
     lines.append(f".ends {design['cell']}")
     return "\n".join(lines) + "\n"
 

@@ -1,4 +1,7 @@
-"""Sizing: for now every device is pinned, and the bias current is checked against its row."""
+"""Sizing: for now every pixel and bias device is pinned, and the bias current is checked against its row.
+
+The mux switches are chosen later by the mux stage, from the fits, unless the specification pins them.
+"""
 
 import math
 
@@ -11,6 +14,21 @@ MIRROR_SIGMA_REFERENCE = 0.024
 MIRROR_AREA_REFERENCE_UM2 = 8.0
 LAMBDA_TOP = 0.01
 MISMATCH_SIGMAS = 3.0
+
+# fixed parts of the mux: the enable inverter of each channel and the sample capacitor, whose
+# nominal value follows the kit's area law, 2 fF/um2 over W and L each grown by 0.15 um
+MIM_AREA_CAPACITANCE = 2e-15
+MIM_GROWTH_UM = 0.15
+SAMPLE_CAP_SIDE_UM = 22.21
+FIXED = {
+    "inverter_nfet": {"model": "sky130_fd_pr__nfet_01v8", "w": 0.42, "l": 0.15},
+    "inverter_pfet": {"model": "sky130_fd_pr__pfet_01v8", "w": 0.84, "l": 0.15},
+    "sample_cap": {"model": "sky130_fd_pr__cap_mim_m3_1", "w": SAMPLE_CAP_SIDE_UM, "l": SAMPLE_CAP_SIDE_UM},
+}
+
+
+def mim_capacitance(w, l):
+    return MIM_AREA_CAPACITANCE * (w + MIM_GROWTH_UM) * (l + MIM_GROWTH_UM)
 
 
 def worst_column_current(ibias, bias_w, bias_l, reference_w, reference_l):
@@ -35,13 +53,16 @@ def build(spec):
     devices = spec.devices
     estimate = worst_column_current(spec.operating_point["ibias"], devices["column_bias"]["w"], devices["column_bias"]["l"],
                                     devices["bias_reference"]["w"], devices["bias_reference"]["l"])
+    fixed = {role: dict(device) for role, device in FIXED.items()}
+    fixed["sample_cap"]["capacitance"] = mim_capacitance(fixed["sample_cap"]["w"], fixed["sample_cap"]["l"])
     return {
         "format": design_file.FORMAT,
         "cell": spec.cell,
         "kit": spec.kit,
         "columns": spec.columns,
-        "devices": devices,
+        "devices": devices | fixed,
         "operating_point": spec.operating_point,
+        "column_buffer": spec.column_buffer,
         "pinned": sorted(devices),
         "prediction": {"worst_column_current_a": estimate},
         "misses": misses(spec, estimate),

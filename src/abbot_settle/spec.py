@@ -12,10 +12,16 @@ import yaml
 from . import kit
 
 ROLES = ("follower", "row_select", "reset", "photodiode", "column_bias", "bias_reference")
-ROLE_KIND = {role: "diode" if role == "photodiode" else "nfet" for role in ROLES}
-TOP_KEYS = {"cell", "kit", "limits", "columns", "devices", "operating_point"}
+# the mux switches may be pinned; otherwise the mux stage chooses them
+MUX_ROLES = ("mux_nfet", "mux_pfet")
+ROLE_KIND = {role: "diode" if role == "photodiode" else "nfet" for role in ROLES} | {"mux_nfet": "nfet", "mux_pfet": "pfet"}
+MUX_MODELS = {"mux_nfet": "sky130_fd_pr__nfet_01v8_lvt", "mux_pfet": "sky130_fd_pr__pfet_01v8_lvt"}
+MUX_LENGTH = 0.35
+MUX_NFET_MIN_W = 0.84
+TOP_KEYS = {"cell", "kit", "limits", "columns", "devices", "operating_point", "column_buffer"}
 DEVICE_KEYS = {"model", "w", "l"}
 OPERATING_KEYS = {"vrst", "ibias"}
+BUFFER_KEYS = ("c_in", "c_out", "c_adc")
 
 # mantissa, exponent and at most one SPICE scale factor, with m for milli and meg for mega
 NUMBER = re.compile(r"(?P<mantissa>[+-]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+))(?:e(?P<exponent>[+-]?[0-9]+))?(?P<scale>meg|[fpnumk])?",
@@ -67,6 +73,7 @@ class Spec:
     columns: int
     devices: dict
     operating_point: dict
+    column_buffer: dict
     limits: Limits = field(repr=False)
 
 
@@ -193,12 +200,12 @@ def read(path):
     devices = data["devices"]
     if not isinstance(devices, dict):
         raise SpecError(f"{path}: devices must be a mapping")
-    if unknown := set(devices) - set(ROLES):
+    if unknown := set(devices) - set(ROLES) - set(MUX_ROLES):
         raise SpecError(f"{path}: unknown device {sorted(unknown)[0]!r}")
     if missing := [role for role in ROLES if role not in devices]:
         raise SpecError(f"{path}: device {missing[0]!r} is not given")
     checked = {}
-    for role in ROLES:
+    for role in ROLES + tuple(role for role in MUX_ROLES if role in devices):
         entry = devices[role]
         if not isinstance(entry, dict):
             raise SpecError(f"{path}: device {role} must be a mapping")
@@ -215,6 +222,8 @@ def read(path):
             raise SpecError(f"{path}: {error}") from None
         if found.kind != ROLE_KIND[role]:
             raise SpecError(f"{path}: device {role} needs a model of kind {ROLE_KIND[role]}, and {found.name} is of kind {found.kind}")
+        if role in MUX_ROLES:
+            _check_mux(path, role, str(entry["model"]), w, l)
         checked[role] = {"model": str(entry["model"]), "w": w, "l": l}
 
     point = data["operating_point"]
@@ -232,4 +241,28 @@ def read(path):
     if not 0 < ibias < 1e-3:
         raise SpecError(f"{path}: operating_point: ibias {ibias} A must lie between 0 and 0.001 A (the value is in amperes)")
 
-    return Spec(path, str(data["cell"]), kit_name, columns, checked, {"vrst": vrst, "ibias": ibias}, limits)
+    buffer = data["column_buffer"]
+    if not isinstance(buffer, dict):
+        raise SpecError(f"{path}: column_buffer must be a mapping")
+    if unknown := set(buffer) - set(BUFFER_KEYS):
+        raise SpecError(f"{path}: column_buffer: unknown key {sorted(unknown)[0]!r}")
+    if missing := [key for key in BUFFER_KEYS if key not in buffer]:
+        raise SpecError(f"{path}: column_buffer: missing key {missing[0]!r}")
+    capacitances = {}
+    for key in BUFFER_KEYS:
+        value = _number(buffer[key], f"{path}: column_buffer: {key}")
+        if not 0 < value < 1e-9:
+            raise SpecError(f"{path}: column_buffer: {key} {value} F must lie between 0 and 1 nF (the value is in farads)")
+        capacitances[key] = value
+
+    return Spec(path, str(data["cell"]), kit_name, columns, checked, {"vrst": vrst, "ibias": ibias}, capacitances, limits)
+
+
+def _check_mux(path, role, model, w, l):
+    if model != MUX_MODELS[role]:
+        raise SpecError(f"{path}: device {role} must be {MUX_MODELS[role]}, not {model}")
+    if abs(l - MUX_LENGTH) > kit.TOLERANCE_UM:
+        raise SpecError(f"{path}: device {role} must have L {MUX_LENGTH} um, not {l:g} um")
+    if role == "mux_nfet" and w < MUX_NFET_MIN_W - kit.TOLERANCE_UM:
+        raise SpecError(f"{path}: device mux_nfet needs W of at least {MUX_NFET_MIN_W} um, since its half-size dummy "
+                        f"has no model under 0.42 um, not {w:g} um")

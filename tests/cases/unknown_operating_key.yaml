@@ -34,3 +34,9 @@ operating_point:
   vrst: 0.7
   ibias: 1.30e-6
   vdd: 1.8
+
+# the next stage, for the mux figures of the shared column buffer
+column_buffer:
+  c_in: 0.1p
+  c_out: 0.2p
+  c_adc: 2p
