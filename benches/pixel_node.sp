@@ -1,7 +1,9 @@
 readout slice pixel node bench: capacitance of the floating pixel node after reset, from a known charge
 .include ../build/netlist/readout_slice.param.spice
 
-xdut vdd 0 vrst rst sel ibias col0 col1 col2 col3 col4 col5 col6 col7 readout_slice
+* every mux channel disabled, so OUT is away from the columns
+xdut vdd 0 vrst rst sel ibias col0 col1 col2 col3 col4 col5 col6 col7
++ 0 0 0 0 0 0 0 0 out readout_slice
 
 vvdd vdd 0 {vdd}
 vvrst vrst 0 {vrst}

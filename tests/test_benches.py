@@ -11,17 +11,65 @@ TRANSFER = ROOT / "benches" / "transfer.sp"
 
 
 SINK = 700e3
+HEADER = (".subckt readout_slice VDD VSS VRST RST SEL IBIAS " + " ".join(f"COL[{index}]" for index in range(8)) + " "
+          + " ".join(f"EN[{index}]" for index in range(8)) + " OUT")
 
 
-def stub_slice(currents):
-    """A readout_slice with the real ports: while SEL is high each column is fed its own current, which
-    settles it on a 700 kOhm sink, so that each column's sink current at its top level is known by hand."""
-    ports = " ".join(f"COL[{index}]" for index in range(8))
-    lines = [f".subckt readout_slice VDD VSS VRST RST SEL IBIAS {ports}", "rref IBIAS VSS 1meg"]
+def idle_mux():
+    """OUT on its own capacitor, away from every column."""
+    return ["cout OUT VSS 1p", "rout OUT VSS 1e12"]
+
+
+def stub_slice(currents, knees=None, resistances=None, bend=None):
+    """A readout_slice with the real ports and a transfer known by hand.
+
+    The pixel follows VRST while RST is high and sits PIXEL_STEP below it once RST has fallen. While SEL is
+    high, column k is fed a current that settles it on its sink at 0.2 V plus 0.9 times the pixel up to
+    knees[k] and 0.6 times the rest, less bend times the pixel squared; the sink is chosen so that the
+    column draws currents[k] at the level that VRST gives it. Channel k joins COL[k] to OUT through
+    resistances[k] while EN[k] is high.
+    """
+    knees = knees or [1.0] * 8
+    resistances = resistances or [2e3] * 8
+    lines = [HEADER, "rref IBIAS VSS 1meg", "cout OUT VSS 1p", "rout OUT VSS 1e12"]
     for index, current in enumerate(currents):
-        lines += [f"gfeed{index} VSS COL[{index}] SEL VSS {current / 1.8:.6g}",
-                  f"rsink{index} COL[{index}] VSS {SINK:g}"]
+        knee = knees[index]
+        pixel = f"v(pix{index})"
+        level = f"(0.2 + 0.9 * min({pixel}, {knee}) + 0.6 * max({pixel} - {knee}, 0) - {bend or 0} * {pixel} * {pixel})"
+        top = stub_level(0.7, knee, bend or 0)
+        sink = top / current
+        lines += [f"bpix{index} pix{index} VSS v = v(VRST) - {PIXEL_STEP} * (1.8 - v(RST)) / 1.8",
+                  f"bfeed{index} VSS COL[{index}] i = v(SEL) / 1.8 * {level} / {sink:.9g}",
+                  f"rsink{index} COL[{index}] VSS {sink:.9g}",
+                  f".model switch{index} sw vt=0.9 vh=0 ron={resistances[index]:g} roff=1e13",
+                  f"s{index} COL[{index}] OUT EN[{index}] VSS switch{index}"]
     return "\n".join(lines + [".ends readout_slice"])
+
+
+PIXEL_STEP = 0.08
+
+
+def stub_level(pixel, knee, bend=0.0):
+    return 0.2 + 0.9 * min(pixel, knee) + 0.6 * max(pixel - knee, 0) - bend * pixel * pixel
+
+
+def stub_swing(knee, bend=0.0):
+    """The swing and gain spread that the bench's definition gives on the stub, worked on its own 2.5 mV grid."""
+    top = 0.7 - PIXEL_STEP
+    points = [index * 0.0025 for index in range(round(top / 0.0025) + 1)]
+    output = [stub_level(point, knee, bend) for point in points]
+    gain = [(output[index + 1] - output[index]) / 0.0025 for index in range(len(points) - 1)]
+    peak = max(gain)
+    best = gain.index(peak)
+    low = best
+    while low > 0 and gain[low - 1] >= 0.9 * peak:
+        low -= 1
+    high = best
+    while high < len(gain) - 1 and gain[high + 1] >= 0.9 * peak:
+        high += 1
+    bottom, upper = output[low], output[high + 1]
+    inside = gain[low:high + 1]
+    return upper - bottom, (max(inside) - min(inside)) / (sum(inside) / len(inside)) * 100
 
 
 # what signoff supplies to every deck, and what the rows of readout_slice.toml add
@@ -50,9 +98,14 @@ def figures(done):
     return dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
 
 
-def run_bench(tmp_path, currents, parameters=True):
-    done = run_deck(tmp_path, TRANSFER, stub_slice(currents), operating_point=parameters)
+def run_bench(tmp_path, currents, parameters=True, **stub):
+    done = run_deck(tmp_path, TRANSFER, stub_slice(currents, **stub), operating_point=parameters)
     return done, re.findall(r"(?m)^ibias_ua = (\S+)", done.stdout)
+
+
+def clean(done):
+    """A run that signoff would keep: ngspice exited 0 and printed no error."""
+    return done.returncode == 0 and not re.search(r"(?im)^\s*error|: error", done.stdout + done.stderr)
 
 
 # the largest stands apart from the rest by 0.03 uA, far more than the bench's resolution
@@ -62,9 +115,56 @@ CURRENTS = [1.20e-6, 1.31e-6, 1.25e-6, 1.28e-6, 1.22e-6, 1.34e-6, 1.27e-6, 1.21e
 @pytest.mark.parametrize("currents", [CURRENTS, CURRENTS[::-1]], ids=["forward", "reversed"])
 def test_transfer_reports_the_largest_column_current(tmp_path, currents):
     done, values = run_bench(tmp_path, currents)
-    assert done.returncode == 0, done.stdout + done.stderr
+    assert clean(done), done.stdout + done.stderr
     assert len(values) == 1
     assert float(values[0]) == pytest.approx(max(currents) * 1e6, rel=1e-4)
+
+
+# knees at 0.3 to 0.55 V of the pixel, under the 0.62 V that a reset to 0.7 V leaves once RST falls
+KNEES = [0.45, 0.5, 0.3, 0.55, 0.4, 0.35, 0.5, 0.45]
+
+
+@pytest.mark.parametrize("knees", [KNEES, KNEES[::-1]], ids=["forward", "reversed"])
+def test_transfer_swing_is_the_least_of_the_channels(tmp_path, knees):
+    done, _ = run_bench(tmp_path, CURRENTS, knees=knees)
+    assert clean(done), done.stdout + done.stderr
+    found = figures(done)
+
+    # by hand: the gain is 0.9 up to the knee and 0.6 beyond, under 90% of 0.9, so the swing is 0.9 times
+    # the lowest knee, 0.27 V
+    assert float(found["swing_v"]) == pytest.approx(0.9 * min(knees), rel=1e-4)
+    assert float(found["gain_error_pct"]) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_transfer_swing_ends_at_the_level_that_rst_leaves(tmp_path):
+    # knees above 0.62 V: the gain holds to the top, which the falling RST leaves 80 mV under VRST
+    done, _ = run_bench(tmp_path, CURRENTS, knees=[0.65] * 8)
+    assert clean(done), done.stdout + done.stderr
+    assert float(figures(done)["swing_v"]) == pytest.approx(0.9 * (0.7 - PIXEL_STEP), rel=1e-4)
+
+
+def test_transfer_gain_spread_and_swing_of_a_bending_gain(tmp_path):
+    done, _ = run_bench(tmp_path, CURRENTS, bend=0.1)
+    assert clean(done), done.stdout + done.stderr
+    found = figures(done)
+    swing, spread = stub_swing(1.0, 0.1)
+    assert float(found["swing_v"]) == pytest.approx(swing, rel=1e-4)
+    # ngspice's dc solutions carry about 1e-7 V, which on a 2.5 mV step moves a gain by 4e-5, so the
+    # spread is held to 0.5% of itself
+    assert float(found["gain_error_pct"]) == pytest.approx(spread, rel=5e-3)
+
+    # the pixel squared term bends the gain from 0.8995 down, so the swing ends near 0.45 V of pixel
+    assert 0.35 < swing < 0.40 and 9 < spread < 11
+
+
+RESISTANCES = [2.0e3, 2.5e3, 3.1e3, 2.2e3, 4.2e3, 2.9e3, 3.3e3, 2.4e3]
+
+
+@pytest.mark.parametrize("resistances", [RESISTANCES, RESISTANCES[::-1]], ids=["forward", "reversed"])
+def test_transfer_on_resistance_is_the_largest_channel(tmp_path, resistances):
+    done, _ = run_bench(tmp_path, CURRENTS, resistances=resistances)
+    assert clean(done), done.stdout + done.stderr
+    assert float(figures(done)["ron_kohm"]) == pytest.approx(max(resistances) / 1e3, rel=1e-4)
 
 
 def test_transfer_without_its_operating_point_fails(tmp_path):
@@ -79,8 +179,7 @@ RESET = ROOT / "benches" / "reset.sp"
 
 def reset_stub(step, drift_per_us):
     """Column 0 follows the pixel node, which drops by step volts as RST falls and then leaks."""
-    ports = " ".join(f"COL[{index}]" for index in range(8))
-    lines = [f".subckt readout_slice VDD VSS VRST RST SEL IBIAS {ports}", "rref IBIAS VSS 1meg",
+    lines = [HEADER, "rref IBIAS VSS 1meg", *idle_mux(),
              f"bpix pix0 VSS v = 0.7 - {step} * (1.8 - v(RST)) / 1.8 - {drift_per_us} * max(time - 2.002e-6, 0) * 1e6",
              "ecol COL[0] VSS pix0 VSS 0.8"]
     lines += [f"rcol{index} COL[{index}] VSS 1meg" for index in range(1, 8)]
@@ -111,8 +210,7 @@ PIXEL_NODE = ROOT / "benches" / "pixel_node.sp"
 
 def pixel_stub(capacitance, leakage):
     """A pixel node of known capacitance that starts to leak when RST falls, and idle columns."""
-    ports = " ".join(f"COL[{index}]" for index in range(8))
-    lines = [f".subckt readout_slice VDD VSS VRST RST SEL IBIAS {ports}", "rref IBIAS VSS 1meg",
+    lines = [HEADER, "rref IBIAS VSS 1meg", *idle_mux(),
              f"cpix pix0 VSS {capacitance}", "rpix pix0 VSS 1e15",
              f"gleak VSS pix0 VDD RST {leakage / 1.8:.6g}"]
     lines += [f"rcol{index} COL[{index}] VSS 1meg" for index in range(8)]
@@ -192,8 +290,7 @@ def test_deck_run_with_5pf_sees_5pf_on_every_column(tmp_path, bench):
 
 def ramp_stub(current):
     """Column 0 charged by a constant current once RST has fallen, the other columns idle."""
-    ports = " ".join(f"COL[{index}]" for index in range(8))
-    lines = [f".subckt readout_slice VDD VSS VRST RST SEL IBIAS {ports}", "rref IBIAS VSS 1meg",
+    lines = [HEADER, "rref IBIAS VSS 1meg", *idle_mux(),
              "rpix pix0 VSS 1meg", f"gfeed VSS COL[0] VDD RST {current / 1.8:.6g}", "rleak COL[0] VSS 1e15"]
     lines += [f"rcol{index} COL[{index}] VSS 1meg" for index in range(1, 8)]
     return "\n".join(lines + [".ends readout_slice"])
@@ -206,3 +303,73 @@ def test_reset_bench_column_charges_at_the_supplied_load(tmp_path):
     done = run_deck(tmp_path, RESET, ramp_stub(5e-6), supplied={**SUPPLIED, "ccol": "5p"})
     assert done.returncode == 0, done.stdout + done.stderr
     assert float(figures(done)["column_step_mv"]) == pytest.approx(-999.0, rel=1e-3)
+
+
+INJECT = ROOT / "benches" / "inject.sp"
+
+
+def inject_stub(couplings, top_only=(), bottom_only=()):
+    """Columns held at 0.2 V plus 0.9 times the pixel, and channels of 1 kOhm whose enable, delayed by
+    20 ns, couples through couplings[k] onto OUT: a falling EN then steps OUT by -1.8 V times couplings[k]
+    over the 1 pF there once the switch is open, and a negative coupling is taken from the inverted enable.
+    A channel in top_only couples only with OUT above 0.6 V, one in bottom_only only with OUT below 0.3 V."""
+    lines = [HEADER, "rref IBIAS VSS 1meg", "cout OUT VSS 1p", "rout OUT VSS 1e12",
+             "bupper upper VSS v = 0.6", "blower lower VSS v = 0.3",
+             ".model level sw vt=0 vh=0 ron=1 roff=1e15"]
+    for index, coupling in enumerate(couplings):
+        source = f"delayed{index}" if coupling > 0 else f"inverted{index}"
+        lines += [f"bpix{index} pix{index} VSS v = v(VRST)",
+                  f"bcol{index} COL[{index}] VSS v = 0.2 + 0.9 * v(pix{index})",
+                  f".model switch{index} sw vt=0.9 vh=0 ron=1k roff=1e13",
+                  f"s{index} COL[{index}] OUT EN[{index}] VSS switch{index}",
+                  f"rdelay{index} EN[{index}] delayed{index} 20k",
+                  f"cdelay{index} delayed{index} VSS 1p",
+                  f"binvert{index} inverted{index} VSS v = 1.8 - v(delayed{index})",
+                  f"cinject{index} {source} coupled{index} {abs(coupling):g}"]
+        if index in top_only:
+            lines.append(f"sgate{index} coupled{index} OUT OUT upper level")
+        elif index in bottom_only:
+            lines.append(f"sgate{index} coupled{index} OUT lower OUT level")
+        else:
+            lines.append(f"rgate{index} coupled{index} OUT 1")
+        lines.append(f"rkeep{index} coupled{index} VSS 1e12")
+    return "\n".join(lines + [".ends readout_slice"])
+
+
+def pedestal(done):
+    assert clean(done), done.stdout + done.stderr
+    return float(figures(done)["pedestal_mv"])
+
+
+# couplings of 0.05 to 0.4 fF, steps of 0.09 to 0.72 mV
+COUPLINGS = [0.1e-15, 0.25e-15, 0.05e-15, 0.4e-15, 0.2e-15, 0.15e-15, 0.3e-15, 0.35e-15]
+
+
+@pytest.mark.parametrize("couplings", [COUPLINGS, COUPLINGS[::-1]], ids=["forward", "reversed"])
+def test_inject_reports_the_largest_step_of_the_channels(tmp_path, couplings):
+    # by hand: 1.8 V times 0.4 fF over 1 pF is 0.72 mV; about 11 mV of the delayed enable's fall comes
+    # while the switch still conducts, and the eight couplings add 0.2% to the 1 pF, so the figure is
+    # held to 1%
+    done = run_deck(tmp_path, INJECT, inject_stub(couplings))
+    assert pedestal(done) == pytest.approx(1.8 * max(couplings) / 1e-12 * 1e3, rel=1e-2)
+
+
+@pytest.mark.parametrize("top, bottom, expected", [(0.6e-15, 0.3e-15, 0.6e-15), (0.3e-15, 0.6e-15, 0.6e-15)],
+                         ids=["top_larger", "bottom_larger"])
+def test_inject_takes_the_worst_of_the_three_levels(tmp_path, top, bottom, expected):
+    couplings = [0.1e-15] * 8
+    couplings[5], couplings[2] = top, bottom
+    done = run_deck(tmp_path, INJECT, inject_stub(couplings, top_only=(5,), bottom_only=(2,)))
+    assert pedestal(done) == pytest.approx(1.8 * expected / 1e-12 * 1e3, rel=1e-2)
+
+
+def test_inject_step_is_a_magnitude(tmp_path):
+    # a coupling of the other sign raises OUT when EN falls; the figure is still its size
+    done = run_deck(tmp_path, INJECT, inject_stub([-0.3e-15] + [0.1e-15] * 7))
+    assert pedestal(done) == pytest.approx(1.8 * 0.3e-15 / 1e-12 * 1e3, rel=1e-2)
+
+
+def test_inject_without_its_operating_point_fails(tmp_path):
+    done = run_deck(tmp_path, INJECT, inject_stub(COUPLINGS), operating_point=False)
+    assert done.returncode != 0
+    assert "pedestal_mv" not in figures(done)
