@@ -14,7 +14,7 @@ folder that holds the sky130A kit, and the tool stops with an error when it is u
 Keys
 ----
 
-Every key below must be present, and any other key is refused. A size or level is a number in one of
+Every key below must be present, apart from the optional mux switch roles, and any other key is refused. A size or level is a number in one of
 the forms given under Numbers.
 
 .. list-table::
@@ -64,11 +64,19 @@ the forms given under Numbers.
      - number
      - A
      - 0 < ibias < 0.001 (both bounds excluded)
+   * - column_buffer.c_in, column_buffer.c_out, column_buffer.c_adc
+     - number
+     - F
+     - 0 < value < 1e-9 (both bounds excluded). These are the input capacitance, output parasitic
+       and ADC input capacitance of the shared column buffer that follows OUT in the next release.
+       The mux stage uses them for the buffer's feedback factor and input-referred noise.
 
 Roles
 -----
 
-``devices`` holds exactly these six roles, each a mapping of model, w and l.
+``devices`` holds these six roles, each a mapping of model, w and l, and may hold the two mux
+switch roles below it. A mux switch that is given is pinned, so the mux stage keeps and checks it
+instead of choosing it.
 
 .. list-table::
    :header-rows: 1
@@ -94,6 +102,18 @@ Roles
    * - bias_reference
      - diode-connected reference of the bias mirror
      - nfet
+   * - mux_nfet (optional)
+     - nfet of each mux channel's switch, sky130_fd_pr__nfet_01v8_lvt at L 0.35 um and W of at least
+       0.84 um, since its half-size dummy has no model under 0.42 um
+     - nfet
+   * - mux_pfet (optional)
+     - pfet of each mux channel's switch, sky130_fd_pr__pfet_01v8_lvt at L 0.35 um
+     - pfet
+
+The mux dummies are half the width of their switch, and the enable inverter (nfet_01v8 0.42/0.15 um,
+pfet_01v8 0.84/0.15 um) and the sample capacitor (cap_mim_m3_1, 22.21 um square, 1.000 pF by the
+kit's 2 fF/um2 over each side grown by 0.15 um) are fixed, so none of them is a key of the
+specification.
 
 The kind is taken from the subcircuit name in the kit (a name with ``diode`` is a diode, one with
 ``pfet`` a pfet, any other an nfet). A diode has no bin check, only the positive size.
