@@ -3,7 +3,7 @@ SPEC ?= specs/readout_slice.yaml
 ABBOT = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m abbot_settle
 STAMP = build/.installed
 
-.PHONY: all slice stages fit check install test pytest signoff clean
+.PHONY: all slice stages fit check install test pytest signoff dummies clean
 
 all: slice
 
@@ -14,15 +14,22 @@ $(STAMP): pyproject.toml
 
 install: $(STAMP)
 
-slice: $(STAMP) stages
-
-# every stage runs each time, so that signoff judges what was just built
-stages:
+# every stage runs each time, so that signoff judges what was just built; no stage reads the follower
+# grid yet, so the slice's fit leaves it out
+slice: $(STAMP)
 	$(ABBOT) size $(SPEC)
+	$(ABBOT) fit --no-grid
+	$(ABBOT) mux
 	$(ABBOT) netlist
 	$(ABBOT) layout
 
-# not part of slice yet: no later stage reads the fits, and one grid size is refused (signoff/pending)
+# what a fault's patch can touch, on the fits that slice left in build/fit
+stages:
+	$(ABBOT) size $(SPEC)
+	$(ABBOT) mux
+	$(ABBOT) netlist
+	$(ABBOT) layout
+
 fit: $(STAMP)
 	$(ABBOT) size $(SPEC)
 	$(ABBOT) fit
@@ -36,7 +43,12 @@ pytest: $(STAMP)
 signoff:
 	signoff run signoff/readout_slice.toml
 
-test: pytest slice signoff
+# LVS drops the dummies, so their gates and bodies are checked on Magic's extraction
+dummies:
+	signoff extract signoff/readout_slice.toml readout_slice
+	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m abbot_settle.dummies build/extracted/readout_slice.spice
+
+test: pytest slice dummies signoff
 
 clean:
 	rm -rf build

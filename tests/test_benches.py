@@ -261,9 +261,12 @@ def test_deck_sets_no_parameter_that_signoff_supplies(bench):
     text = BENCHES[bench].read_text()
     assert not deck_parameters(text) & supplied_to(bench)
 
-    # and every parameter the deck uses comes from signoff or from the netlist stage
-    used = set(re.findall(r"\{(\w+)\}", text.lower()))
-    assert used <= supplied_to(bench) | {"vrst", "ibias"}, used - supplied_to(bench)
+    # and every parameter the deck uses comes from signoff, from the netlist stage or from the deck's own
+    # timing constants
+    used = {name for expression in re.findall(r"\{([^}]*)\}", text.lower())
+            for name in re.findall(r"(?<![\w.])[a-z_]\w*", expression)}
+    known = supplied_to(bench) | {"vrst", "ibias"} | deck_parameters(text)
+    assert used <= known, used - known
 
 
 @pytest.mark.parametrize("text, found", [(".param ccol=2p\n", {"ccol"}), (".PARAM vdd = 1.8 ccol=2p\n", {"vdd", "ccol"}),
@@ -274,7 +277,7 @@ def test_deck_parameters_are_read(text, found):
 
 
 STUBS = {"transfer": lambda: stub_slice(CURRENTS), "reset": lambda: reset_stub(0.05, 0.001),
-         "pixel_node": lambda: pixel_stub(5e-15, 0.0)}
+         "pixel_node": lambda: pixel_stub(5e-15, 0.0), "inject": lambda: inject_stub(COUPLINGS)}
 SEEN = "\n".join(f'let seen{index} = @ccol{index}[capacitance]\necho "ccol{index}_seen = $&seen{index}"'
                  for index in range(8))
 

@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from abbot_settle.layout import PITCH_UM
+from conftest import MUX_SIZES
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
@@ -105,6 +106,10 @@ def scripts(tmp_path_factory):
                           capture_output=True, text=True, timeout=120, env=environment, stdin=subprocess.DEVNULL)
     design = work / "build" / "design" / "readout_slice.json"
     assert done.returncode == 0 and design.is_file(), done.stdout + done.stderr
+    sized = json.loads(design.read_text())
+    for role, (model, w) in MUX_SIZES.items():
+        sized["devices"][role] = {"model": model, "w": w, "l": 0.35}
+    design.write_text(json.dumps(sized))
 
     found = {}
     for name in ("clean", "patched"):

@@ -1,6 +1,7 @@
 """Magic Tcl for the readout slice: devices from magic::gencell, wires, vias and taps painted."""
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -11,6 +12,7 @@ from .geometry import Diode, Mosfet, Rect
 
 TCL = Path("build/layout/readout_slice.tcl")
 GDS = Path("build/gds/readout_slice.gds")
+LOG = Path("build/layout/magic.log")
 PITCH_UM = 10.0
 VIA1 = 0.26
 VIA2 = 0.28
@@ -39,6 +41,20 @@ RAIL_WIDTH = {"vss": 1.0, "vdd": 1.0, "ibias": 0.5, "sel": 0.5, "rst": 0.5, "vrs
 RAIL_PORT = {"vdd": "VDD", "vss": "VSS", "vrst": "VRST", "rst": "RST", "sel": "SEL", "ibias": "IBIAS"}
 PORTS = ["VDD", "VSS", "VRST", "RST", "SEL", "IBIAS"]
 
+# instance name prefixes, for naming a device that Magic's generator clamped
+INSTANCE_ROLES = {"pd": "photodiode", "rst": "reset", "fol": "follower", "sel": "row_select", "bias": "column_bias",
+                  "ref": "bias_reference", "mn": "mux_nfet", "mp": "mux_pfet", "dn": "mux_dummy_nfet",
+                  "dp": "mux_dummy_pfet", "in": "inverter_nfet", "ip": "inverter_pfet", "cs": "sample_cap"}
+
+# what the check procedures of sky130A.tcl (mos_check, cap_check, diode_check) print to stderr when they
+# replace a size or setting that the generator cannot draw
+CLAMPS = re.compile(r"must be (>=|<=|<|an integer|numeric|at least)|can't be more than|may need to be reduced")
+MARKER = "drawing "
+
+
+class LayoutError(RuntimeError):
+    pass
+
 
 def column_ports(columns):
     return [f"COL[{index}]" for index in range(columns)]
@@ -49,6 +65,7 @@ class Script:
         self.cell = cell
         self.lines = [f"load {cell} -force", "units microns", "box 0 0 0 0"]
         self.count = 0
+        self.mux = None
 
     def paint(self, layer, rect):
         self.lines.append(f"box {rect.x0:.3f} {rect.y0:.3f} {rect.x1:.3f} {rect.y1:.3f}")
@@ -78,7 +95,9 @@ class Script:
 
     def device(self, generator, name, x, y, parameters):
         words = " ".join(f"{key} {value}" for key, value in parameters.items())
+        # the marker goes to stderr with the generator's own warnings, so that the log shows which device they are for
         self.lines += [
+            f'puts stderr "{MARKER}{name}"',
             "box 0 0 0 0",
             f"magic::gencell sky130::{generator} {name} {words}",
             f"select cell {name}",
@@ -228,6 +247,10 @@ def build_script(design):
     script.via1(source_x, y)
     script.vertical("metal2", source_x, y, ROWS["vss"])
 
+    # imported here because the mux draws with this module's helpers
+    from . import mux
+    script.mux = mux.draw(script, design, y - reference.half_height)
+
     for index, rail in enumerate(["vdd", "vss", "vrst", "rst", "sel", "ibias"], start=1):
         height = RAIL_WIDTH[rail]
         script.port(RAIL_PORT[rail], "metal3", Rect(0, ROWS[rail] - height / 2, 1.0, ROWS[rail] + height / 2), index)
@@ -275,7 +298,50 @@ def run_magic(tcl=TCL):
     GDS.unlink(missing_ok=True)
     done = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl.resolve())], cwd=folder,
                           capture_output=True, text=True, timeout=600, env=os.environ | {"HOME": str(folder.resolve())})
-    (tcl.parent / "magic.log").write_text(done.stdout + done.stderr)
+    log = tcl.parent / LOG.name
+    log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not GDS.is_file():
-        raise RuntimeError(f"magic failed to write {GDS}; see {tcl.parent / 'magic.log'}")
+        raise RuntimeError(f"magic failed to write {GDS}; see {log}")
+    try:
+        check_log(log, tcl)
+    except LayoutError:
+        GDS.unlink(missing_ok=True)
+        raise
     return GDS
+
+
+def check_log(log=LOG, tcl=TCL):
+    """Fail on any size that a device generator clamped, naming the device, and on a log that is not this run's."""
+    try:
+        text = Path(log).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise LayoutError(f"cannot read Magic's log {log}: {error}") from None
+    try:
+        script = Path(tcl).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise LayoutError(f"cannot read the layout script {tcl}: {error}") from None
+    generators = dict((name, generator) for generator, name in
+                      re.findall(r"^magic::gencell sky130::(\S+) (\S+)", script, re.MULTILINE))
+    if not generators:
+        raise LayoutError(f"{tcl} places no device")
+
+    device, seen, clamped = None, set(), []
+    for line in text.splitlines():
+        if line.startswith(MARKER):
+            device = line[len(MARKER):].strip()
+            seen.add(device)
+        elif CLAMPS.search(line):
+            clamped.append(f"{describe(device, generators)}: {line.strip()}")
+    if clamped:
+        raise LayoutError(f"Magic's device generator clamped a size ({log}): " + "; ".join(clamped))
+    if missing := [name for name in generators if name not in seen]:
+        raise LayoutError(f"{log} shows no output for device {describe(missing[0], generators)}, "
+                          f"so it is not the log of a whole run of {tcl}")
+
+
+def describe(name, generators):
+    if name is None:
+        return "a device before the first one placed"
+    prefix = re.fullmatch(r"([a-z]+)\d*", name)
+    known = [one for one in (INSTANCE_ROLES.get(prefix[1]) if prefix else None, generators.get(name)) if one]
+    return f"{name} ({', '.join(known)})" if known else name
