@@ -4,11 +4,11 @@ Device fits
 The fit stage sweeps the slice's devices in ngspice at every corner of the limits file and fits the laws
 that the readout model and its prediction use. Each law is fitted only over the region where it holds, and
 the fit states that region. The decks are rendered from the Jinja2 templates in
-``src/abbot_settle/fit/templates``. Each corner gets one deck at the design file's sizes and one for the
-follower grid, both of which include the kit's ``combined/sky130.lib.spice`` with the corner's section and
-run on one thread in their own folder under ``build/fit/runs``. ``abbot-settle fit`` writes
-``build/fit/CORNER.json`` for every corner and the results table ``build/fit/results.rst``, and prints the
-number of ngspice runs it made, one per deck. That is two per corner with the grid and one with
+``src/abbot_settle/fit/templates``. Each corner gets one deck at the design file's sizes, one for the mux
+devices and one for the follower grid. Every deck includes the kit's ``combined/sky130.lib.spice`` with the
+corner's section and runs on one thread in its own folder under ``build/fit/runs``. ``abbot-settle fit``
+writes ``build/fit/CORNER.json`` for every corner and the results table ``build/fit/results.rst``, and
+prints the number of ngspice runs it made, one per deck. That is three per corner with the grid and two with
 ``--no-grid``.
 
 Regions and laws
@@ -120,6 +120,10 @@ Parameters
      - follower, row select, reset, bias source, reference
      - drain current noise from .noise through a current-sensing CCVS, at the operating point
      - S_id = 4 k T g x (thermal factor) + K / f^af, with g = gm in saturation and gds in triode
+   * - on-conductance, released charge, overlap, off and on capacitance, noise
+     - mux switch nfet and pfet at every width of the mux grid
+     - the mux deck, below
+     - stored as swept, noise as above with g = gds
 
 The grid covers the native follower at L 0.5 and 0.9 um and W 0.42, 1, 2 and 4 um, for the sizing
 search. Every grid size gets both laws with the same regions, up to the final fit's chain current at the
@@ -127,17 +131,87 @@ start of settling, and is refused when that chain current is refused. A refused 
 file with its message, is listed with the corner's other refusals and makes ``abbot-settle fit`` exit
 non-zero.
 
+Mux devices
+-----------
+
+The mux deck holds the switch nfet (sky130_fd_pr__nfet_01v8_lvt) and pfet (sky130_fd_pr__pfet_01v8_lvt) at
+L 0.35 um and at every width of a fixed grid, the switch widths and their halves for the dummies. Every
+figure but the overlap and the noise is taken at 49 levels from 0 to 1.2 V in steps of 25 mV, with both
+terminals at the level and the body on its rail (VSS for the nfet, VDD for the pfet). The gate is on at VDD
+for the nfet and at 0 V for the pfet, and off at the other rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Widths (um)
+     - Noise at widths (um)
+   * - nfet
+     - 0.42, 0.5, 0.63, 0.75, 0.84, 1, 1.26, 1.5
+     - 0.84, 1, 1.26, 1.5
+   * - pfet
+     - 0.75, 1, 1.25, 1.5, 2, 2.5, 3, 4
+     - 1.5, 2, 2.5, 3, 4
+
+Each width has its own copies of the device, each held by sources of its own, so one ngspice run per corner
+carries every width and level. The quantities are measured as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key in the fit file
+     - Measured as
+   * - ``conductance_s`` (S)
+     - A dc sweep of the level with the gate on and the terminals 0.5 mV above and below it. Half the
+       difference of the two terminal currents, over 1 mV, so that the junction leakage drops out.
+   * - ``released_charge_c`` (C)
+     - A transient at each level in which the gate moves from on to off in 10 ns, with both terminals held
+       at the level by one source. The charge that leaves the device through that source, negative for the
+       nfet and positive for the pfet.
+   * - ``overlap_f`` (F)
+     - The charge of the same transient at 0.6 V while the gate moves 0.5 V from the level, away from the
+       channel (nfet gate 0.6 to 0.1 V, pfet gate 0.6 to 1.1 V), over the gate swing and over two
+       terminals. One number a width.
+   * - ``off_capacitance_f`` (F)
+     - An ac analysis at 1 MHz with the gate off. The imaginary part of the admittance of one terminal with
+       the other at ac ground, over omega.
+   * - ``on_capacitance_f`` (F)
+     - The same with the gate on and both terminals joined and driven together.
+   * - ``noise``
+     - .noise of the drain current from 1 Hz to 10 GHz with the gate on and the terminals at 0.51 and
+       0.49 V, fitted as above in triode (g = gds). Null at the widths that are not swept for noise.
+
+The charge is integrated by ngspice itself, as the voltage on a 1 fF capacitor fed by a unit
+current-controlled current source that copies the current of the terminal source, so that it follows the
+device charges through every time step, the first-order steps at the corners of the ramp included. The
+capacitor's 1e12 Ohm dc path offsets it by the junction leakage, so its value at time 0 is subtracted.
+
+BSIM4 picks its source and drain at Vds = 0 by the sign of a rounding error, and where the channel is weak
+the two choices give different shares of the channel capacitance at the driven terminal. The off
+capacitance is therefore the mean of two copies whose driven terminal sits 0.5 mV above and 0.5 mV below
+the level. The joined terminals of the on capacitance and of the ramped devices carry no such split.
+
+``fit_mux`` refuses a corner's mux data when an array does not have one value a level or holds a value that
+is not finite, when a conductance lies below -1e-9 S (a pA over 1 mV), when the nfet does not conduct at
+some level or either device at the top level, when a released charge is zero or of the wrong sign, when a
+capacitance or the overlap is not positive, or when a noise point is not in triode or its fit is refused.
+The message names the device, its width and the corner. A refused mux is left out of the fit file and
+listed with the corner's other refusals.
+
 The fit file
 ------------
 
 Each ``build/fit/CORNER.json`` holds a provenance record: a format number, the SHA-256 of every model file
 that the corner's section of the kit library includes (by path relative to the library, so that moving
-PDK_ROOT changes nothing), the SHA-256 of each rendered deck with the library path taken out, the sweep
-ranges, the sizes of every device and of the grid, and Ib and VRST. The file is written through a
-temporary name and replaced whole. A later stage reads it only through ``abbot_settle.fit.load``, which
-renders the decks afresh from today's templates and design file, hashes today's model files, and refuses
-the file when any part differs, naming each difference (for example ``made at other sizes: follower w 2 um
-in the file, 4 um in the design``). A kit update therefore cannot pass through an old fit.
+PDK_ROOT changes nothing), the SHA-256 of each rendered deck with the library path taken out, the sweep ranges
+and the mux levels, the sizes of the devices fitted at the design's sizes (follower, row select, reset, column
+bias and reference) and of the follower and mux grids, and Ib and VRST. The mux switches and dummies, the
+enable inverters and the sample capacitor are not recorded, since ``abbot-settle mux`` writes the mux devices
+into the design file after the fit. The file is written through a temporary name and replaced whole. A later
+stage reads it only through ``abbot_settle.fit.load``, which renders the decks afresh from today's templates
+and design file, hashes today's model files, and refuses the file when any part differs, naming each
+difference (for example ``made at other sizes: follower w 2 um in the file, 4 um in the design``). A kit
+update therefore cannot pass through an old fit.
 
 Results
 -------
@@ -145,7 +219,7 @@ Results
 The table below is ``doc/fit_results.rst``, a copy of the ``build/fit/results.rst`` that ``abbot-settle
 size`` followed by ``abbot-settle fit --workers 2`` wrote in the project root at the sizes of
 specs/readout_slice.yaml (follower 2/0.5 um, row select 1/0.15 um, reset 0.42/0.5 um, bias and reference
-2/4 um, Ib 1.30 uA, VRST 0.7 V). That run made 10 ngspice runs in 58.7 s of wall time on this machine.
+2/4 um, Ib 1.30 uA, VRST 0.7 V). That run made 15 ngspice runs in 91.1 s of wall time on this machine.
 ``tests/test_fit_engine.py`` repeats the whole fit and fails when its table differs from the copy.
 
 .. include:: fit_results.rst
@@ -154,6 +228,16 @@ In the tail, n is 1.56 to 1.62 at a source level of 0 V and falls to 1.43 to 1.4
 effect of the native device weakens with reverse body bias. Ib lies at IC 0.07 to 0.18. In strong
 inversion gamma is 1.03 (ff_cold) to 1.19 (ss_hot), inside the paper's range at every corner, from IC 3.2
 to 5.6 up to the start of settling.
+
+The mux figures here are from the same run. The on-resistance of the 0.84 um nfet with the 2.5 um pfet is at
+its worst from 0.15 to 0.95 V at 0.95 V at every corner, 2.73 kOhm at ff_cold to 4.60 kOhm at ss_hot. Over all
+levels it peaks at 0.975 to 1.05 V, 2.85 to 4.61 kOhm. With its body at VDD the pfet conducts weakly at 0.5 V
+(gds of the noise widths 0.13 to 53 uS over the corners), and its thermal factor against gds is 0.47 to 0.74
+with a flicker corner of 0.6 to 15 kHz. The nfet's thermal factor is 0.81 to 0.88 with a flicker exponent of
+1.20 and a corner of 89 to 183 kHz. The nfet's overlap is 0.23 to 0.26 fF per um of width and the pfet's 0.020
+to 0.022 fF per um, which is what its model sets (cgdo 2e-11 F/m over the corner's oxide ratio, and cf 0). The
+0.84 um nfet releases 2.07 to 2.15 times the charge of the 0.42 um one over the levels and corners, so a
+half-size dummy does not take up all of the switch's charge.
 
 Refusals
 --------
@@ -167,7 +251,10 @@ Checks against a second run
 
 tests/test_fit_hand.py compares one figure of each kind with a second ngspice run of its own decks,
 tests/cases/fit/hand_points.py, which wrote tests/cases/fit/hand_points.json at tt with the follower at
-2/0.5 um and its source at 0.2, 0.5 and 0.8 V. The fits are taken on that file's sweeps.
+2/0.5 um and its source at 0.2, 0.5 and 0.8 V. The fits are taken on that file's sweeps. The mux devices
+are compared with tests/cases/fit/mux_points.py, which wrote tests/cases/fit/mux_points.json at tt, and
+their fit is taken on tests/cases/fit/tt_mux_sweeps.json, which tests/cases/fit/generate.py wrote from the
+mux deck.
 
 .. list-table::
    :header-rows: 1
@@ -196,9 +283,25 @@ tests/cases/fit/hand_points.py, which wrote tests/cases/fit/hand_points.json at 
      - 0.0482 /V
      - 0.0448 /V from Vds 0.5 and 1.5 V
      - 10%
+   * - mux nfet 1 um on-conductance at 0.5 V
+     - 431.09 uS
+     - 430.23 uS from 10 mV across the channel
+     - 1%
+   * - mux pfet 2 um on-conductance at 0.9 V
+     - 127.74 uS
+     - 128.26 uS from 10 mV across the channel
+     - 1%
+   * - mux nfet 1 um released charge at 0.5 V
+     - -2.74257 fC
+     - -2.74259 fC, the gate-to-terminal capacitance integrated over the gate from 0 V to VDD in 5 mV steps
+     - 1%
+   * - mux pfet 2 um released charge at 0.9 V
+     - 1.76028 fC
+     - 1.76030 fC, the same integral
+     - 1%
 
 At the settled point (source 0.5 V) the two drain points of the second run, 1.1850 uA at Vds 1.2 V and
 1.4173 uA at 1.4 V, give a line that reaches zero at Vds 0.179 V, and the fit finds no lambda_f on the same
 sweep. Doubling or halving n, or reversing the sign of the gate drive in the tail law, misses the second
-run by 28% to 311%. The flicker term at 1 kHz and the thermal factor against 4 k T g are compared in the
-same file.
+run by 28% to 311%. Doubling, halving or negating a mux figure misses it by about 50% or more. The flicker
+term at 1 kHz and the thermal factor against 4 k T g are compared in the same file.

@@ -124,6 +124,30 @@ def test_final_deck_is_complete():
     assert deck.outputs["chain.txt"] == sweeps.CHAIN_VPIX.points * sweeps.CHAIN_VCOL.points
 
 
+def test_mux_deck_is_complete():
+    corner = next(one for one in spec.read_limits(LIMITS).corners if one.name == "ff_cold")
+    deck = sweeps.mux_deck(corner, "/kit/sky130.lib.spice", "unused")
+    lines = deck.text.splitlines()
+    assert lines[0].startswith("abbot-settle fit mux sweeps, corner ff_cold")
+    assert lines[1] == ".lib /kit/sky130.lib.spice ff"
+    assert lines[2] == ".temp -40"
+    assert "set num_threads=1" in lines
+    assert lines[-1] == ".end"
+    written = {line.split()[1] for line in lines if line.startswith("wrdata ")}
+    assert written == set(deck.outputs)
+    assert deck.outputs["mux_charge.txt"] == deck.outputs["mux_capacitance.txt"] == 49
+    assert len([name for name in deck.outputs if name.startswith("mux_noise_") and name != "mux_noise_op.txt"]) == 9
+
+    # five copies of every width (conductance, two off, on, ramped) and one of each noise width, all at L 0.35 um
+    instances = [line for line in lines if line.startswith("x")]
+    for kind, widths in (("nfet", sweeps.MUX_NFET_WIDTHS), ("pfet", sweeps.MUX_PFET_WIDTHS)):
+        model = f"sky130_fd_pr__{kind}_01v8_lvt"
+        for w in widths:
+            copies = [line for line in instances if f" {model} w={w:g} l=0.35 nf=1" in line]
+            assert len(copies) == 5 + (w in sweeps.MUX_NOISE_WIDTHS[kind]), (kind, w)
+    assert len(instances) == 5 * 16 + 9
+
+
 def test_grid_deck_covers_both_length_bins():
     corner = spec.read_limits(LIMITS).corners[0]
     deck = sweeps.grid_deck(corner, "sky130_fd_pr__nfet_03v3_nvt", "/kit/sky130.lib.spice", "unused")
@@ -234,7 +258,7 @@ def real_fit(tmp_path_factory):
 
 def test_real_fit_makes_one_run_per_deck(real_fit):
     outcome, _ = real_fit
-    assert outcome.runs == 2 * len(spec.read_limits(LIMITS).corners)
+    assert outcome.runs == 3 * len(spec.read_limits(LIMITS).corners)
 
 
 def listed_misses():
@@ -319,6 +343,30 @@ def test_real_tt_sweeps_make_sense(real_fit):
     assert np.all(np.diff(chain[:, 0]) > 0)
     assert np.all(np.diff(chain[-1, :30]) < 0)
 
+    mux = data["mux"]
+    assert np.array_equal(mux["levels_v"], sweeps.MUX_LEVELS.values)
+    nfet = {entry["w"]: entry for entry in mux["nfet"]["widths"]}
+    pfet = {entry["w"]: entry for entry in mux["pfet"]["widths"]}
+    assert list(nfet) == list(sweeps.MUX_NFET_WIDTHS) and list(pfet) == list(sweeps.MUX_PFET_WIDTHS)
+    # the nfet conducts least at the top of the levels and the pfet at the bottom
+    assert np.all(np.diff(nfet[0.84]["conductance_s"]) < 0)
+    assert np.all(np.diff(pfet[2.5]["conductance_s"][8:]) > 0)
+    assert 1e3 < 1 / nfet[0.84]["conductance_s"][0] < 1e4
+    # charge, overlap and capacitance scale with width
+    for entries, small, large in ((nfet, 0.42, 0.84), (pfet, 0.75, 1.5)):
+        for key in ("released_charge_c", "off_capacitance_f", "on_capacitance_f"):
+            ratio = np.asarray(entries[large][key]) / np.asarray(entries[small][key])
+            assert np.all((ratio > 1.7) & (ratio < 2.3)), key
+        assert entries[large]["overlap_f"] / entries[small]["overlap_f"] == pytest.approx(2, rel=0.15)
+    assert max(max(entry["released_charge_c"]) for entry in nfet.values()) < 0
+    assert min(min(entry["released_charge_c"]) for entry in pfet.values()) > 0
+    for entries, kind in ((nfet, "nfet"), (pfet, "pfet")):
+        for w, entry in entries.items():
+            assert (entry["noise"] is None) == (w not in sweeps.MUX_NOISE_WIDTHS[kind])
+            if entry["noise"] is not None:
+                assert entry["noise"]["region"] == "triode"
+                assert entry["noise"]["gds"] > 0
+
     regions = {role: entry["region"] for role, entry in data["noise"].items()}
     assert regions == {"follower": "saturation", "row_select": "triode", "reset": "triode",
                        "column_bias": "saturation", "bias_reference": "saturation"}
@@ -333,9 +381,24 @@ def test_real_tt_fit_is_written(real_fit):
     written = json.loads((folder / "tt.json").read_text())
     assert written["refused"] == [message for message in outcome.refused if " at tt:" in message]
     for key in ("corner", "process", "temp", "vdd", "provenance", "ib", "vpix", "settling_start_current", "follower",
-                "column_bias", "row_select", "capacitance", "chain", "noise", "grid"):
+                "column_bias", "row_select", "capacitance", "chain", "noise", "grid", "mux"):
         assert key in written
     assert written["provenance"]["sizes"]["follower"] == {"w": 2.0, "l": 0.5}
+    assert set(written["provenance"]["sizes"]) == set(sweeps.SLICE_ROLES) | {"grid", "mux"}
+    assert set(written["provenance"]["decks"]) == {"final", "grid", "mux"}
+
+    mux = written["mux"]
+    assert list(mux) == ["length_um", "levels_v", "nfet", "pfet"]
+    assert mux["length_um"] == 0.35
+    assert len(mux["levels_v"]) == 49 and mux["levels_v"][0] == 0.0 and mux["levels_v"][-1] == pytest.approx(1.2)
+    for kind, widths in (("nfet", sweeps.MUX_NFET_WIDTHS), ("pfet", sweeps.MUX_PFET_WIDTHS)):
+        assert mux[kind]["model"] == f"sky130_fd_pr__{kind}_01v8_lvt"
+        assert [entry["w"] for entry in mux[kind]["widths"]] == list(widths)
+        for entry in mux[kind]["widths"]:
+            assert list(entry) == ["w", "conductance_s", "released_charge_c", "overlap_f", "off_capacitance_f",
+                                   "on_capacitance_f", "noise"]
+            assert all(len(entry[key]) == 49 for key in fits.MUX_PER_LEVEL)
+            assert isinstance(entry["overlap_f"], float)
     assert written["provenance"]["format"] == store.FORMAT
     assert len(written["grid"]) == len(sweeps.GRID_WIDTHS) * len(sweeps.GRID_LENGTHS)
     assert not list(folder.glob("*.tmp"))
@@ -380,10 +443,12 @@ def test_real_tt_results_table(real_fit):
     text = outcome.table.read_text()
     assert outcome.table == folder / "results.rst"
     assert text.startswith(".. generated by abbot-settle fit")
-    assert "Made from 5 corners of readout_slice.limits.toml (tt, ss_hot, ff_cold, sf, fs) in 10 ngspice runs." in text
+    assert "Made from 5 corners of readout_slice.limits.toml (tt, ss_hot, ff_cold, sf, fs) in 15 ngspice runs." in text
     assert f"* {outcome.refused[0]}" in text
     strong = outcome.results["tt"]["follower"]["strong_inversion"]
     assert f"{strong['gamma']:.3f} (inside 1 to 2)" in text
+    resistance, level = table.worst_resistance(outcome.results["tt"]["mux"], 0.84, 2.5)
+    assert f"{resistance / 1e3:.2f} at {level:.3g} V" in text
 
 
 # a fit read by a later stage
@@ -443,6 +508,10 @@ def committed_corner():
     return corner, sweeps_case, devices, point
 
 
+def committed_mux():
+    return json.loads((Path(__file__).parent / "cases" / "fit" / "tt_mux_sweeps.json").read_text())
+
+
 def test_follower_range_ends_at_the_chain_current():
     corner, data, devices, point = committed_corner()
     result, _ = fit_corner(corner, data, devices, point)
@@ -462,9 +531,34 @@ def test_follower_is_not_fitted_without_its_chain_current():
 def test_unreadable_drain_sweep_is_refused_and_the_rest_kept():
     corner, data, devices, point = committed_corner()
     data["follower_idvd"][0]["id"][3] = float("nan")
-    result, refused = fit_corner(corner, data, devices, point)
+    result, refused = fit_corner(corner, data, devices, point, mux=committed_mux())
     assert refused == ["follower (settled point, source 0 V) at tt: id holds NaN or infinity"]
     assert len(result["follower"]["drain"]["lambda_f"]) == len(data["follower_idvd"]) - 1
+
+
+def test_committed_mux_is_stored():
+    corner, data, devices, point = committed_corner()
+    result, refused = fit_corner(corner, data, devices, point, mux=committed_mux())
+    assert refused == []
+    assert [entry["w"] for entry in result["mux"]["pfet"]["widths"]] == list(sweeps.MUX_PFET_WIDTHS)
+
+
+def test_refused_mux_is_left_out_and_listed():
+    corner, data, devices, point = committed_corner()
+    mux = committed_mux()
+    mux["nfet"]["widths"][2]["released_charge_c"][5] *= -1
+    result, refused = fit_corner(corner, data, devices, point, mux=mux)
+    assert "mux" not in result
+    assert refused == ["mux nfet 0.63 um at tt: released charge 2.31e-15 C at 0.125 V, where the nfet must give a "
+                       "negative charge"]
+    assert "weak_inversion" in result["follower"]
+
+
+def test_mux_without_sweeps_is_refused():
+    corner, data, devices, point = committed_corner()
+    result, refused = fit_corner(corner, data, devices, point)
+    assert "mux" not in result
+    assert refused == ["mux at tt: not fitted, since no sweeps of the mux devices were given"]
 
 
 # the follower grid, from the committed sweeps
@@ -516,6 +610,7 @@ def stubbed_runs(workdir, monkeypatch):
     monkeypatch.setattr(runner, "run", lambda decks, **options: {deck.name: {} for deck in decks})
     monkeypatch.setattr(sweeps, "final_sweeps", lambda *arguments: copy.deepcopy(data))
     monkeypatch.setattr(sweeps, "grid_sweeps", lambda *arguments: committed_grid(data, choice["below_ib"]))
+    monkeypatch.setattr(sweeps, "mux_sweeps", lambda *arguments: committed_mux())
     return choice
 
 
@@ -526,7 +621,7 @@ def test_grid_refusal_sets_the_fit_command_status(stubbed_runs, capsys, below_ib
     printed = capsys.readouterr()
     written = json.loads(Path("build/fit/tt.json").read_text())
 
-    assert "2 ngspice runs" in printed.out
+    assert "3 ngspice runs" in printed.out
     if below_ib:
         assert status == 1
         assert len(written["refused"]) == 1
@@ -539,12 +634,25 @@ def test_grid_refusal_sets_the_fit_command_status(stubbed_runs, capsys, below_ib
         assert printed.err == ""
 
 
-def test_fit_without_grid_counts_one_run_per_corner(stubbed_runs):
+def test_fit_without_grid_counts_two_runs_per_corner(stubbed_runs):
     stubbed_runs["below_ib"] = True
     outcome = run_fit(corners=["tt", "sf"], grid=False, progress=None)
-    assert outcome.runs == 2
+    assert outcome.runs == 4
     assert outcome.refused == []
     assert all(result["grid"] == [] for result in outcome.results.values())
+
+
+def cells_per_row(text):
+    """The number of cells of every row of every list table, one list a table."""
+    tables = []
+    for line in text.splitlines():
+        if line.startswith(".. list-table::"):
+            tables.append([])
+        elif line.startswith("   * - "):
+            tables[-1].append(1)
+        elif line.startswith("     - "):
+            tables[-1][-1] += 1
+    return tables
 
 
 def test_results_table_names_each_refusal():
@@ -553,9 +661,48 @@ def test_results_table_names_each_refusal():
     result, refused = fit_corner(corner, data, devices, point, committed_grid(data))
     result["refused"] = refused
     text = table.render({"tt": result}, spec.read_limits(LIMITS), 2)
+    for rows in cells_per_row(text):
+        assert len(set(rows)) == 1, rows
 
     assert "Made from 1 corners of readout_slice.limits.toml (tt) in 2 ngspice runs." in text
     assert "   * - tt\n     - refused\n" in text
+    assert "   * - tt\n     - refused\n     - refused\n     - refused\n     - refused\n" in text
     for message in refused:
         assert f"* {message}" in text
     assert "(limit 5%)" in text and "(limit 0.02)" in text and "(limit 0.1)" in text
+
+
+def test_results_table_of_the_committed_mux():
+    corner, data, devices, point = committed_corner()
+    result, _ = fit_corner(corner, data, devices, point, mux=committed_mux())
+    result["refused"] = []
+    text = table.render({"tt": result}, spec.read_limits(LIMITS), 3)
+    mux = result["mux"]
+    for rows in cells_per_row(text):
+        assert len(set(rows)) == 1, rows
+
+    # the worst pair resistance against a plain search of the levels in the window
+    nfet = next(entry for entry in mux["nfet"]["widths"] if entry["w"] == 0.84)
+    pfet = next(entry for entry in mux["pfet"]["widths"] if entry["w"] == 2.5)
+    pairs = [(1 / (n + p), level) for n, p, level in zip(nfet["conductance_s"], pfet["conductance_s"], mux["levels_v"])
+             if 0.15 - 1e-9 <= level <= 0.95 + 1e-9]
+    resistance, level = max(pairs)
+    assert table.worst_resistance(mux, 0.84, 2.5) == (pytest.approx(resistance), pytest.approx(level))
+    assert f"{resistance / 1e3:.2f} at {level:.3g} V" in text
+
+    charges = ", ".join(f"{1e15 * nfet['released_charge_c'][index]:.3f}" for index in (6, 22, 38))
+    assert f"     - nfet 0.84\n     - {charges}\n" in text
+    assert f"     - {nfet['noise']['thermal_factor']:.3f}\n" in text
+    assert "     - nfet 0.42\n" in text and "not swept" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_resistance_in_either_order(order):
+    # unequal resistances inside the window in either order, and higher ones outside it at both ends
+    levels = [0.1, 0.2, 0.5, 0.9, 1.0]
+    nfet = [1e-6] + [2e-4, 1e-3, 1e-4][::order] + [1e-6]
+    mux = {"levels_v": levels, "nfet": {"widths": [{"w": 1.0, "conductance_s": nfet}]},
+           "pfet": {"widths": [{"w": 2.0, "conductance_s": [1e-6, 0.0, 0.0, 0.0, 1e-6]}]}}
+    resistance, level = table.worst_resistance(mux, 1.0, 2.0)
+    assert resistance == pytest.approx(1e4)
+    assert level == (0.9 if order == 1 else 0.2)

@@ -13,6 +13,8 @@ from abbot_settle.spec import Corner
 CASES = Path(__file__).resolve().parent / "cases" / "fit"
 HAND = json.loads((CASES / "hand_points.json").read_text())
 SWEEPS = json.loads((CASES / "tt_sweeps.json").read_text())
+MUX_HAND = json.loads((CASES / "mux_points.json").read_text())
+MUX_SWEEPS = json.loads((CASES / "tt_mux_sweeps.json").read_text())
 FOUR_KT = 4 * fits.BOLTZMANN * (27 + fits.CELSIUS)
 
 
@@ -158,6 +160,49 @@ def test_reset_with_no_current_has_no_flicker():
     assert entry["sid_1khz"] == pytest.approx(entry["sid_1mhz"], rel=0.01)
 
 
+# mux devices against a deck of their own
+
+MUX_LIMIT = 0.01
+
+
+@pytest.fixture(scope="module")
+def mux():
+    return fits.fit_mux(MUX_SWEEPS, MUX_SWEEPS["corner"], MUX_SWEEPS["temp"])
+
+
+def mux_value(mux, kind, key):
+    point = MUX_HAND[kind]
+    entry = next(one for one in mux[kind]["widths"] if one["w"] == point["w"])
+    index = int(np.argmin(np.abs(np.asarray(mux["levels_v"]) - point["level"])))
+    assert mux["levels_v"][index] == pytest.approx(point["level"], abs=1e-9)
+    return entry[key][index]
+
+
+def test_mux_hand_points_are_of_the_swept_devices(mux):
+    for kind in fits.MUX_KINDS:
+        assert MUX_HAND[kind]["model"] == mux[kind]["model"]
+    assert MUX_HAND["length_um"] == mux["length_um"]
+    assert MUX_HAND["corner"] == MUX_SWEEPS["corner"]
+
+
+@pytest.mark.parametrize("kind", fits.MUX_KINDS)
+def test_mux_conductance_against_10_mv_across_the_channel(mux, kind):
+    assert mux_value(mux, kind, "conductance_s") == pytest.approx(MUX_HAND[kind]["conductance_s"], rel=MUX_LIMIT)
+
+
+@pytest.mark.parametrize("kind", fits.MUX_KINDS)
+def test_mux_released_charge_against_the_gate_capacitance_integral(mux, kind):
+    assert mux_value(mux, kind, "released_charge_c") == pytest.approx(MUX_HAND[kind]["released_charge_c"],
+                                                                      rel=MUX_LIMIT)
+
+
+@pytest.mark.parametrize("key", ["conductance_s", "released_charge_c"])
+@pytest.mark.parametrize("scale", [2.0, 0.5, -1.0], ids=["doubled", "halved", "sign swapped"])
+def test_mux_comparison_catches_a_factor_of_two_or_a_swapped_sign(mux, key, scale):
+    for kind in fits.MUX_KINDS:
+        assert abs(scale * mux_value(mux, kind, key) / MUX_HAND[kind][key] - 1) > MUX_LIMIT
+
+
 # the committed tt sweeps at the design's sizes
 
 def committed():
@@ -171,7 +216,7 @@ def committed():
 @pytest.fixture(scope="module")
 def corner_fit():
     corner, devices, point, grid = committed()
-    return fit_corner(corner, copy.deepcopy(SWEEPS), devices, point, grid)
+    return fit_corner(corner, copy.deepcopy(SWEEPS), devices, point, grid, copy.deepcopy(MUX_SWEEPS))
 
 
 def test_committed_sweeps_are_fitted_without_a_refusal(corner_fit):

@@ -1,3 +1,4 @@
+import copy
 import hashlib
 import math
 import os
@@ -6,9 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from abbot_settle.fit import store
+from abbot_settle import fit, size, spec
+from abbot_settle.fit import check_devices, corner_path, load, store, sweeps
 from abbot_settle.fit.fits import FitError
 from abbot_settle.fit.store import StaleFit
+from conftest import LIMITS, ROOT
 
 LIBRARY = """* fake kit
 .lib tt ; typical corner
@@ -293,3 +296,65 @@ def test_failed_write_leaves_no_temporary(tmp_path):
     with pytest.raises(OSError):
         store.write(blocker, {"corner": "tt"})
     assert os.listdir(blocker.parent) == ["tt.json"] and blocker.is_dir()
+
+
+# the record of a fit against a design that the mux stage has filled in
+
+MUX_STAGE = {
+    "mux_nfet": {"model": "sky130_fd_pr__nfet_01v8_lvt", "w": 0.84, "l": 0.35},
+    "mux_pfet": {"model": "sky130_fd_pr__pfet_01v8_lvt", "w": 2.5, "l": 0.35},
+    "mux_dummy_nfet": {"model": "sky130_fd_pr__nfet_01v8_lvt", "w": 0.42, "l": 0.35},
+    "mux_dummy_pfet": {"model": "sky130_fd_pr__pfet_01v8_lvt", "w": 1.25, "l": 0.35},
+}
+
+
+@pytest.fixture
+def fitted(tmp_path):
+    """A fit file of corner tt with the record of the sized design, which has no mux switches yet."""
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(ROOT)
+        design = size.build(spec.read(ROOT / "specs" / "readout_slice.yaml"))
+    corner = spec.read_limits(LIMITS).corners[0]
+    assert not set(MUX_STAGE) & set(design["devices"])
+    made_from = fit.provenance(corner, design, check_devices(design))
+    store.write(corner_path(corner.name, tmp_path), {"corner": corner.name, "provenance": made_from})
+    return corner, design, tmp_path
+
+
+def test_fit_stays_current_when_the_mux_stage_writes_its_devices(fitted):
+    corner, design, folder = fitted
+    design["devices"].update(copy.deepcopy(MUX_STAGE))
+    assert load(corner, design, folder)["corner"] == "tt"
+
+
+def test_fit_ignores_the_fixed_mux_parts(fitted):
+    corner, design, folder = fitted
+    design["devices"]["inverter_nfet"]["w"] = 0.84
+    design["devices"]["sample_cap"]["w"] = 30.0
+    load(corner, design, folder)
+    for role in ("inverter_nfet", "inverter_pfet", "sample_cap"):
+        del design["devices"][role]
+    load(corner, design, folder)
+
+
+def test_fit_is_still_refused_at_another_follower_size(fitted):
+    corner, design, folder = fitted
+    design["devices"].update(copy.deepcopy(MUX_STAGE))
+    design["devices"]["follower"]["w"] = 4.0
+    with pytest.raises(StaleFit, match=r"tt\.json: deck final differs from the one the current templates render; "
+                                       r"made at other sizes: follower w 2 um in the file, 4 um in the design$"):
+        load(corner, design, folder)
+
+
+def test_fit_is_refused_after_the_mux_grid_changes(fitted, monkeypatch):
+    corner, design, folder = fitted
+    monkeypatch.setattr(sweeps, "MUX_NFET_WIDTHS", (0.42, 0.5, 0.6, 0.75, 0.84, 1.0, 1.26, 1.5))
+    with pytest.raises(StaleFit, match=r"deck mux differs.*made at other sizes: mux nfet "):
+        load(corner, design, folder)
+
+
+def test_fit_is_refused_after_the_mux_levels_change(fitted, monkeypatch):
+    corner, design, folder = fitted
+    monkeypatch.setattr(sweeps, "MUX_LEVELS", sweeps.Sweep(0.0, 1.2, 0.05))
+    with pytest.raises(StaleFit, match=r"deck mux differs.*sweep mux_levels differs"):
+        load(corner, design, folder)

@@ -878,3 +878,212 @@ def test_garbled_noise_is_refused(entry):
     refused(lambda: fits.fit_noise(entry, 27, "tt", "column_bias"), "column_bias at tt")
 
 
+
+
+# mux devices
+
+MUX_LEVELS = np.round(0.025 * np.arange(49), 9)
+MUX_WIDTHS = {"nfet": (0.42, 0.84), "pfet": (0.75, 1.5)}
+MUX_NOISE = {"nfet": 0.84, "pfet": 1.5}
+
+
+def mux_width(kind, w):
+    sign = -1.0 if kind == "nfet" else 1.0
+    # the nfet conducts least at the top, the pfet not at all at the bottom
+    conductance = 1e-3 * w * (1.3 - MUX_LEVELS) if kind == "nfet" else 1e-4 * w * MUX_LEVELS
+    return {"w": w, "conductance_s": conductance, "released_charge_c": sign * 1e-15 * w * (1 + MUX_LEVELS),
+            "overlap_f": 1e-16 * w, "off_capacitance_f": np.full(49, 2e-16 * w),
+            "on_capacitance_f": np.full(49, 1e-15 * w),
+            "noise": spectrum(region="triode") if w == MUX_NOISE[kind] else None}
+
+
+def mux_data():
+    data = {"length_um": 0.35, "levels_v": MUX_LEVELS.copy()}
+    for kind, widths in MUX_WIDTHS.items():
+        data[kind] = {"model": f"sky130_fd_pr__{kind}_01v8_lvt", "widths": [mux_width(kind, w) for w in widths]}
+    return data
+
+
+def mux_with(kind, index, key, value):
+    data = mux_data()
+    data[kind]["widths"][index][key] = value
+    return data
+
+
+def mux_level(kind, index, key, level, value):
+    data = mux_data()
+    data[kind]["widths"][index][key][level] = value
+    return data
+
+
+def test_mux_fit_keeps_every_width_in_the_stored_form():
+    found = fits.fit_mux(mux_data(), "tt", 27)
+    assert list(found) == ["length_um", "levels_v", "nfet", "pfet"]
+    assert found["levels_v"] == MUX_LEVELS.tolist()
+    for kind, widths in MUX_WIDTHS.items():
+        assert found[kind]["model"] == f"sky130_fd_pr__{kind}_01v8_lvt"
+        assert [entry["w"] for entry in found[kind]["widths"]] == list(widths)
+        for entry in found[kind]["widths"]:
+            assert list(entry) == ["w", "conductance_s", "released_charge_c", "overlap_f", "off_capacitance_f",
+                                   "on_capacitance_f", "noise"]
+            assert isinstance(entry["conductance_s"], list) and len(entry["released_charge_c"]) == 49
+            if entry["w"] == MUX_NOISE[kind]:
+                assert entry["noise"]["region"] == "triode"
+                assert entry["noise"]["thermal_factor"] == pytest.approx(5e-25 / (FOUR_KT * 1e-6), rel=1e-3)
+            else:
+                assert entry["noise"] is None
+
+
+@pytest.mark.parametrize("value, accepted", [(-0.99e-9, True), (-1.01e-9, False)])
+def test_mux_conductance_at_the_leakage_floor(value, accepted):
+    data = mux_level("pfet", 1, "conductance_s", 0, value)
+    if accepted:
+        assert fits.fit_mux(data, "ss_hot", 85)["pfet"]["widths"][1]["conductance_s"][0] == value
+    else:
+        refused(lambda: fits.fit_mux(data, "ss_hot", 85), "mux pfet 1.5 um at ss_hot",
+                "conductance -1.01e-09 S at 0 V", "leakage floor of 1e-09 S")
+
+
+@pytest.mark.parametrize("first, second, level", [(-2e-9, -3e-9, "0.05 V"), (-3e-9, -2e-9, "0.025 V")])
+def test_mux_conductance_refusal_names_the_least_level_in_either_order(first, second, level):
+    data = mux_data()
+    data["pfet"]["widths"][0]["conductance_s"][1] = first
+    data["pfet"]["widths"][0]["conductance_s"][2] = second
+    refused(lambda: fits.fit_mux(data, "tt", 27), "mux pfet 0.75 um at tt", f"-3e-09 S at {level}")
+
+
+@pytest.mark.parametrize("value, accepted", [(1e-12, True), (0.0, False)])
+def test_mux_nfet_must_conduct_at_the_top_level(value, accepted):
+    data = mux_level("nfet", 0, "conductance_s", -1, value)
+    if accepted:
+        assert fits.fit_mux(data, "ss_hot", 85)["nfet"]["widths"][0]["conductance_s"][-1] == value
+    else:
+        refused(lambda: fits.fit_mux(data, "ss_hot", 85), "mux nfet 0.42 um at ss_hot",
+                "the nfet does not conduct at 1.2 V")
+
+
+@pytest.mark.parametrize("value, accepted", [(1e-12, True), (0.0, False)])
+def test_mux_pfet_must_conduct_at_the_top_level(value, accepted):
+    data = mux_level("pfet", 0, "conductance_s", -1, value)
+    if accepted:
+        fits.fit_mux(data, "fs", 27)
+    else:
+        refused(lambda: fits.fit_mux(data, "fs", 27), "mux pfet 0.75 um at fs",
+                "the pfet does not conduct at the top level 1.2 V")
+
+
+def test_mux_nfet_may_not_sit_at_the_leakage_floor():
+    # a pfet at the bottom of the swing may carry no current, an nfet at no level
+    refused(lambda: fits.fit_mux(mux_level("nfet", 1, "conductance_s", 24, 0.0), "tt", 27),
+            "mux nfet 0.84 um at tt", "does not conduct at 0.6 V")
+
+
+@pytest.mark.parametrize("kind, value, accepted", [
+    ("nfet", -1e-21, True), ("nfet", 1e-21, False), ("nfet", 0.0, False),
+    ("pfet", 1e-21, True), ("pfet", -1e-21, False), ("pfet", 0.0, False),
+])
+def test_mux_charge_of_the_wrong_sign_is_refused(kind, value, accepted):
+    data = mux_level(kind, 0, "released_charge_c", 10, value)
+    if accepted:
+        assert fits.fit_mux(data, "tt", 27)[kind]["widths"][0]["released_charge_c"][10] == value
+    else:
+        sign = "negative" if kind == "nfet" else "positive"
+        refused(lambda: fits.fit_mux(data, "tt", 27), f"mux {kind} {MUX_WIDTHS[kind][0]:g} um at tt",
+                "at 0.25 V", f"must give a {sign} charge")
+
+
+@pytest.mark.parametrize("key", ["off_capacitance_f", "on_capacitance_f"])
+@pytest.mark.parametrize("value, accepted", [(1e-21, True), (0.0, False)])
+def test_mux_capacitance_must_be_positive(key, value, accepted):
+    data = mux_level("nfet", 1, key, 30, value)
+    if accepted:
+        fits.fit_mux(data, "ff_cold", -40)
+    else:
+        refused(lambda: fits.fit_mux(data, "ff_cold", -40), "mux nfet 0.84 um at ff_cold", f"{key} 0 F at 0.75 V")
+
+
+@pytest.mark.parametrize("first, second, level", [(-1e-18, -2e-18, "0.5 V"), (-2e-18, -1e-18, "0.25 V")])
+def test_mux_capacitance_refusal_names_the_least_level_in_either_order(first, second, level):
+    data = mux_data()
+    data["pfet"]["widths"][1]["off_capacitance_f"][10] = first
+    data["pfet"]["widths"][1]["off_capacitance_f"][20] = second
+    refused(lambda: fits.fit_mux(data, "sf", 27), "mux pfet 1.5 um at sf", f"-2e-18 F at {level}")
+
+
+@pytest.mark.parametrize("value, accepted", [(1e-21, True), (0.0, False), (-1e-16, False)])
+def test_mux_overlap_must_be_positive(value, accepted):
+    data = mux_with("pfet", 0, "overlap_f", value)
+    if accepted:
+        assert fits.fit_mux(data, "tt", 27)["pfet"]["widths"][0]["overlap_f"] == value
+    else:
+        refused(lambda: fits.fit_mux(data, "tt", 27), "mux pfet 0.75 um at tt", "overlap_f must be positive")
+
+
+def test_mux_noise_in_saturation_is_refused():
+    data = mux_with("nfet", 1, "noise", spectrum(region="saturation"))
+    refused(lambda: fits.fit_mux(data, "tt", 27), "mux nfet 0.84 um at tt", "must be in triode, not 'saturation'")
+
+
+def test_mux_noise_refusal_names_the_width():
+    data = mux_with("pfet", 1, "noise", {**spectrum(region="triode"), "gds": float("nan")})
+    refused(lambda: fits.fit_mux(data, "ss_hot", 85), "mux pfet 1.5 um at ss_hot", "gds is not finite")
+
+
+def short(kind, index, key):
+    data = mux_data()
+    data[kind]["widths"][index][key] = data[kind]["widths"][index][key][:-1]
+    return data
+
+
+def without(kind, index, key):
+    data = mux_data()
+    del data[kind]["widths"][index][key]
+    return data
+
+
+def width_order(kind, widths):
+    data = mux_data()
+    data[kind]["widths"] = [mux_width(kind, w) for w in widths]
+    return data
+
+
+def mux_top(**changes):
+    data = mux_data()
+    data.update(changes)
+    return data
+
+
+GARBLED_MUX = [
+    (short("nfet", 0, "conductance_s"), ("mux nfet 0.42 um at tt", "conductance_s has shape (48,), expected (49,)")),
+    (short("pfet", 1, "on_capacitance_f"), ("mux pfet 1.5 um at tt", "on_capacitance_f has shape")),
+    (mux_level("nfet", 1, "released_charge_c", 3, np.nan), ("mux nfet 0.84 um at tt", "released_charge_c holds NaN")),
+    (mux_with("pfet", 0, "off_capacitance_f", ["0.1 fF"] * 49), ("mux pfet 0.75 um at tt", "not numeric")),
+    (mux_with("nfet", 0, "overlap_f", "0.1f"), ("mux nfet 0.42 um at tt", "overlap_f must be a number")),
+    (without("nfet", 1, "overlap_f"), ("mux nfet 0.84 um at tt", "overlap_f is missing")),
+    (without("pfet", 0, "noise"), ("mux pfet 0.75 um at tt", "noise is missing")),
+    (mux_with("nfet", 1, "noise", {"f": [1.0]}), ("mux nfet 0.84 um at tt", "the noise entry needs")),
+    (without("nfet", 0, "w"), ("mux nfet at tt", "a width entry needs w")),
+    (mux_with("pfet", 1, "w", -1.5), ("mux pfet at tt", "w must be positive")),
+    (width_order("nfet", (0.84, 0.42)), ("mux nfet at tt", "w is not strictly increasing")),
+    (width_order("pfet", (1.5, 1.5)), ("mux pfet at tt", "w is not strictly increasing")),
+    (mux_top(nfet={"model": "sky130_fd_pr__nfet_01v8_lvt", "widths": []}), ("mux nfet at tt", "no widths given")),
+    (mux_top(pfet={"widths": []}), ("mux pfet at tt", "needs the name of its model")),
+    (mux_top(levels_v=MUX_LEVELS[::-1].copy()), ("mux at tt", "levels_v is not strictly increasing")),
+    (mux_top(levels_v=[0.5]), ("mux at tt", "at least two levels")),
+    (mux_top(length_um="0.35um"), ("mux at tt", "length_um must be a number")),
+    ({"levels_v": MUX_LEVELS, "nfet": {}, "pfet": {}}, ("mux at tt", "need length_um, levels_v, nfet and pfet")),
+    (None, ("mux at tt", "need length_um")),
+]
+GARBLED_MUX_IDS = ["short_conductance", "short_on_capacitance", "nan_charge", "text_capacitance", "text_overlap",
+                   "no_overlap", "no_noise_key", "garbled_noise", "no_w", "negative_w", "widths_descending",
+                   "widths_repeated", "no_widths", "no_model", "levels_descending", "one_level", "text_length",
+                   "no_length", "not_a_table"]
+
+
+@pytest.mark.parametrize("data, words", GARBLED_MUX, ids=GARBLED_MUX_IDS)
+def test_garbled_mux_sweeps_are_refused(data, words):
+    refused(lambda: fits.fit_mux(data, "tt", 27), *words)
+
+
+def test_mux_temperature_must_be_a_number():
+    refused(lambda: fits.fit_mux(mux_data(), "tt", None), "mux at tt", "temperature must be a number")

@@ -10,7 +10,7 @@ from .. import design as design_file
 from .. import kit, spec
 from . import runner, store, sweeps, table
 from .fits import (FitError, NoLine, check_chain, fit_access_resistance, fit_capacitance, fit_follower,
-                   fit_lambda, fit_noise)
+                   fit_lambda, fit_mux, fit_noise)
 from .runner import RunError
 
 LIMITS = Path("signoff/readout_slice.limits.toml")
@@ -53,6 +53,10 @@ def check_devices(design):
     follower = kit.device(kit_name, design["devices"]["follower"]["model"])
     for size in sweeps.grid_sizes():
         follower.check(size["w"], size["l"], "follower grid")
+    for kind in sweeps.MUX_KINDS:
+        device = kit.device(kit_name, sweeps.MUX_MODELS[kind])
+        for w in sweeps.mux_widths(kind):
+            device.check(w, sweeps.MUX_LENGTH, f"mux {kind} grid")
     return library
 
 
@@ -98,10 +102,12 @@ def fit_drain(entries, vdd, corner):
     return found, refused
 
 
-def fit_corner(corner, data, devices, point, grid=None):
-    """Every fit of one corner at the design's sizes, and of the follower grid when its sweeps are given.
+def fit_corner(corner, data, devices, point, grid=None, mux=None):
+    """Every fit of one corner at the design's sizes, of the follower grid when its sweeps are given, and of
+    the mux devices.
 
-    Returns the result, partial where a fit was refused, and the refusals, those of grid sizes included.
+    Returns the result, partial where a fit was refused, and the refusals, those of grid sizes included. The
+    mux is refused when its sweeps are not given.
     """
     ib, vpix = point["ibias"], point["vrst"]
     found, refused = {}, []
@@ -130,6 +136,10 @@ def fit_corner(corner, data, devices, point, grid=None):
     attempt("capacitance", fit_capacitance, data["capacitance"], corner.name)
     for role, entry in data["noise"].items():
         attempt(("noise", role), fit_noise, entry, corner.temp, corner.name, role)
+    if mux is None:
+        refused.append(f"mux at {corner.name}: not fitted, since no sweeps of the mux devices were given")
+    else:
+        attempt("mux", fit_mux, mux, corner.name, corner.temp)
 
     result = {
         "corner": corner.name,
@@ -149,6 +159,8 @@ def fit_corner(corner, data, devices, point, grid=None):
         "chain": found.get("chain"),
         "noise": {role: found.get(("noise", role)) for role in data["noise"]},
     }
+    if "mux" in found:
+        result["mux"] = found["mux"]
 
     result["grid"] = fit_grid(corner, grid or {}, point, top)
     refused += [entry["error"] for entry in result["grid"] if "error" in entry]
@@ -179,16 +191,20 @@ def fit_grid(corner, data, point, top):
 def provenance(corner, design, library, decks=None, grid=True):
     """What a fit of this corner is made from: model files, decks, sweep ranges, sizes and bias.
 
-    decks maps "final" and "grid" to the text that was run; by default they are rendered afresh from the
-    templates, which is how a later stage checks an old fit against today's decks.
+    decks maps "final", "grid" and "mux" to the text that was run; by default they are rendered afresh from
+    the templates, which is how a later stage checks an old fit against today's decks. The sizes are those of
+    the roles fitted at the design's sizes and the grids, so that the mux stage, which writes its devices
+    into the design after the fit, leaves the fit current.
     """
     devices, point = design["devices"], design["operating_point"]
     if decks is None:
-        decks = {"final": sweeps.final_deck(corner, devices, point, library, FOLDER).text}
+        decks = {"final": sweeps.final_deck(corner, devices, point, library, FOLDER).text,
+                 "mux": sweeps.mux_deck(corner, library, FOLDER).text}
         if grid:
             decks["grid"] = sweeps.grid_deck(corner, devices["follower"]["model"], library, FOLDER).text
-    sizes = {role: {"w": device["w"], "l": device["l"]} for role, device in devices.items()}
+    sizes = {role: {"w": devices[role]["w"], "l": devices[role]["l"]} for role in sweeps.SLICE_ROLES}
     sizes["grid"] = [[size["w"], size["l"]] for size in sweeps.grid_sizes()] if "grid" in decks else []
+    sizes["mux"] = {"l": sweeps.MUX_LENGTH, **{kind: list(sweeps.mux_widths(kind)) for kind in sweeps.MUX_KINDS}}
     return store.record(store.model_hashes(library, corner.process),
                         {kind: store.deck_hash(text, library) for kind, text in decks.items()},
                         sweeps.ranges(corner.vdd), sizes,
@@ -203,7 +219,8 @@ def load(corner, design, folder=FOLDER, grid=True):
 
 def run_fit(design_path=design_file.DESIGN, limits_path=LIMITS, corners=None, workers=None, grid=True,
             folder=FOLDER, progress=print):
-    """Sweep and fit every chosen corner at the design's sizes, and the follower grid unless grid is False.
+    """Sweep and fit every chosen corner at the design's sizes, the mux devices, and the follower grid unless
+    grid is False.
 
     Every corner is written to folder/CORNER.json. A refused fit leaves its entry out of the file, is
     named in the file's "refused" list and in the outcome, and a later stage must refuse to use the corner
@@ -229,6 +246,7 @@ def run_fit(design_path=design_file.DESIGN, limits_path=LIMITS, corners=None, wo
     decks = {}
     for corner in chosen:
         decks[(corner.name, "final")] = sweeps.final_deck(corner, devices, point, library, runs / corner.name / "final")
+        decks[(corner.name, "mux")] = sweeps.mux_deck(corner, library, runs / corner.name / "mux")
         if grid:
             decks[(corner.name, "grid")] = sweeps.grid_deck(corner, devices["follower"]["model"], library,
                                                             runs / corner.name / "grid")
@@ -239,13 +257,16 @@ def run_fit(design_path=design_file.DESIGN, limits_path=LIMITS, corners=None, wo
     for corner in chosen:
         deck = decks[(corner.name, "final")]
         data = sweeps.final_sweeps(deck, outputs[deck.name], corner, devices, point)
-        outcome.sweeps[corner.name] = data
         grid_data = None
         if grid:
             deck = decks[(corner.name, "grid")]
             grid_data = sweeps.grid_sweeps(deck, outputs[deck.name])
-        result, refused = fit_corner(corner, data, devices, point, grid_data)
-        texts = {kind: decks[(corner.name, kind)].text for kind in ("final", "grid") if (corner.name, kind) in decks}
+        deck = decks[(corner.name, "mux")]
+        mux = sweeps.mux_sweeps(deck, outputs[deck.name])
+        outcome.sweeps[corner.name] = {**data, "mux": mux}
+        result, refused = fit_corner(corner, data, devices, point, grid_data, mux)
+        texts = {kind: decks[(corner.name, kind)].text for kind in ("final", "grid", "mux")
+                 if (corner.name, kind) in decks}
         result["provenance"] = provenance(corner, design, library, texts)
         result["refused"] = refused
         outcome.refused += refused

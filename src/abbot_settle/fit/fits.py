@@ -563,3 +563,89 @@ def fit_noise(noise_entry, temp_c, corner, device):
         "region": region,
         "residual": residual,
     }
+
+
+# mux devices
+
+MUX_KINDS = ("nfet", "pfet")
+MUX_PER_LEVEL = ("conductance_s", "released_charge_c", "off_capacitance_f", "on_capacitance_f")
+# A channel that is off passes a pA or so across 1 mV, the simulator's own current tolerance, so
+# conductances down to minus this are kept.
+MUX_CONDUCTANCE_FLOOR = 1e-9
+# The nfet releases electrons and the pfet holes, and the gate overlap adds charge of the same sign.
+MUX_CHARGE_SIGN = {"nfet": -1.0, "pfet": 1.0}
+
+
+def _mux_width(entry, kind, levels, temp_c, corner):
+    if not isinstance(entry, dict) or "w" not in entry:
+        raise FitError(f"{where(f'mux {kind}', corner)}: a width entry needs w")
+    w = _number(entry["w"], "w", f"mux {kind}", corner, positive=True)
+    device = f"mux {kind} {w:g} um"
+    missing = [key for key in MUX_PER_LEVEL + ("overlap_f", "noise") if key not in entry]
+    if missing:
+        raise FitError(f"{where(device, corner)}: {missing[0]} is missing")
+    found = {key: _array(entry[key], key, device, corner, shape=levels.shape) for key in MUX_PER_LEVEL}
+
+    # conductance
+    conductance = found["conductance_s"]
+    low = int(np.argmin(conductance))
+    if conductance[low] < -MUX_CONDUCTANCE_FLOOR:
+        raise FitError(f"{where(device, corner)}: conductance {conductance[low]:.3g} S at {levels[low]:g} V is "
+                       f"negative beyond the leakage floor of {MUX_CONDUCTANCE_FLOOR:g} S")
+    if kind == "nfet" and conductance[low] <= 0:
+        raise FitError(f"{where(device, corner)}: the nfet does not conduct at {levels[low]:g} V")
+    if not conductance[-1] > 0:
+        raise FitError(f"{where(device, corner)}: the {kind} does not conduct at the top level {levels[-1]:g} V")
+
+    # charge and capacitance
+    charge = found["released_charge_c"]
+    wrong = np.flatnonzero(charge * MUX_CHARGE_SIGN[kind] <= 0)
+    if wrong.size:
+        sign = "negative" if MUX_CHARGE_SIGN[kind] < 0 else "positive"
+        raise FitError(f"{where(device, corner)}: released charge {charge[wrong[0]]:.3g} C at {levels[wrong[0]]:g} V, "
+                       f"where the {kind} must give a {sign} charge")
+    overlap = _number(entry["overlap_f"], "overlap_f", device, corner, positive=True)
+    for key in ("off_capacitance_f", "on_capacitance_f"):
+        if np.any(found[key] <= 0):
+            index = int(np.argmin(found[key]))
+            raise FitError(f"{where(device, corner)}: {key} {found[key][index]:.3g} F at {levels[index]:g} V is not "
+                           f"positive")
+
+    # noise, at the widths where it was swept
+    noise = entry["noise"]
+    if noise is not None:
+        noise = fit_noise(noise, temp_c, corner, device)
+        if noise["region"] != "triode":
+            raise FitError(f"{where(device, corner)}: the noise point must be in triode, not {noise['region']!r}")
+
+    return {"w": w, "conductance_s": conductance.tolist(), "released_charge_c": charge.tolist(), "overlap_f": overlap,
+            "off_capacitance_f": found["off_capacitance_f"].tolist(),
+            "on_capacitance_f": found["on_capacitance_f"].tolist(), "noise": noise}
+
+
+def fit_mux(data, corner, temp_c):
+    """The mux switch devices of both kinds at every width and level, checked, with their noise fitted.
+
+    Returns the data in the form that the fit file stores.
+    """
+    if not isinstance(data, dict) or not {"length_um", "levels_v", *MUX_KINDS} <= set(data):
+        raise FitError(f"{where('mux', corner)}: the sweeps need length_um, levels_v, nfet and pfet")
+    length = _number(data["length_um"], "length_um", "mux", corner, positive=True)
+    levels = _array(data["levels_v"], "levels_v", "mux", corner)
+    _increasing(levels, "levels_v", "mux", corner)
+    if levels.size < 2:
+        raise FitError(f"{where('mux', corner)}: needs at least two levels, got {levels.size}")
+    temp_c = _number(temp_c, "temperature", "mux", corner)
+
+    result = {"length_um": length, "levels_v": levels.tolist()}
+    for kind in MUX_KINDS:
+        part = data[kind]
+        if not isinstance(part, dict) or not isinstance(part.get("model"), str) or not part["model"]:
+            raise FitError(f"{where(f'mux {kind}', corner)}: needs the name of its model")
+        entries = part.get("widths")
+        if not isinstance(entries, list) or not entries:
+            raise FitError(f"{where(f'mux {kind}', corner)}: no widths given")
+        widths = [_mux_width(entry, kind, levels, temp_c, corner) for entry in entries]
+        _increasing(np.array([one["w"] for one in widths]), "w", f"mux {kind}", corner)
+        result[kind] = {"model": part["model"], "widths": widths}
+    return result

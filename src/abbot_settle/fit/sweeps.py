@@ -7,6 +7,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
+from .. import spec
 from .runner import Deck, RunError
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -27,6 +28,25 @@ CAPACITANCES = (("cgg", "", "cgg"), ("cgs", "-", "cgs"), ("cgd", "-", "cgd"), ("
 
 GRID_WIDTHS = (0.42, 1.0, 2.0, 4.0)
 GRID_LENGTHS = (0.5, 0.9)
+
+# mux switch widths and their halves, for the dummies
+MUX_NFET_WIDTHS = (0.42, 0.5, 0.63, 0.75, 0.84, 1.0, 1.26, 1.5)
+MUX_PFET_WIDTHS = (0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0)
+MUX_NOISE_WIDTHS = {"nfet": (0.84, 1.0, 1.26, 1.5), "pfet": (1.5, 2.0, 2.5, 3.0, 4.0)}
+MUX_KINDS = ("nfet", "pfet")
+MUX_MODELS = {"nfet": spec.MUX_MODELS["mux_nfet"], "pfet": spec.MUX_MODELS["mux_pfet"]}
+MUX_LENGTH = spec.MUX_LENGTH
+# terminal offset from the level: the on-conductance is taken with 1 mV across the channel, and the off
+# capacitance with the driven terminal this far above and below the other
+MUX_OFFSET = 0.5e-3
+MUX_FREQUENCY = 1e6
+# The overlap is taken at this level while the gate moves from the level to this far past it, away from
+# the channel, so that the device stays off throughout.
+MUX_OVERLAP_LEVEL = 0.6
+MUX_OVERLAP_SPAN = 0.5
+MUX_NOISE_LEVEL = 0.5
+MUX_NOISE_VDS = 0.02
+MUX_NOISE_PARAMETERS = ("gm", "gds", "id", "vdsat")
 
 
 @dataclass(frozen=True)
@@ -62,6 +82,26 @@ ROW_SELECT_VCOL = Sweep(0.2, 0.9, 0.05)
 CHAIN_VPIX = Sweep(0.0, 1.2, 0.02)
 CHAIN_VCOL = Sweep(0.0, 1.2, 0.02)
 NOISE = Noise()
+MUX_LEVELS = Sweep(0.0, 1.2, 0.025)
+
+
+@dataclass(frozen=True)
+class Ramp:
+    """Gate ramp of the released-charge transient, in seconds."""
+    delay: float = 1e-9
+    time: float = 10e-9
+    settle: float = 1e-9
+    step: float = 100e-12
+
+    @property
+    def stop(self):
+        return self.delay + self.time + self.settle
+
+
+MUX_RAMP = Ramp()
+# The charge integrator's time constant, 1 ms, is far above the ramp, and its dc offset stays near 1 V
+# for a pA of leakage.
+MUX_INTEGRATOR = {"capacitance": 1e-15, "resistance": 1e12}
 
 
 def follower_vd(vdd):
@@ -94,6 +134,13 @@ def ranges(vdd):
         "chain_vpix": sweep(CHAIN_VPIX),
         "chain_vcol": sweep(CHAIN_VCOL),
         "noise": [NOISE.per_decade, NOISE.start, NOISE.stop],
+        "mux_levels": sweep(MUX_LEVELS),
+        "mux_offset": MUX_OFFSET,
+        "mux_frequency": MUX_FREQUENCY,
+        "mux_ramp": [MUX_RAMP.delay, MUX_RAMP.time, MUX_RAMP.settle, MUX_RAMP.step],
+        "mux_integrator": [MUX_INTEGRATOR["capacitance"], MUX_INTEGRATOR["resistance"]],
+        "mux_overlap": [MUX_OVERLAP_LEVEL, MUX_OVERLAP_SPAN],
+        "mux_noise": [MUX_NOISE_LEVEL, MUX_NOISE_VDS],
     }
 
 
@@ -265,4 +312,100 @@ def grid_sweeps(deck, outputs):
         rows = [_column(name, outputs[f"grid_idvg_{index}.txt"], f"grid_idvg_{index}.txt", f"id{number}")
                 for index in range(len(SOURCE_LEVELS))]
         found[(size["w"], size["l"])] = {"vs": np.array(SOURCE_LEVELS), "vg": FOLLOWER_VG.values, "id": np.vstack(rows)}
+    return found
+
+
+def mux_widths(kind):
+    return MUX_NFET_WIDTHS if kind == "nfet" else MUX_PFET_WIDTHS
+
+
+def _mux_kinds(vdd):
+    kinds = []
+    for kind in MUX_KINDS:
+        widths = mux_widths(kind)
+        on, off = (vdd, 0.0) if kind == "nfet" else (0.0, vdd)
+        kinds.append({"name": kind, "model": MUX_MODELS[kind], "widths": widths, "on": on, "off": off,
+                      "on_node": "vdd" if kind == "nfet" else "0", "off_node": "0" if kind == "nfet" else "vdd",
+                      "body": "0" if kind == "nfet" else "vdd",
+                      "noise": [widths.index(w) for w in MUX_NOISE_WIDTHS[kind]]})
+    return kinds
+
+
+def _mux_tags(kind):
+    return [f"{kind}_{index}" for index in range(len(mux_widths(kind)))]
+
+
+def _overlap_stretch(vdd):
+    """Start and stop of the ramp, in seconds, over which each gate leaves the overlap level by the span."""
+    def at(gate, on, off):
+        return MUX_RAMP.delay + MUX_RAMP.time * (gate - on) / (off - on)
+
+    level, span = MUX_OVERLAP_LEVEL, MUX_OVERLAP_SPAN
+    return {"nfet": {"start": at(level, vdd, 0.0), "stop": at(level - span, vdd, 0.0)},
+            "pfet": {"start": at(level, 0.0, vdd), "stop": at(level + span, 0.0, vdd)}}
+
+
+def mux_deck(corner, library, folder):
+    """The deck of one corner for the mux devices: every width of both kinds at every level, and their noise."""
+    vdd = corner.vdd
+    kinds = _mux_kinds(vdd)
+    tags = [tag for kind in MUX_KINDS for tag in _mux_tags(kind)]
+    noise_tags = [f"{kind['name']}_{index}" for kind in kinds for index in kind["noise"]]
+    overlap_vectors = [f"overlap_charge_{tag}" for tag in tags]
+    overlap_vectors += [f"overlap_gate_{kind}_{end}" for kind in MUX_KINDS for end in ("from", "to")]
+    text = render("mux.sp.j2", title=_title("mux", corner), library=library, process=corner.process,
+                  temp=_number(corner.temp), vdd=vdd, kinds=kinds, length=MUX_LENGTH, levels=MUX_LEVELS,
+                  level_values=MUX_LEVELS.values.tolist(), offset=MUX_OFFSET, frequency=MUX_FREQUENCY,
+                  omega=2 * math.pi * MUX_FREQUENCY, ramp=MUX_RAMP, integrator=MUX_INTEGRATOR,
+                  overlap={"level": MUX_OVERLAP_LEVEL, **_overlap_stretch(vdd)},
+                  noise_terminals=(MUX_NOISE_LEVEL + MUX_NOISE_VDS / 2, MUX_NOISE_LEVEL - MUX_NOISE_VDS / 2),
+                  noise=NOISE, noise_parameters=MUX_NOISE_PARAMETERS,
+                  conductance_vectors=[f"conductance_{tag}" for tag in tags],
+                  loop_vectors=[f"{part}_{tag}" for part in ("off", "on", "charge") for tag in tags],
+                  capacitance_vectors=[f"{part}_{tag}" for part in ("off", "on") for tag in tags],
+                  charge_vectors=[f"charge_{tag}" for tag in tags], overlap_vectors=overlap_vectors,
+                  noise_op_vectors=[f"noise_{tag}_{name}" for tag in noise_tags
+                                    for name in MUX_NOISE_PARAMETERS + ("vds",)])
+    outputs = {"mux_conductance.txt": MUX_LEVELS.points, "mux_capacitance.txt": MUX_LEVELS.points,
+               "mux_charge.txt": MUX_LEVELS.points, "mux_overlap.txt": 1, "mux_noise_op.txt": 1}
+    outputs.update({f"mux_noise_{tag}.txt": NOISE.points for tag in noise_tags})
+    return Deck(f"{corner.name}/mux", Path(folder), text, outputs)
+
+
+def mux_sweeps(deck, outputs):
+    """The mux data of a mux deck in the form that fit_mux takes, with the raw noise of the noise widths."""
+    name = deck.name
+
+    def get(file, column):
+        return _column(name, outputs[file], file, column)
+
+    levels = _scale(name, "mux_conductance.txt", outputs["mux_conductance.txt"], MUX_LEVELS.values)
+    for file in ("mux_capacitance.txt", "mux_charge.txt"):
+        _scale(name, file, outputs[file], MUX_LEVELS.values)
+
+    found = {"length_um": MUX_LENGTH, "levels_v": levels}
+    for kind in MUX_KINDS:
+        gate = {end: float(get("mux_overlap.txt", f"overlap_gate_{kind}_{end}")[0]) for end in ("from", "to")}
+        swing = gate["to"] - gate["from"]
+        if abs(swing) < MUX_OVERLAP_SPAN / 2:
+            raise RunError(f"{name}: the {kind} gate moved {swing:g} V over the overlap stretch, not "
+                           f"{MUX_OVERLAP_SPAN:g} V")
+        entries = []
+        for index, w in enumerate(mux_widths(kind)):
+            tag = f"{kind}_{index}"
+            # the charge delivered over the stretch is that of both overlaps, one at each terminal
+            entry = {"w": w, "conductance_s": get("mux_conductance.txt", f"conductance_{tag}"),
+                     "released_charge_c": get("mux_charge.txt", f"charge_{tag}"),
+                     "overlap_f": float(get("mux_overlap.txt", f"overlap_charge_{tag}")[0]) / swing / 2,
+                     "off_capacitance_f": get("mux_capacitance.txt", f"off_{tag}"),
+                     "on_capacitance_f": get("mux_capacitance.txt", f"on_{tag}"), "noise": None}
+            if w in MUX_NOISE_WIDTHS[kind]:
+                spectrum = outputs[f"mux_noise_{tag}.txt"]
+                op = {parameter: float(get("mux_noise_op.txt", f"noise_{tag}_{parameter}")[0])
+                      for parameter in MUX_NOISE_PARAMETERS + ("vds",)}
+                entry["noise"] = {"f": next(iter(spectrum.values())), "sid": get(f"mux_noise_{tag}.txt", "sid"),
+                                  "gm": op["gm"], "gds": op["gds"], "id": op["id"],
+                                  "region": "saturation" if abs(op["vds"]) >= abs(op["vdsat"]) else "triode"}
+            entries.append(entry)
+        found[kind] = {"model": MUX_MODELS[kind], "widths": entries}
     return found
