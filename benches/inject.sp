@@ -40,7 +40,9 @@ set num_threads=1
 option numdgt=7
 * reltol 1e-5 with chgtol 1e-18 moved no step by more than 1 uV in a schematic run at ss 85 C
 option reltol=1e-4
-tran 2n 46.2u
+* a 20 ns step ceiling moved no edge's step by more than 4 uV from a 2 ns one on the extracted slice
+* at ss 85 C, in a fifth of the time
+tran 20n 46.2u
 
 let slot = 1.8u
 let on = 1.5u

@@ -1,5 +1,6 @@
 import copy
 import hashlib
+import json
 import math
 import os
 import shutil
@@ -358,3 +359,43 @@ def test_fit_is_refused_after_the_mux_levels_change(fitted, monkeypatch):
     monkeypatch.setattr(sweeps, "MUX_LEVELS", sweeps.Sweep(0.0, 1.2, 0.05))
     with pytest.raises(StaleFit, match=r"deck mux differs.*sweep mux_levels differs"):
         load(corner, design, folder)
+
+
+# the mux fit alone, which the mux stage reads and which holds at any bias or pixel size
+
+def test_mux_fit_stays_current_at_another_bias_and_follower(fitted):
+    corner, design, folder = fitted
+    data = json.loads(corner_path(corner.name, folder).read_text())
+    data["mux"] = {"levels_v": [0.0]}
+    store.write(corner_path(corner.name, folder), data)
+    design["operating_point"]["ibias"] = 3e-6
+    design["devices"]["follower"]["w"] = 4.0
+    with pytest.raises(StaleFit, match="made at another operating point"):
+        load(corner, design, folder)
+    assert fit.load_mux(corner, design["kit"], folder)["mux"] == {"levels_v": [0.0]}
+
+
+def test_mux_fit_without_its_block_is_refused(fitted):
+    corner, design, folder = fitted
+    with pytest.raises(fit.FitError, match=r"tt\.json: no mux fit at tt"):
+        fit.load_mux(corner, design["kit"], folder)
+
+
+@pytest.mark.parametrize("change, part", [
+    (lambda: ("MUX_NFET_WIDTHS", (0.42, 0.5, 0.6, 0.75, 0.84, 1.0, 1.26, 1.5)), "deck, sizes"),
+    (lambda: ("MUX_LEVELS", sweeps.Sweep(0.0, 1.2, 0.05)), "deck, sweeps"),
+], ids=["grid", "levels"])
+def test_mux_fit_is_refused_after_its_sweep_changes(fitted, monkeypatch, change, part):
+    corner, design, folder = fitted
+    monkeypatch.setattr(sweeps, *change())
+    with pytest.raises(StaleFit, match=rf"the mux fit was made from other {part};"):
+        fit.load_mux(corner, design["kit"], folder)
+
+
+def test_mux_fit_of_another_format_is_refused(fitted):
+    corner, design, folder = fitted
+    data = json.loads(corner_path(corner.name, folder).read_text())
+    data["provenance"]["format"] = 1
+    corner_path(corner.name, folder).write_text(json.dumps(data))
+    with pytest.raises(StaleFit, match=r"format 1, expected"):
+        fit.load_mux(corner, design["kit"], folder)

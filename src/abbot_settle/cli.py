@@ -42,6 +42,29 @@ def command_layout(arguments):
     return 0
 
 
+def command_mux(arguments):
+    # imported here so that the other stages do not load the fits
+    from . import mux
+    try:
+        design = mux.run()
+    except mux.MuxError as error:
+        print(f"abbot-settle: mux: {error}", file=sys.stderr)
+        return 1
+    chosen = design["mux"]
+    print(f"wrote {design_file.DESIGN}")
+    print(f"  switch nfet {chosen['nfet_w']:g} um, pfet {chosen['pfet_w']:g} um, dummies half, L {mux.LENGTH_UM:g} um: "
+          f"{chosen['reason']}")
+    print(f"  {'corner':8s} {'Ron kOhm':>9s} {'at V':>6s} {'pedestal mV':>12s} {'at V':>6s} {'C_p fF':>7s} "
+          f"{'beta':>6s} {'noise uV':>9s}")
+    for name, one in chosen["corners"].items():
+        print(f"  {name:8s} {one['ron_ohm'] / 1e3:9.3f} {one['ron_level_v']:6.3f} {one['pedestal_v'] * 1e3:+12.4f} "
+              f"{one['pedestal_level_v']:6.3f} {one['parasitic_f'] * 1e15:7.2f} {one['beta']:6.3f} "
+              f"{one['noise_v'] * 1e6:9.1f}")
+    for miss in chosen["misses"]:
+        print(f"  predicted miss: {miss}")
+    return 0
+
+
 def command_study(arguments):
     # imported here so that the other stages do not load scipy and matplotlib
     from . import model, study
@@ -107,6 +130,8 @@ def main(argv=None):
     one.add_argument("--corner", nargs="+", action="extend", metavar="NAME", help="corners of the limits file to fit (default: all)")
     one.add_argument("--no-grid", action="store_true", help="fit at the design's sizes only, without the follower grid")
     one.set_defaults(run=command_fit)
+    one = commands.add_parser("mux", help="size the mux switches and dummies from the fits and write them to the design file")
+    one.set_defaults(run=command_mux)
     one = commands.add_parser("study", help="settling, energy and swing of the paper's example against bias current")
     one.set_defaults(run=command_study)
     arguments = parser.parse_args(argv)

@@ -211,6 +211,39 @@ def provenance(corner, design, library, decks=None, grid=True):
                         {"ibias": point["ibias"], "vrst": point["vrst"]})
 
 
+def mux_provenance(corner, kit_name):
+    """The part of a corner's record that the mux fit depends on: model files, mux deck, its sweeps and grid."""
+    library = kit.model_library(kit_name)
+    if not library.is_file():
+        raise kit.KitError(f"kit {kit_name!r} lacks its model library {library}")
+    ranges = sweeps.ranges(corner.vdd)
+    return store.json_plain({
+        "models": store.model_hashes(library, corner.process),
+        "deck": store.deck_hash(sweeps.mux_deck(corner, library, FOLDER).text, library),
+        "sweeps": {key: value for key, value in ranges.items() if key.startswith("mux_")},
+        "sizes": {"l": sweeps.MUX_LENGTH, **{kind: list(sweeps.mux_widths(kind)) for kind in sweeps.MUX_KINDS}},
+    })
+
+
+def load_mux(corner, kit_name, folder=FOLDER):
+    """The mux fit of one corner, which depends on neither the design's sizes nor its bias, so a later change of
+    either leaves it current. It is refused when its model files, mux deck, sweeps or width grid differ."""
+    path = corner_path(corner.name, folder)
+    data = store.read(path)
+    expected = mux_provenance(corner, kit_name)
+    record = data["provenance"]
+    if record.get("format") != store.FORMAT:
+        raise store.StaleFit(f"{path}: format {record.get('format', 'missing')}, expected {store.FORMAT}")
+    found = {"models": record.get("models"), "deck": (record.get("decks") or {}).get("mux"),
+             "sweeps": {key: value for key, value in (record.get("sweeps") or {}).items() if key.startswith("mux_")},
+             "sizes": (record.get("sizes") or {}).get("mux")}
+    if changed := [part for part in expected if found[part] != expected[part]]:
+        raise store.StaleFit(f"{path}: the mux fit was made from other {', '.join(changed)}; run 'abbot-settle fit' again")
+    if "mux" not in data:
+        raise FitError(f"{path}: no mux fit at {corner.name} (refused: {'; '.join(data.get('refused', [])) or 'none named'})")
+    return data
+
+
 def load(corner, design, folder=FOLDER, grid=True):
     """The fit of one corner, refused when it was made from other model files, decks, sweeps, sizes or bias."""
     library = check_devices(design)

@@ -175,6 +175,13 @@ def deck_hash(text, library):
 
 # record
 
+def json_plain(block):
+    try:
+        return json.loads(json.dumps(block, allow_nan=False))
+    except (TypeError, ValueError) as error:
+        raise StaleFit(f"the fit record holds a value that is not plain JSON data ({error})") from None
+
+
 def record(models, decks, sweeps, sizes, operating_point):
     block = {"format": FORMAT, "models": models, "decks": decks, "sweeps": sweeps, "sizes": sizes,
              "operating_point": operating_point}
@@ -342,7 +349,8 @@ def _differences(old, new):
     return changes
 
 
-def read(path, expected):
+def read(path, expected=None):
+    """The fit file, refused unless its record equals expected; with expected None only its form is checked."""
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
@@ -363,6 +371,6 @@ def read(path, expected):
     provenance = data["provenance"]
     if not isinstance(provenance, dict):
         raise StaleFit(f"{path}: the record of what the fit was made from is not a table")
-    if provenance != expected:
+    if expected is not None and provenance != expected:
         raise StaleFit(f"{path}: {'; '.join(_differences(provenance, expected))}")
     return data
