@@ -43,10 +43,9 @@ pytest: $(STAMP)
 signoff:
 	signoff run signoff/readout_slice.toml
 
-# LVS drops the dummies, so their gates and bodies are checked on Magic's extraction
+# LVS drops shorted dummies, so their gates and bodies are checked on Magic's own flat extraction
 dummies:
-	signoff extract signoff/readout_slice.toml readout_slice
-	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m abbot_settle.dummies build/extracted/readout_slice.spice
+	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m abbot_settle.dummies build/gds/readout_slice.gds
 
 test: pytest slice dummies signoff
 

@@ -79,3 +79,16 @@ def test_garbled_netlist_fails(tmp_path, text, message):
     with pytest.raises(dummies.DummyError, match=message):
         dummies.read(path)
     assert dummies.main([str(path)]) == 1
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(dummies.DummyError, match="does not exist"):
+        dummies.extract(tmp_path / "none.gds", folder=tmp_path / "work")
+    assert dummies.main([str(tmp_path / "none.gds")]) == 1
+
+
+def test_garbled_layout_fails(tmp_path):
+    gds = tmp_path / "garbled.gds"
+    gds.write_bytes(b"not a stream file\n")
+    with pytest.raises(dummies.DummyError, match="(did not extract|no mux or inverter device)"):
+        dummies.read(dummies.extract(gds, folder=tmp_path / "work"))

@@ -13,7 +13,10 @@ def command_size(arguments):
     design = size.run(arguments.spec)
     print(f"wrote {design_file.DESIGN}")
     for role, device in design["devices"].items():
-        print(f"  {role:15s} {device['model']:32s} W {device['w']:g} um L {device['l']:g} um (pinned)")
+        how = "pinned" if role in design["pinned"] else "fixed"
+        print(f"  {role:15s} {device['model']:32s} W {device['w']:g} um L {device['l']:g} um ({how})")
+    if not {"mux_nfet", "mux_pfet"} <= set(design["pinned"]):
+        print("  the mux switches are chosen by 'abbot-settle mux' after the fit")
     point = design["operating_point"]
     print(f"  VRST {point['vrst']:g} V, IBIAS {point['ibias'] * 1e6:.3f} uA, "
           f"worst column {design['prediction']['worst_column_current_a'] * 1e6:.3f} uA predicted")
@@ -83,6 +86,7 @@ def command_study(arguments):
 def command_fit(arguments):
     # imported here so that the other stages do not load scipy
     from . import fit, kit
+    from .fit import table
     try:
         outcome = fit.run_fit(corners=arguments.corner, workers=arguments.workers, grid=not arguments.no_grid)
     except (fit.FitError, fit.RunError, kit.KitError) as error:
@@ -100,6 +104,12 @@ def command_fit(arguments):
             line += "not fitted"
         undefined = sum(entry["lambda_f"] is None for entry in follower["drain"]["lambda_f"])
         line += f", lambda_f undefined at {undefined} of {len(follower['drain']['lambda_f'])} points"
+        if mux := result.get("mux"):
+            resistance, level = table.worst_resistance(mux, 0.84, 2.5)
+            line += (f", mux {len(mux['nfet']['widths'])} nfet and {len(mux['pfet']['widths'])} pfet widths at "
+                     f"{len(mux['levels_v'])} levels, 0.84/2.5 um pair at most {resistance / 1e3:.2f} kOhm at {level:.2f} V")
+        else:
+            line += ", mux refused"
         if grid := result.get("grid"):
             line += f", grid {sum('error' not in entry for entry in grid)} of {len(grid)} sizes fitted"
         print(line + (f", {len(result['refused'])} fits refused" if result["refused"] else ""))

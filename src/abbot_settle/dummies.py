@@ -7,15 +7,32 @@ half-size dummies on OUT: each dummy's gate must be on the phase opposite to its
 body on its rail.
 """
 
+import os
+import shutil
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import kit
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 INVERTER_NFET = "sky130_fd_pr__nfet_01v8"
 INVERTER_PFET = "sky130_fd_pr__pfet_01v8"
 WIDTH_TOLERANCE = 0.01
+FOLDER = Path("build/dummies")
+
+# flat, so that every device sits in the top cell with the labelled port names on its terminals
+EXTRACT = """gds read {gds}
+load {cell}
+select top cell
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice -o {cell}.spice
+quit -noprompt
+"""
 
 
 class DummyError(ValueError):
@@ -128,15 +145,39 @@ def check(devices, channels):
     return findings
 
 
+def extract(gds, cell="readout_slice", folder=FOLDER):
+    """Magic's flat extraction of the GDS, written apart from signoff's so that it runs on any layout."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise DummyError(f"layout {gds} does not exist")
+    magic = shutil.which("magic")
+    if not magic:
+        raise DummyError("magic is not on PATH")
+    rc = kit.kit_path("sky130") / "magic" / "sky130A.magicrc"
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / "extract.tcl").write_text(EXTRACT.format(gds=gds.resolve(), cell=cell))
+    done = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), "extract.tcl"], cwd=folder,
+                          capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL,
+                          env=os.environ | {"HOME": str(folder.resolve())})
+    (folder / "magic.log").write_text(done.stdout + done.stderr)
+    netlist = folder / f"{cell}.spice"
+    if done.returncode != 0 or not netlist.is_file():
+        raise DummyError(f"magic did not extract {gds}; see {folder / 'magic.log'}")
+    return netlist
+
+
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else argv
     if len(arguments) not in (1, 2):
-        print("usage: python3 -m abbot_settle.dummies EXTRACTED_NETLIST [CHANNELS]", file=sys.stderr)
+        print("usage: python3 -m abbot_settle.dummies EXTRACTED_NETLIST|GDS [CHANNELS]", file=sys.stderr)
         return 2
     try:
         channels = int(arguments[1]) if len(arguments) == 2 else 8
-        findings = check(read(arguments[0]), channels)
-    except (DummyError, ValueError, OSError) as error:
+        netlist = extract(arguments[0]) if arguments[0].endswith(".gds") else arguments[0]
+        findings = check(read(netlist), channels)
+    except (DummyError, ValueError, OSError, kit.KitError) as error:
         print(f"dummies: {error}", file=sys.stderr)
         return 1
     for finding in findings:
