@@ -9,12 +9,13 @@ on schematic-level ngspice decks with an ideal 2 pF column and a 1 pF sample
 capacitor and no extraction. Findings 11 and 12 come from a second review, which
 found its cases by reading the design.
 
-The slice as built contains the eight test pixels, the eight column bias sources
-and the diode-connected bias reference, all laid out by the tool's Magic Tcl.
-Signoff's drc, lvs and pex pass on it. On the extracted slice,
-benches/transfer.sp measures the two bias current rows, and benches/reset.sp
-and benches/pixel_node.sp measure the reset step and the pixel node that it
-lands on. A row marked open names the part that will cover it, and that part is
+The slice as built contains the eight test pixels, the eight column bias sources,
+the diode-connected bias reference, the 8:1 mux inside its tap ring and the
+1 pF sample capacitor, all laid out by the tool's Magic Tcl. Signoff's drc, lvs
+and pex pass on it. On the extracted slice, benches/transfer.sp measures the
+bias current, swing, gain spread and on-resistance rows at OUT,
+benches/inject.sp the two pedestal rows, and benches/reset.sp and
+benches/pixel_node.sp the reset step and the pixel node that it lands on. A row marked open names the part that will cover it, and that part is
 not built yet.
 
 Review of the plan
@@ -42,7 +43,13 @@ Review of the plan
      - Inject bench at the top, middle and bottom of the swing (pedestal,
        pedestal_corners). Dummy test on signoff's extracted netlist, widened by
        finding 12.
-     - Open. Waits for the mux layout, the inject bench and the dummy test.
+     - Holds. The mux stage chose a 1.26/2 um switch pair with 0.63/1 um
+       dummies from the fits (doc/mux.rst). On the extracted slice the
+       worst pedestal over 40 mismatch samples at tt is 0.255 mV (sample
+       38, channel 4, top level) and over the five corners 0.168 mV
+       (ff -40 C, channel 4, bottom level). The worst on-resistance is
+       3.67 kOhm (ss 85 C, channel 7, OUT at 0.80 V). The dummy test passes
+       on all eight channels.
    * - 2
      - Once RST is released the photodiode node leaks 1 to 6 pA and OUT
        drifts by up to 0.9 mV/us, so a settling figure taken with the pixel
@@ -195,11 +202,62 @@ Second review
        checks the gate, source, drain and body nets of every extracted dummy
        as well as their count.
      - pedestal, pedestal_corners and the dummy test.
-     - Open. The mux is a later part, and the rule is carried in the pending
-       rows of the pedestal and mux parts.
+     - Holds. benches/inject.sp takes the worst of all 24 edges, eight
+       channels at three levels, and the worst lies on channel 4 in both
+       pedestal rows, not on channel 0. ``make dummies`` extracts the GDS
+       flat with Magic and checks every dummy's source, drain, gate and
+       body. The fault dummy_gate_wrong_phase gates the nfet dummy of
+       channel 4 from EN[4], and the check fails on it naming that channel.
+       This netgen run does report that fault as well (EN[4] gains an
+       nfet_01v8_lvt gate), so LVS sees a dummy's gate even though it drops
+       the device.
+
+Review of the second plan
+-------------------------
+
+This row is finding 15 of the review of the second plan, numbered as there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 18 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 15
+     - Forty samples of eight channels at three levels, and the five
+       corners, are 1,080 inject transients if each edge is a run, far past
+       CI's 60 minutes on 2 cores.
+     - CI fails
+     - One inject transient per corner or sample carries all 24 EN edges,
+       the levels stepped upward so that the follower moves the column,
+       which makes 45 inject runs. The extracted slice is simulated with
+       KLU, and the inject transient with a 20 ns step ceiling.
+     - The CI time of each landing.
+     - Holds. See the note on run time below.
 
 Notes
 -----
+
+Run time (finding 15)
+   Alone on this machine, one run of each deck on the rc-extracted slice
+   at ss 85 C took: inject 204 s with ngspice's default solver and 2 ns
+   steps, 62 s with KLU, and about 12 s with KLU and a 20 ns step ceiling,
+   which moved no edge's step by more than 4 uV. Transfer took 42 s with
+   the default solver and 25 s with KLU. Most of the transfer run is its
+   eight dc sweeps of OUT and the cold operating points after each change
+   of source, since ngspice sets up the kit's binned models again after an
+   ``alter``. The whole ``signoff run`` makes 100 spec runs (45 transfer,
+   45 inject, 5 reset, 5 pixel_node), and the fault bias_reference_3ua
+   adds 5 transfer runs. Its spec check took 773 s with eight runs at a
+   time on this 8-core machine, where a transfer run took 90 to 140 s and
+   an inject run 16 to 27 s. On 2 cores, at the single-run times above,
+   the spec runs come to about (45 x 25 + 45 x 12 + 10 x 10) / 2 s, some
+   15 minutes.
+
 
 Bias current (finding 9)
    benches/transfer.sp holds RST high with VRST at 0.7 V, the maximum pixel
@@ -317,5 +375,18 @@ Reset step (finding 11)
 
 Dummies (findings 1 and 12)
    Source and drain of a dummy are one net, so LVS drops it as a shorted
-   device and cannot show a dummy that is missing or wired wrongly. The dummy
-   test therefore reads signoff's extracted netlist directly.
+   device and cannot show a dummy that is missing or too narrow. The dummy
+   test (``make dummies``, src/abbot_settle/dummies.py) therefore reads a flat
+   extraction of the GDS that Magic writes apart from signoff, so that it
+   also runs on a layout that fails LVS. For every channel it finds the
+   switch pair between COL[k] and OUT and the inverter between their gates,
+   and it requires one nfet dummy on OUT gated by the switch pfet's gate, one
+   pfet dummy on OUT gated by EN[k], bodies on VSS and VDD, and each dummy
+   half its switch's width within 1%. With the fault dummy_gate_wrong_phase
+   planted in a scratch copy, ``signoff run --only drc,lvs`` passed drc and
+   failed lvs on the extra gate at EN[4], and the dummy test failed on
+   channel 4.
+
+The figures of the mux rows in this file come from ``.ci/run`` on a clean
+clone at commit 66baaa7 (``signoff run signoff/readout_slice.toml``, its
+spec/table.md and run logs).

@@ -1,15 +1,15 @@
 # abbot-settle
 
-abbot-settle sizes the readout path of a 3T pixel on SKY130 and proves the result on a laid-out block, the readout slice. The slice holds eight columns, each with a test pixel (photodiode, reset, native source follower and row select) and a long-channel column bias source, mirrored from one diode-connected reference at the left edge. The 8:1 mux and the 1 pF sample capacitor are not laid out yet.
+abbot-settle sizes the readout path of a 3T pixel on SKY130 and proves the result on a laid-out block, the readout slice. The slice holds eight columns, each with a test pixel (photodiode, reset, native source follower and row select) and a long-channel column bias source, mirrored from one diode-connected reference at the left edge. Below the columns an 8:1 transmission-gate mux, each channel with a half-size dummy pair and an enable inverter, sits inside a closed p+ tap ring tied to VSS, and a 1 pF MIM sample capacitor on OUT sits below the mux.
 
-The tool reads a specification (specs/readout_slice.yaml, whose keys, checks and number forms such as `2e-6` and `1.3u` are given in doc/specification.rst), writes the design file that holds every size and the operating point, and from it the schematic netlist and the Magic layout. The limits come from signoff/readout_slice.limits.toml, a locked copy that the tool reads and never restates.
+The tool reads a specification (specs/readout_slice.yaml, whose keys, checks and number forms such as `2e-6` and `1.3u` are given in doc/specification.rst), writes the design file that holds every size and the operating point, fits the devices in ngspice, sizes the mux from those fits, and writes the schematic netlist and the Magic layout. The limits come from signoff/readout_slice.limits.toml, a locked copy that the tool reads and never restates.
 
 ## Commands
 
 | Job | Command |
 |---|---|
-| Main job: design file, netlist and GDS from the default specification | `make slice` |
-| Tests: pytest, a fresh build of every layout and netlist, and the whole sign-off run | `make test` |
+| Main job: design file, fits, mux sizing, netlist and GDS from the default specification | `make slice` |
+| Tests: pytest, a fresh build of every layout and netlist, the dummy check and the whole sign-off run | `make test` |
 
 Both commands do all set-up on a fresh machine of the project's kind: they install the Python dependencies (PyYAML, Jinja2, NumPy, SciPy, Matplotlib, pytest) from PyPI. `.ci/run` also installs make and patch from Debian where they are missing, runs `make test` and prints signoff/pending.
 
@@ -18,10 +18,12 @@ The stages can be run alone once the package is installed with `pip install -e .
 | Stage | Command | Writes |
 |---|---|---|
 | size | `abbot-settle size [SPEC]` | build/design/readout_slice.json |
+| mux | `abbot-settle mux` | the mux switches and dummies, with their figures, in build/design/readout_slice.json |
 | check | `abbot-settle check` | exits non-zero when the design is predicted to miss a row |
 | netlist | `abbot-settle netlist` | build/netlist/readout_slice.spice, build/netlist/readout_slice.param.spice |
 | layout | `abbot-settle layout` | build/layout/readout_slice.tcl, build/gds/readout_slice.gds |
 | fit | `abbot-settle fit [--workers N] [--corner NAME] [--no-grid]` | build/fit/CORNER.json, build/fit/results.rst |
+| dummies | `python3 -m abbot_settle.dummies GDS` (`make dummies`) | build/dummies/readout_slice.spice; exits non-zero on a dummy that is missing or on the wrong phase |
 | study | `abbot-settle study` | build/study/settling_vs_bias.png, energy_vs_bias.png, swing_vs_bias.png |
 
 ## Tools the project needs
@@ -32,7 +34,9 @@ The machine provides Magic, netgen, ngspice, KLayout and the SKY130 kit under `$
 
 ## Layout
 
-The columns sit at a pitch of 10 um, so the slice is 80 um wide. Devices come from Magic's SKY130 generators; wires, vias and substrate taps are painted by the tool's Tcl. Rails run across the slice on metal3, the column lines on metal2. VSS is the only substrate tie.
+The columns sit at a pitch of 10 um, so the slice is 80 um wide. Devices come from Magic's SKY130 generators; wires, vias, substrate taps and the guard ring are painted by the tool's Tcl. Rails run across the slice on metal3, the column lines on metal2. VSS is the only substrate tie. Each mux channel sits under its column inside the tap ring, with its pfets in one n-well tied to VDD, and the channels meet on a metal3 OUT bus that runs down to the top plate of the sample capacitor. Magic's device generators clamp a size they cannot draw and only warn, so the layout stage reads Magic's log and fails on any such warning, naming the device.
+
+LVS drops a dummy, whose source and drain are one net. `make dummies` therefore extracts the GDS flat with Magic and checks, for every channel, the switch pair between COL[k] and OUT, the enable inverter, and the two dummies on OUT: each dummy on the phase opposite to its switch, with its body on its rail and half its switch's width.
 
 ## Faults
 
@@ -43,10 +47,18 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 | bias_reference_3ua | specification: IBIAS 3 uA | spec:bias_current |
 | column_line_open | layout generator: column 3 cut between bias and row select | lvs |
 | poly_spacing_cut | layout generator: the row select of column 5 moved 2.97 um up, its gate contact poly 0.15 um from the follower's | drc |
+| mux_inputs_shorted | layout generator: COL[2] and COL[3] joined on metal3 where they enter the mux | lvs |
+| dummy_gate_wrong_phase | layout generator: the nfet dummy of channel 4 gated by EN[4], its switch's own phase | `make dummies` |
+
+## Mux and benches
+
+`abbot-settle mux` chooses the switch widths from the mux fits, at least gate area among the pairs that meet the on-resistance and pedestal rows with a design margin at every corner, and reports the feedback factor and input-referred noise of the next release's shared column buffer (Analysis of Front-end Multiplexing for Column Parallel Image Sensors, Table 2). doc/mux.rst gives the model, the margins and the hand checks. On the default specification it chooses a 1.26 um nfet and a 2 um pfet with half-size dummies.
+
+The benches run on signoff's extracted slice. benches/transfer.sp reads the column bias current, the swing at OUT through each channel (its top where a reset to VRST leaves the pixel once RST falls, over the part where the gain stays at least 90% of its peak), the gain spread over the swing and each channel's on-resistance every 50 mV across it. benches/inject.sp reads the step on OUT when EN falls, for all eight channels at three levels in one transient. In `.ci/run` at commit 66baaa7 the worst on-resistance was 3.67 kOhm (ss 85 C) against 5 kOhm, the worst pedestal 0.255 mV over 40 mismatch samples and 0.168 mV over the corners against 1 mV, and the swing 0.544 to 0.561 V against 0.6 V, which stays open in signoff/pending until the tool raises VRST by the reset step.
 
 ## Device fits
 
-`abbot-settle fit` (or `make fit`) sweeps the follower, row select, reset, bias source and reference in ngspice at the five corners of the limits file, in parallel, one ngspice process and one thread per worker. Each law is fitted over the region where it holds: the follower's tail law (slope factor n and specific current, exponential in weak inversion) from Ib / 3 to 3 Ib, its power law (Kn, vT0, eta, gamma) over strong inversion up to the start of settling, and lambda_f and lambda_i as lines over the window of Vds where they hold. It writes build/fit/CORNER.json, with a record of the model files, decks, sweeps and sizes it was made from that any later stage checks, and build/fit/results.rst, the table that doc/fits.rst quotes from its copy doc/fit_results.rst. It exits non-zero while any fit is refused, grid sizes included, and prints each refusal and the number of ngspice runs it made. One is refused today, listed in signoff/pending and explained in doc/fits.rst: the grid's 0.42/0.9 um follower, which lies beyond moderate inversion at Ib. At the settled point the follower's lambda_f is undefined (Id has no I0 (1 + lambda Vds) form there), and the drain is held at VDD in the Id against Vgs sweeps so that its effect is counted once. No later stage reads the fits yet, so `make slice` does not run them, but `make test` repeats the whole fit in pytest and compares its table with doc/fit_results.rst.
+`abbot-settle fit` (or `make fit`) sweeps the follower, row select, reset, bias source and reference, and the mux nfet and pfet on a grid of widths at L 0.35 um, in ngspice at the five corners of the limits file, in parallel, one ngspice process and one thread per worker. Each law is fitted over the region where it holds: the follower's tail law (slope factor n and specific current, exponential in weak inversion) from Ib / 3 to 3 Ib, its power law (Kn, vT0, eta, gamma) over strong inversion up to the start of settling, and lambda_f and lambda_i as lines over the window of Vds where they hold. It writes build/fit/CORNER.json, with a record of the model files, decks, sweeps and sizes it was made from that any later stage checks, and build/fit/results.rst, the table that doc/fits.rst quotes from its copy doc/fit_results.rst. It exits non-zero while any fit is refused, grid sizes included, and prints each refusal and the number of ngspice runs it made. One is refused today, listed in signoff/pending and explained in doc/fits.rst: the grid's 0.42/0.9 um follower, which lies beyond moderate inversion at Ib. At the settled point the follower's lambda_f is undefined (Id has no I0 (1 + lambda Vds) form there), and the drain is held at VDD in the Id against Vgs sweeps so that its effect is counted once. The mux stage reads the mux part of the fits, so `make slice` runs the fit without the follower grid, which no stage reads yet. `make test` repeats the whole fit, grid included, in pytest and compares its table with doc/fit_results.rst.
 
 ## Readout model
 
