@@ -197,6 +197,13 @@ and the 1.26 um nfet with the 2 um pfet (dummies 0.63 and 1 um) has the least ga
 
 ``abbot-settle check`` then exited with status 0.
 
+On the extracted slice of the same choice, ``.ci/run`` at commit 66baaa7 read a worst on-resistance of
+3.67 kOhm at ss 85 C, with OUT at 0.80 V, the top of that corner's swing, where the estimate above is taken
+at 0.95 V. benches/inject.sp read pedestals of +0.12 to +0.17 mV over the five corners without mismatch,
+of the other sign from the estimate's -0.09 to -0.10 mV and up to 1.8 times its size. The estimate leaves
+out the delay of the enable inverter between the EN and ENB edges and the wiring on OUT, which the
+extracted run holds, so it serves to choose the dummies and not to predict the pedestal's sign.
+
 Checks
 ------
 
