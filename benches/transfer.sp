@@ -148,19 +148,19 @@ print pixel_top
 * in a schematic run, unless the circuit is reset
 reset
 
-* the gain is taken over 2.5 mV steps, so the dc solutions must hold to a few uV: at the default
+* the gain is taken over 5 mV steps, so the dc solutions must hold to a few uV: at the default
 * reltol of 1e-4 the gain spread on the extracted slice at ss 85 C read 10% with one solver and 2% with
 * the other, and 2.0% with both at 1e-5
 option reltol=1e-5
 
 * per channel: OUT against the pixel level from 0 V to that top, through that channel; the swing runs
 * over the steps around the gain's peak whose gain stays at least 90% of the peak, so each end is
-* found to half a step, 1.25 mV of pixel
+* found to half a step, 2.5 mV of pixel
 let channel = 0
 while channel < 8
   alter ven$&channel dc = $&supply
   let stop = pixel_top[channel]
-  dc vvrst 0 $&stop 2.5m
+  dc vvrst 0 $&stop 5m
   let output = v(out)
   let pixel = v(vrst)
   let points = length(output)
