@@ -247,16 +247,21 @@ Run time (finding 15)
    at ss 85 C took: inject 204 s with ngspice's default solver and 2 ns
    steps, 62 s with KLU, and about 12 s with KLU and a 20 ns step ceiling,
    which moved no edge's step by more than 4 uV. Transfer took 42 s with
-   the default solver and 25 s with KLU. Most of the transfer run is its
-   eight dc sweeps of OUT and the cold operating points after each change
+   the default solver and 25 s with KLU, and 17 s once its eight dc sweeps
+   of OUT took 5 mV steps in place of 2.5 mV, at the same swing. The rest of
+   the transfer run is mostly the cold operating points after each change
    of source, since ngspice sets up the kit's binned models again after an
    ``alter``. The whole ``signoff run`` makes 100 spec runs (45 transfer,
    45 inject, 5 reset, 5 pixel_node), and the fault bias_reference_3ua
    adds 5 transfer runs. Its spec check took 773 s with eight runs at a
    time on this 8-core machine, where a transfer run took 90 to 140 s and
-   an inject run 16 to 27 s. On 2 cores, at the single-run times above,
-   the spec runs come to about (45 x 25 + 45 x 12 + 10 x 10) / 2 s, some
-   15 minutes.
+   an inject run 16 to 27 s, so runs slow down several times when they
+   share the machine. ``.ci/run`` at commit f7b61ab (2.5 mV sweeps), pinned
+   to 2 cores with ``taskset -c 0,1`` while another ``.ci/run`` used the
+   other six for its first 40 minutes, took 54 min 44 s, of which the spec
+   check took 2533 s and the faults 447 s. That leaves little room for
+   the settle, noise and predict benches, which must bring their own
+   savings.
 
 
 Bias current (finding 9)
