@@ -49,6 +49,7 @@ let on = 1.5u
 let start = 1u
 let period = start + 8 * slot
 let worst = 0
+let read = 0
 let level = 0
 while level < 3
   let channel = 0
@@ -56,18 +57,30 @@ while level < 3
     let fall = level * period + start + channel * slot + on + 1n
     let before = fall - 10n
     let after = fall + 200n
+    * a failed meas leaves its vector as it was, so each starts below any level OUT can reach
+    let held_before = -1e3
+    let held_after = -1e3
     meas tran held_before find v(out) at=$&before
     meas tran held_after find v(out) at=$&after
-    let step = (held_after - held_before) * 1e3
-    let size = abs(step)
-    echo "edge level $&level channel $&channel before $&held_before V step $&step mV"
-    if size > worst
-      let worst = size
+    if held_before > -1e2 and held_after > -1e2
+      let read = read + 1
+      let step = (held_after - held_before) * 1e3
+      let size = abs(step)
+      echo "edge level $&level channel $&channel before $&held_before V step $&step mV"
+      if size > worst
+        let worst = size
+      end
+    else
+      echo "edge level $&level channel $&channel not read"
     end
     let channel = channel + 1
   end
   let level = level + 1
 end
-echo "pedestal_mv = $&worst"
+if read = 24
+  echo "pedestal_mv = $&worst"
+else
+  echo "inject: $&read of 24 edges read, so no pedestal_mv"
+end
 .endc
 .end

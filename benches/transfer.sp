@@ -5,6 +5,9 @@ readout slice transfer bench: swing, gain and mux on-resistance at OUT, and colu
 xdut vdd 0 vrst rst sel ibias col0 col1 col2 col3 col4 col5 col6 col7
 + en0 en1 en2 en3 en4 en5 en6 en7 out readout_slice
 
+* the kit's mismatch switch, 1 in a mismatch sample
+.csparam mismatch = {mc_mm_switch}
+
 vvdd vdd 0 {vdd}
 vvrst vrst 0 {vrst}
 vsel sel 0 {vdd}
@@ -116,6 +119,12 @@ let current[7] = -i(vforce7)
 let worst_current = vecmax(current) * 1e6
 print op1.top current
 echo "ibias_ua = $&worst_current"
+
+* only the bias current rows read a mismatch sample, so a sample stops here
+if mismatch > 0
+  echo "transfer: mismatch sample, so no swing_v, gain_error_pct or ron_kohm"
+  quit
+end
 alter vsel dc = $&supply
 let index = 0
 while index < 8
@@ -123,9 +132,18 @@ while index < 8
   let index = index + 1
 end
 
-* the pixel levels once RST has fallen after a reset to VRST, 1 us after the edge
+* the pixel levels once RST has fallen after a reset to VRST, 1 us after the edge; a failed meas
+* leaves its vector as it was, so each starts below any level a pixel can reach
 option chgtol=1e-18 reltol=1e-4
 tran 1n 3u 0 2n
+let pixel0 = -1e3
+let pixel1 = -1e3
+let pixel2 = -1e3
+let pixel3 = -1e3
+let pixel4 = -1e3
+let pixel5 = -1e3
+let pixel6 = -1e3
+let pixel7 = -1e3
 meas tran pixel0 find v(xdut.pix0) at=3u
 meas tran pixel1 find v(xdut.pix1) at=3u
 meas tran pixel2 find v(xdut.pix2) at=3u
@@ -143,6 +161,20 @@ let pixel_top[5] = pixel5
 let pixel_top[6] = pixel6
 let pixel_top[7] = pixel7
 print pixel_top
+let read = 0
+let index = 0
+while index < 8
+  if pixel_top[index] > -1e2
+    let read = read + 1
+  end
+  let index = index + 1
+end
+
+* every later figure starts from these levels
+if read < 8
+  echo "transfer: $&read of 8 pixel levels read, so no swing_v, gain_error_pct or ron_kohm"
+  quit
+end
 
 * the dc analyses that follow keep state from the transient, which drew 2.4 uA from VRST at ss 85 C
 * in a schematic run, unless the circuit is reset

@@ -74,13 +74,15 @@ def stub_swing(knee, bend=0.0, bend_from=0.0):
     return upper - bottom, (max(inside) - min(inside)) / (sum(inside) / len(inside)) * 100
 
 
-# what signoff supplies to every deck, and what the rows of readout_slice.toml add
-SUPPLIED = {"vdd": "1.8", "ccol": "2p", "rst_edge": "2n"}
+# what signoff supplies to every deck, and what the rows of readout_slice.toml add; its header also carries the
+# kit's mismatch switch, 0 but in a mismatch sample
+SUPPLIED = {"vdd": "1.8", "ccol": "2p", "rst_edge": "2n", "mc_mm_switch": "0"}
 
 
-def run_deck(tmp_path, source, stub, operating_point=True, supplied=None, extra=""):
+def run_deck(tmp_path, source, stub, operating_point=True, supplied=None, extra="", replace=None):
     """The deck as signoff runs it alone: parameters after the title line, the stub slice in place of the
-    extracted one, the design's operating point where the netlist stage writes it."""
+    extracted one, the design's operating point where the netlist stage writes it. replace maps lines of
+    the deck to the lines that take their place."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     (tmp_path / "benches").mkdir(exist_ok=True)
@@ -91,6 +93,9 @@ def run_deck(tmp_path, source, stub, operating_point=True, supplied=None, extra=
     title, rest = source.read_text().split("\n", 1)
     if extra:
         rest = rest.replace("\n.endc\n", f"\n{extra}\n.endc\n")
+    for line, replacement in (replace or {}).items():
+        assert f"\n{line}\n" in rest, f"{source.name} has no line {line!r}"
+        rest = rest.replace(f"\n{line}\n", f"\n{replacement}\n")
     deck = tmp_path / "benches" / source.name
     deck.write_text(f"{title}\n{parameters}{stub}\n{rest}")
     return subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, timeout=120)
@@ -185,6 +190,32 @@ def test_transfer_on_resistance_is_the_largest_channel(tmp_path, resistances):
     assert float(figures(done)["ron_kohm"]) == pytest.approx(max(resistances) / 1e3, rel=1e-4)
 
 
+def test_transfer_cut_short_prints_no_figure_from_the_pixel_levels(tmp_path):
+    # the transient stops at 2.5 us, before the pixel levels are read at 3 us; the bias current comes from
+    # the operating point before it and stands
+    done = run_deck(tmp_path, TRANSFER, stub_slice(CURRENTS), replace={"tran 1n 3u 0 2n": "tran 1n 2.5u 0 2n"})
+    found = figures(done)
+    assert "transfer: 0 of 8 pixel levels read" in done.stdout, done.stdout + done.stderr
+    assert float(found["ibias_ua"]) == pytest.approx(max(CURRENTS) * 1e6, rel=1e-4)
+    assert not {"swing_v", "gain_error_pct", "ron_kohm"} & set(found)
+
+
+def test_transfer_in_a_mismatch_sample_stops_at_the_bias_current(tmp_path):
+    done = run_deck(tmp_path, TRANSFER, stub_slice(CURRENTS), supplied={**SUPPLIED, "mc_mm_switch": "1"})
+    assert clean(done), done.stdout + done.stderr
+    found = figures(done)
+    assert float(found["ibias_ua"]) == pytest.approx(max(CURRENTS) * 1e6, rel=1e-4)
+    assert not {"swing_v", "gain_error_pct", "ron_kohm"} & set(found)
+    assert "transfer: mismatch sample, so no swing_v, gain_error_pct or ron_kohm" in done.stdout
+
+
+def test_transfer_without_the_mismatch_switch_fails(tmp_path):
+    supplied = {name: value for name, value in SUPPLIED.items() if name != "mc_mm_switch"}
+    done = run_deck(tmp_path, TRANSFER, stub_slice(CURRENTS), supplied=supplied)
+    assert "mc_mm_switch" in (done.stdout + done.stderr).lower()
+    assert figures(done) == {}
+
+
 def test_transfer_without_its_operating_point_fails(tmp_path):
     done, values = run_bench(tmp_path, CURRENTS, parameters=False)
     assert done.returncode != 0
@@ -267,10 +298,22 @@ def supplied_to(bench):
 
 
 def deck_parameters(text):
+    """Every name that a deck sets: .param, .temp, and .option(s) lines or option(s) in a control block."""
     found = set()
     for line in text.lower().splitlines():
-        if line.startswith(".param"):
-            found |= set(re.findall(r"(\w+)\s*=", line[len(".param"):]))
+        line = line.strip()
+        words = line.split(None, 1)
+        if not words:
+            continue
+        rest = words[1] if len(words) > 1 else ""
+        if words[0] == ".param":
+            found |= set(re.findall(r"(\w+)\s*=", rest))
+        elif words[0] == ".temp":
+            found.add("temp")
+        elif words[0] in (".option", ".options", "option", "options"):
+            found |= set(re.findall(r"(\w+)\s*=", rest))
+        elif words[0] == "set" and re.match(r"rndseed\s*=", rest):
+            found.add("seed")
     return found
 
 
@@ -283,15 +326,30 @@ def test_deck_sets_no_parameter_that_signoff_supplies(bench):
     # timing constants
     used = {name for expression in re.findall(r"\{([^}]*)\}", text.lower())
             for name in re.findall(r"(?<![\w.])[a-z_]\w*", expression)}
-    known = supplied_to(bench) | {"vrst", "ibias"} | deck_parameters(text)
+    known = supplied_to(bench) | {"vrst", "ibias", "mc_mm_switch"} | deck_parameters(text)
     assert used <= known, used - known
 
 
 @pytest.mark.parametrize("text, found", [(".param ccol=2p\n", {"ccol"}), (".PARAM vdd = 1.8 ccol=2p\n", {"vdd", "ccol"}),
-                                         ("* .param ccol=2p\n", set()), (".include x.spice\n", set())],
-                         ids=["one", "two_on_a_line", "comment", "none"])
+                                         ("* .param ccol=2p\n", set()), (".include x.spice\n", set()),
+                                         (".temp 85\n", {"temp"}), (".option temp=85\n", {"temp"}),
+                                         (".options seed=7\n", {"seed"}),
+                                         (".control\noption seed=7\n.endc\n", {"seed"}),
+                                         (".control\n  options reltol=1e-5 temp = 85\n.endc\n", {"reltol", "temp"}),
+                                         (".control\nset rndseed=7\n.endc\n", {"seed"}),
+                                         ("* .temp 85\n", set())],
+                         ids=["one", "two_on_a_line", "comment", "none", "temp_card", "option_temp", "options_seed",
+                              "control_option_seed", "control_options_indented", "control_rndseed", "temp_comment"])
 def test_deck_parameters_are_read(text, found):
     assert deck_parameters(text) == found
+
+
+@pytest.mark.parametrize("form", [".temp 85", ".option temp=85", ".options seed=7", ".control\noption seed=7\n.endc"],
+                         ids=["temp_card", "option_temp", "options_seed", "control_option_seed"])
+@pytest.mark.parametrize("bench", sorted(BENCHES))
+def test_deck_guard_sees_a_supplied_setting_added_to_the_deck(bench, form):
+    text = BENCHES[bench].read_text().replace("\n.end\n", f"\n{form}\n.end\n")
+    assert deck_parameters(text) & supplied_to(bench)
 
 
 STUBS = {"transfer": lambda: stub_slice(CURRENTS), "reset": lambda: reset_stub(0.05, 0.001),
@@ -382,6 +440,19 @@ def test_inject_takes_the_worst_of_the_three_levels(tmp_path, top, bottom, expec
     couplings[5], couplings[2] = top, bottom
     done = run_deck(tmp_path, INJECT, inject_stub(couplings, top_only=(5,), bottom_only=(2,)))
     assert pedestal(done) == pytest.approx(1.8 * expected / 1e-12 * 1e3, rel=1e-2)
+
+
+def test_inject_cut_short_prints_no_pedestal(tmp_path):
+    # the top_larger stub with the transient stopped at 40 us: the last four edges of the top level, channel 5
+    # among them, fall after it, and a deck that kept its last reading printed 0.54 mV where the figure is
+    # 1.08 mV
+    couplings = [0.1e-15] * 8
+    couplings[5], couplings[2] = 0.6e-15, 0.3e-15
+    done = run_deck(tmp_path, INJECT, inject_stub(couplings, top_only=(5,), bottom_only=(2,)),
+                    replace={"tran 20n 46.2u": "tran 20n 40u"})
+    assert "inject: 20 of 24 edges read, so no pedestal_mv" in done.stdout, done.stdout + done.stderr
+    assert "pedestal_mv" not in figures(done)
+    assert len(re.findall(r"(?m)^edge level 2 channel [4-7] not read$", done.stdout)) == 4
 
 
 def test_inject_step_is_a_magnitude(tmp_path):
