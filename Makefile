@@ -14,11 +14,10 @@ $(STAMP): pyproject.toml
 
 install: $(STAMP)
 
-# every stage runs each time, so that signoff judges what was just built; no stage reads the follower
-# grid yet, so the slice's fit leaves it out
+# every stage runs each time, so that signoff judges what was just built
 slice: $(STAMP)
 	$(ABBOT) size $(SPEC)
-	$(ABBOT) fit --no-grid
+	$(ABBOT) fit
 	$(ABBOT) mux
 	$(ABBOT) netlist
 	$(ABBOT) layout
@@ -37,7 +36,8 @@ fit: $(STAMP)
 check: $(STAMP)
 	$(ABBOT) check
 
-pytest: $(STAMP)
+# the tests read the fit that slice leaves in build/fit, so that it is made once
+pytest: slice
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -47,7 +47,7 @@ signoff:
 dummies:
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m abbot_settle.dummies build/gds/readout_slice.gds
 
-test: pytest slice dummies signoff
+test: slice pytest dummies signoff
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 import shutil
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
@@ -8,6 +9,32 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 LIMITS = ROOT / "signoff" / "readout_slice.limits.toml"
 DESIGN = Path("build/design/readout_slice.json")
+
+
+@dataclass
+class SliceFit:
+    design: dict
+    folder: Path
+    results: dict
+
+
+@pytest.fixture(scope="session")
+def slice_fit():
+    """The fit that make slice left in build/fit, read as a later stage reads it, so that pytest never repeats it.
+
+    A fit that is missing, or was made from other model files, decks, sweeps, sizes or bias, fails every test
+    that reads it.
+    """
+    from abbot_settle import design as design_file
+    from abbot_settle import spec
+    from abbot_settle.fit import load
+    folder = ROOT / "build" / "fit"
+    try:
+        design = design_file.read(ROOT / DESIGN)
+        results = {corner.name: load(corner, design, folder) for corner in spec.read_limits(LIMITS).corners}
+    except Exception as error:
+        pytest.fail(f"build/fit holds no current fit of this tree ({error}); run 'make slice' first")
+    return SliceFit(design, folder, results)
 
 
 @pytest.fixture

@@ -2,7 +2,10 @@ import copy
 import json
 import math
 import os
+import re
 import shutil
+import subprocess
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -97,8 +100,9 @@ def test_log_failure_names_the_deck(tmp_path, line):
 
 
 def test_worker_count_is_capped_by_the_cores():
-    assert runner.worker_count(None) == os.cpu_count()
-    assert runner.worker_count(10 * os.cpu_count()) == os.cpu_count()
+    cores = len(os.sched_getaffinity(0))
+    assert runner.worker_count(None) == cores
+    assert runner.worker_count(10 * os.cpu_count()) == cores
     assert runner.worker_count(1) == 1
     with pytest.raises(RunError, match="at least 1"):
         runner.worker_count(0)
@@ -145,7 +149,13 @@ def test_mux_deck_is_complete():
         for w in widths:
             copies = [line for line in instances if f" {model} w={w:g} l=0.35 nf=1" in line]
             assert len(copies) == 5 + (w in sweeps.MUX_NOISE_WIDTHS[kind]), (kind, w)
-    assert len(instances) == 5 * 16 + 9
+    # and the enable inverter, unloaded, with its input swept from 0 V to vdd
+    inverter = [line for line in instances if line.startswith("xinv_")]
+    assert inverter == ["xinv_n inv_out inv_in 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1",
+                        "xinv_p inv_out inv_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1"]
+    assert "dc vinv_in 0 1.8 0.01" in lines
+    assert deck.outputs["mux_inverter.txt"] == 181
+    assert len(instances) == 5 * 16 + 9 + 2
 
 
 def test_grid_deck_covers_both_length_bins():
@@ -245,20 +255,43 @@ def test_hung_run_fails(tmp_path):
         runner.run([Deck("slow/rc", tmp_path, text, {})], timeout=1, progress=None)
 
 
+@dataclass
+class SliceOutcome:
+    results: dict
+    refused: list
+    table: Path
+    sweeps: dict = field(default_factory=dict)
+
+
+def reread(deck):
+    # the outputs in the run folder belong to today's deck only if the deck there is today's
+    assert deck.path.read_text() == deck.text, f"{deck.path} is not the deck of this tree; run 'make slice' again"
+    return runner.read_outputs(deck)
+
+
 @pytest.fixture(scope="module")
-def real_fit(tmp_path_factory):
-    """abbot-settle fit of every corner with the grid, as doc/fits.rst quotes it."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH, so the real sweeps cannot run")
-    folder = tmp_path_factory.mktemp("fit")
-    design = write_design(folder)
-    outcome = run_fit(design, LIMITS, folder=folder / "fit", progress=None)
-    return outcome, folder / "fit"
+def real_fit(slice_fit):
+    """The fit of every corner with the grid that make slice made, as doc/fits.rst quotes it, with its sweeps
+    read again from the run folders."""
+    folder, design = slice_fit.folder, slice_fit.design
+    library = kit.model_library(design["kit"])
+    devices, point = design["devices"], design["operating_point"]
+    refused = [message for result in slice_fit.results.values() for message in result["refused"]]
+    outcome = SliceOutcome(slice_fit.results, refused, folder / "results.rst")
+    corner = next(one for one in spec.read_limits(LIMITS).corners if one.name == "tt")
+    final = sweeps.final_deck(corner, devices, point, library, folder / "runs" / "tt" / "final")
+    mux = sweeps.mux_deck(corner, library, folder / "runs" / "tt" / "mux")
+    outcome.sweeps["tt"] = {**sweeps.final_sweeps(final, reread(final), corner, devices, point),
+                            "mux": sweeps.mux_sweeps(mux, reread(mux), corner)}
+    return outcome, folder
 
 
 def test_real_fit_makes_one_run_per_deck(real_fit):
-    outcome, _ = real_fit
-    assert outcome.runs == 3 * len(spec.read_limits(LIMITS).corners)
+    outcome, folder = real_fit
+    corners = [corner.name for corner in spec.read_limits(LIMITS).corners]
+    assert f"(tt, ss_hot, ff_cold, sf, fs) in {3 * len(corners)} ngspice runs." in outcome.table.read_text()
+    for name in corners:
+        assert sorted(path.parent.name for path in (folder / "runs" / name).glob("*/deck.sp")) == ["final", "grid", "mux"]
 
 
 def listed_misses():
@@ -276,11 +309,17 @@ def test_real_fit_refuses_only_listed_grid_sizes(real_fit):
         assert f"abbot-settle:miss:follower_grid_w{w}_l{l}" in listed_misses(), message
 
 
+def without_commit(text):
+    return re.sub(r"(?m)^Made at commit .*? from ", "Made at commit (any) from ", text)
+
+
 def test_real_results_table_is_the_one_the_documents_quote(real_fit):
+    # the copy names the commit it was made at, which is older than the one it is committed in
     outcome, _ = real_fit
-    assert outcome.table.read_text() == (ROOT / "doc" / "fit_results.rst").read_text(), (
+    assert without_commit(outcome.table.read_text()) == without_commit((ROOT / "doc" / "fit_results.rst").read_text()), (
         "doc/fit_results.rst differs from the table of this run; copy build/fit/results.rst over it after "
         "abbot-settle fit")
+    assert re.search(r"(?m)^Made at commit [0-9a-f]{7,} from ", (ROOT / "doc" / "fit_results.rst").read_text())
 
 
 def test_real_tt_grid_shares_the_final_regions(real_fit):
@@ -388,7 +427,7 @@ def test_real_tt_fit_is_written(real_fit):
     assert set(written["provenance"]["decks"]) == {"final", "grid", "mux"}
 
     mux = written["mux"]
-    assert list(mux) == ["length_um", "levels_v", "nfet", "pfet"]
+    assert list(mux) == ["length_um", "levels_v", "nfet", "pfet", "inverter"]
     assert mux["length_um"] == 0.35
     assert len(mux["levels_v"]) == 49 and mux["levels_v"][0] == 0.0 and mux["levels_v"][-1] == pytest.approx(1.2)
     for kind, widths in (("nfet", sweeps.MUX_NFET_WIDTHS), ("pfet", sweeps.MUX_PFET_WIDTHS)):
@@ -443,7 +482,8 @@ def test_real_tt_results_table(real_fit):
     text = outcome.table.read_text()
     assert outcome.table == folder / "results.rst"
     assert text.startswith(".. generated by abbot-settle fit")
-    assert "Made from 5 corners of readout_slice.limits.toml (tt, ss_hot, ff_cold, sf, fs) in 15 ngspice runs." in text
+    assert re.search(r"Made at commit \S+( with uncommitted changes)? from 5 corners of readout_slice.limits.toml "
+                     r"\(tt, ss_hot, ff_cold, sf, fs\) in 15 ngspice runs\.", text)
     assert f"* {outcome.refused[0]}" in text
     strong = outcome.results["tt"]["follower"]["strong_inversion"]
     assert f"{strong['gamma']:.3f} (inside 1 to 2)" in text
@@ -489,14 +529,6 @@ def test_fit_is_refused_after_a_model_file_changes(tt_stage, monkeypatch):
         load(corner, design, folder)
 
 
-def test_fit_without_its_grid_is_refused_where_the_grid_is_needed(tmp_path):
-    design_path = write_design(tmp_path)
-    corner = next(one for one in spec.read_limits(LIMITS).corners if one.name == "ff_cold")
-    run_fit(design_path, LIMITS, corners=["ff_cold"], grid=False, folder=tmp_path / "fit", progress=None)
-    design = design_file.read(design_path)
-    load(corner, design, tmp_path / "fit", grid=False)
-    with pytest.raises(StaleFit, match="ff_cold.json"):
-        load(corner, design, tmp_path / "fit")
 
 
 def committed_corner():
@@ -606,32 +638,63 @@ def stubbed_runs(workdir, monkeypatch):
     """run_fit with the committed tt sweeps in place of ngspice."""
     write_design(workdir, design_file.DESIGN)
     _, data, _, _ = committed_corner()
-    choice = {}
+    choice = {"broken_chain": False}
+
+    def final(*arguments):
+        found = copy.deepcopy(data)
+        if choice["broken_chain"]:
+            found["chain"]["i"][0][0] = float("nan")
+        return found
+
     monkeypatch.setattr(runner, "run", lambda decks, **options: {deck.name: {} for deck in decks})
-    monkeypatch.setattr(sweeps, "final_sweeps", lambda *arguments: copy.deepcopy(data))
+    monkeypatch.setattr(sweeps, "final_sweeps", final)
     monkeypatch.setattr(sweeps, "grid_sweeps", lambda *arguments: committed_grid(data, choice["below_ib"]))
     monkeypatch.setattr(sweeps, "mux_sweeps", lambda *arguments: committed_mux())
     return choice
 
 
 @pytest.mark.parametrize("below_ib", [False, True])
-def test_grid_refusal_sets_the_fit_command_status(stubbed_runs, capsys, below_ib):
+def test_grid_refusal_is_printed_and_leaves_the_size_out(stubbed_runs, capsys, below_ib):
+    # a grid size that cannot be fitted is no candidate of the search, and no stage fails on it
     stubbed_runs["below_ib"] = below_ib
     status = main(["fit", "--corner", "tt"])
     printed = capsys.readouterr()
     written = json.loads(Path("build/fit/tt.json").read_text())
 
     assert "3 ngspice runs" in printed.out
+    assert status == 0
     if below_ib:
-        assert status == 1
         assert len(written["refused"]) == 1
         assert written["refused"][0].startswith("follower 4/0.9 um at tt: the sweep at source 0 V does not cross Ib")
-        assert f"abbot-settle: fit refused: {written['refused'][0]}" in printed.err
+        assert printed.err == f"abbot-settle: fit refused, grid size left out: {written['refused'][0]}\n"
         assert "grid 2 of 3 sizes fitted, 1 fits refused" in printed.out
     else:
-        assert status == 0
         assert written["refused"] == []
         assert printed.err == ""
+
+
+@pytest.mark.parametrize("grid", [True, False])
+def test_refusal_at_the_design_sizes_sets_the_fit_command_status(stubbed_runs, capsys, grid):
+    stubbed_runs.update(below_ib=False, broken_chain=True)
+    status = main(["fit", "--corner", "tt"] + ([] if grid else ["--no-grid"]))
+    printed = capsys.readouterr()
+    written = json.loads(Path("build/fit/tt.json").read_text())
+    assert status == 1
+    design_refusals = [message for message in written["refused"] if not message.startswith("follower ")
+                       or " um at tt: not fitted" not in message]
+    assert design_refusals
+    for message in design_refusals:
+        assert f"abbot-settle: fit refused: {message}\n" in printed.err
+
+
+def test_fit_without_its_grid_is_refused_where_the_grid_is_needed(stubbed_runs):
+    stubbed_runs["below_ib"] = False
+    run_fit(corners=["ff_cold"], grid=False, progress=None)
+    corner = next(one for one in spec.read_limits(LIMITS).corners if one.name == "ff_cold")
+    design = design_file.read()
+    load(corner, design, grid=False)
+    with pytest.raises(StaleFit, match="ff_cold.json"):
+        load(corner, design)
 
 
 def test_fit_without_grid_counts_two_runs_per_corner(stubbed_runs):
@@ -660,11 +723,11 @@ def test_results_table_names_each_refusal():
     data["chain"]["i"][0][0] = float("nan")
     result, refused = fit_corner(corner, data, devices, point, committed_grid(data))
     result["refused"] = refused
-    text = table.render({"tt": result}, spec.read_limits(LIMITS), 2)
+    text = table.render({"tt": result}, spec.read_limits(LIMITS), 2, "0123abc")
     for rows in cells_per_row(text):
         assert len(set(rows)) == 1, rows
 
-    assert "Made from 1 corners of readout_slice.limits.toml (tt) in 2 ngspice runs." in text
+    assert "Made at commit 0123abc from 1 corners of readout_slice.limits.toml (tt) in 2 ngspice runs." in text
     assert "   * - tt\n     - refused\n" in text
     assert "   * - tt\n     - refused\n     - refused\n     - refused\n     - refused\n" in text
     for message in refused:
@@ -676,7 +739,7 @@ def test_results_table_of_the_committed_mux():
     corner, data, devices, point = committed_corner()
     result, _ = fit_corner(corner, data, devices, point, mux=committed_mux())
     result["refused"] = []
-    text = table.render({"tt": result}, spec.read_limits(LIMITS), 3)
+    text = table.render({"tt": result}, spec.read_limits(LIMITS), 3, "0123abc")
     mux = result["mux"]
     for rows in cells_per_row(text):
         assert len(set(rows)) == 1, rows
@@ -706,3 +769,30 @@ def test_worst_resistance_in_either_order(order):
     resistance, level = table.worst_resistance(mux, 1.0, 2.0)
     assert resistance == pytest.approx(1e4)
     assert level == (0.9 if order == 1 else 0.2)
+
+
+# the commit a table names
+
+def git(folder, *arguments):
+    environment = {**os.environ, "GIT_AUTHOR_NAME": "abbot", "GIT_AUTHOR_EMAIL": "abbot@localhost",
+                   "GIT_COMMITTER_NAME": "abbot", "GIT_COMMITTER_EMAIL": "abbot@localhost"}
+    return subprocess.run(["git", *arguments], cwd=folder, env=environment, capture_output=True, text=True,
+                          check=True).stdout.strip()
+
+
+def test_table_names_the_commit_and_uncommitted_changes(tmp_path):
+    git(tmp_path, "init", "-q")
+    (tmp_path / "deck.sp").write_text("one\n")
+    git(tmp_path, "add", "deck.sp")
+    git(tmp_path, "commit", "-q", "-m", "one")
+    head = git(tmp_path, "rev-parse", "--short", "HEAD")
+    assert table.checkout_commit(tmp_path) == head
+    # a file that git does not track leaves the commit as it is; a changed tracked file marks it
+    (tmp_path / "notes.txt").write_text("untracked\n")
+    assert table.checkout_commit(tmp_path) == head
+    (tmp_path / "deck.sp").write_text("two\n")
+    assert table.checkout_commit(tmp_path) == f"{head} with uncommitted changes"
+
+
+def test_table_outside_a_checkout_says_so(tmp_path):
+    assert table.checkout_commit(tmp_path) == "no commit, outside a git checkout"

@@ -897,10 +897,22 @@ def mux_width(kind, w):
             "noise": spectrum(region="triode") if w == MUX_NOISE[kind] else None}
 
 
+INVERTER_INPUT = np.linspace(0.0, 1.8, 181)
+
+
+def inverter_data(trip=0.88, low=0.0, high=1.8):
+    """An enable inverter whose output falls linearly from high to low over 0.2 V of input around trip."""
+    output = np.clip(1.8 * (0.5 - (INVERTER_INPUT - trip) / 0.2), low, high)
+    return {"nfet": {"model": "sky130_fd_pr__nfet_01v8", "w": 0.42, "l": 0.15},
+            "pfet": {"model": "sky130_fd_pr__pfet_01v8", "w": 0.84, "l": 0.15},
+            "input_v": INVERTER_INPUT.copy(), "output_v": output}
+
+
 def mux_data():
     data = {"length_um": 0.35, "levels_v": MUX_LEVELS.copy()}
     for kind, widths in MUX_WIDTHS.items():
         data[kind] = {"model": f"sky130_fd_pr__{kind}_01v8_lvt", "widths": [mux_width(kind, w) for w in widths]}
+    data["inverter"] = inverter_data()
     return data
 
 
@@ -918,7 +930,7 @@ def mux_level(kind, index, key, level, value):
 
 def test_mux_fit_keeps_every_width_in_the_stored_form():
     found = fits.fit_mux(mux_data(), "tt", 27)
-    assert list(found) == ["length_um", "levels_v", "nfet", "pfet"]
+    assert list(found) == ["length_um", "levels_v", "nfet", "pfet", "inverter"]
     assert found["levels_v"] == MUX_LEVELS.tolist()
     for kind, widths in MUX_WIDTHS.items():
         assert found[kind]["model"] == f"sky130_fd_pr__{kind}_01v8_lvt"
@@ -1019,6 +1031,52 @@ def test_mux_overlap_must_be_positive(value, accepted):
         refused(lambda: fits.fit_mux(data, "tt", 27), "mux pfet 0.75 um at tt", "overlap_f must be positive")
 
 
+@pytest.mark.parametrize("trip", [0.7, 1.1])
+def test_mux_inverter_trip_point_by_hand(trip):
+    # the output crosses 0.9 V where the input is at trip
+    found = fits.fit_mux(mux_inverter(inverter_data(trip)), "tt", 27)["inverter"]
+    assert found["trip_v"] == pytest.approx(trip, abs=1e-9)
+    assert found["nfet"] == {"model": "sky130_fd_pr__nfet_01v8", "w": 0.42, "l": 0.15}
+
+
+def mux_inverter(inverter):
+    data = mux_data()
+    data["inverter"] = inverter
+    return data
+
+
+def inverter_with(key, value):
+    inverter = inverter_data()
+    inverter[key] = value
+    return inverter
+
+
+# 1.8 V less 5% is 1.71 V, and 5% of 1.8 V is 0.09 V
+@pytest.mark.parametrize("inverter, accepted", [
+    (inverter_data(high=1.711), True), (inverter_data(high=1.709), False),
+    (inverter_data(low=0.089), True), (inverter_data(low=0.091), False)],
+    ids=["top_just_inside", "top_just_outside", "bottom_just_inside", "bottom_just_outside"])
+def test_mux_inverter_must_reach_both_rails(inverter, accepted):
+    data = mux_inverter(inverter)
+    if accepted:
+        fits.fit_mux(data, "tt", 27)
+    else:
+        refused(lambda: fits.fit_mux(data, "tt", 27), "mux enable inverter at tt", "not from one rail to the other")
+
+
+@pytest.mark.parametrize("rise, accepted", [(0.99e-3, True), (1.01e-3, False)])
+def test_mux_inverter_may_rise_only_by_the_solver_error(rise, accepted):
+    # below an input of 0.5 V the output sits rise under 1.8 V, and steps back up to it at 0.5 V
+    inverter = inverter_data()
+    inverter["output_v"][:50] -= rise
+    data = mux_inverter(inverter)
+    if accepted:
+        fits.fit_mux(data, "tt", 27)
+    else:
+        refused(lambda: fits.fit_mux(data, "tt", 27), "mux enable inverter at tt", "rises by 1.01 mV at an input of 0.49 V",
+                "no inverter")
+
+
 def test_mux_noise_in_saturation_is_refused():
     data = mux_with("nfet", 1, "noise", spectrum(region="saturation"))
     refused(lambda: fits.fit_mux(data, "tt", 27), "mux nfet 0.84 um at tt", "must be in triode, not 'saturation'")
@@ -1071,13 +1129,25 @@ GARBLED_MUX = [
     (mux_top(levels_v=MUX_LEVELS[::-1].copy()), ("mux at tt", "levels_v is not strictly increasing")),
     (mux_top(levels_v=[0.5]), ("mux at tt", "at least two levels")),
     (mux_top(length_um="0.35um"), ("mux at tt", "length_um must be a number")),
-    ({"levels_v": MUX_LEVELS, "nfet": {}, "pfet": {}}, ("mux at tt", "need length_um, levels_v, nfet and pfet")),
+    ({"levels_v": MUX_LEVELS, "nfet": {}, "pfet": {}}, ("mux at tt", "need length_um, levels_v, nfet, pfet and inverter")),
     (None, ("mux at tt", "need length_um")),
+    ({key: value for key, value in mux_data().items() if key != "inverter"}, ("mux at tt", "and inverter")),
+    (mux_inverter(None), ("mux enable inverter at tt", "needs nfet, pfet, input_v and output_v")),
+    (mux_inverter(inverter_with("output_v", INVERTER_INPUT[:-1])), ("mux enable inverter at tt", "output_v has shape")),
+    (mux_inverter(inverter_with("input_v", INVERTER_INPUT[::-1].copy())), ("mux enable inverter at tt",
+                                                                           "input_v is not strictly increasing")),
+    (mux_inverter(inverter_with("input_v", INVERTER_INPUT + 0.1)), ("mux enable inverter at tt", "must run from 0 V")),
+    (mux_inverter(inverter_with("output_v", ["1.8 V"] * 181)), ("mux enable inverter at tt", "not numeric")),
+    (mux_inverter(inverter_with("nfet", {"w": 0.42, "l": 0.15})), ("mux enable inverter at tt", "the nfet needs the name")),
+    (mux_inverter(inverter_with("pfet", {"model": "sky130_fd_pr__pfet_01v8", "w": "wide", "l": 0.15})),
+     ("mux enable inverter pfet at tt", "w must be a number")),
 ]
 GARBLED_MUX_IDS = ["short_conductance", "short_on_capacitance", "nan_charge", "text_capacitance", "text_overlap",
                    "no_overlap", "no_noise_key", "garbled_noise", "no_w", "negative_w", "widths_descending",
                    "widths_repeated", "no_widths", "no_model", "levels_descending", "one_level", "text_length",
-                   "no_length", "not_a_table"]
+                   "no_length", "not_a_table", "no_inverter", "inverter_not_a_table", "inverter_short_output",
+                   "inverter_input_falling", "inverter_input_not_from_0", "inverter_text_output", "inverter_no_model",
+                   "inverter_text_width"]
 
 
 @pytest.mark.parametrize("data, words", GARBLED_MUX, ids=GARBLED_MUX_IDS)

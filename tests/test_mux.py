@@ -1,5 +1,7 @@
 import json
+import re
 
+import numpy as np
 import pytest
 import yaml
 
@@ -18,21 +20,35 @@ LEVELS = [0.1, 0.15, 0.55, 0.95, 1.0]
 TT = Corner("tt", "tt", 1.8, 27.0)
 SS = Corner("ss_hot", "ss", 1.8, 85.0)
 CS = 1e-12
+LOAD = mux.Load(CS, 8, 2e-12)
 LIMITS = (5000.0, 1e-3)
+# an enable inverter that switches at an input of 0.9 V, within 2 mV
+SHARP_INVERTER = {"input_v": [0.0, 0.899, 0.901, 1.8], "output_v": [1.8, 1.8, 0.0, 0.0]}
 
 
 def fit_data(scale=1.0):
-    """A mux block with flat figures: gn 0.2 mS and gp 0.1 mS per um times scale, Qn -4 fC and Qp +1 fC per um,
-    off 0.5 fF and on 2 fF per um, so that half-size dummies cancel exactly."""
-    block = {"length_um": 0.35, "levels_v": list(LEVELS)}
+    """A mux block with flat figures per um of width: gn 0.2 mS and gp 0.1 mS times scale, channel charge -2 fC
+    (nfet) and +1 fC (pfet) and an overlap of 0.1 fF a terminal, so released charges of -2.36 and +1.36 fC over
+    the 1.8 V gate swing, off 0.5 fF, and on 3 fF (nfet) and 2 fF (pfet), which leaves a channel capacitance
+    that puts both kinds fully on 1 V past their threshold. Half-size dummies take exactly the charge that
+    their switch gives OUT, and the enable inverter switches at 0.9 V."""
+    block = {"length_um": 0.35, "levels_v": list(LEVELS), "inverter": dict(SHARP_INVERTER)}
     count = len(LEVELS)
-    for kind, per_um, charge in (("nfet", 2e-4, -4e-15), ("pfet", 1e-4, 1e-15)):
+    for kind, per_um, charge, on in (("nfet", 2e-4, -2.36e-15, 3e-15), ("pfet", 1e-4, 1.36e-15, 2e-15)):
         block[kind] = {"model": MODELS[kind], "widths": [
             {"w": w, "conductance_s": [scale * per_um * w] * count, "released_charge_c": [charge * w] * count,
-             "overlap_f": 0.3e-15 * w, "off_capacitance_f": [0.5e-15 * w] * count,
-             "on_capacitance_f": [2e-15 * w] * count, "noise": None}
+             "overlap_f": 0.1e-15 * w, "off_capacitance_f": [0.5e-15 * w] * count,
+             "on_capacitance_f": [on * w] * count, "noise": None}
             for w in WIDTHS[kind]]}
     return {"mux": block}
+
+
+def given_pedestal(monkeypatch, steps):
+    """mux.pedestal replaced by the given steps of each corner, one per level of the flat fit, for the tests of
+    what is chosen from them."""
+    def pedestal(table, wn, wp, load, **options):
+        return np.asarray(steps[table.corner], dtype=float)
+    monkeypatch.setattr(mux, "pedestal", pedestal)
 
 
 def entry(data, kind, w):
@@ -96,6 +112,15 @@ GARBLED = [
     ("pfet charge negative", _set_entry("pfet", "released_charge_c", [-1e-15] * 5), r"pfet W 1 um: released_charge_c must be positive"),
     ("no on capacitance", lambda data: entry(data, "nfet", 1.0).pop("on_capacitance_f"), r"nfet W 1 um lacks 'on_capacitance_f'"),
     ("boolean in list", _set_entry("nfet", "on_capacitance_f", [True] * 5), r"on_capacitance_f must be a list of numbers"),
+    ("no overlap", lambda data: entry(data, "pfet", 1.0).pop("overlap_f"), r"pfet W 1 um lacks 'overlap_f'"),
+    ("no inverter", _drop("inverter"), r"case/tt\.json .*mux lacks the enable inverter"),
+    ("inverter short", lambda data: data["mux"]["inverter"].update(output_v=[1.8, 0.0]),
+     r"mux inverter: output_v has 2 values for 4 levels"),
+    ("inverter from 0.1 V", lambda data: data["mux"]["inverter"].update(input_v=[0.1, 0.899, 0.901, 1.8]),
+     r"input_v must rise from 0 V"),
+    ("inverter rising", lambda data: data["mux"]["inverter"].update(output_v=[0.0, 0.0, 1.8, 1.8]),
+     r"output_v does not fall"),
+    ("inverter text", lambda data: data["mux"]["inverter"].update(input_v="0 to 1.8"), r"input_v must be a list"),
 ]
 
 
@@ -138,27 +163,72 @@ def test_on_resistance_by_hand():
 
 
 def test_parasitic_by_hand():
-    # switches off: 0.5 fF/um * (0.84 + 2.5) um = 1.67 fF; dummies on: 2 fF/um * (0.42 + 1.25) um = 3.34 fF
+    # switches off: 0.5 fF/um * (0.84 + 2.5) um = 1.67 fF; dummies on: 3 fF/um * 0.42 um + 2 fF/um * 1.25 um = 3.76 fF
     found = table(fit_data())
-    assert mux.parasitic(found, 0.84, 2.5) == pytest.approx([5.01e-15] * 5, rel=1e-9)
+    assert mux.parasitic(found, 0.84, 2.5) == pytest.approx([5.43e-15] * 5, rel=1e-9)
     assert mux.parasitic(found, 0.84, 2.5, dummies=False) == pytest.approx([1.67e-15] * 5, rel=1e-9)
 
 
-def test_pedestal_by_hand():
-    data = fit_data()
+def test_channel_device_by_hand():
+    # the nfet's -2.36 fC/um less its two overlaps, -2 * 0.1 fF/um * 1.8 V, leaves -2 fC/um of channel, and
+    # 3 - 2 * 0.5 fF/um of channel capacitance puts it fully on 1 V past threshold
+    device = mux.channel_device(table(fit_data()), "nfet", 0.84)
+    assert device.charge == pytest.approx([-1.68e-15] * 5, rel=1e-9)
+    assert device.overdrive == pytest.approx([1.0] * 5, rel=1e-9)
+    # so at a gate of 1.3 V, 0.5 V past its threshold of 0.8 V, half its channel is left
+    assert device.fraction(1.3, 1.8) == pytest.approx([0.5] * 5, rel=1e-9)
+    pfet = mux.channel_device(table(fit_data()), "pfet", 2.5)
+    assert pfet.charge == pytest.approx([2.5e-15] * 5, rel=1e-9)
+    assert pfet.fraction(0.25, 1.8) == pytest.approx([0.75] * 5, rel=1e-9)
+    assert pfet.fraction(1.0, 1.8) == pytest.approx([0.0] * 5, abs=1e-12)
+
+
+def test_pedestal_without_conduction_by_hand():
+    # with no conductance nothing passes between OUT and the column, so the timing drops out and the overlaps
+    # cancel between each gate's rise and fall: OUT gets half the switches' released charge less the dummies'
+    data = fit_data(0.0)
     entry(data, "nfet", 0.42)["released_charge_c"] = [-1.5e-15] * 5
     found = table(data)
-    # switches: -4 fC/um * 0.84 um + 1 fC/um * 2.5 um = -0.86 fC, half of it -0.43 fC on OUT;
-    # dummies draw -1.5 fC + 1.25 fC = -0.25 fC from OUT, so OUT gets -0.43 + 0.25 = -0.18 fC
-    # on 1 pF + 8 * 5.01 fF = 1.04008 pF, which is -0.17306 mV
-    assert mux.pedestal(found, 0.84, 2.5, CS, 8) == pytest.approx([-0.18e-15 / 1.04008e-12] * 5, rel=1e-9)
-    assert -0.1731e-3 < mux.pedestal(found, 0.84, 2.5, CS, 8)[0] < -0.1730e-3
-    # without dummies: -0.43 fC on 1 pF + 8 * 1.67 fF
-    assert mux.pedestal(found, 0.84, 2.5, CS, 8, dummies=False) == pytest.approx([-0.43e-15 / 1.01336e-12] * 5, rel=1e-9)
+    # switches: -2.36 fC/um * 0.84 um + 1.36 fC/um * 2.5 um = 1.4176 fC, half of it 0.7088 fC on OUT;
+    # dummies draw -1.5 fC + 1.36 fC/um * 1.25 um = 0.2 fC from OUT, so OUT gets 0.5088 fC
+    # on 1 pF + 8 * 5.43 fF = 1.04344 pF, which is +0.48762 mV
+    assert mux.pedestal(found, 0.84, 2.5, LOAD) == pytest.approx([0.5088e-15 / 1.04344e-12] * 5, rel=1e-9)
+    assert 0.4876e-3 < mux.pedestal(found, 0.84, 2.5, LOAD)[0] < 0.4877e-3
+    # without dummies: 0.7088 fC on 1 pF + 8 * 1.67 fF
+    assert mux.pedestal(found, 0.84, 2.5, LOAD, dummies=False) == pytest.approx([0.7088e-15 / 1.01336e-12] * 5,
+                                                                             rel=1e-9)
 
 
-def test_exact_dummies_cancel():
-    assert mux.pedestal(table(fit_data()), 1.0, 2.0, CS, 8) == pytest.approx([0.0] * 5, abs=1e-12)
+def test_exact_dummies_cancel_without_conduction():
+    assert mux.pedestal(table(fit_data(0.0)), 1.0, 2.0, LOAD) == pytest.approx([0.0] * 5, abs=1e-12)
+
+
+def test_pedestal_through_the_edges_by_hand():
+    # Switches 1/2 um conduct so well that OUT and the column (1.04 pF and 2 pF) move together while either
+    # switch is on. EN falls 1.8 V over 1 ns and ENB rises at once when EN passes 0.9 V, at 0.5 ns. Each
+    # device is fully on 1 V past its threshold gate, which is 0.8 V for the nfets and 1 V for the pfets.
+    # Until EN reaches 0.8 V, at 0.556 ns, the nodes share:
+    #   switch channels -2 fC + 2 fC, the nfet dummy's -(-1 fC), 0.2 of the pfet dummy's -(1 fC),
+    #   overlaps 2 * 0.1 fF * -1 V, 2 * 0.2 fF * 1.8 V, 2 * 0.05 fF * 1.8 V and 2 * 0.1 fF * -1 V,
+    #   1.3 fC in all, on 3.04 pF;
+    # then OUT alone gets 0.8 of the pfet dummy's -(1 fC) and the overlaps of the last 0.8 V of EN,
+    #   0.1 fF * -0.8 V and 2 * 0.1 fF * -0.8 V, -1.04 fC in all, on 1.04 pF
+    found = table(fit_data(5e9))
+    step = 1.3e-15 / 3.04e-12 - 1.04e-15 / 1.04e-12
+    assert mux.pedestal(found, 1.0, 2.0, LOAD, steps=4000) == pytest.approx([step] * 5, rel=1e-3)
+    assert -0.5725e-3 < step < -0.5723e-3
+
+
+def test_pedestal_follows_the_inverter():
+    # with the inverter switching at 1.1 V instead, ENB still rises while the nfet conducts and nothing
+    # moves; at 0.7 V it rises after the nfet has turned off at 0.8 V, and the pfet that is still on keeps
+    # the nodes together a little longer, which changes the step
+    data = fit_data(5e9)
+    at_9 = mux.pedestal(table(data), 1.0, 2.0, LOAD, steps=4000)
+    data["mux"]["inverter"]["input_v"] = [0.0, 1.099, 1.101, 1.8]
+    assert mux.pedestal(table(data), 1.0, 2.0, LOAD, steps=4000) == pytest.approx(at_9, rel=1e-3)
+    data["mux"]["inverter"]["input_v"] = [0.0, 0.699, 0.701, 1.8]
+    assert abs(mux.pedestal(table(data), 1.0, 2.0, LOAD, steps=4000)[0] - at_9[0]) > 0.05e-3
 
 
 # worst level, worst corner
@@ -169,57 +239,50 @@ def test_worst_on_resistance_level_in_both_orders(first, second, level):
     conductance = entry(data, "nfet", 1.0)["conductance_s"]
     # the pfet adds 0.2 mS; the nfet's 0.2 mS drops to 0.2 / first and 0.2 / second mS at 0.55 and 0.95 V
     conductance[2], conductance[3] = 2e-4 / first, 2e-4 / second
-    found = mux.corner_figures(table(data), 1.0, 2.0, CS, 8)
+    found = mux.corner_figures(table(data), 1.0, 2.0, LOAD)
     assert found.ron_level == level
     assert found.ron == pytest.approx(1 / (2e-4 / max(first, second) + 2e-4))
 
 
-def test_levels_outside_the_swing_are_left_out():
+def test_levels_outside_the_swing_are_left_out(monkeypatch):
     data = fit_data()
     conductance = entry(data, "nfet", 1.0)["conductance_s"]
     conductance[0] = conductance[4] = 1e-9
-    charge = entry(data, "nfet", 0.5)["released_charge_c"]
-    charge[0] = charge[4] = -1e-12
-    found = mux.corner_figures(table(data), 1.0, 2.0, CS, 8)
+    given_pedestal(monkeypatch, {"tt": [-1e-3, 0.1e-3, -0.2e-3, 0.1e-3, 1e-3]})
+    found = mux.corner_figures(table(data), 1.0, 2.0, LOAD)
     assert found.ron == pytest.approx(2500.0)
-    assert found.pedestal == pytest.approx(0.0, abs=1e-12)
+    assert found.pedestal == pytest.approx(-0.2e-3)
     # the ends of the swing are inside
     conductance[1] = 1e-5
-    assert mux.corner_figures(table(data), 1.0, 2.0, CS, 8).ron_level == 0.15
+    assert mux.corner_figures(table(data), 1.0, 2.0, LOAD).ron_level == 0.15
     conductance[1], conductance[3] = 2e-4, 1e-5
-    assert mux.corner_figures(table(data), 1.0, 2.0, CS, 8).ron_level == 0.95
+    assert mux.corner_figures(table(data), 1.0, 2.0, LOAD).ron_level == 0.95
 
 
-@pytest.mark.parametrize("low, high, level, sign", [(-0.6e-15, 0.4e-15, 0.55, 1), (-0.4e-15, 0.6e-15, 0.95, -1)])
-def test_worst_pedestal_is_the_largest_magnitude_in_both_orders(low, high, level, sign):
-    data = fit_data()
-    # the nfet dummy draws its charge from OUT, so a dummy charge of -2 fC + x leaves -x on OUT
-    charge = entry(data, "nfet", 0.5)["released_charge_c"]
-    charge[2], charge[3] = -2e-15 + low, -2e-15 + high
-    found = mux.corner_figures(table(data), 1.0, 2.0, CS, 8)
+@pytest.mark.parametrize("low, high, level, sign", [(-0.6e-3, 0.4e-3, 0.55, -1), (-0.4e-3, 0.6e-3, 0.95, 1)])
+def test_worst_pedestal_is_the_largest_magnitude_in_both_orders(monkeypatch, low, high, level, sign):
+    given_pedestal(monkeypatch, {"tt": [0.0, 0.1e-3, low, high, 0.0]})
+    found = mux.corner_figures(table(fit_data()), 1.0, 2.0, LOAD)
     assert found.pedestal_level == level
     assert found.pedestal * sign > 0
-    assert abs(found.pedestal) == pytest.approx(0.6e-15 / (CS + 8 * 1.5e-15 * 3.0))
+    assert abs(found.pedestal) == pytest.approx(0.6e-3)
 
 
 @pytest.mark.parametrize("tt_scale, ss_scale, corner", [(1.0, 0.8, "ss_hot"), (0.8, 1.0, "tt")])
 def test_worst_corner_in_both_orders(tt_scale, ss_scale, corner):
-    pair = mux.assess({"tt": table(fit_data(tt_scale)), "ss_hot": table(fit_data(ss_scale), SS)}, 1.0, 2.0, CS, 8)
+    pair = mux.assess({"tt": table(fit_data(tt_scale)), "ss_hot": table(fit_data(ss_scale), SS)}, 1.0, 2.0, LOAD)
     name, worst = pair.worst("ron")
     assert name == corner
     assert worst.ron == pytest.approx(2500.0 / 0.8)
 
 
-@pytest.mark.parametrize("tt_charge, ss_charge, corner", [(-1.9e-15, -2.2e-15, "ss_hot"), (-2.2e-15, -1.9e-15, "tt")])
-def test_worst_pedestal_corner_in_both_orders(tt_charge, ss_charge, corner):
-    tables = {}
-    for name, found, charge in (("tt", TT, tt_charge), ("ss_hot", SS, ss_charge)):
-        data = fit_data()
-        entry(data, "nfet", 0.5)["released_charge_c"] = [charge] * 5
-        tables[name] = table(data, found)
-    name, worst = mux.assess(tables, 1.0, 2.0, CS, 8).worst("pedestal")
+@pytest.mark.parametrize("tt_step, ss_step, corner", [(-0.1e-3, 0.2e-3, "ss_hot"), (0.2e-3, -0.1e-3, "tt")])
+def test_worst_pedestal_corner_in_both_orders(monkeypatch, tt_step, ss_step, corner):
+    given_pedestal(monkeypatch, {"tt": [tt_step] * 5, "ss_hot": [ss_step] * 5})
+    tables = {"tt": table(fit_data(), TT), "ss_hot": table(fit_data(), SS)}
+    name, worst = mux.assess(tables, 1.0, 2.0, LOAD).worst("pedestal")
     assert name == corner
-    assert worst.pedestal == pytest.approx(0.2e-15 / (CS + 8 * 4.5e-15))
+    assert worst.pedestal == pytest.approx(0.2e-3)
 
 
 # the limits, the margins and the choice
@@ -230,7 +293,7 @@ def test_margins_as_stated():
 
 
 def pinned_choice(data, corner=TT):
-    return mux.choose({corner.name: table(data, corner)}, CS, 8, LIMITS, {"nfet": 0.84, "pfet": 2.5})
+    return mux.choose({corner.name: table(data, corner)}, LOAD, LIMITS, {"nfet": 0.84, "pfet": 2.5})
 
 
 def ron_case(target):
@@ -239,7 +302,8 @@ def ron_case(target):
 
 
 @pytest.mark.parametrize("factor, missed", [(0.9999, False), (1.0001, True)])
-def test_on_resistance_row_just_inside_and_past(factor, missed):
+def test_on_resistance_row_just_inside_and_past(monkeypatch, factor, missed):
+    given_pedestal(monkeypatch, {"tt": [0.0] * 5})
     choice = pinned_choice(ron_case(5000.0 * factor))
     assert bool(choice.misses) == missed
     if missed:
@@ -248,45 +312,41 @@ def test_on_resistance_row_just_inside_and_past(factor, missed):
 
 
 @pytest.mark.parametrize("factor, kept", [(0.9999, True), (1.0001, False)])
-def test_on_resistance_margin_just_inside_and_past(factor, kept):
+def test_on_resistance_margin_just_inside_and_past(monkeypatch, factor, kept):
+    given_pedestal(monkeypatch, {"tt": [0.0] * 5})
     choice = pinned_choice(ron_case(4500.0 * factor))
     assert choice.margins_kept == kept
     assert not choice.misses
 
 
-def pedestal_case(target):
-    # OUT gets -0.43 fC - (x + 1.25 fC) on 1 pF + 8 * 5.01 fF, so the nfet dummy's charge x sets the pedestal
-    data = fit_data()
-    entry(data, "nfet", 0.42)["released_charge_c"] = [-1.68e-15 - target * 1.04008e-12] * 5
-    return data
-
-
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("factor, missed", [(0.9999, False), (1.0001, True)])
-def test_pedestal_row_just_inside_and_past(sign, factor, missed):
-    choice = pinned_choice(pedestal_case(sign * 1e-3 * factor))
+def test_pedestal_row_just_inside_and_past(monkeypatch, sign, factor, missed):
+    given_pedestal(monkeypatch, {"tt": [sign * 1e-3 * factor] * 5})
+    choice = pinned_choice(fit_data())
     assert bool(choice.misses) == missed
     if missed:
         assert choice.misses[0].startswith(f"pedestal: mux nfet 0.84 um, pfet 2.5 um, {sign * 1.0:+.3f} mV at 0.15 V at tt")
 
 
 @pytest.mark.parametrize("factor, kept", [(0.9999, True), (1.0001, False)])
-def test_pedestal_margin_just_inside_and_past(factor, kept):
-    choice = pinned_choice(pedestal_case(-0.5e-3 * factor))
+def test_pedestal_margin_just_inside_and_past(monkeypatch, factor, kept):
+    given_pedestal(monkeypatch, {"tt": [-0.5e-3 * factor] * 5})
+    choice = pinned_choice(fit_data())
     assert choice.margins_kept == kept
     assert not choice.misses
 
 
 def test_least_area_pair_that_meets_both_rows():
     # at 0.6 times the conductance the pairs under 2.76 um2 miss 4.5 kOhm
-    found = mux.choose({"tt": table(fit_data(0.6))}, CS, 8, LIMITS)
+    found = mux.choose({"tt": table(fit_data(0.6))}, LOAD, LIMITS)
     assert (found.pair.nfet, found.pair.pfet) == (1.26, 1.5)
     assert found.margins_kept and not found.misses
 
 
 def test_choice_does_not_depend_on_the_grid_order(monkeypatch):
     monkeypatch.setattr(mux, "SWITCH_WIDTHS", {kind: widths[::-1] for kind, widths in mux.SWITCH_WIDTHS.items()})
-    found = mux.choose({"tt": table(fit_data(0.6))}, CS, 8, LIMITS)
+    found = mux.choose({"tt": table(fit_data(0.6))}, LOAD, LIMITS)
     assert (found.pair.nfet, found.pair.pfet) == (1.26, 1.5)
 
 
@@ -297,22 +357,22 @@ def test_equal_area_goes_to_the_least_parasitic_in_both_orders(monkeypatch, larg
     monkeypatch.setattr(mux, "SWITCH_WIDTHS", {"nfet": (1.0, 1.5)[::order], "pfet": (1.5, 2.0)[::order]})
     data = fit_data(0.6)
     entry(data, *larger)["off_capacitance_f"] = [1.5e-15 * larger[1]] * 5
-    found = mux.choose({"tt": table(data)}, CS, 8, LIMITS)
+    found = mux.choose({"tt": table(data)}, LOAD, LIMITS)
     assert (found.pair.nfet, found.pair.pfet) == chosen
 
 
 def test_nearest_pair_is_kept_when_none_meets():
-    found = mux.choose({"tt": table(fit_data(0.05))}, CS, 8, LIMITS)
+    found = mux.choose({"tt": table(fit_data(0.05))}, LOAD, LIMITS)
     assert (found.pair.nfet, found.pair.pfet) == (1.5, 4.0)
     assert found.reason.startswith("none of the 20 pairs meets both rows")
     assert len(found.misses) == 1 and found.misses[0].startswith("mux_ron: mux nfet 1.5 um, pfet 4 um, 28.57 kOhm")
 
 
 def test_pinned_width_is_kept_and_checked():
-    found = mux.choose({"tt": table(fit_data(0.6))}, CS, 8, LIMITS, {"nfet": 0.84})
+    found = mux.choose({"tt": table(fit_data(0.6))}, LOAD, LIMITS, {"nfet": 0.84})
     assert found.pair.nfet == 0.84 and found.pair.pfet == 2.5
     assert found.reason.startswith("mux_nfet pinned; ")
-    found = mux.choose({"tt": table(fit_data(0.6))}, CS, 8, LIMITS, {"nfet": 0.84, "pfet": 1.5})
+    found = mux.choose({"tt": table(fit_data(0.6))}, LOAD, LIMITS, {"nfet": 0.84, "pfet": 1.5})
     assert (found.pair.nfet, found.pair.pfet) == (0.84, 1.5)
     assert found.misses and not found.margins_kept
 
@@ -432,6 +492,24 @@ def test_mux_command_prints_its_table(sized, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "switch nfet 1.26 um, pfet 1.5 um" in out
     assert len([line for line in out.splitlines() if line.split()[:1] in (["tt"], ["ss_hot"], ["ff_cold"], ["sf"], ["fs"])]) == 5
+
+
+@pytest.mark.parametrize("at, message", [("", "not None"), ("at = {ccol = [1e-12, 2e-12]}", r"not \(1e-12, 2e-12\)"),
+                                         ("at = {ccol = 0.0}", "not 0.0")], ids=["missing", "two_values", "zero"])
+def test_pedestal_row_without_one_column_load_fails(sized, at, message):
+    # the row pedestal's own at line, the one the stage reads
+    path = sized / "signoff" / "readout_slice.limits.toml"
+    text = path.read_text()
+    row = text.index('name = "pedestal"\n')
+    path.write_text(text[:row] + text[row:].replace("at = {ccol = 2e-12}\n", at + "\n" if at else "", 1))
+    with pytest.raises(MuxError, match=r"row pedestal must give one positive ccol under at, " + message):
+        mux.run(load=synthetic)
+
+
+def test_estimate_takes_the_edge_of_the_inject_bench():
+    text = (CASES.parent.parent / "benches" / "inject.sp").read_text()
+    edge = re.search(r"(?m)^\.param .*\bedge=(\S+)", text).group(1)
+    assert edge == "1n" and mux.EN_EDGE_S == 1e-9
 
 
 def test_limits_row_in_another_unit_fails(sized):

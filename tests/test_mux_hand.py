@@ -1,12 +1,12 @@
 import json
 import math
-import shutil
+import re
 
+import numpy as np
 import pytest
 
-from abbot_settle import design as design_file
-from abbot_settle import kit, mux, size, spec
-from abbot_settle.fit import corner_path, load, run_fit
+from abbot_settle import kit, mux, netlist, size, spec
+from abbot_settle.fit import corner_path
 from abbot_settle.fit.runner import Deck, run
 from conftest import CASES, LIMITS, ROOT
 
@@ -57,29 +57,12 @@ def test_buffer_for_the_design(workdir):
     assert tt["noise_v"] == pytest.approx(93.98e-6, rel=1e-4)
 
 
-# second runs in ngspice against the tt fit
+# second runs in ngspice against the tt fit that make slice made
 
 @pytest.fixture(scope="module")
-def tt_fit(tmp_path_factory):
-    """The fit of corner tt without the grid, made in its own folder, and its mux table."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH, so the second runs cannot be made")
-    folder = tmp_path_factory.mktemp("mux_fit")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.chdir(ROOT)
-        design = size.build(spec.read(SPEC))
-    path = design_file.write(design, folder / "design.json")
-    run_fit(path, LIMITS, corners=["tt"], grid=False, folder=folder / "fit", progress=None)
+def tt_table(slice_fit):
     corner = next(one for one in spec.read_limits(LIMITS).corners if one.name == "tt")
-    data = load(corner, design_file.read(path), folder / "fit", grid=False)
-    return mux.read_table(data, corner, corner_path("tt", folder / "fit")), folder
-
-
-def second_run(folder, name, body, control, outputs):
-    library = kit.model_library("sky130")
-    text = (f"mux second run, {name}\n.lib {library} tt\n.temp 27\nvdd vdd 0 1.8\n{body}\n"
-            f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n{control}\n.endc\n.end\n")
-    return run([Deck(f"mux/{name}", folder / name, text, outputs)], workers=1, progress=None)[f"mux/{name}"]
+    return mux.read_table(slice_fit.results["tt"], corner, corner_path("tt", slice_fit.folder))
 
 
 def level_index(table, level):
@@ -88,61 +71,114 @@ def level_index(table, level):
     return index
 
 
-def test_on_resistance_against_a_second_run(tt_fit):
-    table, folder = tt_fit
-    level, step = 0.55, 1e-3
-    body = (f"vcol col 0 {level}\nvout out 0 {level + step}\n"
-            f"xn col vdd out 0 {NFET} w=0.84 l=0.35 nf=1\nxp col 0 out vdd {PFET} w=2.5 l=0.35 nf=1")
-    found = second_run(folder, "ron", body, f"op\nlet ron = {step} / -i(vout)\nwrdata ron.txt ron", {"ron.txt": 1})
-    simulated = found["ron.txt"]["ron"][0]
+CP_LEVELS = (0.2, 0.55, 0.95)
+RON_LEVEL, RON_STEP = 0.55, 1e-3
+
+
+def device_deck(folder):
+    """One deck for the device figures, each circuit on nodes of its own: the 0.84/2.5 um pair's on-resistance
+    at 0.55 V from 1 mV across it, and C_p of one idle channel, the switch nfet gated at 0 and the pfet at
+    VDD with the dummy nfet on at VDD and the pfet at 0, from an ac current at OUT at three levels."""
+    lines = [f"vrc rc 0 {RON_LEVEL}", f"vro ro 0 {RON_LEVEL + RON_STEP}",
+             f"xrn rc vdd ro 0 {NFET} w=0.84 l=0.35 nf=1", f"xrp rc 0 ro vdd {PFET} w=2.5 l=0.35 nf=1"]
+    for index, level in enumerate(CP_LEVELS):
+        lines += [f"vcc{index} cc{index} 0 dc {level}", f"vco{index} co{index} 0 dc {level} ac 1",
+                  f"xcn{index} cc{index} 0 co{index} 0 {NFET} w=0.84 l=0.35 nf=1",
+                  f"xcp{index} cc{index} vdd co{index} vdd {PFET} w=2.5 l=0.35 nf=1",
+                  f"xcdn{index} co{index} vdd co{index} 0 {NFET} w=0.42 l=0.35 nf=1",
+                  f"xcdp{index} co{index} 0 co{index} vdd {PFET} w=1.25 l=0.35 nf=1"]
+    capacitances = " ".join(f"cp{index}" for index in range(len(CP_LEVELS)))
+    control = ["op", f"let ron = {RON_STEP} / -i(vro)", "wrdata ron.txt ron", "ac lin 1 1meg 1meg"]
+    control += [f"let cp{index} = -imag(i(vco{index})) / (2 * pi * 1e6)" for index in range(len(CP_LEVELS))]
+    control += [f"wrdata cp.txt {capacitances}"]
+    library = kit.model_library("sky130")
+    text = (f"mux second run, devices\n.lib {library} tt\n.temp 27\nvdd vdd 0 1.8\n" + "\n".join(lines)
+            + "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" + "\n".join(control)
+            + "\n.endc\n.end\n")
+    return Deck("mux/devices", folder / "devices", text, {"ron.txt": 1, "cp.txt": 1})
+
+
+def pedestal_deck(folder, design, levels):
+    """The slice of the design in the schematic netlist at tt, and a copy of it without dummies, each with
+    channel 0 enabled from the operating point and EN[0] falling in the inject bench's 1 ns at 10 ns. The step
+    on OUT is read from 1 ns before the edge to 200 ns after it, with 50 ps steps at most, since 2 ns steps
+    moved it by 10 uV at the bottom of the swing."""
+    cell = netlist.subcircuit(design)
+    plain = re.sub(r"(?m)^XD[NP]\d+ .*\n", "", cell).replace(".subckt readout_slice ", ".subckt plain_slice ")
+    plain = plain.replace(".ends readout_slice", ".ends plain_slice")
+    point = design["operating_point"]
+    lines = [f".param ibias={point['ibias']:g} level=0", cell, plain, "vvdd vdd 0 1.8", "vvrst vrst 0 {level}",
+             "vrst rst 0 1.8", "vsel sel 0 1.8", "ven0 en0 0 pwl(0 1.8 10n 1.8 11n 0)",
+             "iref vdd ibias {ibias}", "iplain vdd ibias_plain {ibias}"]
+    for prefix, cell_name, out, bias in (("d", "readout_slice", "out", "ibias"), ("p", "plain_slice", "out_plain", "ibias_plain")):
+        columns = " ".join(f"{prefix}{index}" for index in range(8))
+        lines.append(f"x{prefix} vdd 0 vrst rst sel {bias} {columns} en0 0 0 0 0 0 0 0 {out} {cell_name}")
+        lines += [f"c{prefix}{index} {prefix}{index} 0 2p" for index in range(8)]
+    control = [f"let levels = vector({len(levels)})", f"let steps = vector({len(levels)})",
+               f"let plain_steps = vector({len(levels)})", f"let outs = vector({len(levels)})"]
+    for index, level in enumerate(levels):
+        control += [f"alterparam level={level}", "reset", "tran 10p 210n 0 50p",
+                    "meas tran before find v(out) at=9n", "meas tran after find v(out) at=210n",
+                    "meas tran plain_before find v(out_plain) at=9n", "meas tran plain_after find v(out_plain) at=210n",
+                    f"let const.outs[{index}] = before", f"let const.steps[{index}] = after - before",
+                    f"let const.plain_steps[{index}] = plain_after - plain_before", "setplot const"]
+    control += ["setplot new", "let out_level = const.outs", "let dummies = const.steps", "let plain = const.plain_steps",
+                "setscale out_level", "wrdata pedestal.txt dummies plain"]
+    library = kit.model_library("sky130")
+    text = (f"mux second run, pedestal of channel 0\n.lib {library} tt\n.temp 27\n" + "\n".join(lines)
+            + "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption reltol=1e-5 chgtol=1e-18 numdgt=7\n"
+            + "\n".join(control) + "\n.endc\n.end\n")
+    return Deck("mux/pedestal", folder / "pedestal", text, {"pedestal.txt": len(levels)})
+
+
+@pytest.fixture(scope="module")
+def second_runs(slice_fit, tmp_path_factory):
+    """Both decks in one call, so that they run side by side."""
+    folder = tmp_path_factory.mktemp("mux_second")
+    design = slice_fit.design
+    levels = (0.0, design["operating_point"]["vrst"])
+    decks = [device_deck(folder), pedestal_deck(folder, design, levels)]
+    found = run(decks, progress=None)
+    return found["mux/devices"], found["mux/pedestal"]["pedestal.txt"], design
+
+
+def test_on_resistance_against_a_second_run(tt_table, second_runs):
+    simulated = second_runs[0]["ron.txt"]["ron"][0]
     assert 1e3 < simulated < 1e4
-    assert mux.on_resistance(table, 0.84, 2.5)[level_index(table, level)] == pytest.approx(simulated, rel=0.02)
+    assert mux.on_resistance(tt_table, 0.84, 2.5)[level_index(tt_table, RON_LEVEL)] == pytest.approx(simulated, rel=0.02)
 
 
-@pytest.mark.parametrize("level", [0.2, 0.55, 0.95])
-def test_parasitic_against_a_second_run(tt_fit, level):
-    # one idle channel: switch nfet gate at 0 and pfet gate at VDD, dummy nfet on at VDD and pfet on at 0
-    table, folder = tt_fit
-    body = (f"vcol col 0 dc {level}\nvout out 0 dc {level} ac 1\n"
-            f"xn col 0 out 0 {NFET} w=0.84 l=0.35 nf=1\nxp col vdd out vdd {PFET} w=2.5 l=0.35 nf=1\n"
-            f"xdn out vdd out 0 {NFET} w=0.42 l=0.35 nf=1\nxdp out 0 out vdd {PFET} w=1.25 l=0.35 nf=1")
-    control = "ac lin 1 1meg 1meg\nlet cp = -imag(i(vout)) / (2 * pi * 1e6)\nwrdata cp.txt cp"
-    simulated = second_run(folder, f"cp_{level}", body, control, {"cp.txt": 1})["cp.txt"]["cp"][0]
+@pytest.mark.parametrize("index", range(len(CP_LEVELS)), ids=[f"{level:g}V" for level in CP_LEVELS])
+def test_parasitic_against_a_second_run(tt_table, second_runs, index):
+    simulated = second_runs[0]["cp.txt"][f"cp{index}"][0]
     assert 1e-15 < simulated < 20e-15
-    assert mux.parasitic(table, 0.84, 2.5)[level_index(table, level)] == pytest.approx(simulated, rel=0.05)
-
-
-def pedestal_run(folder, name, level, dummies):
-    # one channel into 1 pF with COL held at the level; EN falls and ENB rises together in 100 ps at 5 ns
-    body = (f"vcol col 0 {level}\nven en 0 pwl(0 1.8 5n 1.8 5.1n 0)\nvenb enb 0 pwl(0 0 5n 0 5.1n 1.8)\n"
-            f"xn col en out 0 {NFET} w=0.84 l=0.35 nf=1\nxp col enb out vdd {PFET} w=2.5 l=0.35 nf=1\n"
-            + (f"xdn out enb out 0 {NFET} w=0.42 l=0.35 nf=1\nxdp out en out vdd {PFET} w=1.25 l=0.35 nf=1\n"
-               if dummies else "")
-            + "cs out 0 1p")
-    # the step is written from a plot of its own, since wrdata in the transient's plot writes against time
-    control = ("tran 1p 20n\nmeas tran before find v(out) at=4.9n\nmeas tran after find v(out) at=20n\n"
-               "setplot new\nlet pedestal = tran1.after - tran1.before\nwrdata pedestal.txt pedestal")
-    return second_run(folder, name, body, control, {"pedestal.txt": 1})["pedestal.txt"]["pedestal"][0]
-
-
-def test_pedestal_of_a_plain_gate_against_a_second_run(tt_fit):
-    table, folder = tt_fit
-    level = 0.2
-    index = level_index(table, level)
-    # at 0.2 V the pfet has no channel
-    assert table.device("pfet", 2.5).conductance[index] < 0.01 * table.device("nfet", 0.84).conductance[index]
-    simulated = pedestal_run(folder, "pedestal_plain", level, dummies=False)
-    estimate = mux.pedestal(table, 0.84, 2.5, 1e-12, 1, dummies=False)[index]
-    # the nfet's channel charge pulls OUT down by more than a millivolt
-    assert simulated < -1e-3 and estimate < 0
+    estimate = mux.parasitic(tt_table, 0.84, 2.5)[level_index(tt_table, CP_LEVELS[index])]
     assert estimate == pytest.approx(simulated, rel=0.05)
 
 
-def test_pedestal_with_dummies_against_a_second_run(tt_fit):
-    table, folder = tt_fit
-    level = 0.2
-    simulated = pedestal_run(folder, "pedestal_dummies", level, dummies=True)
-    estimate = mux.pedestal(table, 0.84, 2.5, 1e-12, 1)[level_index(table, level)]
+def estimate_at(table, design, level, dummies):
+    load = mux.Load(design["devices"]["sample_cap"]["capacitance"], design["columns"], 2e-12)
+    steps = mux.pedestal(table, design["mux"]["nfet_w"], design["mux"]["pfet_w"], load, dummies=dummies)
+    return float(np.interp(level, table.levels, steps))
+
+
+@pytest.mark.parametrize("index", [0, 1], ids=["pixel_at_0V", "pixel_at_vrst"])
+def test_pedestal_of_a_plain_gate_against_a_second_run(tt_table, second_runs, index):
+    # without dummies the nfet's channel charge pulls OUT down by 0.4 to 2 mV; the estimate's split of it
+    # between OUT and the column, through the switches that still conduct, is held to 2%
+    _, found, design = second_runs
+    level, simulated = found["out_level"][index], found["plain"][index]
+    assert simulated < -0.3e-3
+    assert estimate_at(tt_table, design, level, dummies=False) == pytest.approx(simulated, rel=0.02)
+
+
+@pytest.mark.parametrize("index", [0, 1], ids=["pixel_at_0V", "pixel_at_vrst"])
+def test_pedestal_with_dummies_against_a_second_run(tt_table, second_runs, index):
+    # the dummies cancel all but a few hundredths of a mV, so the estimate is held to the sign of the second
+    # run and a factor of 2
+    _, found, design = second_runs
+    level, simulated = found["out_level"][index], found["dummies"][index]
+    estimate = estimate_at(tt_table, design, level, dummies=True)
     assert abs(simulated) < 0.2e-3
-    # within 2% of the pedestal row
-    assert estimate == pytest.approx(simulated, abs=0.02e-3)
+    assert estimate * simulated > 0
+    assert 0.5 < estimate / simulated < 2.0

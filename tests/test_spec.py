@@ -377,3 +377,25 @@ def test_fixed_mux_parts_and_sample_capacitance(workdir):
     # 2 fF/um2 over (22.21 + 0.15) um squared
     assert devices["sample_cap"]["capacitance"] == pytest.approx(2e-15 * 22.36 ** 2, rel=1e-12)
     assert devices["sample_cap"]["capacitance"] == pytest.approx(1e-12, rel=1e-3)
+
+
+# conditions of a row
+
+def test_row_conditions_are_read():
+    limits = spec.read_limits(CASES / "limits" / "spec_at_list.limits.toml")
+    assert limits.row("pedestal").at == {"ccol": (1e-12, 2e-12), "rst_edge": 2e-9}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("spec_at_text", r"spec 1 \(pedestal\): at: ccol must be a number, not '2 pF'"),
+    ("spec_at_not_table", r"spec 1 \(pedestal\): at must be a table of conditions, not 2e-12"),
+    ("spec_at_empty_list", r"spec 1 \(pedestal\): at: ccol is an empty list")])
+def test_garbled_row_conditions_fail(case, message):
+    with pytest.raises(SpecError, match=message):
+        spec.read_limits(CASES / "limits" / f"{case}.limits.toml")
+
+
+def test_locked_rows_give_the_column_load():
+    limits = spec.read_limits(CASES.parent.parent / "signoff" / "readout_slice.limits.toml")
+    assert limits.row("pedestal").at == {"ccol": 2e-12}
+    assert limits.row("slice_width").at == {}

@@ -117,9 +117,12 @@ def command_fit(arguments):
         print(f"wrote {path}")
     print(f"wrote {outcome.table}")
     print(f"{outcome.runs} ngspice runs, wall time {outcome.seconds:.1f} s")
+    # a refused grid size is left out of the search; any other refusal leaves a stage without its fit
+    grid = {entry["error"] for result in outcome.results.values() for entry in result.get("grid", []) if "error" in entry}
     for message in outcome.refused:
-        print(f"abbot-settle: fit refused: {message}", file=sys.stderr)
-    return 1 if outcome.refused else 0
+        kind = "fit refused, grid size left out" if message in grid else "fit refused"
+        print(f"abbot-settle: {kind}: {message}", file=sys.stderr)
+    return 1 if any(message not in grid for message in outcome.refused) else 0
 
 
 def main(argv=None):

@@ -33,13 +33,18 @@ CONDUCTANCE_FLOOR = 1e-9
 # the five corners, so this range covers the swing at every corner.
 SWING_V = (0.15, 0.95)
 
-# A fast EN edge leaves the switch's channel charge half on each terminal.
+# The charge that leaves a conducting channel goes half to each terminal, and the switch that still conducts
+# then carries charge between OUT and the column.
 SPLIT = 0.5
 
+# EN falls linearly over the edge of benches/inject.sp, and the estimate follows it in this many steps.
+EN_EDGE_S = 1e-9
+EDGE_STEPS = 400
+
 # Each row is met with room to spare. On-resistance is kept to 90% of its limit for the contact and wire
-# resistance of the extracted mux, which the fit leaves out. The pedestal is kept to half its limit because
-# the estimate leaves out the EN to ENB skew and the split's dependence on edge rate. The review found that
-# the edge rate alone moves a plain gate's pedestal by up to 15%, about 0.2 mV of its 1.4 mV.
+# resistance of the extracted mux, which the fit leaves out. The pedestal is kept to half its limit for what
+# its estimate leaves out: the wiring that couples EN and ENB to OUT, and mismatch between a switch and its
+# dummies (doc/mux.rst, Results).
 RON_MARGIN = 0.9
 PEDESTAL_MARGIN = 0.5
 
@@ -59,6 +64,7 @@ class Device:
     released: np.ndarray
     off: np.ndarray
     on: np.ndarray
+    overlap: float
 
 
 @dataclass(frozen=True)
@@ -71,6 +77,16 @@ class Table:
     levels: np.ndarray
     models: dict
     devices: dict
+    inverter_input: np.ndarray
+    inverter_output: np.ndarray
+
+    @property
+    def vdd(self):
+        return float(self.inverter_input[-1])
+
+    def inverted(self, enable):
+        """ENB from EN through the enable inverter's transfer curve."""
+        return np.interp(enable, self.inverter_input, self.inverter_output)
 
     def device(self, kind, w):
         for device in self.devices[kind]:
@@ -155,9 +171,26 @@ def read_table(fit, corner, source):
                 _values(entry, "conductance_s", levels.size, label, sign=1, floor=CONDUCTANCE_FLOOR),
                 _values(entry, "released_charge_c", levels.size, label, sign=-1 if kind == "nfet" else 1),
                 _values(entry, "off_capacitance_f", levels.size, label, positive=True),
-                _values(entry, "on_capacitance_f", levels.size, label, positive=True)))
+                _values(entry, "on_capacitance_f", levels.size, label, positive=True),
+                _number(entry, "overlap_f", label)))
         devices[kind] = tuple(found)
-    return Table(corner.name, corner.temp, str(source), length, levels, models, devices)
+    return Table(corner.name, corner.temp, str(source), length, levels, models, devices,
+                 *read_inverter(block, where))
+
+
+def read_inverter(block, where):
+    """The enable inverter's transfer curve from the mux block, input from 0 V to vdd, output falling."""
+    part = block.get("inverter")
+    if not isinstance(part, dict):
+        raise MuxError(f"{where}: mux lacks the enable inverter; run 'abbot-settle fit' again")
+    count = len(part["input_v"]) if isinstance(part.get("input_v"), list) else 0
+    vin = _values(part, "input_v", count, f"{where}: mux inverter")
+    vout = _values(part, "output_v", count, f"{where}: mux inverter")
+    if vin.size < 3 or np.any(np.diff(vin) <= 0) or abs(vin[0]) > 1e-9:
+        raise MuxError(f"{where}: mux inverter input_v must rise from 0 V in at least three steps")
+    if vout[0] <= vout[-1]:
+        raise MuxError(f"{where}: mux inverter output_v does not fall from {vout[0]:g} V")
+    return vin, vout
 
 
 # figures of one pair at one corner, per level
@@ -182,20 +215,98 @@ def parasitic(table, wn, wp, dummies=True):
     return found
 
 
-def pedestal(table, wn, wp, sample_cap, channels, dummies=True):
+@dataclass(frozen=True)
+class Load:
+    """What OUT and the column hold: the sample capacitor, the number of channels on OUT and the column load."""
+    sample_cap: float
+    channels: int
+    column_cap: float
+
+
+@dataclass(frozen=True)
+class Channel:
+    """One device of a channel at every level: its fully-on conductance and channel charge (negative for the
+    nfet), the overdrive at which it is fully on, and its overlap capacitance per terminal."""
+    conductance: np.ndarray
+    charge: np.ndarray
+    overdrive: np.ndarray
+    overlap: float
+    kind: str
+
+    def fraction(self, gate, vdd):
+        """The share of the fully-on channel that is left at this gate voltage, at every level."""
+        if self.kind == "nfet":
+            return np.clip((gate - (vdd - self.overdrive)) / self.overdrive, 0.0, None)
+        return np.clip((self.overdrive - gate) / self.overdrive, 0.0, None)
+
+
+def channel_device(table, kind, w):
+    """The fit's device at width w as a Channel.
+
+    The released charge holds the channel and the two overlaps, which the gate moves by vdd. What is left is
+    the channel charge, and that over the channel capacitance (on capacitance less both off capacitances) is
+    the overdrive. A level where the device has no channel, even fully on, keeps neither charge nor
+    conductance.
+    """
+    device = table.device(kind, w)
+    sign = -1.0 if kind == "nfet" else 1.0
+    charge = device.released - sign * 2 * device.overlap * table.vdd
+    capacitance = device.on - 2 * device.off
+    present = (capacitance > 0) & (sign * charge > 0)
+    overdrive = np.where(present, np.abs(charge) / np.where(present, capacitance, 1.0), 1.0)
+    return Channel(np.where(present, np.maximum(device.conductance, 0.0), 0.0), np.where(present, charge, 0.0),
+                   overdrive, device.overlap, kind)
+
+
+def pedestal(table, wn, wp, load, dummies=True, edge=EN_EDGE_S, steps=EDGE_STEPS):
     """The step on OUT when EN falls, estimated at every level of the fit.
 
-    SPLIT of the switches' released charge reaches OUT, and the dummies draw their own released charge from
-    OUT as they turn on. OUT holds the sample capacitor and all of the channels, the enabled one included,
-    since its switches are off and its dummies on by the time the step is read. The estimate leaves out the
-    timing between the EN and ENB edges (a dummy that turns on late or early lets the switch charge
-    through for a moment), the dependence of the split on the edge rate and on the impedance at COL, and
-    mismatch between switch and dummy.
+    EN falls linearly over edge and ENB follows it through the enable inverter's transfer curve, so the
+    switch nfet and the dummy pfet move with EN and the switch pfet and the dummy nfet with ENB. A device's
+    channel charge and conductance scale with its overdrive. The charge that a switch channel gives up goes
+    half to each terminal, and the conductance left in the switches carries charge between OUT and the
+    column, which holds the column load; a dummy takes its channel charge from OUT alone. Each gate couples its
+    edge through its overlaps. OUT holds the sample capacitor and all of the channels. The follower that
+    drives the column, wiring coupling and mismatch are left out.
     """
-    charge = SPLIT * (table.device("nfet", wn).released + table.device("pfet", wp).released)
-    if dummies:
-        charge = charge - table.device("nfet", dummy_width(wn)).released - table.device("pfet", dummy_width(wp)).released
-    return charge / (sample_cap + channels * parasitic(table, wn, wp, dummies))
+    vdd = table.vdd
+    switch = (channel_device(table, "nfet", wn), channel_device(table, "pfet", wp))
+    # the dummy nfet is gated by ENB and the dummy pfet by EN, the other way round from the switches
+    dummy = (channel_device(table, "pfet", dummy_width(wp)), channel_device(table, "nfet", dummy_width(wn))) if dummies else ()
+    c_out = load.sample_cap + load.channels * parasitic(table, wn, wp, dummies)
+    column_cap = load.column_cap
+    series = c_out * column_cap / (c_out + column_cap)
+
+    # every step's ends and middle, time down the rows and level across
+    times = np.linspace(0.0, edge, 2 * steps + 1)
+    enable = vdd * (1 - times / edge)
+    gates = (enable[:, None], table.inverted(enable)[:, None])
+    zero = np.zeros((times.size, table.levels.size))
+    switch_charge = sum((one.charge * one.fraction(gate, vdd) for one, gate in zip(switch, gates)), zero)
+    dummy_charge = sum((one.charge * one.fraction(gate, vdd) for one, gate in zip(dummy, gates)), zero)
+    switch_overlap = sum((one.overlap * gate for one, gate in zip(switch, gates)), zero)
+    dummy_overlap = sum((2 * one.overlap * gate for one, gate in zip(dummy, gates)), zero)
+    conductance = sum((one.conductance * one.fraction(gate, vdd) for one, gate in zip(switch, gates)), zero)
+
+    def step(values):
+        return values[2::2] - values[:-2:2]
+
+    released = -SPLIT * step(switch_charge)
+    to_out = (released - step(dummy_charge) + step(switch_overlap) + step(dummy_overlap)) / c_out
+    to_column = (released + step(switch_overlap)) / column_cap
+    # the conductance at mid-step relaxes OUT toward the column and keeps their charge
+    decay = np.exp(-conductance[1::2] * (edge / steps) / series)
+
+    out = np.zeros_like(table.levels)
+    column = np.zeros_like(table.levels)
+    for index in range(steps):
+        out = out + to_out[index]
+        column = column + to_column[index]
+        total = c_out * out + column_cap * column
+        difference = (out - column) * decay[index]
+        out = (total + column_cap * difference) / (c_out + column_cap)
+        column = out - difference
+    return out
 
 
 # the shared column buffer
@@ -255,11 +366,11 @@ class Pair:
         return name, self.corners[name]
 
 
-def corner_figures(table, wn, wp, sample_cap, channels):
+def corner_figures(table, wn, wp, load):
     inside = table.swing()
     levels = table.levels[inside]
     ron = on_resistance(table, wn, wp)[inside]
-    step = pedestal(table, wn, wp, sample_cap, channels)[inside]
+    step = pedestal(table, wn, wp, load)[inside]
     worst_ron = int(np.argmax(ron))
     worst_step = int(np.argmax(np.abs(step)))
     # the fit's levels are multiples of 25 mV that carry float rounding
@@ -267,8 +378,8 @@ def corner_figures(table, wn, wp, sample_cap, channels):
                   round(float(levels[worst_step]), 6), float(parasitic(table, wn, wp)[inside].max()))
 
 
-def assess(tables, wn, wp, sample_cap, channels):
-    return Pair(wn, wp, {name: corner_figures(table, wn, wp, sample_cap, channels) for name, table in tables.items()})
+def assess(tables, wn, wp, load):
+    return Pair(wn, wp, {name: corner_figures(table, wn, wp, load) for name, table in tables.items()})
 
 
 def excess(pair, limits, margins=(RON_MARGIN, PEDESTAL_MARGIN)):
@@ -287,7 +398,7 @@ class Choice:
     misses: list
 
 
-def choose(tables, sample_cap, channels, limits, pinned=None):
+def choose(tables, load, limits, pinned=None):
     """The switch pair over the grid, or with the pinned widths kept, and the predicted misses.
 
     Among the pairs that meet both rows with their margins at every corner, the least gate area wins, and
@@ -295,7 +406,7 @@ def choose(tables, sample_cap, channels, limits, pinned=None):
     """
     pinned = pinned or {}
     widths = {kind: (pinned[kind],) if kind in pinned else SWITCH_WIDTHS[kind] for kind in KINDS}
-    pairs = [assess(tables, wn, wp, sample_cap, channels) for wn in widths["nfet"] for wp in widths["pfet"]]
+    pairs = [assess(tables, wn, wp, load) for wn in widths["nfet"] for wp in widths["pfet"]]
     meeting = [pair for pair in pairs if excess(pair, limits) <= 1]
     if meeting:
         best = min(meeting, key=lambda pair: (round(pair.area, 9), pair.parasitic))
@@ -339,6 +450,15 @@ def row_limits(limits):
             raise MuxError(f"{limits.path}: row {name} is in {row.unit!r}, not one of {', '.join(ROW_UNITS[name])}")
         found.append(row.maximum * scale)
     return tuple(found)
+
+
+def column_load(limits):
+    """The column load, in farads, at which the pedestal row is read."""
+    row = limits.row("pedestal")
+    value = row.at.get("ccol")
+    if isinstance(value, bool) or not isinstance(value, float) or not value > 0:
+        raise MuxError(f"{limits.path}: row pedestal must give one positive ccol under at, not {value!r}")
+    return value
 
 
 def _design_number(design, path, *keys):
@@ -416,6 +536,7 @@ def run(design_path=design_file.DESIGN, limits_path=LIMITS, folder=FIT_FOLDER, l
     design = design_file.read(design_path)
     limits = spec.read_limits(limits_path)
     rows = row_limits(limits)
+    column_cap = column_load(limits)
     channels = design["columns"]
     if isinstance(channels, bool) or not isinstance(channels, int) or channels < 1:
         raise MuxError(f"{design_path}: columns must be a positive whole number, not {channels!r}")
@@ -426,7 +547,7 @@ def run(design_path=design_file.DESIGN, limits_path=LIMITS, folder=FIT_FOLDER, l
 
     tables = (load or load_fits)(design, limits, folder)
     models = fitted_models(tables, design, design_path, pinned)
-    choice = choose(tables, sample_cap, channels, rows, pinned)
+    choice = choose(tables, Load(sample_cap, channels, column_cap), rows, pinned)
     pair = choice.pair
 
     for role, (kind, fraction) in ROLES.items():
@@ -441,6 +562,8 @@ def run(design_path=design_file.DESIGN, limits_path=LIMITS, folder=FIT_FOLDER, l
         "margins": {"mux_ron": RON_MARGIN, "pedestal": PEDESTAL_MARGIN, "kept": choice.margins_kept},
         "swing_v": list(SWING_V),
         "split": SPLIT,
+        "en_edge_s": EN_EDGE_S,
+        "column_cap_f": column_cap,
         "gate_area_um2": pair.area,
         "corners": {name: {"ron_ohm": one.ron, "ron_level_v": one.ron_level,
                            "pedestal_v": one.pedestal, "pedestal_level_v": one.pedestal_level,

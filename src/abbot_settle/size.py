@@ -21,8 +21,7 @@ MIM_AREA_CAPACITANCE = 2e-15
 MIM_GROWTH_UM = 0.15
 SAMPLE_CAP_SIDE_UM = 22.21
 FIXED = {
-    "inverter_nfet": {"model": "sky130_fd_pr__nfet_01v8", "w": 0.42, "l": 0.15},
-    "inverter_pfet": {"model": "sky130_fd_pr__pfet_01v8", "w": 0.84, "l": 0.15},
+    **spec_file.ENABLE_INVERTER,
     "sample_cap": {"model": "sky130_fd_pr__cap_mim_m3_1", "w": SAMPLE_CAP_SIDE_UM, "l": SAMPLE_CAP_SIDE_UM},
 }
 

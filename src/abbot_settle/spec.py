@@ -18,6 +18,9 @@ ROLE_KIND = {role: "diode" if role == "photodiode" else "nfet" for role in ROLES
 MUX_MODELS = {"mux_nfet": "sky130_fd_pr__nfet_01v8_lvt", "mux_pfet": "sky130_fd_pr__pfet_01v8_lvt"}
 MUX_LENGTH = 0.35
 MUX_NFET_MIN_W = 0.84
+# the enable inverter of every mux channel, the same at every size of the slice
+ENABLE_INVERTER = {"inverter_nfet": {"model": "sky130_fd_pr__nfet_01v8", "w": 0.42, "l": 0.15},
+                   "inverter_pfet": {"model": "sky130_fd_pr__pfet_01v8", "w": 0.84, "l": 0.15}}
 TOP_KEYS = {"cell", "kit", "limits", "columns", "devices", "operating_point", "column_buffer"}
 DEVICE_KEYS = {"model", "w", "l"}
 OPERATING_KEYS = {"vrst", "ibias"}
@@ -50,6 +53,7 @@ class Row:
     unit: str = ""
     stretch: bool = False
     samples: int = 0
+    at: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -100,9 +104,13 @@ def read_limits(path):
         samples = one.get("samples", 0)
         if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0:
             raise SpecError(f"{where}: samples must be a whole number of at least 0, not {samples!r}")
+        at = one.get("at", {})
+        if not isinstance(at, dict):
+            raise SpecError(f"{where}: at must be a table of conditions, not {at!r}")
+        conditions = {key: _condition(at, key, f"{where}: at") for key in at}
         name = str(one["name"])
         rows[name] = Row(name, str(one["figure"]), one.get("min"), one.get("max"), one.get("unit", ""),
-                         bool(one.get("stretch", False)), samples)
+                         bool(one.get("stretch", False)), samples, conditions)
 
     return Limits(path, data.get("kit", ""), corners, rows)
 
@@ -123,6 +131,16 @@ def _entries(data, table, path):
 def _require(entry, keys, where):
     if missing := [key for key in keys if key not in entry]:
         raise SpecError(f"{where} lacks {missing[0]!r}")
+
+
+def _condition(entry, key, where):
+    """A number, or the tuple of numbers of a condition that signoff runs at each value."""
+    value = entry[key]
+    if isinstance(value, list):
+        if not value:
+            raise SpecError(f"{where}: {key} is an empty list")
+        return tuple(_limit({key: one}, key, where) for one in value)
+    return _limit(entry, key, where)
 
 
 def _limit(entry, key, where):

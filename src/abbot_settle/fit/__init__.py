@@ -57,6 +57,8 @@ def check_devices(design):
         device = kit.device(kit_name, sweeps.MUX_MODELS[kind])
         for w in sweeps.mux_widths(kind):
             device.check(w, sweeps.MUX_LENGTH, f"mux {kind} grid")
+    for role, size in sweeps.MUX_INVERTER.items():
+        kit.device(kit_name, size["model"]).check(size["w"], size["l"], role)
     return library
 
 
@@ -204,7 +206,7 @@ def provenance(corner, design, library, decks=None, grid=True):
             decks["grid"] = sweeps.grid_deck(corner, devices["follower"]["model"], library, FOLDER).text
     sizes = {role: {"w": devices[role]["w"], "l": devices[role]["l"]} for role in sweeps.SLICE_ROLES}
     sizes["grid"] = [[size["w"], size["l"]] for size in sweeps.grid_sizes()] if "grid" in decks else []
-    sizes["mux"] = {"l": sweeps.MUX_LENGTH, **{kind: list(sweeps.mux_widths(kind)) for kind in sweeps.MUX_KINDS}}
+    sizes["mux"] = mux_sizes()
     return store.record(store.model_hashes(library, corner.process),
                         {kind: store.deck_hash(text, library) for kind, text in decks.items()},
                         sweeps.ranges(corner.vdd), sizes,
@@ -221,8 +223,14 @@ def mux_provenance(corner, kit_name):
         "models": store.model_hashes(library, corner.process),
         "deck": store.deck_hash(sweeps.mux_deck(corner, library, FOLDER).text, library),
         "sweeps": {key: value for key, value in ranges.items() if key.startswith("mux_")},
-        "sizes": {"l": sweeps.MUX_LENGTH, **{kind: list(sweeps.mux_widths(kind)) for kind in sweeps.MUX_KINDS}},
+        "sizes": mux_sizes(),
     })
+
+
+def mux_sizes():
+    """The mux part of a fit's sizes: the switch length, both width grids and the enable inverter."""
+    return {"l": sweeps.MUX_LENGTH, **{kind: list(sweeps.mux_widths(kind)) for kind in sweeps.MUX_KINDS},
+            "inverter": {role: dict(device) for role, device in sweeps.MUX_INVERTER.items()}}
 
 
 def load_mux(corner, kit_name, folder=FOLDER):
@@ -295,7 +303,7 @@ def run_fit(design_path=design_file.DESIGN, limits_path=LIMITS, corners=None, wo
             deck = decks[(corner.name, "grid")]
             grid_data = sweeps.grid_sweeps(deck, outputs[deck.name])
         deck = decks[(corner.name, "mux")]
-        mux = sweeps.mux_sweeps(deck, outputs[deck.name])
+        mux = sweeps.mux_sweeps(deck, outputs[deck.name], corner)
         outcome.sweeps[corner.name] = {**data, "mux": mux}
         result, refused = fit_corner(corner, data, devices, point, grid_data, mux)
         texts = {kind: decks[(corner.name, kind)].text for kind in ("final", "grid", "mux")

@@ -623,13 +623,49 @@ def _mux_width(entry, kind, levels, temp_c, corner):
             "on_capacitance_f": found["on_capacitance_f"].tolist(), "noise": noise}
 
 
+# The enable inverter's output must come within this fraction of vdd of each rail at the ends of its sweep,
+# and may rise with its input by no more than the dc solution's own error.
+MUX_INVERTER_RAIL = 0.05
+MUX_INVERTER_RISE = 1e-3
+
+
+def _mux_inverter(data, corner):
+    device = "mux enable inverter"
+    if not isinstance(data, dict) or not {"nfet", "pfet", "input_v", "output_v"} <= set(data):
+        raise FitError(f"{where(device, corner)}: needs nfet, pfet, input_v and output_v")
+    sizes = {}
+    for kind in ("nfet", "pfet"):
+        part = data[kind]
+        if not isinstance(part, dict) or not isinstance(part.get("model"), str) or not part["model"]:
+            raise FitError(f"{where(device, corner)}: the {kind} needs the name of its model")
+        sizes[kind] = {"model": part["model"], "w": _number(part.get("w"), "w", f"{device} {kind}", corner, positive=True),
+                       "l": _number(part.get("l"), "l", f"{device} {kind}", corner, positive=True)}
+    vin = _array(data["input_v"], "input_v", device, corner)
+    _increasing(vin, "input_v", device, corner)
+    vout = _array(data["output_v"], "output_v", device, corner, shape=vin.shape)
+    vdd = vin[-1]
+    if vin.size < 3 or abs(vin[0]) > 1e-9 or vdd <= 0:
+        raise FitError(f"{where(device, corner)}: input_v must run from 0 V up to vdd, not {vin[0]:g} to {vdd:g} V")
+    if vout[0] < (1 - MUX_INVERTER_RAIL) * vdd or vout[-1] > MUX_INVERTER_RAIL * vdd:
+        raise FitError(f"{where(device, corner)}: the output runs from {vout[0]:.3g} to {vout[-1]:.3g} V, not from "
+                       f"one rail to the other")
+    rise = np.diff(vout)
+    if np.any(rise > MUX_INVERTER_RISE):
+        index = int(np.argmax(rise))
+        raise FitError(f"{where(device, corner)}: the output rises by {1e3 * rise[index]:.3g} mV at an input of "
+                       f"{vin[index]:.3g} V, so it is no inverter")
+    trip = float(np.interp(vdd / 2, vout[::-1], vin[::-1]))
+    return {**sizes, "input_v": vin.tolist(), "output_v": vout.tolist(), "trip_v": trip}
+
+
 def fit_mux(data, corner, temp_c):
-    """The mux switch devices of both kinds at every width and level, checked, with their noise fitted.
+    """The mux switch devices of both kinds at every width and level, checked, with their noise fitted, and the
+    enable inverter's transfer curve.
 
     Returns the data in the form that the fit file stores.
     """
-    if not isinstance(data, dict) or not {"length_um", "levels_v", *MUX_KINDS} <= set(data):
-        raise FitError(f"{where('mux', corner)}: the sweeps need length_um, levels_v, nfet and pfet")
+    if not isinstance(data, dict) or not {"length_um", "levels_v", *MUX_KINDS, "inverter"} <= set(data):
+        raise FitError(f"{where('mux', corner)}: the sweeps need length_um, levels_v, nfet, pfet and inverter")
     length = _number(data["length_um"], "length_um", "mux", corner, positive=True)
     levels = _array(data["levels_v"], "levels_v", "mux", corner)
     _increasing(levels, "levels_v", "mux", corner)
@@ -648,4 +684,5 @@ def fit_mux(data, corner, temp_c):
         widths = [_mux_width(entry, kind, levels, temp_c, corner) for entry in entries]
         _increasing(np.array([one["w"] for one in widths]), "w", f"mux {kind}", corner)
         result[kind] = {"model": part["model"], "widths": widths}
+    result["inverter"] = _mux_inverter(data["inverter"], corner)
     return result

@@ -39,7 +39,8 @@ class Deck:
 
 
 def worker_count(requested=None):
-    cores = os.cpu_count() or 1
+    # the cores this process may run on, which taskset or a CI runner's cpuset can hold below os.cpu_count()
+    cores = len(os.sched_getaffinity(0)) or 1
     if requested is None:
         return cores
     if requested < 1:

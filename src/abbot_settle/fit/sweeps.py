@@ -47,6 +47,9 @@ MUX_OVERLAP_SPAN = 0.5
 MUX_NOISE_LEVEL = 0.5
 MUX_NOISE_VDS = 0.02
 MUX_NOISE_PARAMETERS = ("gm", "gds", "id", "vdsat")
+# the enable inverter's transfer curve, input from 0 V to vdd in these steps
+MUX_INVERTER_STEP = 0.01
+MUX_INVERTER = spec.ENABLE_INVERTER
 
 
 @dataclass(frozen=True)
@@ -117,6 +120,10 @@ def bias_vd(vdd):
     return Sweep(0.0, vdd, 0.01)
 
 
+def inverter_vin(vdd):
+    return Sweep(0.0, vdd, MUX_INVERTER_STEP)
+
+
 def ranges(vdd):
     """Every sweep of the decks as [start, stop, step], and the levels and points they are taken at."""
     def sweep(one):
@@ -141,6 +148,7 @@ def ranges(vdd):
         "mux_integrator": [MUX_INTEGRATOR["capacitance"], MUX_INTEGRATOR["resistance"]],
         "mux_overlap": [MUX_OVERLAP_LEVEL, MUX_OVERLAP_SPAN],
         "mux_noise": [MUX_NOISE_LEVEL, MUX_NOISE_VDS],
+        "mux_inverter_vin": sweep(inverter_vin(vdd)),
     }
 
 
@@ -365,15 +373,19 @@ def mux_deck(corner, library, folder):
                   capacitance_vectors=[f"{part}_{tag}" for part in ("off", "on") for tag in tags],
                   charge_vectors=[f"charge_{tag}" for tag in tags], overlap_vectors=overlap_vectors,
                   noise_op_vectors=[f"noise_{tag}_{name}" for tag in noise_tags
-                                    for name in MUX_NOISE_PARAMETERS + ("vds",)])
+                                    for name in MUX_NOISE_PARAMETERS + ("vds",)],
+                  inverter={"nfet": MUX_INVERTER["inverter_nfet"], "pfet": MUX_INVERTER["inverter_pfet"],
+                            "vin": inverter_vin(vdd)})
     outputs = {"mux_conductance.txt": MUX_LEVELS.points, "mux_capacitance.txt": MUX_LEVELS.points,
-               "mux_charge.txt": MUX_LEVELS.points, "mux_overlap.txt": 1, "mux_noise_op.txt": 1}
+               "mux_charge.txt": MUX_LEVELS.points, "mux_overlap.txt": 1, "mux_noise_op.txt": 1,
+               "mux_inverter.txt": inverter_vin(vdd).points}
     outputs.update({f"mux_noise_{tag}.txt": NOISE.points for tag in noise_tags})
     return Deck(f"{corner.name}/mux", Path(folder), text, outputs)
 
 
-def mux_sweeps(deck, outputs):
-    """The mux data of a mux deck in the form that fit_mux takes, with the raw noise of the noise widths."""
+def mux_sweeps(deck, outputs, corner):
+    """The mux data of a mux deck in the form that fit_mux takes, with the raw noise of the noise widths and the
+    enable inverter's transfer curve."""
     name = deck.name
 
     def get(file, column):
@@ -384,6 +396,10 @@ def mux_sweeps(deck, outputs):
         _scale(name, file, outputs[file], MUX_LEVELS.values)
 
     found = {"length_um": MUX_LENGTH, "levels_v": levels}
+    found["inverter"] = {"nfet": dict(MUX_INVERTER["inverter_nfet"]), "pfet": dict(MUX_INVERTER["inverter_pfet"]),
+                         "input_v": _scale(name, "mux_inverter.txt", outputs["mux_inverter.txt"],
+                                           inverter_vin(corner.vdd).values),
+                         "output_v": get("mux_inverter.txt", "inverter_out")}
     for kind in MUX_KINDS:
         gate = {end: float(get("mux_overlap.txt", f"overlap_gate_{kind}_{end}")[0]) for end in ("from", "to")}
         swing = gate["to"] - gate["from"]

@@ -1,5 +1,6 @@
 """The results table of a fit run, in reStructuredText, as doc/fits.rst quotes it."""
 
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -205,11 +206,44 @@ def _mux_devices(results):
     return _list_table("Mux devices", header, rows)
 
 
-def render(results, limits, runs):
+def checkout_commit(folder=None):
+    """The commit that the working tree is at, marked where tracked files differ from it."""
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=folder, capture_output=True, text=True, check=True).stdout.strip()
+
+    try:
+        head = git("rev-parse", "--short", "HEAD")
+        changed = git("status", "--porcelain", "--untracked-files=no")
+    except (OSError, subprocess.CalledProcessError):
+        return "no commit, outside a git checkout"
+    return f"{head} with uncommitted changes" if changed else head
+
+
+def _inverter(results):
+    rows = []
+    for name, result in results.items():
+        inverter = (result.get("mux") or {}).get("inverter")
+        if inverter is None:
+            rows.append([name, "refused", "", ""])
+            continue
+        vin, vout = np.asarray(inverter["input_v"]), np.asarray(inverter["output_v"])
+        vdd = vin[-1]
+        # the input span over which the output falls from 90% to 10% of vdd
+        high, low = (float(np.interp(share * vdd, vout[::-1], vin[::-1])) for share in (0.9, 0.1))
+        rows.append([name, f"{inverter['trip_v']:.3f}", f"{high:.3f} to {low:.3f}",
+                     f"{inverter['nfet']['w']:g}/{inverter['nfet']['l']:g}, {inverter['pfet']['w']:g}/{inverter['pfet']['l']:g}"])
+    header = ["Corner", "input at half the supply (V)", "input from 90% to 10% of the output (V)",
+              "nfet and pfet W/L (um)"]
+    return _list_table("Enable inverter, unloaded", header, rows)
+
+
+def render(results, limits, runs, commit):
     corners = ", ".join(results)
-    lines = [NOTE, f"Made from {len(results)} corners of {Path(limits.path).name} ({corners}) in {runs} ngspice runs.", ""]
+    lines = [NOTE, f"Made at commit {commit} from {len(results)} corners of {Path(limits.path).name} ({corners}) "
+                   f"in {runs} ngspice runs.", ""]
     lines += (_weak(results) + _strong(results) + _drain(results) + _others(results) + _noise(results)
-              + _capacitance(results) + _grid(results) + _mux_pairs(results) + _mux_devices(results))
+              + _capacitance(results) + _grid(results) + _mux_pairs(results) + _mux_devices(results)
+              + _inverter(results))
     refused = [message for result in results.values() for message in result.get("refused", [])]
     lines += ["Refusals:", ""]
     lines += [f"* {message}" for message in refused] if refused else ["* none"]
@@ -219,5 +253,5 @@ def render(results, limits, runs):
 def write(results, limits, runs, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render(results, limits, runs))
+    path.write_text(render(results, limits, runs, checkout_commit()))
     return path

@@ -71,7 +71,7 @@ def main():
     }
     write_case(f"{CORNER}_sweeps.json", case)
     write_case(f"{CORNER}_mux_sweeps.json", {"corner": corner.name, "process": corner.process, "temp": corner.temp,
-                                             "vdd": corner.vdd, **sweeps.mux_sweeps(mux, outputs[mux.name])})
+                                             "vdd": corner.vdd, **sweeps.mux_sweeps(mux, outputs[mux.name], corner)})
     return 0
 
 

@@ -2,7 +2,8 @@
 """Run from the project root: python3 tests/cases/mux/generate.py
 
 The mux block of each file follows a square law with body effect and a smooth turn-on, fixed overlap and
-junction capacitances, and per-corner shifts of gain and threshold. Its numbers are of the size that the
+junction capacitances, and per-corner shifts of gain and threshold. The enable inverter switches at half
+the supply plus the corner's nfet threshold shift, with a logistic transfer curve 25 mV wide. Its numbers are of the size that the
 SKY130 lvt devices at L 0.35 um give in ngspice, but the files are not taken from a simulation. Values keep
 seven significant digits.
 """
@@ -59,6 +60,15 @@ def entry(kind, w, scale, shift, temp):
             "overlap_f": device["overlap"] * w, "off_capacitance_f": off, "on_capacitance_f": on, "noise": None}
 
 
+def inverter(shift):
+    inputs = [round(0.01 * index, 3) for index in range(181)]
+    trip = VDD / 2 + shift
+    outputs = [VDD / (1 + math.exp((vin - trip) / 0.025)) for vin in inputs]
+    return {"nfet": {"model": "sky130_fd_pr__nfet_01v8", "w": 0.42, "l": 0.15},
+            "pfet": {"model": "sky130_fd_pr__pfet_01v8", "w": 0.84, "l": 0.15},
+            "input_v": inputs, "output_v": outputs, "trip_v": trip}
+
+
 def plain(value):
     if isinstance(value, dict):
         return {key: plain(item) for key, item in value.items()}
@@ -74,6 +84,7 @@ def main():
         block = {"length_um": LENGTH, "levels_v": LEVELS}
         for kind, scale, shift in (("nfet", n_scale, n_shift), ("pfet", p_scale, p_shift)):
             block[kind] = {"model": MODELS[kind], "widths": [entry(kind, w, scale, shift, temp) for w in WIDTHS[kind]]}
+        block["inverter"] = inverter(n_shift)
         data = {"note": NOTE, "corner": name, "temp": temp, "vdd": VDD, "mux": plain(block)}
         (HERE / f"{name}.json").write_text(json.dumps(data, indent=1) + "\n")
 

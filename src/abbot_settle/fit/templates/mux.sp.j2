@@ -41,6 +41,11 @@ rq_{{ tag }} qi_{{ tag }} 0 {{ integrator.resistance | number }}
 {% endfor %}
 {% endfor %}
 
+* the enable inverter of a channel, unloaded, for its transfer curve
+vinv_in inv_in 0 0
+xinv_n inv_out inv_in 0 0 {{ inverter.nfet.model }} w={{ inverter.nfet.w | number }} l={{ inverter.nfet.l | number }} nf=1
+xinv_p inv_out inv_in vdd vdd {{ inverter.pfet.model }} w={{ inverter.pfet.w | number }} l={{ inverter.pfet.l | number }} nf=1
+
 * noise devices on at the noise level, drain current sensed by a ccvs
 {% for kind in kinds %}
 {% for index in kind.noise %}
@@ -73,6 +78,12 @@ let conductance_{{ tag }} = (i(vgb_{{ tag }}) - i(vga_{{ tag }})) / {{ (4 * offs
 {% endfor %}
 {% endfor %}
 wrdata mux_conductance.txt {{ conductance_vectors | join(" ") }}
+destroy all
+
+* enable inverter transfer curve
+dc vinv_in {{ inverter.vin.start | number }} {{ inverter.vin.stop | number }} {{ inverter.vin.step | number }}
+let inverter_out = v(inv_out)
+wrdata mux_inverter.txt inverter_out
 destroy all
 
 * capacitances and released charge, one level at a time

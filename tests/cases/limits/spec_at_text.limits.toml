@@ -1,0 +1,16 @@
+# a row condition written with its unit
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "pedestal"
+figure = "inject.pedestal_mv"
+max = 1
+unit = "mV"
+at = {ccol = "2 pF"}
