@@ -43,7 +43,8 @@ pytest: slice
 signoff:
 	signoff run signoff/readout_slice.toml
 
-# LVS drops shorted dummies, so their gates and bodies are checked on Magic's own flat extraction
+# LVS compares the dummies with the schematic netlist; this holds them to the rule itself, on Magic's own flat
+# extraction
 dummies:
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m abbot_settle.dummies build/gds/readout_slice.gds
 

@@ -7,9 +7,11 @@ the fit states that region. The decks are rendered from the Jinja2 templates in
 ``src/abbot_settle/fit/templates``. Each corner gets one deck at the design file's sizes, one for the mux
 devices and one for the follower grid. Every deck includes the kit's ``combined/sky130.lib.spice`` with the
 corner's section and runs on one thread in its own folder under ``build/fit/runs``. ``abbot-settle fit``
-writes ``build/fit/CORNER.json`` for every corner and the results table ``build/fit/results.rst``, and
+writes ``build/fit/CORNER.json`` for every corner and the results table ``build/fit/results.rst``, whose
+first line after the note names the commit it was made at (marked where tracked files differ from it), and
 prints the number of ngspice runs it made, one per deck. That is three per corner with the grid and two with
-``--no-grid``.
+``--no-grid``. ``make slice`` runs the whole fit, grid included, and the tests read what it left in
+``build/fit`` rather than fitting again, so a ``.ci/run`` makes 15 fit runs.
 
 Regions and laws
 ----------------
@@ -128,8 +130,10 @@ Parameters
 The grid covers the native follower at L 0.5 and 0.9 um and W 0.42, 1, 2 and 4 um, for the sizing
 search. Every grid size gets both laws with the same regions, up to the final fit's chain current at the
 start of settling, and is refused when that chain current is refused. A refused grid size is kept in the
-file with its message, is listed with the corner's other refusals and makes ``abbot-settle fit`` exit
-non-zero.
+file with its message, is listed with the corner's other refusals and is printed by ``abbot-settle fit``
+as a grid size left out, which the sizing search may not choose. Any other refusal, of a device at the
+design's sizes or of the mux, makes the command exit non-zero, since a later stage needs that fit. Each
+refused grid size has its own row in signoff/pending, which tests/test_fit_engine.py checks.
 
 Mux devices
 -----------
@@ -191,10 +195,18 @@ the two choices give different shares of the channel capacitance at the driven t
 capacitance is therefore the mean of two copies whose driven terminal sits 0.5 mV above and 0.5 mV below
 the level. The joined terminals of the on capacitance and of the ramped devices carry no such split.
 
+The same deck sweeps the enable inverter (nfet_01v8 0.42/0.15 um and pfet_01v8 0.84/0.15 um, the sizes
+that ``abbot_settle.spec.ENABLE_INVERTER`` gives every channel), unloaded, with its input from 0 V to VDD in
+10 mV steps. Its transfer curve is stored as ``inverter.input_v`` and ``inverter.output_v`` with the sizes,
+and ``inverter.trip_v`` is the input at which the output crosses VDD/2. The mux stage takes ENB from this
+curve when it follows the EN edge (doc/mux.rst).
+
 ``fit_mux`` refuses a corner's mux data when an array does not have one value a level or holds a value that
 is not finite, when a conductance lies below -1e-9 S (a pA over 1 mV), when the nfet does not conduct at
 some level or either device at the top level, when a released charge is zero or of the wrong sign, when a
-capacitance or the overlap is not positive, or when a noise point is not in triode or its fit is refused.
+capacitance or the overlap is not positive, when a noise point is not in triode or its fit is refused, or when the inverter's input does not run
+from 0 V up to VDD, its output does not start within 5% of VDD and end within 5% of VDD above 0 V, or its
+output rises anywhere by more than 1 mV.
 The message names the device, its width and the corner. A refused mux is left out of the fit file and
 listed with the corner's other refusals.
 
@@ -205,9 +217,9 @@ Each ``build/fit/CORNER.json`` holds a provenance record: a format number, the S
 that the corner's section of the kit library includes (by path relative to the library, so that moving
 PDK_ROOT changes nothing), the SHA-256 of each rendered deck with the library path taken out, the sweep ranges
 and the mux levels, the sizes of the devices fitted at the design's sizes (follower, row select, reset, column
-bias and reference) and of the follower and mux grids, and Ib and VRST. The mux switches and dummies, the
-enable inverters and the sample capacitor are not recorded, since ``abbot-settle mux`` writes the mux devices
-into the design file after the fit. The file is written through a temporary name and replaced whole. A later
+bias and reference), of the follower and mux grids and of the enable inverter, and Ib and VRST. The mux
+switches and dummies and the sample capacitor are not recorded, since ``abbot-settle mux`` writes the mux
+devices into the design file after the fit. The file is written through a temporary name and replaced whole. A later
 stage reads it only through ``abbot_settle.fit.load``, which renders the decks afresh from today's templates
 and design file, hashes today's model files, and refuses the file when any part differs, naming each
 difference (for example ``made at other sizes: follower w 2 um in the file, 4 um in the design``). A kit
@@ -216,11 +228,12 @@ update therefore cannot pass through an old fit.
 Results
 -------
 
-The table below is ``doc/fit_results.rst``, a copy of the ``build/fit/results.rst`` that ``abbot-settle
-size`` followed by ``abbot-settle fit --workers 2`` wrote in the project root at the sizes of
-specs/readout_slice.yaml (follower 2/0.5 um, row select 1/0.15 um, reset 0.42/0.5 um, bias and reference
-2/4 um, Ib 1.30 uA, VRST 0.7 V). That run made 15 ngspice runs in 91.1 s of wall time on this machine.
-``tests/test_fit_engine.py`` repeats the whole fit and fails when its table differs from the copy.
+The table below is ``doc/fit_results.rst``, a copy of the ``build/fit/results.rst`` that ``make slice``
+wrote in the project root at commit cac247e, at the sizes of specs/readout_slice.yaml (follower 2/0.5 um,
+row select 1/0.15 um, reset 0.42/0.5 um, bias and reference 2/4 um, Ib 1.30 uA, VRST 0.7 V). That run made
+15 ngspice runs in 45.0 s of wall time with four workers on this machine. ``tests/test_fit_engine.py``
+reads the fit that ``make slice`` left in ``build/fit`` and fails when its table differs from the copy in
+anything but the commit.
 
 .. include:: fit_results.rst
 
@@ -238,6 +251,11 @@ with a flicker corner of 0.6 to 15 kHz. The nfet's thermal factor is 0.81 to 0.8
 to 0.022 fF per um, which is what its model sets (cgdo 2e-11 F/m over the corner's oxide ratio, and cf 0). The
 0.84 um nfet releases 2.07 to 2.15 times the charge of the 0.42 um one over the levels and corners, so a
 half-size dummy does not take up all of the switch's charge.
+
+The enable inverter's output crosses half the supply at an input of 0.88 V at tt, 0.77 V at sf and 0.99 V
+at fs, where the pfet and the nfet are out of balance, and falls from 90% to 10% of VDD over 0.131 (ss_hot) to
+0.155 V (ff_cold) of input. An EN edge of 1 ns moves that far in 73 to 86 ps, so ENB rises close to the middle of the
+EN edge at every corner.
 
 Refusals
 --------

@@ -1,10 +1,11 @@
 """The mux dummies in an extracted netlist of the slice.
 
-LVS drops a device whose source and drain share a net, so it never compares a dummy's gate or body.
-This check reads the flat netlist that Magic extracts and, for every channel, finds the switch pair
-between COL[k] and OUT, the enable inverter that gives the switches their two phases, and the two
-half-size dummies on OUT: each dummy's gate must be on the phase opposite to its own switch, and its
-body on its rail.
+signoff's LVS keeps every dummy as a device with source and drain on OUT and compares its gate, body and
+size with the schematic netlist, so it passes a dummy that the netlist stage writes wrong in the same way.
+This check holds the layout to the rule itself. It reads the flat netlist that Magic extracts, so it also
+runs on a layout that fails LVS, and for every channel finds the switch pair between COL[k] and OUT, the
+enable inverter that gives the switches their two phases, and the two dummies on OUT: each dummy's gate
+must be on the phase opposite to its own switch, its body on its rail, and its width half its switch's.
 """
 
 import os

@@ -9,7 +9,7 @@ The tool reads a specification (specs/readout_slice.yaml, whose keys, checks and
 | Job | Command |
 |---|---|
 | Main job: design file, fits, mux sizing, netlist and GDS from the default specification | `make slice` |
-| Tests: pytest, a fresh build of every layout and netlist, the dummy check and the whole sign-off run | `make test` |
+| Tests: the main job, then pytest on its fits, the dummy check and the whole sign-off run | `make test` |
 
 Both commands do all set-up on a fresh machine of the project's kind: they install the Python dependencies (PyYAML, Jinja2, NumPy, SciPy, Matplotlib, pytest) from PyPI. `.ci/run` also installs make and patch from Debian where they are missing, runs `make test` and prints signoff/pending.
 
@@ -36,7 +36,7 @@ The machine provides Magic, netgen, ngspice, KLayout and the SKY130 kit under `$
 
 The columns sit at a pitch of 10 um, so the slice is 80 um wide. Devices come from Magic's SKY130 generators; wires, vias, substrate taps and the guard ring are painted by the tool's Tcl. Rails run across the slice on metal3, the column lines on metal2. VSS is the only substrate tie. Each mux channel sits under its column inside the tap ring, with its pfets in one n-well tied to VDD, and the channels meet on a metal3 OUT bus that runs down to the top plate of the sample capacitor. Magic's device generators clamp a size they cannot draw and only warn, so the layout stage reads Magic's log and fails on any such warning, naming the device.
 
-LVS drops a dummy, whose source and drain are one net. `make dummies` therefore extracts the GDS flat with Magic and checks, for every channel, the switch pair between COL[k] and OUT, the enable inverter, and the two dummies on OUT: each dummy on the phase opposite to its switch, with its body on its rail and half its switch's width.
+signoff's LVS keeps every dummy, a device whose source and drain are both on OUT, and compares its gate, body, model and size with the schematic netlist, so it passes a dummy that the netlist stage itself writes wrong. `make dummies` holds the layout to the rule alone: it extracts the GDS flat with Magic, apart from signoff, so that it also runs on a layout that fails LVS, and checks, for every channel, the switch pair between COL[k] and OUT, the enable inverter, and the two dummies on OUT, each on the phase opposite to its own switch, with its body on its rail and half its switch's width within 1%.
 
 ## Faults
 
@@ -52,13 +52,13 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 ## Mux and benches
 
-`abbot-settle mux` chooses the switch widths from the mux fits, at least gate area among the pairs that meet the on-resistance and pedestal rows with a design margin at every corner, and reports the feedback factor and input-referred noise of the next release's shared column buffer (Analysis of Front-end Multiplexing for Column Parallel Image Sensors, Table 2). doc/mux.rst gives the model, the margins and the hand checks. On the default specification it chooses a 1.26 um nfet and a 2 um pfet with half-size dummies.
+`abbot-settle mux` chooses the switch widths from the mux fits, at least gate area among the pairs that meet the on-resistance and pedestal rows with a design margin at every corner, and reports the feedback factor and input-referred noise of the next release's shared column buffer (Analysis of Front-end Multiplexing for Column Parallel Image Sensors, Table 2). Its pedestal estimate follows one channel through the inject bench's 1 ns EN edge, with ENB from the enable inverter's fitted transfer curve and the charge that the switches still pass shared with the column. On the schematic slice at tt it has the sign of a second ngspice run and lies within a factor of 1.35 of it (tests/test_mux_hand.py). doc/mux.rst gives the model, the margins, the hand checks and why the extracted slice reads the other sign. On the default specification it chooses a 1.26 um nfet and a 2 um pfet with half-size dummies.
 
-The benches run on signoff's extracted slice. benches/transfer.sp reads the column bias current, the swing at OUT through each channel (its top where a reset to VRST leaves the pixel once RST falls, over the part where the gain stays at least 90% of its peak), the gain spread over the swing and each channel's on-resistance every 50 mV across it. benches/inject.sp reads the step on OUT when EN falls, for all eight channels at three levels in one transient. In `.ci/run` at commit 66baaa7 the worst on-resistance was 3.67 kOhm (ss 85 C) against 5 kOhm, the worst pedestal 0.255 mV over 40 mismatch samples and 0.168 mV over the corners against 1 mV, and the swing 0.544 to 0.561 V against 0.6 V, which stays open in signoff/pending until the tool raises VRST by the reset step.
+The benches run on signoff's extracted slice. benches/transfer.sp reads the column bias current, the swing at OUT through each channel (its top where a reset to VRST leaves the pixel once RST falls, over the part where the gain stays at least 90% of its peak), the gain spread over the swing and each channel's on-resistance every 50 mV across it. benches/inject.sp reads the step on OUT when EN falls, for all eight channels at three levels in one transient. A deck that reads several windows of one analysis starts each measured value below any level the circuit can reach, since a `meas` that fails leaves its old value, counts the windows it read and prints no figure from them unless it read all of them. A mismatch sample of transfer, which only the bias current rows read, stops once it has printed ibias_ua. In `.ci/run` at commit 8161c3d the worst on-resistance was 3.67 kOhm (ss 85 C) against 5 kOhm, the worst pedestal 0.255 mV over 40 mismatch samples and 0.168 mV over the corners against 1 mV, and the swing 0.542 to 0.561 V against 0.6 V, which stays open in signoff/pending until the tool raises VRST by the reset step.
 
 ## Device fits
 
-`abbot-settle fit` (or `make fit`) sweeps the follower, row select, reset, bias source and reference, and the mux nfet and pfet on a grid of widths at L 0.35 um, in ngspice at the five corners of the limits file, in parallel, one ngspice process and one thread per worker. Each law is fitted over the region where it holds: the follower's tail law (slope factor n and specific current, exponential in weak inversion) from Ib / 3 to 3 Ib, its power law (Kn, vT0, eta, gamma) over strong inversion up to the start of settling, and lambda_f and lambda_i as lines over the window of Vds where they hold. It writes build/fit/CORNER.json, with a record of the model files, decks, sweeps and sizes it was made from that any later stage checks, and build/fit/results.rst, the table that doc/fits.rst quotes from its copy doc/fit_results.rst. It exits non-zero while any fit is refused, grid sizes included, and prints each refusal and the number of ngspice runs it made. One is refused today, listed in signoff/pending and explained in doc/fits.rst: the grid's 0.42/0.9 um follower, which lies beyond moderate inversion at Ib. At the settled point the follower's lambda_f is undefined (Id has no I0 (1 + lambda Vds) form there), and the drain is held at VDD in the Id against Vgs sweeps so that its effect is counted once. The mux stage reads the mux part of the fits, so `make slice` runs the fit without the follower grid, which no stage reads yet. `make test` repeats the whole fit, grid included, in pytest and compares its table with doc/fit_results.rst.
+`abbot-settle fit` (or `make fit`) sweeps the follower, row select, reset, bias source and reference, and the mux nfet and pfet on a grid of widths at L 0.35 um, in ngspice at the five corners of the limits file, in parallel, one ngspice process and one thread per worker. Each law is fitted over the region where it holds: the follower's tail law (slope factor n and specific current, exponential in weak inversion) from Ib / 3 to 3 Ib, its power law (Kn, vT0, eta, gamma) over strong inversion up to the start of settling, and lambda_f and lambda_i as lines over the window of Vds where they hold. It writes build/fit/CORNER.json, with a record of the model files, decks, sweeps and sizes it was made from that any later stage checks, and build/fit/results.rst, the table that doc/fits.rst quotes from its copy doc/fit_results.rst. It prints each refusal and the number of ngspice runs it made, and exits non-zero when a fit that a later stage reads is refused, a device at the design's sizes or the mux. A refused grid size is left out of the sizing search. One is refused today, listed in signoff/pending and explained in doc/fits.rst: the grid's 0.42/0.9 um follower, which lies beyond moderate inversion at Ib. At the settled point the follower's lambda_f is undefined (Id has no I0 (1 + lambda Vds) form there), and the drain is held at VDD in the Id against Vgs sweeps so that its effect is counted once. `make slice` runs the whole fit, grid included, and the tests read what it left in build/fit rather than fitting again, so `make test` makes the slice before pytest. The results table names the commit it was made at, and pytest compares it with doc/fit_results.rst in all but that.
 
 ## Readout model
 
