@@ -7,7 +7,8 @@ fix taken (or why there is none), the test or run that covers it, and where that
 cover stands. Findings 1 to 10 come from the review of the plan, which was made
 on schematic-level ngspice decks with an ideal 2 pF column and a 1 pF sample
 capacitor and no extraction. Findings 11 and 12 come from a second review, which
-found its cases by reading the design.
+found its cases by reading the design, finding 15 from the review of the second
+plan, and findings 16 to 20 from the third review, made after the mux landing.
 
 The slice as built contains the eight test pixels, the eight column bias sources,
 the diode-connected bias reference, the 8:1 mux inside its tap ring and the
@@ -44,12 +45,16 @@ Review of the plan
        pedestal_corners). Dummy test on signoff's extracted netlist, widened by
        finding 12.
      - Holds. The mux stage chose a 1.26/2 um switch pair with 0.63/1 um
-       dummies from the fits (doc/mux.rst). On the extracted slice the
-       worst pedestal over 40 mismatch samples at tt is 0.255 mV (sample
-       38, channel 4, top level) and over the five corners 0.168 mV
-       (ff -40 C, channel 4, bottom level). The worst on-resistance is
-       3.67 kOhm (ss 85 C, channel 7, OUT at 0.80 V). The dummy test passes
-       on all eight channels.
+       dummies from the fits (doc/mux.rst). On the extracted slice, in
+       ``.ci/run`` at 8161c3d, the worst pedestal over 40 mismatch samples at
+       tt is 0.255 mV (sample 38, channel 4, top level) and over the five
+       corners 0.168 mV (ff -40 C, channel 4, bottom level). The worst
+       on-resistance is 3.67 kOhm (ss 85 C, channel 7, OUT at 0.80 V). The
+       dummy test passes on all eight channels. The pedestal estimate now
+       follows the EN and ENB edges and has the sign of a schematic run of
+       one channel with its inverter at tt (tests/test_mux_hand.py). The
+       extracted slice reads the other sign, from wiring that couples ENB
+       more than EN to OUT (doc/mux.rst, Results).
    * - 2
      - Once RST is released the photodiode node leaks 1 to 6 pA and OUT
        drifts by up to 0.9 mV/us, so a settling figure taken with the pixel
@@ -208,9 +213,11 @@ Second review
        flat with Magic and checks every dummy's source, drain, gate and
        body. The fault dummy_gate_wrong_phase gates the nfet dummy of
        channel 4 from EN[4], and the check fails on it naming that channel.
-       This netgen run does report that fault as well (EN[4] gains an
-       nfet_01v8_lvt gate), so LVS sees a dummy's gate even though it drops
-       the device.
+       LVS reports that fault as well (EN[4] gains an nfet_01v8_lvt gate).
+       signoff's LVS keeps every dummy and compares its gate, body, model
+       and size with the schematic netlist (see the notes), so what only the
+       dummy check sees is a dummy that the netlist stage writes wrong in
+       the same way as the layout.
 
 Review of the second plan
 -------------------------
@@ -239,6 +246,164 @@ This row is finding 15 of the review of the second plan, numbered as there.
      - The CI time of each landing.
      - Holds. See the note on run time below.
 
+Third review
+------------
+
+These rows are findings 16 to 20 of the third review, numbered as there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 18 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 16
+     - The fault row_select_shrunk pins the row select near W 0.42 um and
+       L 4 um. If the prediction refused every size between grid points,
+       that pinned specification would get no design file and the fault
+       would fail in its build rather than at spec:settling.
+     - CI fails
+     - The grid-point rule binds the search's candidates only. A pinned size
+       is predicted from the final fit made at its own size.
+     - The fault row_select_shrunk caught at spec:settling after the sizing
+       search (issues 11 and 12), and a test that predicts an off-grid
+       pinned row select.
+     - Open. Every device is still pinned, and the final fit is made at the
+       design's own sizes, which is the second half of the fix. The
+       prediction and the search are not built (signoff/pending).
+   * - 17
+     - A failed ``meas`` keeps its previous value, so a transient that stops
+       short reports the worst of the windows it reached and exits 0. The
+       inject deck printed 0.54 mV on a stub whose figure is 1.08 mV.
+     - wrong figure
+     - Every deck that reads several windows of one analysis starts each
+       measured value below any level the circuit can reach, counts the
+       windows it read and prints no figure from them unless all were read.
+     - tests/test_benches.py: test_inject_cut_short_prints_no_pedestal and
+       test_transfer_cut_short_prints_no_figure_from_the_pixel_levels, each
+       a stub run with a shortened analysis. The settle and predict benches
+       when they are written (issue 11).
+     - Holds for inject and transfer, whose stub cases print no figure
+       (20 of 24 edges and 0 of 8 pixel levels read). Open for settle and
+       predict, which are not built.
+   * - 18
+     - The settle, noise and predict benches, the sizing grid and a pitch
+       variant would bring CI on 2 cores to about 80 minutes.
+     - CI fails
+     - Today's content is brought to at most 15 minutes on 2 cores by
+       removing repeated work: the fit runs once, in ``make slice``, and a
+       mismatch sample of transfer stops at the bias current, the only
+       figure that a sampled row reads. Each issue states its runs and
+       minutes in the budget table below, and the total stays under
+       45 minutes.
+     - The 2-core time of every closing note, and the budget table.
+     - Holds for today's content (budget table). The settle, noise and
+       predict benches, the grid of the search and the pitch variant are
+       not built.
+   * - 19
+     - A narrower pitch variant builds another LEF and symbol. Its
+       [[rebuilt]] entries fail against the default's committed views, or
+       judge the default's views if they do not reach its build folder.
+     - CI fails
+     - Each variant has its own committed views and build folder, both
+       named through the same [vars] entry.
+     - signoff's rebuilt check passing on both variants (issues 13 and 14).
+     - Open. No view and no variant is built.
+   * - 20
+     - A device folded to fit a narrower pitch has fingers of W/nf, which may
+       fall in another model bin, and the native device does not scale, so
+       a fit of the unfolded device predicts another device.
+     - wrong figure
+     - The fit, the design file and the netlist carry the number of
+       fingers, and a folded device is fitted as drawn.
+     - The fit-size check refusing a design whose fingers differ from its
+       fit (issue 14).
+     - Open. No device is folded today. The netlist and the fit decks write
+       nf=1 and the fit's size record holds W and L only.
+
+Budget
+------
+
+``.ci/run`` on a clean clone with an empty HOME, pinned to 2 cores with
+``taskset -c 0,1``, took 10 min 9 s at commit 6cf24cb. Each stage's time on
+2 cores is taken from the run's own output and the times of the files it
+wrote. The time per run is ngspice's own elapsed time for a deck run alone on
+one core, with the extracted netlist of ``.ci/run`` at 8161c3d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Runs
+     - Time per run
+     - Time on 2 cores
+     - Commit
+   * - install (``make install``)
+     - none
+     -
+     - 2 s
+     - 6cf24cb
+   * - ``make slice``: size, fit, mux, netlist, layout
+     - 15 ngspice (3 a corner), 1 Magic
+     -
+     - 64 s, of which the fit 58 s
+     - 6cf24cb
+   * - pytest
+     - 1227 tests, 41 ngspice, 11 Magic
+     -
+     - 46 s
+     - 6cf24cb
+   * - ``make dummies``
+     - 1 Magic
+     -
+     - 2 s
+     - 6cf24cb
+   * - signoff drc, lvs, pex
+     - KLayout, Magic, netgen
+     -
+     - 10 s
+     - 6cf24cb
+   * - spec: transfer at the corners
+     - 5
+     - 24 to 51 s
+     - 126 s with the samples
+     - 6cf24cb
+   * - spec: transfer, mismatch samples
+     - 40
+     - 0.48 to 0.64 s
+     - (above)
+     - 6cf24cb
+   * - spec: inject
+     - 45
+     - 6.7 to 12.7 s
+     - 177 s
+     - 6cf24cb
+   * - spec: reset and pixel_node
+     - 5 and 5
+     - 5.0 to 5.1 s and 3.4 to 3.6 s
+     - 28 s
+     - 6cf24cb
+   * - faults: five builds, five transfer runs, drc and lvs
+     - 5 entries
+     -
+     - 167 s
+     - 6cf24cb
+   * - total
+     -
+     -
+     - 609 s, 10 min 9 s
+     - 6cf24cb
+
+At commit 8161c3d the same content took 22 min 56 s in the same way, while
+other runs of this session shared the machine, some of them on the same two
+cores. There pytest took 167 s and fitted all 15 decks again after the fit
+of ``make slice`` (10 runs, 49 s), and the spec check took 958 s, most of it
+in the 40 mismatch samples of transfer at 32.5 s a run.
+
 Notes
 -----
 
@@ -263,6 +428,21 @@ Run time (finding 15)
    the settle, noise and predict benches, which must bring their own
    savings.
 
+   ngspice's own statistics (``rusage all``), with each deck of ``.ci/run``
+   at 8161c3d run alone on one core on the extracted netlist of that run,
+   put a transfer run at 22 to 53 s over two passes, of which 0.5 to
+   0.9 s comes before ibias_ua, 2.4 s (at tt) is the 3 us transient and the
+   rest the dc sweeps after it. An inject run took 6.5 to 12 s, a reset run 4.8 to 6.9 s and a
+   pixel_node run 3.5 to 5.2 s. Only the bias current rows read a mismatch
+   sample of transfer, so a sample now stops once it has printed ibias_ua,
+   and takes 0.48 to 0.64 s. The fit is made once, by ``make slice``, and
+   pytest reads it. Run on the same extracted netlist, the decks of commit
+   6cf24cb printed every figure of all 100 runs exactly as those of 8161c3d.
+   The whole ``.ci/run`` of 6cf24cb read gain_error_pct 1.690% at ff -40 C
+   against 1.498% at 8161c3d, and pedestals up to 0.9% apart, because its
+   extraction numbered the same nets otherwise, which moves the solver's
+   steps (abbot-settle:miss:gain_error_repeatability).
+
 
 Bias current (finding 9)
    benches/transfer.sp holds RST high with VRST at 0.7 V, the maximum pixel
@@ -270,9 +450,9 @@ Bias current (finding 9)
    sinks with its column held at the level that the maximum pixel level gives
    it, taken over the worst of the eight columns. IBIAS was set at 1.30 uA for
    margin, because 1.30 uA x 1.01 for lambda x (1 + 3 x 2.4%) for mismatch
-   predicts 1.41 uA in the worst column. ``signoff run
-   signoff/readout_slice.toml`` on the extracted slice of this layout gives the
-   results below.
+   predicts 1.41 uA in the worst column. ``.ci/run`` at 8161c3d
+   (``signoff run signoff/readout_slice.toml``) on the extracted slice of
+   this layout gives the results below.
 
    .. list-table::
       :header-rows: 1
@@ -286,8 +466,8 @@ Bias current (finding 9)
         - 1.315 uA
         - at most 1.5 uA
       * - bias_current_mismatch
-        - tt, worst of 40 mismatch samples (sample 15)
-        - 1.419 uA
+        - tt, worst of 40 mismatch samples (sample 27)
+        - 1.391 uA
         - at most 1.5 uA
 
 Reset step (finding 11)
@@ -306,7 +486,7 @@ Reset step (finding 11)
    was run again in a checkout of commit 648c378 with this tree's reset and
    pixel_node decks (``signoff sim signoff/readout_slice.toml reset
    pixel_node --corner tt``). The present layout's figures come from
-   ``signoff run signoff/readout_slice.toml``.
+   ``.ci/run`` at 8161c3d (``signoff run signoff/readout_slice.toml``).
 
    .. list-table::
       :header-rows: 1
@@ -336,8 +516,8 @@ Reset step (finding 11)
    The step depends on the RST edge, because a slow edge lets more of the
    channel charge return to VRST. The column steps below come from
    ``signoff sim signoff/readout_slice.toml reset --at
-   rst_edge=2e-10,2e-9,2e-8`` on the present layout, and on the first layout
-   at tt in the checkout named above.
+   rst_edge=2e-10,2e-9,2e-8`` on the present layout at commit 6cf24cb, and
+   on the first layout at tt in the checkout named above.
 
    .. list-table::
       :header-rows: 1
@@ -373,17 +553,25 @@ Reset step (finding 11)
 
    Once RST has fallen, leakage moves the column by 0.13 to 0.17 mV/us at
    tt, ff -40 C, sf and fs and by 0.66 mV/us at ss 85 C
-   (column_drift_mv_per_us of the reset bench in ``signoff run
-   signoff/readout_slice.toml``). Until the tool raises VRST by the step, a
+   (column_drift_mv_per_us of the reset bench in ``.ci/run`` at 8161c3d). Until the tool raises VRST by the step, a
    swing taken with RST held high overstates a real read by the column
    step, 54.6 to 70.7 mV over the five corners.
 
 Dummies (findings 1 and 12)
-   Source and drain of a dummy are one net, so LVS drops it as a shorted
-   device and cannot show a dummy that is missing or too narrow. The dummy
-   test (``make dummies``, src/abbot_settle/dummies.py) therefore reads a flat
-   extraction of the GDS that Magic writes apart from signoff, so that it
-   also runs on a layout that fails LVS. For every channel it finds the
+   Source and drain of a dummy are one net, yet signoff's LVS keeps it. In
+   the netgen input of ``.ci/run`` at 8161c3d
+   (build/signoff/readout_slice/cells/readout_slice, netgen.layout.spice and
+   netgen.schematic.spice) all 16 dummies stand in both netlists as
+   devices with source and drain on OUT, each with its gate, body and a
+   device class of its own model and size, and netgen matched 90 devices,
+   dummies included. LVS therefore shows a dummy that is missing, on
+   another gate or body, or of another width, wherever the layout differs
+   from the schematic netlist. It cannot show a dummy that the netlist
+   stage itself writes wrong, since it holds the layout to that netlist.
+   The dummy test (``make dummies``, src/abbot_settle/dummies.py) holds the
+   layout to the rule instead. It reads a flat extraction of the GDS that
+   Magic writes apart from signoff, so that it also runs on a layout that
+   fails LVS. For every channel it finds the
    switch pair between COL[k] and OUT and the inverter between their gates,
    and it requires one nfet dummy on OUT gated by the switch pfet's gate, one
    pfet dummy on OUT gated by EN[k], bodies on VSS and VDD, and each dummy
@@ -393,5 +581,5 @@ Dummies (findings 1 and 12)
    channel 4.
 
 The figures of the mux rows in this file come from ``.ci/run`` on a clean
-clone at commit 66baaa7 (``signoff run signoff/readout_slice.toml``, its
-spec/table.md and run logs).
+clone at commit 8161c3d (``signoff run signoff/readout_slice.toml``, its
+spec/table.md and run logs), which read them as the run at 66baaa7 did.
