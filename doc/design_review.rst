@@ -329,10 +329,12 @@ Budget
 ------
 
 ``.ci/run`` on a clean clone with an empty HOME, pinned to 2 cores with
-``taskset -c 0,1``, took 10 min 9 s at commit 6cf24cb. Each stage's time on
-2 cores is taken from the run's own output and the times of the files it
-wrote. The time per run is ngspice's own elapsed time for a deck run alone on
-one core, with the extracted netlist of ``.ci/run`` at 8161c3d.
+``taskset -c 0,1``, took 10 min 36 s at commit d64a2bf (10 min 9 s at
+6cf24cb, whose code is the same). Each stage's time on 2 cores is taken from
+that run's output, stamped with the time of each line, and from the times of
+the run folders. The time per run is ngspice's own elapsed time for a deck
+of 6cf24cb run on the extracted netlist of ``.ci/run`` at 8161c3d, one
+ngspice at a time on each core.
 
 .. list-table::
    :header-rows: 1
@@ -346,57 +348,57 @@ one core, with the extracted netlist of ``.ci/run`` at 8161c3d.
      - none
      -
      - 2 s
-     - 6cf24cb
+     - d64a2bf
    * - ``make slice``: size, fit, mux, netlist, layout
      - 15 ngspice (3 a corner), 1 Magic
      -
-     - 64 s, of which the fit 58 s
-     - 6cf24cb
+     - 67 s, of which the fit 63 s
+     - d64a2bf
    * - pytest
      - 1227 tests, 41 ngspice, 11 Magic
      -
-     - 46 s
-     - 6cf24cb
+     - 58 s
+     - d64a2bf
    * - ``make dummies``
      - 1 Magic
      -
      - 2 s
-     - 6cf24cb
+     - d64a2bf
    * - signoff drc, lvs, pex
      - KLayout, Magic, netgen
      -
-     - 10 s
-     - 6cf24cb
+     - 6 s
+     - d64a2bf
    * - spec: transfer at the corners
      - 5
      - 24 to 51 s
-     - 126 s with the samples
-     - 6cf24cb
+     - 124 s with the samples
+     - d64a2bf
    * - spec: transfer, mismatch samples
      - 40
      - 0.48 to 0.64 s
      - (above)
-     - 6cf24cb
+     - d64a2bf
    * - spec: inject
      - 45
      - 6.7 to 12.7 s
-     - 177 s
-     - 6cf24cb
+     - 184 s
+     - d64a2bf
    * - spec: reset and pixel_node
      - 5 and 5
      - 5.0 to 5.1 s and 3.4 to 3.6 s
-     - 28 s
-     - 6cf24cb
+     - 25 s
+     - d64a2bf
    * - faults: five builds, five transfer runs, drc and lvs
      - 5 entries
      -
-     - 167 s
-     - 6cf24cb
+     - 171 s
+     - d64a2bf
    * - total
      -
      -
-     - 609 s, 10 min 9 s
-     - 6cf24cb
+     - 636 s, 10 min 36 s
+     - d64a2bf
 
 At commit 8161c3d the same content took 22 min 56 s in the same way, while
 other runs of this session shared the machine, some of them on the same two

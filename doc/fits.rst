@@ -252,7 +252,7 @@ to 0.022 fF per um, which is what its model sets (cgdo 2e-11 F/m over the corner
 0.84 um nfet releases 2.07 to 2.15 times the charge of the 0.42 um one over the levels and corners, so a
 half-size dummy does not take up all of the switch's charge.
 
-The enable inverter's output crosses half the supply at an input of 0.88 V at tt, 0.77 V at sf and 0.99 V
+In the same run the enable inverter's output crosses half the supply at an input of 0.88 V at tt, 0.77 V at sf and 0.99 V
 at fs, where the pfet and the nfet are out of balance, and falls from 90% to 10% of VDD over 0.131 (ss_hot) to
 0.155 V (ff_cold) of input. An EN edge of 1 ns moves that far in 73 to 86 ps, so ENB rises close to the middle of the
 EN edge at every corner.

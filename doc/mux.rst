@@ -275,5 +275,6 @@ build/fit/tt.json of the run above.
      - -0.032 / -0.038 mV
      - the sign and a factor of 2
 
-With 2 ns steps the second run read -0.015 mV at the bottom level, so the steps are held to 50 ps there. At
+A transient of the same channel from 0 V with steps of at most 2 ns, run at commit 8161c3d, read -0.0145 mV
+at the bottom level against -0.0248 mV with 50 ps, so the steps are held to 50 ps there. At
 0.234 V only the nfet conducts, and the dummies take up 98.8% of its step.

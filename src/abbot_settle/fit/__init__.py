@@ -235,7 +235,8 @@ def mux_sizes():
 
 def load_mux(corner, kit_name, folder=FOLDER):
     """The mux fit of one corner, which depends on neither the design's sizes nor its bias, so a later change of
-    either leaves it current. It is refused when its model files, mux deck, sweeps or width grid differ."""
+    either leaves it current. It is refused when its model files, mux deck, sweeps, width grid or enable inverter
+    differ."""
     path = corner_path(corner.name, folder)
     data = store.read(path)
     expected = mux_provenance(corner, kit_name)
