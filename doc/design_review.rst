@@ -329,12 +329,12 @@ Budget
 ------
 
 ``.ci/run`` on a clean clone with an empty HOME, pinned to 2 cores with
-``taskset -c 0,1``, took 10 min 36 s at commit d64a2bf (10 min 9 s at
-6cf24cb, whose code is the same). Each stage's time on 2 cores is taken from
-that run's output, stamped with the time of each line, and from the times of
-the run folders. The time per run is ngspice's own elapsed time for a deck
-of 6cf24cb run on the extracted netlist of ``.ci/run`` at 8161c3d, one
-ngspice at a time on each core.
+``taskset -c 0,1``, took 9 min 10 s at commit d2d72cb, against 10 min 36 s at
+d64a2bf and 10 min 9 s at 6cf24cb, whose code is the same. Each stage's time
+on 2 cores is taken from the run at d2d72cb, whose output was stamped with
+the time of each line, and from the times of its run folders. The time per
+run is ngspice's own elapsed time for a deck of 6cf24cb run on the extracted
+netlist of ``.ci/run`` at 8161c3d, one ngspice at a time on each core.
 
 .. list-table::
    :header-rows: 1
@@ -348,57 +348,57 @@ ngspice at a time on each core.
      - none
      -
      - 2 s
-     - d64a2bf
+     - d2d72cb
    * - ``make slice``: size, fit, mux, netlist, layout
      - 15 ngspice (3 a corner), 1 Magic
      -
-     - 67 s, of which the fit 63 s
-     - d64a2bf
+     - 61 s, of which the fit 57 s
+     - d2d72cb
    * - pytest
      - 1227 tests, 41 ngspice, 11 Magic
      -
-     - 58 s
-     - d64a2bf
+     - 46 s
+     - d2d72cb
    * - ``make dummies``
      - 1 Magic
      -
      - 2 s
-     - d64a2bf
+     - d2d72cb
    * - signoff drc, lvs, pex
      - KLayout, Magic, netgen
      -
-     - 6 s
-     - d64a2bf
+     - 4 s
+     - d2d72cb
    * - spec: transfer at the corners
      - 5
      - 24 to 51 s
-     - 124 s with the samples
-     - d64a2bf
+     - 108 s with the samples
+     - d2d72cb
    * - spec: transfer, mismatch samples
      - 40
      - 0.48 to 0.64 s
      - (above)
-     - d64a2bf
+     - d2d72cb
    * - spec: inject
      - 45
      - 6.7 to 12.7 s
-     - 184 s
-     - d64a2bf
+     - 161 s
+     - d2d72cb
    * - spec: reset and pixel_node
      - 5 and 5
      - 5.0 to 5.1 s and 3.4 to 3.6 s
-     - 25 s
-     - d64a2bf
+     - 26 s
+     - d2d72cb
    * - faults: five builds, five transfer runs, drc and lvs
      - 5 entries
      -
-     - 171 s
-     - d64a2bf
+     - 145 s
+     - d2d72cb
    * - total
      -
      -
-     - 636 s, 10 min 36 s
-     - d64a2bf
+     - 550 s, 9 min 10 s
+     - d2d72cb
 
 At commit 8161c3d the same content took 22 min 56 s in the same way, while
 other runs of this session shared the machine, some of them on the same two
