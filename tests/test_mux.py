@@ -118,6 +118,8 @@ GARBLED = [
      r"mux inverter: output_v has 2 values for 4 levels"),
     ("inverter from 0.1 V", lambda data: data["mux"]["inverter"].update(input_v=[0.1, 0.899, 0.901, 1.8]),
      r"input_v must rise from 0 V"),
+    ("inverter to 1.62 V", lambda data: data["mux"]["inverter"].update(input_v=[0.0, 0.899, 0.901, 1.62]),
+     r"input_v must rise from 0 V to the corner's 1\.8 V"),
     ("inverter rising", lambda data: data["mux"]["inverter"].update(output_v=[0.0, 0.0, 1.8, 1.8]),
      r"output_v does not fall"),
     ("inverter text", lambda data: data["mux"]["inverter"].update(input_v="0 to 1.8"), r"input_v must be a list"),

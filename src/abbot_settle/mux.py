@@ -72,6 +72,7 @@ class Table:
     """The mux block of one corner's fit."""
     corner: str
     temp: float
+    vdd: float
     source: str
     length: float
     levels: np.ndarray
@@ -79,10 +80,6 @@ class Table:
     devices: dict
     inverter_input: np.ndarray
     inverter_output: np.ndarray
-
-    @property
-    def vdd(self):
-        return float(self.inverter_input[-1])
 
     def inverted(self, enable):
         """ENB from EN through the enable inverter's transfer curve."""
@@ -174,20 +171,22 @@ def read_table(fit, corner, source):
                 _values(entry, "on_capacitance_f", levels.size, label, positive=True),
                 _number(entry, "overlap_f", label)))
         devices[kind] = tuple(found)
-    return Table(corner.name, corner.temp, str(source), length, levels, models, devices,
-                 *read_inverter(block, where))
+    return Table(corner.name, corner.temp, corner.vdd, str(source), length, levels, models, devices,
+                 *read_inverter(block, corner.vdd, where))
 
 
-def read_inverter(block, where):
-    """The enable inverter's transfer curve from the mux block, input from 0 V to vdd, output falling."""
+def read_inverter(block, vdd, where):
+    """The enable inverter's transfer curve from the mux block, input from 0 V to the corner's vdd, output
+    falling."""
     part = block.get("inverter")
     if not isinstance(part, dict):
         raise MuxError(f"{where}: mux lacks the enable inverter; run 'abbot-settle fit' again")
     count = len(part["input_v"]) if isinstance(part.get("input_v"), list) else 0
     vin = _values(part, "input_v", count, f"{where}: mux inverter")
     vout = _values(part, "output_v", count, f"{where}: mux inverter")
-    if vin.size < 3 or np.any(np.diff(vin) <= 0) or abs(vin[0]) > 1e-9:
-        raise MuxError(f"{where}: mux inverter input_v must rise from 0 V in at least three steps")
+    if vin.size < 3 or np.any(np.diff(vin) <= 0) or abs(vin[0]) > 1e-9 or abs(vin[-1] - vdd) > 1e-9:
+        raise MuxError(f"{where}: mux inverter input_v must rise from 0 V to the corner's {vdd:g} V in at least "
+                       f"three steps")
     if vout[0] <= vout[-1]:
         raise MuxError(f"{where}: mux inverter output_v does not fall from {vout[0]:g} V")
     return vin, vout
