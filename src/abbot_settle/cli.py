@@ -83,6 +83,19 @@ def command_study(arguments):
     return 0
 
 
+def command_predict(arguments):
+    # imported here so that the other stages do not load scipy
+    from . import fit, predict
+    try:
+        predictions = predict.predict(corners=arguments.corner)
+    except (predict.PredictionError, fit.FitError) as error:
+        print(f"abbot-settle: predict: {error}", file=sys.stderr)
+        return 1
+    for line in predict.report(predictions):
+        print(line)
+    return 0
+
+
 def command_fit(arguments):
     # imported here so that the other stages do not load scipy
     from . import fit, kit
@@ -145,6 +158,9 @@ def main(argv=None):
     one.set_defaults(run=command_fit)
     one = commands.add_parser("mux", help="size the mux switches and dummies from the fits and write them to the design file")
     one.set_defaults(run=command_mux)
+    one = commands.add_parser("predict", help="settling and read noise predicted from the fits, at every corner")
+    one.add_argument("--corner", nargs="+", action="extend", metavar="NAME", help="corners of the limits file (default: all)")
+    one.set_defaults(run=command_predict)
     one = commands.add_parser("study", help="settling, energy and swing of the paper's example against bias current")
     one.set_defaults(run=command_study)
     arguments = parser.parse_args(argv)

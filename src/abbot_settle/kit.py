@@ -129,3 +129,33 @@ def device(kit, name):
     if name not in known:
         raise KitError(f"device {name!r} is not in kit {kit!r}")
     return known[name]
+
+
+TECH_FILE = "magic/sky130A.tech"
+WIRE_LAYERS = ("locali", "metal1", "metal2", "metal3", "metal4", "metal5")
+
+
+def wire_capacitance(kit):
+    """Area (aF/um2) and perimeter (aF/um) capacitance to substrate of each routing layer, from the nominal
+    style of the kit's Magic extraction rules."""
+    path = kit_path(kit) / TECH_FILE
+    if not path.is_file():
+        raise KitError(f"kit {kit!r} lacks its Magic technology file {path}")
+    return _read_wire_capacitance(path.read_text(errors="replace"), path)
+
+
+def _read_wire_capacitance(text, path):
+    found = {}
+    for line in text.split("\n"):
+        words = line.split("#", 1)[0].split()
+        if len(words) == 4 and words[0] in ("defaultareacap", "defaultperimeter") and words[2] in WIRE_LAYERS:
+            try:
+                value = float(words[3])
+            except ValueError:
+                raise KitError(f"{path}: {words[0]} of {words[2]} is not a number: {words[3]!r}") from None
+            # the nominal style comes first; later variants repeat the keys
+            found.setdefault(words[2], {}).setdefault("area" if words[0] == "defaultareacap" else "perimeter", value)
+    for layer in WIRE_LAYERS:
+        if set(found.get(layer, {})) != {"area", "perimeter"}:
+            raise KitError(f"{path}: no defaultareacap and defaultperimeter for {layer}")
+    return found

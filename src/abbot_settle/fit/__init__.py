@@ -126,7 +126,8 @@ def fit_corner(corner, data, devices, point, grid=None, mux=None):
     attempt("chain", check_chain, data["chain"], corner.name)
     if "chain" in found:
         top = settling_start(found["chain"], vpix)
-        attempt("follower", fit_follower, data["follower_idvg"], ib, corner.temp, top, corner.name, "follower")
+        attempt("follower", fit_follower, data["follower_idvg"], ib, corner.temp, top, corner.name, "follower",
+                data.get("follower_tail_idvg"))
     else:
         refused.append(f"follower at {corner.name}: not fitted, since the chain current that sets its range was refused")
     drain, unread = fit_drain(data["follower_idvd"], corner.vdd, corner.name)

@@ -367,8 +367,11 @@ def fit_strong_inversion(idvg, ib, weak, top, corner, device="follower"):
                    f"(limit {LAW_RESIDUAL_LIMIT})")
 
 
-def fit_follower(idvg, ib, temp_c, top, corner, device="follower"):
-    """The follower's weak-inversion tail law and its strong-inversion power law, each over its own range."""
+def fit_follower(idvg, ib, temp_c, top, corner, device="follower", tail=None):
+    """The follower's weak-inversion tail law and its strong-inversion power law, each over its own range.
+
+    tail holds sweeps at further source levels, in the form of idvg, that the tail law alone is fitted at.
+    """
     ib = _number(ib, "ib", device, corner, positive=True)
     top = _number(top, "start of settling current", device, corner, positive=True)
     if top <= ib:
@@ -376,7 +379,23 @@ def fit_follower(idvg, ib, temp_c, top, corner, device="follower"):
                        f"Ib = {ib:g} A")
     weak = fit_weak_inversion(idvg, ib, temp_c, corner, device)
     strong = fit_strong_inversion(idvg, ib, weak, top, corner, device)
+    if tail is not None:
+        weak = fit_weak_inversion(join_levels(idvg, tail, corner, device), ib, temp_c, corner, device)
     return {"weak_inversion": weak, "strong_inversion": strong}
+
+
+def join_levels(idvg, tail, corner, device):
+    """Two sets of Id against Vg sweeps on one gate grid, as one, their source levels rising."""
+    if not isinstance(tail, dict) or not {"vs", "vg", "id"} <= set(tail):
+        raise FitError(f"{where(device, corner)}: the tail sweeps need vs, vg and id")
+    gate = _array(idvg["vg"], "vg", device, corner)
+    if not np.array_equal(gate, _array(tail["vg"], "tail vg", device, corner)):
+        raise FitError(f"{where(device, corner)}: the tail sweeps are not on the gate grid of the other levels")
+    levels = np.concatenate([_array(idvg["vs"], "vs", device, corner), _array(tail["vs"], "tail vs", device, corner)])
+    if np.any(np.diff(levels) <= 0):
+        raise FitError(f"{where(device, corner)}: the tail levels must lie above the other source levels")
+    current = np.vstack([np.atleast_2d(np.asarray(idvg["id"], float)), np.atleast_2d(np.asarray(tail["id"], float))])
+    return {"vs": levels, "vg": gate, "id": current}
 
 
 # output conductance
@@ -525,7 +544,8 @@ def fit_noise(noise_entry, temp_c, corner, device):
                            f"(limit {NOISE_FIT_LIMIT})")
         return {"thermal_factor": white / (4 * thermal * conductance), "flicker_coefficient": 0.0,
                 "flicker_exponent": 1.0, "corner_frequency_hz": 0.0, "white": white,
-                "conductance": conductance, "region": region, "residual": residual}
+                "conductance": conductance, "region": region, "residual": residual,
+                **small_signal(noise_entry, device, corner)}
 
     # flicker from the low-frequency part, where it is at least the white level
     low = density >= 2 * white
@@ -562,7 +582,16 @@ def fit_noise(noise_entry, temp_c, corner, device):
         "conductance": conductance,
         "region": region,
         "residual": residual,
+        **small_signal(noise_entry, device, corner),
     }
+
+
+def small_signal(noise_entry, device, corner):
+    """gm, gds and, where the sweep gives it, gmbs at the noise operating point, for the noise network."""
+    found = {name: _number(noise_entry[name], name, device, corner) for name in ("gm", "gds")}
+    if "gmbs" in noise_entry:
+        found["gmbs"] = _number(noise_entry["gmbs"], "gmbs", device, corner)
+    return found
 
 
 # mux devices

@@ -14,9 +14,12 @@ TEMPLATES = Path(__file__).parent / "templates"
 
 # follower source levels from a column at 0 V to the top of the swing, top last
 SOURCE_LEVELS = (0.0, 0.45, 0.9)
+# further source levels for the follower's tail law alone, which a column at a lower bias current reaches;
+# the chain's start current lies beyond them at the slow corner
+TAIL_LEVELS = (1.2,)
 BIAS_VDS = 0.5
 NOISE_ROLES = ("follower", "row_select", "reset", "column_bias", "bias_reference")
-NOISE_PARAMETERS = ("gm", "gds", "id", "vdsat")
+NOISE_PARAMETERS = ("gm", "gds", "gmbs", "id", "vdsat")
 SLICE_ROLES = ("bias_reference", "column_bias", "follower", "row_select", "reset")
 # follower gates of the Id against Vds sweeps: Id = Ib at the settled point, and the chain current at the
 # start of settling, each with the drain at vdd
@@ -46,7 +49,7 @@ MUX_OVERLAP_LEVEL = 0.6
 MUX_OVERLAP_SPAN = 0.5
 MUX_NOISE_LEVEL = 0.5
 MUX_NOISE_VDS = 0.02
-MUX_NOISE_PARAMETERS = ("gm", "gds", "id", "vdsat")
+MUX_NOISE_PARAMETERS = ("gm", "gds", "gmbs", "id", "vdsat")
 # the enable inverter's transfer curve, input from 0 V to vdd in these steps
 MUX_INVERTER_STEP = 0.01
 MUX_INVERTER = spec.ENABLE_INVERTER
@@ -131,6 +134,7 @@ def ranges(vdd):
 
     return {
         "source_levels": list(SOURCE_LEVELS),
+        "tail_levels": list(TAIL_LEVELS),
         "follower_points": list(FOLLOWER_POINTS),
         "follower_vg": sweep(FOLLOWER_VG),
         "follower_vd": [sweep(one) for one in follower_vd(vdd)],
@@ -212,11 +216,13 @@ def final_deck(corner, devices, point, library, folder):
                   devices=devices, copies=copies, capacitance_probes=probes, noise_roles=NOISE_ROLES,
                   noise_parameters=NOISE_PARAMETERS, noise_op_vectors=noise_vectors,
                   noise_bias=_noise_bias(copies[0]["nodes"]), noise=NOISE, source_levels=SOURCE_LEVELS,
+                  tail_levels=TAIL_LEVELS,
                   follower_vg=FOLLOWER_VG, follower_vd=follower_vd(vdd), follower_points=FOLLOWER_POINTS, bias_vg=bias_vg(vdd), bias_vd=bias_vd(vdd),
                   row_select_vcol=ROW_SELECT_VCOL, chain_vpix=CHAIN_VPIX, chain_vcol=CHAIN_VCOL)
     outputs = {"capacitance.txt": 1, "noise_op.txt": 1}
     outputs.update({f"noise_{role}.txt": NOISE.points for role in NOISE_ROLES})
     outputs.update({f"follower_idvg_{index}.txt": FOLLOWER_VG.points for index in range(len(SOURCE_LEVELS))})
+    outputs.update({f"follower_tail_idvg_{index}.txt": FOLLOWER_VG.points for index in range(len(TAIL_LEVELS))})
     outputs.update({f"follower_idvd_{point}_{index}.txt": drain.points for point in FOLLOWER_POINTS
                     for index, drain in enumerate(follower_vd(vdd))})
     outputs["bias_idvd.txt"] = bias_vd(vdd).points
@@ -270,6 +276,12 @@ def final_sweeps(deck, outputs, corner, devices, point):
     for index in range(1, len(SOURCE_LEVELS)):
         _scale(name, f"follower_idvg_{index}.txt", outputs[f"follower_idvg_{index}.txt"], FOLLOWER_VG.values)
     follower_idvg = {"vs": np.array(SOURCE_LEVELS), "vg": vg, "id": np.vstack(idvg)}
+    tail = []
+    for index in range(len(TAIL_LEVELS)):
+        file = f"follower_tail_idvg_{index}.txt"
+        _scale(name, file, outputs[file], FOLLOWER_VG.values)
+        tail.append(get(file, "id"))
+    follower_tail_idvg = {"vs": np.array(TAIL_LEVELS), "vg": vg, "id": np.vstack(tail)}
 
     follower_idvd = []
     for index, (level, sweep) in enumerate(zip(SOURCE_LEVELS, follower_vd(vdd))):
@@ -303,10 +315,11 @@ def final_sweeps(deck, outputs, corner, devices, point):
         spectrum = outputs[f"noise_{role}.txt"]
         op = {parameter: float(get("noise_op.txt", f"noise_{role}_{parameter}")[0]) for parameter in NOISE_PARAMETERS + ("vds",)}
         noise[role] = {"f": next(iter(spectrum.values())), "sid": get(f"noise_{role}.txt", "sid"),
-                       "gm": op["gm"], "gds": op["gds"], "id": op["id"],
+                       "gm": op["gm"], "gds": op["gds"], "gmbs": op["gmbs"], "id": op["id"],
                        "region": "saturation" if op["vds"] >= op["vdsat"] else "triode"}
 
-    return {"follower_idvg": follower_idvg, "follower_idvd": follower_idvd, "bias_idvd": bias_idvd,
+    return {"follower_idvg": follower_idvg, "follower_tail_idvg": follower_tail_idvg, "follower_idvd": follower_idvd,
+            "bias_idvd": bias_idvd,
             "row_select_ra": row_select_ra, "capacitance": capacitance, "chain": chain, "noise": noise}
 
 

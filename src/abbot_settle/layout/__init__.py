@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+from contextlib import contextmanager
 from pathlib import Path
 
 from .. import kit
@@ -66,10 +67,23 @@ class Script:
         self.lines = [f"load {cell} -force", "units microns", "box 0 0 0 0"]
         self.count = 0
         self.mux = None
+        self.shapes = []
+        self.current_net = None
+
+    @contextmanager
+    def net(self, name):
+        """Record what is painted inside as wiring of the net name."""
+        outer, self.current_net = self.current_net, name
+        try:
+            yield
+        finally:
+            self.current_net = outer
 
     def paint(self, layer, rect):
         self.lines.append(f"box {rect.x0:.3f} {rect.y0:.3f} {rect.x1:.3f} {rect.y1:.3f}")
         self.lines.append(f"paint {layer}")
+        if self.current_net:
+            self.shapes.append((self.current_net, layer, rect))
 
     def square(self, layer, x, y, size):
         self.paint(layer, Rect(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
@@ -167,7 +181,8 @@ def build_script(design):
 
     # rails across the slice on metal3
     for rail, height in RAIL_WIDTH.items():
-        script.paint("metal3", Rect(0, ROWS[rail] - height / 2, width, ROWS[rail] + height / 2))
+        with script.net(RAIL_PORT[rail]):
+            script.paint("metal3", Rect(0, ROWS[rail] - height / 2, width, ROWS[rail] + height / 2))
 
     for column in range(columns):
         centre = column * PITCH_UM + PITCH_UM / 2
@@ -214,16 +229,19 @@ def build_script(design):
         spare_pad(script, select, centre, y, "bottom")
         script.via2(centre, ROWS["sel"])
         column_x = centre - bias.stripe_x("right")
-        stripe_stub(script, select, centre, y, "left", column_x)
+        with script.net(f"COL[{column}]"):
+            stripe_stub(script, select, centre, y, "left", column_x)
 
         # column bias: drain on the column line, gate on IBIAS, source to VSS
         y = ROWS["bias"]
         script.device(sizes["column_bias"]["model"], f"bias{column}", centre, y, mosfet_parameters(sizes["column_bias"]))
-        script.via1(column_x, y)
-        script.vertical("metal2", column_x, y, ROWS["row_select"])
-        via_y = gate_via(script, bias, centre, y, "bottom")
-        script.vertical("metal2", centre, via_y, ROWS["ibias"])
-        script.via2(centre, ROWS["ibias"])
+        with script.net(f"COL[{column}]"):
+            script.via1(column_x, y)
+            script.vertical("metal2", column_x, y, ROWS["row_select"])
+        with script.net("IBIAS"):
+            via_y = gate_via(script, bias, centre, y, "bottom")
+            script.vertical("metal2", centre, via_y, ROWS["ibias"])
+            script.via2(centre, ROWS["ibias"])
         source_x = centre + bias.stripe_x("right")
         script.via1(source_x, y)
         script.vertical("metal2", source_x, y, ROWS["vss"])
@@ -239,10 +257,11 @@ def build_script(design):
     script.device(sizes["bias_reference"]["model"], "ref", centre, y, mosfet_parameters(sizes["bias_reference"]))
     pad = reference.gate_pad("top").moved(centre, y)
     drain = reference.stripe("left").moved(centre, y)
-    script.paint("metal1", Rect(drain.x0, pad.y0, pad.x1, pad.y1))
-    script.paint("metal1", Rect(drain.x0, drain.y1 - 0.3, drain.x1, pad.y1))
-    via_y = gate_via(script, reference, centre, y, "top")
-    script.vertical("metal2", centre, via_y, ROWS["ibias"])
+    with script.net("IBIAS"):
+        script.paint("metal1", Rect(drain.x0, pad.y0, pad.x1, pad.y1))
+        script.paint("metal1", Rect(drain.x0, drain.y1 - 0.3, drain.x1, pad.y1))
+        via_y = gate_via(script, reference, centre, y, "top")
+        script.vertical("metal2", centre, via_y, ROWS["ibias"])
     source_x = centre + reference.stripe_x("right")
     script.via1(source_x, y)
     script.vertical("metal2", source_x, y, ROWS["vss"])
@@ -345,3 +364,27 @@ def describe(name, generators):
     prefix = re.fullmatch(r"([a-z]+)\d*", name)
     known = [one for one in (INSTANCE_ROLES.get(prefix[1]) if prefix else None, generators.get(name)) if one]
     return f"{name} ({', '.join(known)})" if known else name
+
+
+def wiring(design):
+    """The painted wiring of every net that the script records, as (layer, Rect) lists; no Magic run."""
+    found = {}
+    for name, layer, rect in build_script(design).shapes:
+        found.setdefault(name, []).append((layer, rect))
+    return found
+
+
+def wiring_capacitance(design, rates):
+    """Capacitance to substrate of each recorded net's painted wiring (F), from area and perimeter rates in
+    aF/um2 and aF/um per layer. Overlapping shapes of one net are counted each time, and coupling between
+    nets is left out."""
+    total = {}
+    for name, shapes in wiring(design).items():
+        value = 0.0
+        for layer, rect in shapes:
+            if layer not in rates:
+                continue
+            width, height = rect.x1 - rect.x0, rect.y1 - rect.y0
+            value += rates[layer]["area"] * width * height + rates[layer]["perimeter"] * 2 * (width + height)
+        total[name] = value * 1e-18
+    return total

@@ -241,17 +241,19 @@ def draw_channel(script, design, plan, channel):
     # COL: the column line jogs over to its track above the ring
     column_x = left + PITCH_UM / 2 - Mosfet(design["devices"]["column_bias"]["w"],
                                              design["devices"]["column_bias"]["l"]).stripe_x("right")
-    script.vertical("metal2", column_x, plan.jog_y, ROWS["bias"])
-    script.horizontal("metal2", plan.jog_y, column_x, col, WIRE)
-    script.vertical("metal2", col, plan.jog_y, lower)
-    stripe_stub(script, devices["mux_pfet"], x["mux_pfet"], y["mux_pfet"], "left", col, upper)
-    stripe_stub(script, devices["mux_nfet"], x["mux_nfet"], y["mux_nfet"], "left", col, lower)
+    with script.net(f"COL[{channel}]"):
+        script.vertical("metal2", column_x, plan.jog_y, ROWS["bias"])
+        script.horizontal("metal2", plan.jog_y, column_x, col, WIRE)
+        script.vertical("metal2", col, plan.jog_y, lower)
+        stripe_stub(script, devices["mux_pfet"], x["mux_pfet"], y["mux_pfet"], "left", col, upper)
+        stripe_stub(script, devices["mux_nfet"], x["mux_nfet"], y["mux_nfet"], "left", col, lower)
 
     # OUT: the drain stubs cross both stripes of each dummy on the way to the OUT track
-    stripe_stub(script, devices["mux_pfet"], x["mux_pfet"], y["mux_pfet"], "right", out, upper)
-    stripe_stub(script, devices["mux_nfet"], x["mux_nfet"], y["mux_nfet"], "right", out, lower)
-    script.vertical("metal2", out, upper, plan.bus_y)
-    script.via2(out, plan.bus_y)
+    with script.net("OUT"):
+        stripe_stub(script, devices["mux_pfet"], x["mux_pfet"], y["mux_pfet"], "right", out, upper)
+        stripe_stub(script, devices["mux_nfet"], x["mux_nfet"], y["mux_nfet"], "right", out, lower)
+        script.vertical("metal2", out, upper, plan.bus_y)
+        script.via2(out, plan.bus_y)
 
     # supplies from the rails above
     script.via2(left + VDD_X, ROWS["vdd"])
@@ -284,14 +286,16 @@ def draw(script, design, top):
     # OUT bus, and the capacitor's top plate up to its middle
     first, last = OUT_X, OUT_X + (columns - 1) * PITCH_UM
     bus = Rect(first - VIA2_PAD / 2, layout.bus_y - BUS / 2, last + VIA2_PAD / 2, layout.bus_y + BUS / 2)
-    script.paint("metal3", bus)
+    with script.net("OUT"):
+        script.paint("metal3", bus)
     cap = design["devices"]["sample_cap"]
     script.device(cap["model"], CAPACITOR, layout.cap_x, layout.cap_y, {"w": cap["w"], "l": cap["l"]})
     middle = (first + last) / 2
     plate = layout.capacitor.top_plate.moved(layout.cap_x, layout.cap_y)
-    script.paint("metal4", Rect(middle - TOP_PLATE_WIRE / 2, plate.y1 - TOP_PLATE_WIRE, middle + TOP_PLATE_WIRE / 2,
-                                layout.bus_y))
-    via3(script, middle, layout.bus_y)
+    with script.net("OUT"):
+        script.paint("metal4", Rect(middle - TOP_PLATE_WIRE / 2, plate.y1 - TOP_PLATE_WIRE,
+                                    middle + TOP_PLATE_WIRE / 2, layout.bus_y))
+        via3(script, middle, layout.bus_y)
 
     # bottom plate to the ring, from the metal3 beside the capm on its right
     capm = layout.capacitor.capm.moved(layout.cap_x, layout.cap_y)

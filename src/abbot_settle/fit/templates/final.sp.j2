@@ -117,6 +117,16 @@ wrdata follower_idvd_{{ point }}_{{ index }}.txt id gate
 {% endfor %}
 
 {% endfor %}
+* follower Id against Vg at the tail law's further levels, drain at vdd
+{% for level in tail_levels %}
+alter vfs dc = {{ level | number }}
+alter vfd dc = {{ vdd | number }}
+alter vfg dc = 0
+dc vfg {{ follower_vg.start | number }} {{ follower_vg.stop | number }} {{ follower_vg.step | number }}
+let id = -i(vfd)
+wrdata follower_tail_idvg_{{ loop.index0 }}.txt id
+{% endfor %}
+
 * column bias gate for Ib at its reference drain level, then Id against Vds
 dc vbg {{ bias_vg.start | number }} {{ bias_vg.stop | number }} {{ bias_vg.step | number }}
 let id = -i(vbd)

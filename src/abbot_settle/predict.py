@@ -1,0 +1,250 @@
+"""The tool's settling and read-noise prediction for a design at each corner, made before extraction.
+
+Sizes and the operating point come from the design file, device laws and the chain-current table from the
+fit made at the design's sizes, and the wiring capacitance from the layout generator's painted shapes with the
+kit's extraction rates. The extracted netlist is never read.
+"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import design as design_file
+from . import fit, kit, layout, spec
+from .model import noise as noise_model
+from .model import settle as settle_model
+from .model.readout import ModelError
+
+ROW = "settling"
+CHANNEL = 0
+NOISE_ROLES = ("follower", "row_select", "reset", "column_bias", "bias_reference")
+
+
+class PredictionError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Prediction:
+    corner: str
+    settling: settle_model.Settling
+    half_bias: settle_model.Settling
+    noise: noise_model.Noise
+    capacitance: dict
+
+    @property
+    def settling_ratio_half_bias(self):
+        return self.half_bias.time / self.settling.time
+
+
+def column_load(limits):
+    """The column capacitance that the settling row is judged at (F)."""
+    row = limits.row(ROW)
+    if "ccol" not in row.at:
+        raise PredictionError(f"{limits.path}: row {ROW} gives no ccol")
+    value = row.at["ccol"]
+    if isinstance(value, tuple):
+        raise PredictionError(f"{limits.path}: row {ROW} gives several ccol values; the prediction takes one")
+    return value
+
+
+def mux_entry(corner_fit, kind, w, corner):
+    for entry in corner_fit["mux"][kind]["widths"]:
+        if abs(entry["w"] - w) < 1e-9:
+            return entry
+    raise PredictionError(f"the mux fit at {corner} has no {kind} of width {w:g} um")
+
+
+def level_value(levels, values, level):
+    return float(np.interp(level, levels, values))
+
+
+def capacitances(design, corner_fit, ccol, level, wiring):
+    """Column, OUT and VB capacitances (F), each with its parts, with the mux at level."""
+    devices = design["devices"]
+    corner = corner_fit["corner"]
+    fitted = corner_fit.get("capacitance")
+    if not fitted:
+        raise PredictionError(f"the fit at {corner} has no device capacitances")
+    levels = corner_fit["mux"]["levels_v"]
+
+    def mux(role, kind, quantity):
+        entry = mux_entry(corner_fit, kind, devices[role]["w"], corner)
+        return level_value(levels, entry[quantity], level)
+
+    half_on = (mux("mux_nfet", "nfet", "on_capacitance_f") + mux("mux_pfet", "pfet", "on_capacitance_f")) / 2
+    column = {"load": ccol, "wiring": wiring[f"COL[{CHANNEL}]"], "row_select": fitted["row_select"]["csb"],
+              "column_bias": fitted["column_bias"]["cdb"], "mux channel": half_on}
+    others = design["columns"] - 1
+    out = {
+        "sample capacitor": devices["sample_cap"]["capacitance"],
+        "wiring": wiring["OUT"],
+        "mux channel": half_on,
+        "own dummies, off": 2 * (mux("mux_dummy_nfet", "nfet", "off_capacitance_f")
+                                 + mux("mux_dummy_pfet", "pfet", "off_capacitance_f")),
+        "other switches, off": others * (mux("mux_nfet", "nfet", "off_capacitance_f")
+                                         + mux("mux_pfet", "pfet", "off_capacitance_f")),
+        "other dummies, on": others * (mux("mux_dummy_nfet", "nfet", "on_capacitance_f")
+                                       + mux("mux_dummy_pfet", "pfet", "on_capacitance_f")),
+    }
+    vb = {"bias gates": design["columns"] * fitted["column_bias"]["cgg"], "reference": fitted["bias_reference"]["cgg"],
+          "wiring": wiring["IBIAS"]}
+    return {"column": column, "out": out, "vb": vb}
+
+
+def mux_conductance(design, corner_fit):
+    devices = design["devices"]
+    corner = corner_fit["corner"]
+    nfet = mux_entry(corner_fit, "nfet", devices["mux_nfet"]["w"], corner)
+    pfet = mux_entry(corner_fit, "pfet", devices["mux_pfet"]["w"], corner)
+    return corner_fit["mux"]["levels_v"], np.asarray(nfet["conductance_s"]) + np.asarray(pfet["conductance_s"])
+
+
+def need(corner_fit, *keys):
+    value = corner_fit
+    for key in keys:
+        if not isinstance(value, dict) or value.get(key) is None:
+            raise PredictionError(f"the fit at {corner_fit['corner']} has no {' '.join(keys)}; "
+                                  f"refused: {'; '.join(corner_fit.get('refused', [])) or 'none named'}")
+        value = value[key]
+    return value
+
+
+def column_model(design, corner_fit, total, ibias=None):
+    devices = design["devices"]
+    chain = need(corner_fit, "chain")
+    weak = need(corner_fit, "follower", "weak_inversion")
+    access = need(corner_fit, "row_select")
+    levels, conductance = mux_conductance(design, corner_fit)
+    ratio = ((devices["column_bias"]["w"] / devices["column_bias"]["l"])
+             / (devices["bias_reference"]["w"] / devices["bias_reference"]["l"]))
+    return settle_model.Column(
+        chain=settle_model.ChainTable(np.asarray(chain["vpix"], float), np.asarray(chain["vcol"], float),
+                                      np.asarray(chain["i"], float)),
+        tail=settle_model.TailLaw(tuple(weak["vs"]), tuple(weak["vgs_at_ib"]), tuple(weak["n"]),
+                                  tuple(weak["specific_current"]), corner_fit["ib"], corner_fit["temp"],
+                                  tuple(weak["window"])),
+        vpix=design["operating_point"]["vrst"],
+        ibias=design["operating_point"]["ibias"] if ibias is None else ibias,
+        mirror_ratio=ratio,
+        lambda_i=need(corner_fit, "column_bias", "lambda_i"),
+        reference_vds=need(corner_fit, "column_bias", "gate"),
+        access_levels=tuple(access["levels"]),
+        access_resistance=tuple(access["values"]),
+        mux_levels=tuple(levels),
+        mux_conductance=tuple(conductance),
+        c_column=sum(total["column"].values()),
+        c_out=sum(total["out"].values()),
+    )
+
+
+def noise_network(design, corner_fit, total, level):
+    fitted = need(corner_fit, "capacitance")
+    terms = {role: need(corner_fit, "noise", role) for role in NOISE_ROLES}
+    for role, term in terms.items():
+        if "gmbs" not in term:
+            raise PredictionError(f"the noise fit of the {role} at {corner_fit['corner']} has no gmbs; "
+                                  f"run 'abbot-settle fit' again")
+    levels, conductance = mux_conductance(design, corner_fit)
+    network = noise_model.Network(
+        reset_g=terms["reset"]["gds"],
+        follower_gm=terms["follower"]["gm"], follower_gmbs=terms["follower"]["gmbs"],
+        follower_gds=terms["follower"]["gds"],
+        select_gm=terms["row_select"]["gm"], select_gmbs=terms["row_select"]["gmbs"],
+        select_gds=terms["row_select"]["gds"],
+        bias_gm=terms["column_bias"]["gm"], bias_gds=terms["column_bias"]["gds"],
+        reference_g=terms["bias_reference"]["gm"] + terms["bias_reference"]["gds"],
+        mux_g=level_value(levels, conductance, level),
+        c_pixel=fitted["reset"]["csb"] + fitted["reset"]["cgs"] + fitted["follower"]["cgd"],
+        c_gate_source=fitted["follower"]["cgs"],
+        c_source=fitted["follower"]["csb"] + fitted["row_select"]["cdb"] + fitted["row_select"]["cgd"],
+        c_column=sum(total["column"].values()),
+        c_out=sum(total["out"].values()),
+        c_vb=sum(total["vb"].values()),
+    )
+
+    # the channel's thermal noise, each device at its own fitted factor against its conductance
+    devices = design["devices"]
+    white = 0.0
+    for role, kind in (("mux_nfet", "nfet"), ("mux_pfet", "pfet")):
+        entry = mux_entry(corner_fit, kind, devices[role]["w"], corner_fit["corner"])
+        if not entry.get("noise"):
+            raise PredictionError(f"the mux fit at {corner_fit['corner']} has no noise of the {kind} at "
+                                  f"{devices[role]['w']:g} um")
+        white += noise_model.thermal(corner_fit["temp"], level_value(levels, entry["conductance_s"], level),
+                                     entry["noise"]["thermal_factor"])
+    fits = {role: (term["white"], term["flicker_coefficient"], term["flicker_exponent"]) for role, term in terms.items()}
+    fits["mux"] = (white, 0.0, 1.0)
+    return network, noise_model.sources(network, fits, corner_fit["temp"])
+
+
+def predict_corner(design, corner, corner_fit, ccol, wiring):
+    """Settling at the design bias and at half of it, and read noise, at one corner."""
+    devices = design["devices"]
+    chain = need(corner_fit, "chain")
+    vpix = design["operating_point"]["vrst"]
+    ibias = design["operating_point"]["ibias"]
+
+    # the capacitances follow the mux at the level where the table's chain current meets the bias current
+    table = settle_model.ChainTable(np.asarray(chain["vpix"], float), np.asarray(chain["vcol"], float),
+                                    np.asarray(chain["i"], float)).at(vpix)
+    below = np.flatnonzero(table < ibias)
+    if below.size == 0:
+        raise PredictionError(f"the chain table at {corner.name} never falls below the bias current")
+    level = float(chain["vcol"][below[0]])
+    total = capacitances(design, corner_fit, ccol, level, wiring)
+    del devices
+
+    try:
+        settling = settle_model.settle(column_model(design, corner_fit, total))
+        half = settle_model.settle(column_model(design, corner_fit, total, ibias / 2))
+        network, sources = noise_network(design, corner_fit, total, settling.final)
+        noise = noise_model.integrate(network, sources)
+    except ModelError as error:
+        raise PredictionError(f"{corner.name}: {error}") from None
+    return Prediction(corner.name, settling, half, noise, total)
+
+
+def predict(design_path=design_file.DESIGN, corners=None, limits_path=fit.LIMITS, fit_folder=fit.FOLDER):
+    """The prediction at each corner named (every corner of the limits file by default), in their order."""
+    design = design_file.read(design_path)
+    limits = spec.read_limits(limits_path)
+    chosen = fit.select_corners(limits, corners)
+    ccol = column_load(limits)
+    wiring = layout.wiring_capacitance(design, kit.wire_capacitance(design["kit"]))
+    found = []
+    for corner in chosen:
+        corner_fit = load_fit(corner, design, Path(fit_folder))
+        found.append(predict_corner(design, corner, corner_fit, ccol, wiring))
+    return found
+
+
+def load_fit(corner, design, folder):
+    """The corner's fit, refused when it was made at other sizes, bias, models or decks than the design's."""
+    record = fit.store.read(fit.corner_path(corner.name, folder))["provenance"]
+    grid = "grid" in (record.get("decks") or {})
+    return fit.load(corner, design, folder, grid=grid)
+
+
+def report(predictions):
+    """The figures and their parts, one block per corner."""
+    lines = []
+    for one in predictions:
+        settling, half, noise = one.settling, one.half_bias, one.noise
+        column, out = (sum(one.capacitance[node].values()) for node in ("column", "out"))
+        lines += [
+            f"{one.corner}",
+            f"  settling {settling.time * 1e9:.1f} ns to {settling.final:.4f} V within {settling.band * 1e3:.3f} mV; "
+            f"{settling.time_in_table * 1e9:.1f} ns on the chain table, the rest on the tail law from "
+            f"{settling.tail_start:.4f} V; tail time constant {settling.tail_time_constant * 1e9:.1f} ns",
+            f"  capacitance column {column * 1e15:.1f} fF, OUT {out * 1e15:.1f} fF "
+            f"(sample capacitor {one.capacitance['out']['sample capacitor'] * 1e15:.1f} fF, wiring "
+            f"{(one.capacitance['out']['wiring'] + one.capacitance['column']['wiring']) * 1e15:.1f} fF)",
+            f"  settling at half the bias current {half.time * 1e9:.1f} ns, ratio {one.settling_ratio_half_bias:.3f}",
+            f"  noise {noise.input_referred * 1e6:.1f} uV input-referred, {noise.output * 1e6:.1f} uV at OUT, "
+            f"gain {noise.gain:.4f}",
+            "  noise parts (uV input-referred): " + ", ".join(
+                f"{name.replace('_', ' ')} {part ** 0.5 / noise.gain * 1e6:.1f}" for name, part in noise.parts.items()),
+        ]
+    return lines
