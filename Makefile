@@ -3,7 +3,7 @@ SPEC ?= specs/readout_slice.yaml
 ABBOT = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m abbot_settle
 STAMP = build/.installed
 
-.PHONY: all slice stages fit check install test pytest signoff dummies clean
+.PHONY: all slice stages fit check install test pytest signoff dummies study bench-predict clean
 
 all: slice
 
@@ -48,7 +48,15 @@ signoff:
 dummies:
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m abbot_settle.dummies build/gds/readout_slice.gds
 
-test: slice pytest dummies signoff
+# the study reads the predict bench of the signoff run before it
+study:
+	$(ABBOT) study
+
+# outside CI's gates: one prediction against one extracted transient of the same corner, both timed here
+bench-predict:
+	PYTHONPATH=$(CURDIR)/src $(PYTHON) benches/bench_predict.py
+
+test: slice pytest dummies signoff study
 
 clean:
 	rm -rf build

@@ -15,8 +15,10 @@ the diode-connected bias reference, the 8:1 mux inside its tap ring and the
 1 pF sample capacitor, all laid out by the tool's Magic Tcl. Signoff's drc, lvs
 and pex pass on it. On the extracted slice, benches/transfer.sp measures the
 bias current, swing, gain spread and on-resistance rows at OUT,
-benches/inject.sp the two pedestal rows, and benches/reset.sp and
-benches/pixel_node.sp the reset step and the pixel node that it lands on. A row marked open names the part that will cover it, and that part is
+benches/inject.sp the two pedestal rows, benches/settle.sp the settling and
+channel-switch rows, benches/noise.sp the noise row, benches/reset.sp and
+benches/pixel_node.sp the reset step and the pixel node that it lands on, and
+the predict bench holds the tool's prediction against the extracted slice. A row marked open names the part that will cover it, and that part is
 not built yet.
 
 Review of the plan
@@ -63,9 +65,14 @@ Review of the plan
      - The settle and predict benches hold RST high with VRST at the maximum
        pixel level and read v(inf) 6 us after the SEL edge. The floating case
        is printed beside them with its drift.
-     - Settle bench (settling). Floating-case run, with its drift in the
-       datasheet.
-     - Open. Waits for the settle bench with RST held.
+     - Settle bench (settling). The predict bench's floating-pixel run,
+       printed by ``abbot-settle study``.
+     - Covered. benches/settle.sp holds RST high and takes v(inf) from the
+       operating point of the same circuit. In ``signoff run`` at RUNCOMMIT
+       the worst of eight channels settles in 399 to 659 ns (ff -40 C to
+       ss 85 C). With RST released 10 ns before SEL rises, the predict bench
+       reads OUT drifting by -0.12 to -0.65 mV/us, and settling against the
+       level 6 us after the edge reads 3.2 to 5.4 us at the same corners.
    * - 3
      - A noise model with thermal noise only and no reference device reads 16%
        to 42% low, because flicker carries half or more of the output noise
@@ -77,9 +84,14 @@ Review of the plan
        no kT/C term of its own.
      - noise_prediction at every corner. Unit test of the mux-only integral
        against kT/C on 1 pF worked by hand.
-     - Open. The thermal and flicker terms of the follower, row select,
-       reset, bias source and reference are fitted (doc/fits.rst). The
-       prediction is not built.
+     - Covered. The noise bench reads 114 to 154 uV and the prediction lands
+       14% to 15% low at every corner (RUNCOMMIT, doc/model.rst). The
+       devices alone agree with the model (98.3 against 99.5 uV at OUT at
+       tt, from ngspice's breakdown by generator), and the rest is the
+       thermal noise of the extracted wiring resistance in series with the
+       sample capacitor, which the model leaves out. The mux-only integral
+       equals kT/C on 1 pF times its thermal factor to 1%
+       (tests/test_predict.py).
    * - 4
      - The fits were to be taken at sizes that the size stage had not yet
        chosen, while the native device's threshold and current per square
@@ -104,10 +116,12 @@ Review of the plan
        prediction integrates the tabulated chain current, and the closed forms
        are reported beside it.
      - settling_prediction. Fit test with a case just past the gm/Id limit.
-     - Partly covered. The tail of settling has its own law, fitted from
-       Ib / 3 to 3 Ib and refused past 5% gm/Id error at Ib
-       (tests/test_fits.py), and the chain-current table is fitted. The
-       prediction that integrates it is not built.
+     - Covered. The prediction integrates the chain table above 3 Ib and the
+       tail law below it, and settles 4.2% to 5.3% early against the
+       extracted slice at every corner (RUNCOMMIT, doc/model.rst). A hand
+       estimate of the exponential tail from the fitted gm and the total
+       capacitance gives 504 ns against the model's 506 ns at tt
+       (tests/test_predict.py holds it to 15%).
    * - 6
      - A maximum pixel level set where the row select leaves triode is too
        high. At ss 85 C and 0.95 V the gain from VRST to OUT drops to 0.29 and
@@ -144,7 +158,10 @@ Review of the plan
      - Stretch row settling_channel_switch at every corner. The bias search
        keeps this case under 2 us.
      - Second case of the settle bench (settling_channel_switch).
-     - Open. Waits for the settle bench with RST held.
+     - Partly covered. The settle bench moves OUT from channel 0 at the top
+       of the swing to channel 7 at the bottom and reads 903 to 1086 ns
+       (RUNCOMMIT), under 2 us at every corner. The bias search that keeps
+       it there waits for the sizing search.
    * - 9
      - With IBIAS at 1.5 uA, channel-length modulation at the top of the
        swing and mirror mismatch carry the worst column past the 1.5 uA limit

@@ -38,6 +38,11 @@ two laws.
      - from the lowest inversion coefficient at which the law holds up to the start of settling
      - the residual within 0.02, with at least two source levels in the range
 
+The tail law is also fitted at a source level of 1.2 V, which a column settling at half the bias current
+or less reaches (0.90 V at ss 85 C). That level takes no part in the strong-inversion law or in the drain
+sweeps, since at ss 85 C the follower cannot carry the start current of settling there with its drain at
+VDD. Grid sizes keep the three levels.
+
 The tail law is the charge-based model of the MOS transistor. Deep in weak inversion it is the exponential
 Id = Ib exp((Vgs - Vgs,b) / (n UT)), and it carries the exponential on into moderate inversion with one
 more parameter, the specific current Ispec. n and Ispec are fitted by least squares in ln Id at each
@@ -92,7 +97,7 @@ Parameters
      - Fit
    * - n, Ispec, Vgs at Ib
      - follower
-     - Id against Vgs from -1 to 1.8 V at source levels 0, 0.45 and 0.9 V, drain at VDD
+     - Id against Vgs from -1 to 1.8 V at source levels 0, 0.45, 0.9 and 1.2 V, drain at VDD
      - tail law, per level
    * - Kn, vT0, eta, gamma
      - follower
@@ -121,7 +126,8 @@ Parameters
    * - thermal factor, flicker coefficient
      - follower, row select, reset, bias source, reference
      - drain current noise from .noise through a current-sensing CCVS, at the operating point
-     - S_id = 4 k T g x (thermal factor) + K / f^af, with g = gm in saturation and gds in triode
+     - S_id = 4 k T g x (thermal factor) + K / f^af, with g = gm in saturation and gds in triode; gm, gds
+       and gmbs at the same point are kept for the noise network
    * - on-conductance, released charge, overlap, off and on capacitance, noise
      - mux switch nfet and pfet at every width of the mux grid
      - the mux deck, below

@@ -515,3 +515,155 @@ V_DD I_b T_s drops from 1.94 pJ to 0.34 pJ, while the charge share
 V_DD C_T (v_o(T_s) - v_o(0)) rises from 4.96 pJ to 5.46 pJ with the larger
 swing. The swing rises from 1.505 V to 1.655 V as the bias falls, as section 2
 states.
+
+Prediction on SKY130
+--------------------
+
+``abbot-settle predict`` (src/abbot_settle/predict.py, with the models in
+src/abbot_settle/model/settle.py and src/abbot_settle/model/noise.py) predicts
+the settling and read noise of the readout slice at each corner of the limits
+file, before extraction. It reads the design file, the fit made at the
+design's sizes (a fit made at other sizes, bias, decks or models is refused),
+and the wiring that the layout generator paints for COL, OUT and IBIAS, whose
+capacitance to substrate follows the area and perimeter rates of the kit's
+Magic extraction rules (nominal style). The extracted netlist is never read.
+
+Settling is integrated quasi-statically on two nodes, the column and OUT,
+joined by the enabled channel's fitted on-conductance. The follower and row
+select form one chain whose current follows the column at once. Above the top
+of the tail law's window (3 I_b) the current is the fitted chain table
+I(v_pix, v_col), interpolated in ln I along the column. Below it the current
+is the follower's tail law (doc/fits.rst), with the row select's fitted drop
+R_a(v_col) I solved with it, which sets the last time constants. The bias
+source sinks I_b (1 + lambda_i v_col) / (1 + lambda_i V_B), V_B being the
+reference's drain level. The column carries ccol of the settling row, its
+wiring, the row select's source and the bias source's drain junctions and half
+of the enabled channel. OUT carries the sample capacitor from the design file,
+its wiring, the other half of the channel, its own dummies off and the seven
+other channels with their switches off and dummies on, all from the mux fit.
+Both nodes start at 0 V, and the settling time is the last time OUT leaves
+the band of (v(inf) - v(0)) / 2^11 about the settled level, as the settle
+bench reads it. The prediction at half the bias current uses the same fits,
+since the tail law is fitted from I_b / 3 to 3 I_b. A pixel level outside the
+chain table, a settled current outside the tail law's window and a source
+level outside its fitted levels are refused, never extrapolated.
+
+Noise is the small-signal network of one column at its settled point: the
+pixel held by the reset device's conductance, the follower (gm, gmbs and gds
+at the operating point), the row select in triode, the column bias and the
+diode-connected reference that sets V_B, the enabled mux channel, and the
+capacitances above. Each device in the path adds its fitted drain current
+noise, white plus K / f^af, between its drain and source, and the mux channel
+its thermal noise at the fitted factor of each of its two devices. The output
+density at OUT is found by the adjoint network at 100 points a decade and
+integrated from 1 Hz to 10 GHz, then referred to VRST through the gain at
+1 Hz. The channel's thermal noise on the sample capacitor is its kT/C, so no
+kT/C term is added.
+
+One call from Python, with its output on the fits that ``make slice`` makes at
+commit RUNCOMMIT:
+
+.. code-block:: python
+
+   from abbot_settle import predict
+
+   made = predict.predict("build/design/readout_slice.json", corners=["ss_hot"])[0]
+   print(round(made.settling.time * 1e9, 1), round(made.settling_ratio_half_bias, 3),
+         round(made.noise.input_referred * 1e6, 1))
+   print("\n".join(predict.report([made])))
+
+.. code-block:: text
+
+   627.6 1.704 132.3
+   ss_hot
+     settling 627.6 ns to 0.8640 V within 0.422 mV; 99.5 ns on the chain table, the rest on the tail law from 0.8040 V; tail time constant 114.3 ns
+     capacitance column 2008.1 fF, OUT 1063.7 fF (sample capacitor 999.9 fF, wiring 18.7 fF)
+     settling at half the bias current 1069.2 ns, ratio 1.704
+     noise 132.3 uV input-referred, 110.0 uV at OUT, gain 0.8318
+     noise parts (uV input-referred): follower 74.2, row select 17.0, reset 29.6, column bias 61.7, bias reference 59.3, mux 59.2
+
+Against the extracted slice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The predict bench of signoff/readout_slice.toml runs the prediction for each
+corner and simulates channel 0 of the extracted slice with the settle and
+noise benches' stimulus, at the design bias and at half of it. In ``signoff
+run signoff/readout_slice.toml`` at commit RUNCOMMIT:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling predicted (ns)
+     - Simulated (ns)
+     - Error
+     - Noise predicted (uV)
+     - Simulated (uV)
+     - Error
+     - Half-bias ratio predicted
+     - Simulated
+   * - tt
+     - 506.2
+     - 529.4
+     - 4.4%
+     - 114.9
+     - 134.6
+     - 14.6%
+     - 1.705
+     - 1.689
+   * - ss 85 C
+     - 627.6
+     - 658.7
+     - 4.7%
+     - 132.3
+     - 154.1
+     - 14.1%
+     - 1.704
+     - 1.673
+   * - ff -40 C
+     - 372.9
+     - 393.6
+     - 5.3%
+     - 96.5
+     - 114.0
+     - 15.3%
+     - 1.732
+     - 1.705
+   * - sf
+     - 496.6
+     - 518.5
+     - 4.2%
+     - 114.4
+     - 134.4
+     - 14.9%
+     - 1.692
+     - 1.683
+   * - fs
+     - 517.4
+     - 541.8
+     - 4.5%
+     - 116.2
+     - 135.2
+     - 14.0%
+     - 1.708
+     - 1.692
+
+The prediction settles 4% to 5% early at every corner. Noise reads 14% to 15%
+low, and the cause is known. ngspice's breakdown of the extracted slice's
+noise at tt by generator (``noise`` with a summary point) gives 98.3 uV at OUT
+from the devices, against the model's 99.5 uV, and 62.6 uV from the thermal
+noise of the extracted wiring resistance, chiefly the few ohms in series with
+the sample capacitor's plates (OUT to its top plate, and its bottom plate to
+VSS), whose noise is integrated up to 10 GHz at the OUT port. The model has no
+wiring resistance, so the figure lands low by that term. Both errors lie well
+inside the 25% of rows settling_prediction and noise_prediction.
+
+A lower column bias settles more slowly on SKY130, at every corner. The
+prediction rises from 456 to 1073 ns at tt (335 to 1331 ns over the corners)
+as the bias falls from 1.5 to 0.5 uA, and the extracted slice takes 1.67 to
+1.71 times as long at half the design bias. The tail's time constant, near
+C_T n U_T / I_b in weak inversion, grows as the bias falls, which is the
+opposite of the claim of Analysis of APS Readout Circuit Delay, section 2, as
+in the assumed example above. ``abbot-settle study`` prints this side after
+the paper's example, with the floating pixel, and draws
+build/study/settling_vs_bias_sky130.png.

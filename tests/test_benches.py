@@ -286,7 +286,7 @@ def test_pixel_node_without_its_operating_point_fails(tmp_path):
 
 CONFIGURATION = tomllib.loads((ROOT / "signoff" / "readout_slice.toml").read_text())
 LIMITS_TABLE = tomllib.loads((ROOT / "signoff" / "readout_slice.limits.toml").read_text())
-BENCHES = {bench["name"]: ROOT / bench["deck"] for bench in CONFIGURATION["bench"]}
+BENCHES = {bench["name"]: ROOT / bench["deck"] for bench in CONFIGURATION["bench"] if "deck" in bench}
 
 
 def supplied_to(bench):
@@ -353,7 +353,8 @@ def test_deck_guard_sees_a_supplied_setting_added_to_the_deck(bench, form):
 
 
 STUBS = {"transfer": lambda: stub_slice(CURRENTS), "reset": lambda: reset_stub(0.05, 0.001),
-         "pixel_node": lambda: pixel_stub(5e-15, 0.0), "inject": lambda: inject_stub(COUPLINGS)}
+         "pixel_node": lambda: pixel_stub(5e-15, 0.0), "inject": lambda: inject_stub(COUPLINGS),
+         "settle": lambda: stub_slice(CURRENTS), "noise": lambda: stub_slice(CURRENTS)}
 SEEN = "\n".join(f'let seen{index} = @ccol{index}[capacitance]\necho "ccol{index}_seen = $&seen{index}"'
                  for index in range(8))
 

@@ -70,7 +70,7 @@ def command_mux(arguments):
 
 def command_study(arguments):
     # imported here so that the other stages do not load scipy and matplotlib
-    from . import model, study
+    from . import fit, model, predict, study
     try:
         lines, plots = study.run()
     except (model.ModelError, study.StudyError) as error:
@@ -80,6 +80,14 @@ def command_study(arguments):
         print(line)
     for path in plots:
         print(f"wrote {path}")
+    try:
+        lines, plot = study.process(arguments.signoff_run)
+    except (study.StudyError, predict.PredictionError, fit.FitError) as error:
+        print(f"abbot-settle: study: SKY130 side: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    print(f"wrote {plot}")
     return 0
 
 
@@ -161,7 +169,9 @@ def main(argv=None):
     one = commands.add_parser("predict", help="settling and read noise predicted from the fits, at every corner")
     one.add_argument("--corner", nargs="+", action="extend", metavar="NAME", help="corners of the limits file (default: all)")
     one.set_defaults(run=command_predict)
-    one = commands.add_parser("study", help="settling, energy and swing of the paper's example against bias current")
+    one = commands.add_parser("study", help="settling against bias current: the paper's example, then the slice on SKY130")
+    one.add_argument("--signoff-run", dest="signoff_run", default="build/signoff/readout_slice", metavar="FOLDER",
+                     help="the signoff run whose predict bench is read")
     one.set_defaults(run=command_study)
     arguments = parser.parse_args(argv)
     try:

@@ -146,14 +146,23 @@ def wire_capacitance(kit):
 
 def _read_wire_capacitance(text, path):
     found = {}
+    section, nominal = None, True
     for line in text.split("\n"):
         words = line.split("#", 1)[0].split()
+        if len(words) == 1 and line == words[0]:
+            section = None if words[0] == "end" else words[0]
+            continue
+        # a variants line opens a block that holds for the styles it names; () is the nominal one
+        if section == "extract" and words and words[0] == "variants":
+            nominal = "()" in "".join(words[1:]).split(",")
+            continue
+        if section != "extract" or not nominal:
+            continue
         if len(words) == 4 and words[0] in ("defaultareacap", "defaultperimeter") and words[2] in WIRE_LAYERS:
             try:
                 value = float(words[3])
             except ValueError:
                 raise KitError(f"{path}: {words[0]} of {words[2]} is not a number: {words[3]!r}") from None
-            # the nominal style comes first; later variants repeat the keys
             found.setdefault(words[2], {}).setdefault("area" if words[0] == "defaultareacap" else "perimeter", value)
     for layer in WIRE_LAYERS:
         if set(found.get(layer, {})) != {"area", "perimeter"}:

@@ -32,6 +32,7 @@ class Prediction:
     half_bias: settle_model.Settling
     noise: noise_model.Noise
     capacitance: dict
+    ccol: float
 
     @property
     def settling_ratio_half_bias(self):
@@ -181,7 +182,6 @@ def noise_network(design, corner_fit, total, level):
 
 def predict_corner(design, corner, corner_fit, ccol, wiring):
     """Settling at the design bias and at half of it, and read noise, at one corner."""
-    devices = design["devices"]
     chain = need(corner_fit, "chain")
     vpix = design["operating_point"]["vrst"]
     ibias = design["operating_point"]["ibias"]
@@ -194,7 +194,6 @@ def predict_corner(design, corner, corner_fit, ccol, wiring):
         raise PredictionError(f"the chain table at {corner.name} never falls below the bias current")
     level = float(chain["vcol"][below[0]])
     total = capacitances(design, corner_fit, ccol, level, wiring)
-    del devices
 
     try:
         settling = settle_model.settle(column_model(design, corner_fit, total))
@@ -203,7 +202,29 @@ def predict_corner(design, corner, corner_fit, ccol, wiring):
         noise = noise_model.integrate(network, sources)
     except ModelError as error:
         raise PredictionError(f"{corner.name}: {error}") from None
-    return Prediction(corner.name, settling, half, noise, total)
+    return Prediction(corner.name, settling, half, noise, total, ccol)
+
+
+def settling_against_bias(design_path=design_file.DESIGN, biases=(), corners=None, limits_path=fit.LIMITS,
+                          fit_folder=fit.FOLDER):
+    """Predicted settling time (s) at each bias current, per corner; a bias whose settled point lies outside
+    the fitted tail law is refused."""
+    design = design_file.read(design_path)
+    limits = spec.read_limits(limits_path)
+    ccol = column_load(limits)
+    wiring = layout.wiring_capacitance(design, kit.wire_capacitance(design["kit"]))
+    found = {}
+    for corner in fit.select_corners(limits, corners):
+        corner_fit = load_fit(corner, design, Path(fit_folder))
+        made = predict_corner(design, corner, corner_fit, ccol, wiring)
+        times = []
+        for ibias in biases:
+            try:
+                times.append(settle_model.settle(column_model(design, corner_fit, made.capacitance, ibias)).time)
+            except ModelError as error:
+                raise PredictionError(f"{corner.name} at {ibias * 1e6:g} uA: {error}") from None
+        found[corner.name] = times
+    return found
 
 
 def predict(design_path=design_file.DESIGN, corners=None, limits_path=fit.LIMITS, fit_folder=fit.FOLDER):

@@ -1,5 +1,7 @@
-"""Settling, energy and swing of the paper's 0.35 um example against bias current."""
+"""Settling, energy and swing of the paper's 0.35 um example against bias current, and the readout slice's
+settling against bias on SKY130."""
 
+import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -135,3 +137,106 @@ def run(folder=FOLDER):
     points = sweep()
     lines = [heading(EXAMPLE)] + table(points) + summary(points)
     return lines, plot(points, folder)
+
+
+# the process side: the readout slice on SKY130, predicted by the tool and simulated by the predict bench
+
+RUN = Path("build/signoff/readout_slice")
+PROCESS_BIASES = tuple(round(0.1e-6 * step, 12) for step in range(5, 16))
+BENCH_FIGURES = ("settling_ns_simulated", "half_bias_ns_simulated", "settling_ns_predicted", "half_bias_ns_predicted",
+                 "floating_drift_mv_per_us", "floating_settling_ns")
+
+
+def bench_points(run, corners):
+    """The predict bench's figures at each corner of a signoff run, from its command logs."""
+    found = {}
+    for corner in corners:
+        folders = sorted((Path(run) / "spec" / "predict").glob(f"{corner}_*"))
+        folders = [folder for folder in folders if "_sample_" not in folder.name]
+        if len(folders) != 1:
+            raise StudyError(f"{run}: {len(folders)} predict bench runs at {corner}, expected one; "
+                             f"run 'signoff run signoff/readout_slice.toml' first")
+        log = folders[0] / "command.log"
+        try:
+            text = log.read_text()
+        except OSError as error:
+            raise StudyError(f"{log}: cannot be read ({error.strerror})") from None
+        figures = {}
+        for name in BENCH_FIGURES:
+            match = re.search(rf"(?m)^{name} = (\S+)$", text)
+            if not match:
+                raise StudyError(f"{log}: no {name}")
+            try:
+                figures[name] = float(match[1])
+            except ValueError:
+                raise StudyError(f"{log}: {name} is not a number: {match[1]!r}") from None
+        found[corner] = figures
+    return found
+
+
+def process_plot(biases, predicted, simulated, design_bias, folder=FOLDER):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    figure = Figure(figsize=(6.4, 4.4))
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    for index, (corner, times) in enumerate(predicted.items()):
+        colour = f"C{index}"
+        axes.plot([ib * 1e6 for ib in biases], [time * 1e6 for time in times], "-", color=colour,
+                  label=f"{corner} predicted")
+        points = simulated[corner]
+        axes.plot([design_bias * 1e6, design_bias / 2 * 1e6],
+                  [points["settling_ns_simulated"] / 1e3, points["half_bias_ns_simulated"] / 1e3], "o",
+                  fillstyle="none", color=colour)
+    axes.set_xlabel("Column bias current (uA)")
+    axes.set_ylabel("Settling time at OUT (us)")
+    axes.set_title("Readout slice on SKY130: predicted (lines) and extracted simulation (circles)", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    path = folder / "settling_vs_bias_sky130.png"
+    figure.savefig(path, dpi=120)
+    return path
+
+
+def process(run=RUN, folder=FOLDER, biases=PROCESS_BIASES):
+    """Predicted settling against column bias at every corner, the predict bench's simulated points, and the
+    floating pixel."""
+    # imported here so that the paper's example runs without a design or fit
+    from . import design as design_file
+    from . import predict
+    design = design_file.read()
+    design_bias = design["operating_point"]["ibias"]
+    predicted = predict.settling_against_bias(biases=biases)
+    simulated = bench_points(run, predicted)
+
+    lines = [f"SKY130 readout slice, predicted settling at OUT (ns) against column bias; simulated points from {run}",
+             f"{'Ib (uA)':>8} " + " ".join(f"{corner:>8}" for corner in predicted)]
+    for index, ib in enumerate(biases):
+        lines.append(f"{ib * 1e6:8.2f} " + " ".join(f"{times[index] * 1e9:8.1f}" for times in predicted.values()))
+    lines.append(f"{'corner':8} {'sim ns':>8} {'half ns':>8} {'ratio':>7} {'predicted':>9} "
+                 f"{'drift mV/us':>11} {'floating ns':>11}")
+    for corner, points in simulated.items():
+        ratio = points["half_bias_ns_simulated"] / points["settling_ns_simulated"]
+        predicted_ratio = points["half_bias_ns_predicted"] / points["settling_ns_predicted"]
+        lines.append(f"{corner:8} {points['settling_ns_simulated']:8.1f} {points['half_bias_ns_simulated']:8.1f} "
+                     f"{ratio:7.3f} {predicted_ratio:9.3f} {points['floating_drift_mv_per_us']:11.4f} "
+                     f"{points['floating_settling_ns']:11.1f}")
+
+    directions = {trend(biases, times) for times in predicted.values()}
+    simulated_directions = {trend([design_bias, design_bias / 2],
+                                  [points["settling_ns_simulated"], points["half_bias_ns_simulated"]])
+                            for points in simulated.values()}
+    span = f"from {max(biases) * 1e6:g} to {min(biases) * 1e6:g} uA"
+    if len(directions) == 1 and directions == simulated_directions:
+        lines.append(f"as the bias falls {span} the predicted settling time {directions.pop()} at every corner, "
+                     f"and the simulation at half the design bias agrees")
+    else:
+        lines.append(f"as the bias falls {span} the predicted settling time {', '.join(sorted(directions))} and the "
+                     f"simulation at half the design bias {', '.join(sorted(simulated_directions))}")
+    drifts = [points["floating_drift_mv_per_us"] for points in simulated.values()]
+    lines.append(f"with the pixel floating OUT drifts {min(drifts):.3f} to {max(drifts):.3f} mV/us, so settling "
+                 f"against the level 6 us after the edge reads "
+                 f"{min(points['floating_settling_ns'] for points in simulated.values()):.0f} to "
+                 f"{max(points['floating_settling_ns'] for points in simulated.values()):.0f} ns")
+    return lines, process_plot(biases, predicted, simulated, design_bias, folder)

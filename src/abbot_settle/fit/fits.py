@@ -391,11 +391,14 @@ def join_levels(idvg, tail, corner, device):
     gate = _array(idvg["vg"], "vg", device, corner)
     if not np.array_equal(gate, _array(tail["vg"], "tail vg", device, corner)):
         raise FitError(f"{where(device, corner)}: the tail sweeps are not on the gate grid of the other levels")
-    levels = np.concatenate([_array(idvg["vs"], "vs", device, corner), _array(tail["vs"], "tail vs", device, corner)])
-    if np.any(np.diff(levels) <= 0):
+    main = _array(idvg["vs"], "vs", device, corner)
+    further = _array(tail["vs"], "tail vs", device, corner)
+    if further.min() <= main.max():
         raise FitError(f"{where(device, corner)}: the tail levels must lie above the other source levels")
+    levels = np.concatenate([main, further])
     current = np.vstack([np.atleast_2d(np.asarray(idvg["id"], float)), np.atleast_2d(np.asarray(tail["id"], float))])
-    return {"vs": levels, "vg": gate, "id": current}
+    order = np.argsort(levels)
+    return {"vs": levels[order], "vg": gate, "id": current[order]}
 
 
 # output conductance

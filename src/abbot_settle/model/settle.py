@@ -133,15 +133,21 @@ class Settling:
 def tail_current(column, vcol):
     """Chain current from the tail law with the column at vcol, the row select's drop solved with it."""
     ceiling = column.tail.current(column.vpix - vcol, vcol)
+    resistance = column.access(vcol)
     if ceiling <= 0:
         return 0.0
-    if column.access(vcol) == 0:
+    if resistance == 0:
         return ceiling
 
     def left(current):
-        vs = vcol + column.access(vcol) * current
+        vs = vcol + resistance * current
         return current - column.tail.current(column.vpix - vs, vs)
 
+    # the bracket ends where the follower's source reaches the top fitted level, or where the drop is nil
+    ceiling = min(ceiling, (column.tail.levels[-1] - vcol) / resistance)
+    if left(ceiling) < 0:
+        raise ModelError(f"with the column at {vcol:.4g} V the follower's source would lie above the tail fit's "
+                         f"top level of {column.tail.levels[-1]:g} V")
     return brentq(left, 0.0, ceiling, xtol=1e-18, rtol=1e-12)
 
 
@@ -157,14 +163,21 @@ def chain_model(column):
         return tail_current(column, vcol) - column.bias_current(vcol)
 
     above = np.flatnonzero(table < column.bias_current(levels))
-    if above.size == 0 or above[0] == 0:
+    if above.size == 0:
         raise ModelError(f"the chain table never falls below the bias current with the pixel at {column.vpix:g} V, "
                          f"so the column has no settled level inside it")
+    if above[0] == 0:
+        raise ModelError(f"the bias current exceeds the chain current from the bottom of the table with the pixel at "
+                         f"{column.vpix:g} V, so the column does not rise")
     low = levels[max(above[0] - 3, 0)]
     high = min(levels[above[0]] + SETTLED_BRACKET, column.tail.levels[-1] - SETTLED_BRACKET)
     if not net(low) > 0 > net(high):
         raise ModelError(f"the tail law has no settled level between {low:g} and {high:g} V")
     final = brentq(net, low, high, xtol=1e-12)
+    held = column.bias_current(final)
+    if not column.tail.window[0] <= held <= column.tail.window[1]:
+        raise ModelError(f"the settled current {held:.3g} A lies outside the tail law's window "
+                         f"{column.tail.window[0]:.3g} to {column.tail.window[1]:.3g} A")
 
     # where the tail law reaches the top of its window
     start = final
