@@ -301,12 +301,15 @@ These rows are findings 16 to 20 of the third review, numbered as there.
        measured value below any level the circuit can reach, counts the
        windows it read and prints no figure from them unless all were read.
      - tests/test_benches.py: test_inject_cut_short_prints_no_pedestal and
-       test_transfer_cut_short_prints_no_figure_from_the_pixel_levels, each
-       a stub run with a shortened analysis. The settle and predict benches
-       when they are written (issue 11).
-     - Holds for inject and transfer, whose stub cases print no figure
-       (20 of 24 edges and 0 of 8 pixel levels read). Open for settle and
-       predict, which are not built.
+       test_transfer_cut_short_prints_no_figure_from_the_pixel_levels;
+       tests/test_settle_benches.py: test_settle_cut_short_prints_no_figure,
+       test_noise_with_a_channel_not_read_prints_no_figure and
+       test_predict_deck_cut_short_gives_no_settling. Each is a stub run with
+       a shortened analysis or a failed window.
+     - Holds for inject, transfer, settle, noise and the predict bench's
+       deck, whose stub cases print no figure (20 of 24 edges, 0 of 8 pixel
+       levels, 6 of 8 channels settled, 7 of 8 channels of noise, and
+       neither bias case settled).
    * - 18
      - The settle, noise and predict benches, the sizing grid and a pitch
        variant would bring CI on 2 cores to about 80 minutes.

@@ -335,7 +335,12 @@ def test_real_tt_grid_shares_the_final_regions(real_fit):
     for region, keys in (("weak_inversion", ("n", "specific_current", "vgs_at_ib")),
                          ("strong_inversion", ("kn", "vt0", "eta", "gamma"))):
         for key in keys:
-            assert same[region][key] == pytest.approx(result["follower"][region][key], rel=1e-3), key
+            final = result["follower"][region][key]
+            # the final fit's tail law has the further tail levels after the grid's source levels
+            if region == "weak_inversion":
+                assert len(final) == len(sweeps.SOURCE_LEVELS) + len(sweeps.TAIL_LEVELS)
+                final = final[:len(sweeps.SOURCE_LEVELS)]
+            assert same[region][key] == pytest.approx(final, rel=1e-3), key
 
 
 def test_real_tt_sweeps_make_sense(real_fit):

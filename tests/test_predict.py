@@ -6,6 +6,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
+from abbot_settle import cli
 from abbot_settle import design as design_file
 from abbot_settle import kit, layout, predict, spec
 from abbot_settle.fit import fits, store
@@ -468,3 +469,17 @@ def test_report_names_every_corner_and_the_noise_parts(every_corner):
         # the parts add in power to the input-referred figure
         values = [float(value) for _, value in parts]
         assert math.sqrt(sum(value ** 2 for value in values)) == pytest.approx(one.noise.input_referred * 1e6, abs=0.2)
+
+
+def test_predict_command_prints_the_corner(slice_fit, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    assert cli.main(["predict", "--corner", "ff_cold"]) == 0
+    printed = capsys.readouterr().out
+    assert printed.startswith("ff_cold\n  settling ")
+    assert "noise parts (uV input-referred): follower" in printed
+
+
+def test_predict_command_refuses_a_corner_not_in_the_limits(slice_fit, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    assert cli.main(["predict", "--corner", "nokit_corner"]) == 1
+    assert "corner 'nokit_corner' is not in" in capsys.readouterr().err

@@ -1,9 +1,12 @@
 import re
+from pathlib import Path
 from dataclasses import replace
 
 import pytest
 
 from abbot_settle import cli, study
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # for the assumed example the integration gives a settling time that rises as the bias falls, against the
 # claim of Analysis of APS Readout Circuit Delay, section 2; a change of sign must fail here
@@ -14,9 +17,12 @@ PLOTS = ["settling_vs_bias.png", "energy_vs_bias.png", "swing_vs_bias.png"]
 
 
 def test_study_writes_table_trend_and_plots(tmp_path, monkeypatch, capsys):
+    # with no design file here the SKY130 side is refused, after the paper's example is printed
     monkeypatch.chdir(tmp_path)
-    assert cli.main(["study"]) == 0
-    printed = capsys.readouterr().out
+    assert cli.main(["study"]) == 1
+    captured = capsys.readouterr()
+    printed = captured.out
+    assert captured.err.startswith("abbot-settle: study: SKY130 side: ")
 
     assert TREND_LINE.search(printed), printed
     ratio = RATIO_LINE.search(printed)
@@ -64,3 +70,56 @@ def test_trend_direction(values, expected, order):
 def test_trend_refuses(biases, values, message):
     with pytest.raises(study.StudyError, match=message):
         study.trend(biases, values)
+
+
+# the predict bench's logs of a signoff run, copied from build/signoff/readout_slice/spec/predict of the run
+# that doc/model.rst names; ss_hot drifts most and fs least
+RUN = ROOT / "tests" / "cases" / "study_run"
+CORNERS = ("tt", "ss_hot", "ff_cold", "sf", "fs")
+
+
+def test_study_process_side(slice_fit, tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    lines, plot = study.process(RUN, tmp_path)
+    text = "\n".join(lines)
+    assert "the predicted settling time rises at every corner, and the simulation at half the design bias agrees" in text
+    assert "OUT drifts -0.648 to -0.122 mV/us" in text
+    rows = [line for line in lines if re.match(r"^\s+\d+\.\d\d\s", line)]
+    assert len(rows) == len(study.PROCESS_BIASES)
+    assert plot.read_bytes().startswith(b"\x89PNG")
+
+
+def copy_run(tmp_path):
+    run = tmp_path / "run"
+    for corner in CORNERS:
+        folder = run / "spec" / "predict" / f"{corner}_ccol_2e-12"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text((RUN / "spec" / "predict" / f"{corner}_ccol_2e-12" / "command.log").read_text())
+    return run
+
+
+def test_bench_points_refuse_a_missing_corner(tmp_path):
+    run = copy_run(tmp_path)
+    (run / "spec" / "predict" / "sf_ccol_2e-12" / "command.log").unlink()
+    (run / "spec" / "predict" / "sf_ccol_2e-12").rmdir()
+    with pytest.raises(study.StudyError, match="0 predict bench runs at sf"):
+        study.bench_points(run, CORNERS)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("floating_drift_mv_per_us", "drift"), "no floating_drift_mv_per_us"),
+    (lambda text: text.replace("settling_ns_simulated = ", "settling_ns_simulated = x"), "not a number"),
+], ids=["missing", "garbled"])
+def test_bench_points_refuse_a_bad_log(tmp_path, edit, message):
+    run = copy_run(tmp_path)
+    log = run / "spec" / "predict" / "fs_ccol_2e-12" / "command.log"
+    log.write_text(edit(log.read_text()))
+    with pytest.raises(study.StudyError, match=message):
+        study.bench_points(run, CORNERS)
+
+
+def test_bench_points_read_each_corner_apart(tmp_path):
+    points = study.bench_points(RUN, CORNERS)
+    assert points["ss_hot"]["floating_drift_mv_per_us"] == pytest.approx(-0.647513)
+    assert points["fs"]["floating_drift_mv_per_us"] == pytest.approx(-0.121653)
+    assert points["tt"]["settling_ns_simulated"] == pytest.approx(529.365)

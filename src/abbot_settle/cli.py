@@ -82,7 +82,8 @@ def command_study(arguments):
         print(f"wrote {path}")
     try:
         lines, plot = study.process(arguments.signoff_run)
-    except (study.StudyError, predict.PredictionError, fit.FitError) as error:
+    except (study.StudyError, predict.PredictionError, fit.FitError, design_file.DesignError, spec.SpecError,
+            kit.KitError) as error:
         print(f"abbot-settle: study: SKY130 side: {error}", file=sys.stderr)
         return 1
     for line in lines:

@@ -9,7 +9,7 @@ The tool reads a specification (specs/readout_slice.yaml, whose keys, checks and
 | Job | Command |
 |---|---|
 | Main job: design file, fits, mux sizing, netlist and GDS from the default specification | `make slice` |
-| Tests: the main job, then pytest on its fits, the dummy check and the whole sign-off run | `make test` |
+| Tests: the main job, then pytest on its fits, the dummy check, the whole sign-off run and the study that reads it | `make test` |
 
 Both commands do all set-up on a fresh machine of the project's kind: they install the Python dependencies (PyYAML, Jinja2, NumPy, SciPy, Matplotlib, pytest) from PyPI. `.ci/run` also installs make and patch from Debian where they are missing, runs `make test` and prints signoff/pending.
 
@@ -24,7 +24,9 @@ The stages can be run alone once the package is installed with `pip install -e .
 | layout | `abbot-settle layout` | build/layout/readout_slice.tcl, build/gds/readout_slice.gds |
 | fit | `abbot-settle fit [--workers N] [--corner NAME] [--no-grid]` | build/fit/CORNER.json, build/fit/results.rst |
 | dummies | `python3 -m abbot_settle.dummies GDS` (`make dummies`) | build/dummies/readout_slice.spice; exits non-zero on a dummy that is missing or on the wrong phase |
-| study | `abbot-settle study` | build/study/settling_vs_bias.png, energy_vs_bias.png, swing_vs_bias.png |
+| predict | `abbot-settle predict [--corner NAME]` | prints the predicted settling, settling at half the bias and read noise at each corner, with their parts |
+| study | `abbot-settle study [--signoff-run FOLDER]` | build/study/settling_vs_bias.png, energy_vs_bias.png, swing_vs_bias.png, settling_vs_bias_sky130.png |
+| bench-predict | `make bench-predict` | prints the time of one settling prediction against one extracted transient at tt, after `make test` |
 
 ## Tools the project needs
 
@@ -54,7 +56,13 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 `abbot-settle mux` chooses the switch widths from the mux fits, at least gate area among the pairs that meet the on-resistance and pedestal rows with a design margin at every corner, and reports the feedback factor and input-referred noise of the next release's shared column buffer (Analysis of Front-end Multiplexing for Column Parallel Image Sensors, Table 2). Its pedestal estimate follows one channel through the inject bench's 1 ns EN edge, with ENB from the enable inverter's fitted transfer curve and the charge that the switches still pass shared with the column. On the schematic slice at tt it has the sign of a second ngspice run and lay within a factor of 1.35 of it at commit 6cf24cb (tests/test_mux_hand.py, doc/mux.rst). doc/mux.rst gives the model, the margins, the hand checks and why the extracted slice reads the other sign. On the default specification it chooses a 1.26 um nfet and a 2 um pfet with half-size dummies.
 
-The benches run on signoff's extracted slice. benches/transfer.sp reads the column bias current, the swing at OUT through each channel (its top where a reset to VRST leaves the pixel once RST falls, over the part where the gain stays at least 90% of its peak), the gain spread over the swing and each channel's on-resistance every 50 mV across it. benches/inject.sp reads the step on OUT when EN falls, for all eight channels at three levels in one transient. A deck that reads several windows of one analysis starts each measured value below any level the circuit can reach, since a `meas` that fails leaves its old value, counts the windows it read and prints no figure from them unless it read all of them. A mismatch sample of transfer, which only the bias current rows read, stops once it has printed ibias_ua. In `.ci/run` at commit 8161c3d the worst on-resistance was 3.67 kOhm (ss 85 C) against 5 kOhm, the worst pedestal 0.255 mV over 40 mismatch samples and 0.168 mV over the corners against 1 mV, and the swing 0.542 to 0.561 V against 0.6 V, which stays open in signoff/pending until the tool raises VRST by the reset step.
+The benches run on signoff's extracted slice. benches/transfer.sp reads the column bias current, the swing at OUT through each channel (its top where a reset to VRST leaves the pixel once RST falls, over the part where the gain stays at least 90% of its peak), the gain spread over the swing and each channel's on-resistance every 50 mV across it. benches/inject.sp reads the step on OUT when EN falls, for all eight channels at three levels in one transient. benches/settle.sp reads the settling at OUT through each channel from a precharged-low column with RST held high, against the settled level from the operating point of the same circuit, and the channel switch from channel 0 at the top of the swing to channel 7 at the bottom. benches/noise.sp integrates the noise at OUT from 1 Hz to 10 GHz through each channel and refers it to VRST through the gain at 1 Hz. The predict bench (benches/predict.py, a command bench) runs the tool's prediction for the corner beside a simulation of channel 0 with the same stimulus, at the design bias and at half of it, and lets the pixel float once to print its drift. A deck that reads several windows of one analysis starts each measured value below any level the circuit can reach, since a `meas` that fails leaves its old value, counts the windows it read and prints no figure from them unless it read all of them. A mismatch sample of transfer, which only the bias current rows read, stops once it has printed ibias_ua. In `.ci/run` at commit 8161c3d the worst on-resistance was 3.67 kOhm (ss 85 C) against 5 kOhm, the worst pedestal 0.255 mV over 40 mismatch samples and 0.168 mV over the corners against 1 mV, and the swing 0.542 to 0.561 V against 0.6 V, which stays open in signoff/pending until the tool raises VRST by the reset step.
+
+## Prediction
+
+`abbot-settle predict` integrates the column and OUT quasi-statically from the fitted chain-current table, with the follower's tail law below three times the bias current, into the capacitances of the design file, the mux fit and the layout generator's own wiring, and sums the fitted thermal and flicker noise of every device in the path through the small-signal network of the settled column. It reads no extracted netlist, so it runs before the layout exists. The same prediction can be called from Python (`abbot_settle.predict.predict(design_path, corners=[NAME])`), and doc/model.rst shows one call with its output. A point outside the fitted chain table or the tail law's window is refused, never extrapolated.
+
+On SKY130 a lower column bias settles more slowly, at every corner. In `signoff run signoff/readout_slice.toml` at commit RUNCOMMIT the extracted slice takes 1.67 to 1.71 times as long at half the design bias (row bias_trend), and the prediction says 1.69 to 1.73; the prediction lands 4.2% to 5.3% early on settling and 14% to 15% low on noise (rows settling_prediction and noise_prediction, at most 25%). `abbot-settle study` prints the predicted curve from 0.5 to 1.5 uA at every corner beside those simulated points, and the floating-pixel case, where OUT drifts by -0.12 to -0.65 mV/us once RST is released.
 
 ## Device fits
 
