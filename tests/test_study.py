@@ -72,30 +72,31 @@ def test_trend_refuses(biases, values, message):
         study.trend(biases, values)
 
 
-# the predict bench's logs of a signoff run, copied from build/signoff/readout_slice/spec/predict of the run
-# that doc/model.rst names; ss_hot drifts most and fs least
-RUN = ROOT / "tests" / "cases" / "study_run"
+# the predict bench's command logs of a signoff run, copied from build/signoff/readout_slice/spec/predict;
+# ss_hot drifts most and fs least
+CASES = ROOT / "tests" / "cases"
 CORNERS = ("tt", "ss_hot", "ff_cold", "sf", "fs")
+
+
+def copy_run(tmp_path):
+    """A signoff run folder holding the predict bench's logs, as signoff leaves them."""
+    run = tmp_path / "run"
+    for corner in CORNERS:
+        folder = run / "spec" / "predict" / f"{corner}_ccol_2e-12"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text((CASES / f"study_predict_{corner}.txt").read_text())
+    return run
 
 
 def test_study_process_side(slice_fit, tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    lines, plot = study.process(RUN, tmp_path)
+    lines, plot = study.process(copy_run(tmp_path), tmp_path / "study")
     text = "\n".join(lines)
     assert "the predicted settling time rises at every corner, and the simulation at half the design bias agrees" in text
     assert "OUT drifts -0.648 to -0.122 mV/us" in text
     rows = [line for line in lines if re.match(r"^\s+\d+\.\d\d\s", line)]
     assert len(rows) == len(study.PROCESS_BIASES)
     assert plot.read_bytes().startswith(b"\x89PNG")
-
-
-def copy_run(tmp_path):
-    run = tmp_path / "run"
-    for corner in CORNERS:
-        folder = run / "spec" / "predict" / f"{corner}_ccol_2e-12"
-        folder.mkdir(parents=True)
-        (folder / "command.log").write_text((RUN / "spec" / "predict" / f"{corner}_ccol_2e-12" / "command.log").read_text())
-    return run
 
 
 def test_bench_points_refuse_a_missing_corner(tmp_path):
@@ -119,7 +120,7 @@ def test_bench_points_refuse_a_bad_log(tmp_path, edit, message):
 
 
 def test_bench_points_read_each_corner_apart(tmp_path):
-    points = study.bench_points(RUN, CORNERS)
+    points = study.bench_points(copy_run(tmp_path), CORNERS)
     assert points["ss_hot"]["floating_drift_mv_per_us"] == pytest.approx(-0.647513)
     assert points["fs"]["floating_drift_mv_per_us"] == pytest.approx(-0.121653)
     assert points["tt"]["settling_ns_simulated"] == pytest.approx(529.365)
