@@ -99,7 +99,9 @@ while case < 2
     * a failed meas leaves its vector as it was, so each starts at a time that no crossing can give
     let time_low = -1
     let time_high = -1
-    meas tran time_low when v(out)=$&low cross=last
+    if vecmax(v(out)) > low
+      meas tran time_low when v(out)=$&low cross=last
+    end
     if vecmax(v(out)) > high
       meas tran time_high when v(out)=$&high cross=last
     end
@@ -149,7 +151,9 @@ if at_drift > -1e2 and at_end > -1e2
   let high = at_end + band
   let time_low = -1
   let time_high = -1
-  meas tran time_low when v(out)=$&low cross=last
+  if vecmax(v(out)) > low
+    meas tran time_low when v(out)=$&low cross=last
+  end
   if vecmax(v(out)) > high
     meas tran time_high when v(out)=$&high cross=last
   end
@@ -229,6 +233,8 @@ def main():
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     ccol = float(environment("SIGNOFF_CCOL"))
     made = predict.predict(corners=[corner])[0]
+    if made.noise is None:
+        raise BenchError(f"no noise prediction: {made.noise_refused}")
     if abs(made.ccol - ccol) > 1e-6 * ccol:
         raise BenchError(f"the prediction takes ccol {made.ccol:g} F and signoff runs {ccol:g} F")
     simulated = simulate(folder, header, netlist)

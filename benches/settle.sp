@@ -81,7 +81,10 @@ while channel < 8
     * a failed meas leaves its vector as it was, so each starts at a time that no crossing can give
     let time_low = -1
     let time_high = -1
-    meas tran time_low when v(out)=$&low cross=last
+    * a meas that finds no crossing is an error to signoff, so each runs only where its crossing exists
+    if vecmax(v(out)) > low
+      meas tran time_low when v(out)=$&low cross=last
+    end
     if vecmax(v(out)) > high
       meas tran time_high when v(out)=$&high cross=last
     end
@@ -135,7 +138,9 @@ while found = 0 and attempt < 2
   let high = settled + band
   let time_low = -1
   let time_high = -1
-  meas tran time_high when v(out)=$&high cross=last
+  if vecmin(v(out)) < high
+    meas tran time_high when v(out)=$&high cross=last
+  end
   if vecmin(v(out)) < low
     meas tran time_low when v(out)=$&low cross=last
   end

@@ -148,7 +148,16 @@ Review of the plan
      - Partly covered. bias_reference_3ua is planted as a patch to the
        specification that raises IBIAS to 3 uA, and signoff's faults check
        catches it on spec:bias_current in every whole signoff run.
-       row_select_shrunk waits for the settle bench.
+       row_select_shrunk pins the row select at W 0.42 um and L 3.83 um,
+       where ``abbot-settle predict`` gives 2450 ns at ss 85 C (1390 to
+       1913 ns elsewhere). The longest length the fits accept is 3.83 um,
+       since above it the follower's strong-inversion fit at ss 85 C is
+       refused, so no 3 us size is predicted and the row stays in
+       signoff/pending narrowed to that. A schematic-free check of the
+       patched slice, ``signoff sim`` of the settle bench, read 2234 ns at tt
+       and 2945 ns at ss 85 C, and the faults check catches it on
+       spec:settling (RUNCOMMIT). tests/test_predict.py fits the pinned size
+       at ss 85 C and holds the stated 2450 ns to 5%.
    * - 8
      - When the mux moves from a channel at 0.9 V to one at 0.225 V, the
        follower cannot sink current and only the bias current discharges the

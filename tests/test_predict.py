@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import shutil
 from dataclasses import replace
 
@@ -276,11 +277,14 @@ def test_fit_without_a_chain_is_refused(copied):
 
 
 def test_noise_fit_without_gmbs_is_refused(copied):
+    # the settling stands, and the noise is refused with its reason
     _, folder = copied
     edit_json(folder / "tt.json", lambda data: data["noise"]["follower"].pop("gmbs"))
-    with pytest.raises(predict.PredictionError, match="the noise fit of the follower at tt has no gmbs; "
-                                                      "run 'abbot-settle fit' again"):
-        predict_copy(copied)
+    made = predict_copy(copied)[0]
+    assert made.settling.time > 0
+    assert made.noise is None
+    assert made.noise_refused == "tt: the noise fit of the follower at tt has no gmbs; run 'abbot-settle fit' again"
+    assert predict.report([made])[-1] == f"  noise not predicted: {made.noise_refused}"
 
 
 # wiring capacitance from the kit's rates and the painted shapes
@@ -483,3 +487,22 @@ def test_predict_command_refuses_a_corner_not_in_the_limits(slice_fit, monkeypat
     monkeypatch.chdir(ROOT)
     assert cli.main(["predict", "--corner", "nokit_corner"]) == 1
     assert "corner 'nokit_corner' is not in" in capsys.readouterr().err
+
+
+def test_row_select_fault_states_the_tool_prediction(slice_fit, tmp_path, monkeypatch):
+    # the fault's first lines give the tool's settling at ss 85 C for the row select it pins; a fit at those
+    # sizes, made here at that corner alone, must give it back within 5%
+    patch = (ROOT / "tests" / "faults" / "row_select_shrunk.patch").read_text()
+    stated = float(re.search(r"gives (\d+) ns of settling at ss 85 C", patch)[1])
+    width = float(re.search(r"(?m)^\+    w: (\S+)$", patch)[1])
+    length = float(re.search(r"(?m)^\+    l: (\S+)$", patch)[1])
+    chosen = json.loads((ROOT / DESIGN).read_text())
+    chosen["devices"]["row_select"].update(w=width, l=length)
+    (tmp_path / "build" / "design").mkdir(parents=True)
+    (tmp_path / "build" / "design" / "readout_slice.json").write_text(json.dumps(chosen))
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "readout_slice.limits.toml", tmp_path / "signoff")
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["fit", "--no-grid", "--corner", "ss_hot", "--workers", "1"]) in (0, 1)
+    made = predict.predict(corners=["ss_hot"])[0]
+    assert made.settling.time * 1e9 == pytest.approx(stated, rel=0.05)

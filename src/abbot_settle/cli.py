@@ -102,7 +102,7 @@ def command_predict(arguments):
         return 1
     for line in predict.report(predictions):
         print(line)
-    return 0
+    return 1 if any(one.noise is None for one in predictions) else 0
 
 
 def command_fit(arguments):

@@ -33,6 +33,7 @@ class Prediction:
     noise: noise_model.Noise
     capacitance: dict
     ccol: float
+    noise_refused: str = None
 
     @property
     def settling_ratio_half_bias(self):
@@ -198,10 +199,15 @@ def predict_corner(design, corner, corner_fit, ccol, wiring):
     try:
         settling = settle_model.settle(column_model(design, corner_fit, total))
         half = settle_model.settle(column_model(design, corner_fit, total, ibias / 2))
-        network, sources = noise_network(design, corner_fit, total, settling.final)
-        noise = noise_model.integrate(network, sources)
     except ModelError as error:
         raise PredictionError(f"{corner.name}: {error}") from None
+
+    # a refused noise fit leaves the settling standing, so that a pinned design still gets its settling
+    try:
+        network, sources = noise_network(design, corner_fit, total, settling.final)
+        noise = noise_model.integrate(network, sources)
+    except (ModelError, PredictionError) as error:
+        return Prediction(corner.name, settling, half, None, total, ccol, f"{corner.name}: {error}")
     return Prediction(corner.name, settling, half, noise, total, ccol)
 
 
@@ -263,6 +269,11 @@ def report(predictions):
             f"(sample capacitor {one.capacitance['out']['sample capacitor'] * 1e15:.1f} fF, wiring "
             f"{(one.capacitance['out']['wiring'] + one.capacitance['column']['wiring']) * 1e15:.1f} fF)",
             f"  settling at half the bias current {half.time * 1e9:.1f} ns, ratio {one.settling_ratio_half_bias:.3f}",
+        ]
+        if noise is None:
+            lines.append(f"  noise not predicted: {one.noise_refused}")
+            continue
+        lines += [
             f"  noise {noise.input_referred * 1e6:.1f} uV input-referred, {noise.output * 1e6:.1f} uV at OUT, "
             f"gain {noise.gain:.4f}",
             "  noise parts (uV input-referred): " + ", ".join(

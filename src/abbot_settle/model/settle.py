@@ -27,6 +27,7 @@ TAIL_ABOVE = 0.005
 # how far above the table's crossing of the bias current the settled level is looked for (V)
 SETTLED_BRACKET = 0.01
 RTOL = 1e-9
+LEVEL_ROUNDING = 1e-9
 ATOL = 1e-13
 HOLD = 10
 MAX_DOUBLINGS = 12
@@ -69,7 +70,8 @@ class TailLaw:
     window: tuple
 
     def parameters(self, vs):
-        if not self.levels[0] <= vs <= self.levels[-1]:
+        # a source level found by root search may pass a fitted level by rounding alone
+        if not self.levels[0] - LEVEL_ROUNDING <= vs <= self.levels[-1] + LEVEL_ROUNDING:
             raise ModelError(f"follower source level {vs:.4g} V lies outside the tail fit's {self.levels[0]:g} to "
                              f"{self.levels[-1]:g} V")
         return (float(np.interp(vs, self.levels, self.vgs_at_ib)), float(np.interp(vs, self.levels, self.n)),

@@ -47,6 +47,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 | Fault | Patch touches | Must fail |
 |---|---|---|
 | bias_reference_3ua | specification: IBIAS 3 uA | spec:bias_current |
+| row_select_shrunk | specification: row select W 0.42 um, L 3.83 um, where the tool predicts 2450 ns at ss 85 C | spec:settling |
 | column_line_open | layout generator: column 3 cut between bias and row select | lvs |
 | poly_spacing_cut | layout generator: the row select of column 5 moved 2.97 um up, its gate contact poly 0.15 um from the follower's | drc |
 | mux_inputs_shorted | layout generator: COL[2] and COL[3] joined on metal3 where they enter the mux | lvs |
