@@ -528,9 +528,10 @@ and the wiring that the layout generator paints for COL, OUT and IBIAS, whose
 capacitance to substrate follows the area and perimeter rates of the kit's
 Magic extraction rules (nominal style). The extracted netlist is never read.
 
-Settling is integrated quasi-statically on two nodes, the column and OUT,
-joined by the enabled channel's fitted on-conductance. The follower and row
-select form one chain whose current follows the column at once. Above the top
+Settling is integrated quasi-statically along the column, dt = C_T dv /
+I_net(v), in the variable ln(v(inf) - v), where the exponential tail is
+smooth. The follower and row select form one chain whose current follows the
+column at once. Above the top
 of the tail law's window (3 I_b) the current is the fitted chain table
 I(v_pix, v_col), interpolated in ln I along the column. Below it the current
 is the follower's tail law (doc/fits.rst), with the row select's fitted drop
@@ -541,9 +542,16 @@ wiring, the row select's source and the bias source's drain junctions and half
 of the enabled channel. OUT carries the sample capacitor from the design file,
 its wiring, the other half of the channel, its own dummies off and the seven
 other channels with their switches off and dummies on, all from the mux fit.
-Both nodes start at 0 V, and the settling time is the last time OUT leaves
+The column and OUT start at 0 V, and the settling time is when OUT enters
 the band of (v(inf) - v(0)) / 2^11 about the settled level, as the settle
-bench reads it. The prediction at half the bias current uses the same fits,
+bench reads it. OUT trails the column through the channel's on-conductance g
+by C_out / g, which delays it by that much and slows the approach by
+(C_out / C_T) C_out g_net / g over C_T, g_net being the slope of the net
+current. ``settle_transient`` integrates the column and OUT as two nodes with
+scipy's solve_ivp, and the quadrature lands 0.2% to 0.6% above it at every
+corner, at the design bias and at half of it (tests/test_predict.py holds
+them to 1%). The quadrature takes about 3 ms, against about 140 ms for
+solve_ivp. The prediction at half the bias current uses the same fits,
 since the tail law is fitted from I_b / 3 to 3 I_b. A pixel level outside the
 chain table, a settled current outside the tail law's window and a source
 level outside its fitted levels are refused, never extrapolated.

@@ -506,3 +506,19 @@ def test_row_select_fault_states_the_tool_prediction(slice_fit, tmp_path, monkey
     assert cli.main(["fit", "--no-grid", "--corner", "ss_hot", "--workers", "1"]) in (0, 1)
     made = predict.predict(corners=["ss_hot"])[0]
     assert made.settling.time * 1e9 == pytest.approx(stated, rel=0.05)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold", "sf", "fs"])
+@pytest.mark.parametrize("share", [1.0, 0.5], ids=["design bias", "half bias"])
+def test_quadrature_agrees_with_the_two_node_integration(slice_fit, monkeypatch, corner, share):
+    # the fast quasi-static quadrature against solve_ivp on the column and OUT joined by the channel
+    monkeypatch.chdir(ROOT)
+    made = predict.predict(corners=[corner])[0]
+    limits = spec.read_limits(LIMITS)
+    chosen = design_file.read(ROOT / DESIGN)
+    corner_fit = predict.load_fit(next(one for one in limits.corners if one.name == corner), chosen,
+                                  ROOT / "build" / "fit")
+    column = predict.column_model(chosen, corner_fit, made.capacitance, chosen["operating_point"]["ibias"] * share)
+    fast, reference = settle.settle(column), settle.settle_transient(column)
+    assert fast.final == pytest.approx(reference.final, abs=1e-9)
+    assert fast.time == pytest.approx(reference.time, rel=1e-2)

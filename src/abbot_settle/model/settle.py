@@ -6,14 +6,11 @@ tail law below it, where the last time constants are spent. The column capacitan
 the enabled mux channel's on-conductance, and the bias source sinks the mirrored current with its lambda.
 """
 
-import math
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.interpolate import PchipInterpolator
-from scipy.optimize import brentq
-from scipy.special import lambertw
 
 from .readout import ModelError
 
@@ -21,9 +18,10 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 CELSIUS = 273.15
 
-# tail grid spacing across the column (V), and how far above the settled level it reaches
-TAIL_STEP = 1e-4
-TAIL_ABOVE = 0.005
+# tail grid spacing across the column (V)
+TAIL_STEP = 5e-4
+# how far below the table's entry into the tail window the tail grid starts (V)
+TAIL_MARGIN = 0.03
 # how far above the table's crossing of the bias current the settled level is looked for (V)
 SETTLED_BRACKET = 0.01
 RTOL = 1e-9
@@ -31,6 +29,11 @@ LEVEL_ROUNDING = 1e-9
 ATOL = 1e-13
 HOLD = 10
 MAX_DOUBLINGS = 12
+NEWTON_STEPS = 60
+FINE_POINTS = 64
+CHARGE_STEPS = 60
+# quadrature points along ln(v(inf) - v)
+QUADRATURE = 1000
 
 
 def thermal_voltage(temp_c):
@@ -69,21 +72,41 @@ class TailLaw:
     temp_c: float
     window: tuple
 
-    def parameters(self, vs):
-        # a source level found by root search may pass a fitted level by rounding alone
-        if not self.levels[0] - LEVEL_ROUNDING <= vs <= self.levels[-1] + LEVEL_ROUNDING:
-            raise ModelError(f"follower source level {vs:.4g} V lies outside the tail fit's {self.levels[0]:g} to "
-                             f"{self.levels[-1]:g} V")
-        return (float(np.interp(vs, self.levels, self.vgs_at_ib)), float(np.interp(vs, self.levels, self.n)),
-                float(np.interp(vs, self.levels, self.specific_current)))
-
     def current(self, vgs, vs):
-        vgs_b, n, specific = self.parameters(vs)
-        q_b = (math.sqrt(1 + 4 * self.ib / specific) - 1) / 2
-        x = (vgs - vgs_b) / (n * thermal_voltage(self.temp_c)) + 2 * q_b + math.log(q_b)
-        # 2q + ln q = x has the root q = W(2 e^x) / 2; far below, q = e^x
-        q = math.exp(x) if x < -30 else float(lambertw(2 * math.exp(min(x, 600)), 0).real) / 2
+        return float(self.currents([vgs], [vs])[0])
+
+    def currents(self, vgs, vs):
+        """The drain current over arrays of gate-source and source levels."""
+        vs = np.asarray(vs, dtype=float)
+        if np.any(vs < self.levels[0] - LEVEL_ROUNDING) or np.any(vs > self.levels[-1] + LEVEL_ROUNDING):
+            worst = vs.max() if vs.max() > self.levels[-1] else vs.min()
+            raise ModelError(f"follower source level {worst:.4g} V lies outside the tail fit's {self.levels[0]:g} to "
+                             f"{self.levels[-1]:g} V")
+        vgs_b = np.interp(vs, self.levels, self.vgs_at_ib)
+        n = np.interp(vs, self.levels, self.n)
+        specific = np.interp(vs, self.levels, self.specific_current)
+        q_b = (np.sqrt(1 + 4 * self.ib / specific) - 1) / 2
+        x = (np.asarray(vgs, dtype=float) - vgs_b) / (n * thermal_voltage(self.temp_c)) + 2 * q_b + np.log(q_b)
+        q = charge_root(x)
         return specific * (q * q + q)
+
+
+def charge_root(x):
+    """q with 2q + ln q = x, over an array: q = W(2 e^x) / 2, from Winitzki's approximation of W and then
+    Newton's method in ln q, on which 2 e^y + y - x is convex."""
+    x = np.asarray(x, dtype=float)
+    logged = np.log1p(2 * np.exp(np.minimum(x, 700.0)))
+    start = np.log(np.maximum(logged * (1 - np.log1p(logged) / (2 + logged)), 1e-300) / 2)
+    y = np.where(x > 700, np.log(np.maximum(x, 2) / 2), np.where(x < -600, x, start))
+    for _ in range(CHARGE_STEPS):
+        grown = 2 * np.exp(y)
+        step = (grown + y - x) / (grown + 1)
+        y = y - step
+        if np.max(np.abs(step) / np.maximum(1, np.abs(y))) <= 1e-13:
+            break
+    else:
+        raise ModelError("the tail law's charge did not converge")
+    return np.exp(y)
 
 
 @dataclass(frozen=True)
@@ -132,37 +155,64 @@ class Settling:
     vout: np.ndarray
 
 
-def tail_current(column, vcol):
-    """Chain current from the tail law with the column at vcol, the row select's drop solved with it."""
-    ceiling = column.tail.current(column.vpix - vcol, vcol)
-    resistance = column.access(vcol)
-    if ceiling <= 0:
-        return 0.0
-    if resistance == 0:
-        return ceiling
+def tail_currents(column, vcols, guess=None):
+    """Chain current from the tail law at each column level, the row select's drop solved with it, by Newton's
+    method on all of them at once, from guess where one is given."""
+    vcols = np.asarray(vcols, dtype=float)
+    resistance = np.interp(vcols, column.access_levels, column.access_resistance)
+    ceiling = column.tail.currents(column.vpix - vcols, vcols)
+    with np.errstate(divide="ignore"):
+        reach = np.where(resistance > 0, (column.tail.levels[-1] - vcols) / np.where(resistance > 0, resistance, 1),
+                         np.inf)
+    upper = np.minimum(ceiling, reach)
 
     def left(current):
-        vs = vcol + resistance * current
-        return current - column.tail.current(column.vpix - vs, vs)
+        vs = vcols + resistance * current
+        return current - column.tail.currents(column.vpix - vs, vs)
 
-    # the bracket ends where the follower's source reaches the top fitted level, or where the drop is nil
-    ceiling = min(ceiling, (column.tail.levels[-1] - vcol) / resistance)
-    if left(ceiling) < 0:
-        raise ModelError(f"with the column at {vcol:.4g} V the follower's source would lie above the tail fit's "
+    high = left(upper)
+    if np.any(high < 0):
+        worst = vcols[np.argmax(high < 0)]
+        raise ModelError(f"with the column at {worst:.4g} V the follower's source would lie above the tail fit's "
                          f"top level of {column.tail.levels[-1]:g} V")
-    return brentq(left, 0.0, ceiling, xtol=1e-18, rtol=1e-12)
+
+    # left() rises with the current and bends down, so Newton's method from the top steps once below the root
+    # and then climbs onto it; every step is kept inside the bracket [0, upper]
+    current = upper.copy() if guess is None else np.clip(np.asarray(guess, dtype=float), 0.0, upper)
+    for _ in range(NEWTON_STEPS):
+        value = left(current)
+        # a difference below the point, so that no trial current takes the source past the top level
+        nudge = np.maximum(current * 1e-7, 1e-18)
+        other = np.where(current >= nudge, current - nudge, current + nudge)
+        slope = (value - left(other)) / (current - other)
+        target = np.clip(current - value / slope, 0.0, upper)
+        moved = np.abs(target - current)
+        current = target
+        if np.max(moved / np.maximum(current, 1e-15)) <= 1e-10:
+            break
+    else:
+        raise ModelError("the chain current in the tail did not converge")
+    return current
+
+
+def crossing(levels, values, target):
+    """The first level where values, falling, pass target, by log-linear interpolation between grid points."""
+    index = np.flatnonzero(values < target)
+    if index.size == 0 or index[0] == 0:
+        return None
+    first = index[0]
+    low, high = np.log(values[first - 1]), np.log(max(values[first], 1e-300))
+    share = (low - np.log(target)) / (low - high)
+    return float(levels[first - 1] + share * (levels[first] - levels[first - 1]))
 
 
 def chain_model(column):
     """The chain current against the column level: the table up to the top of the tail window, the tail law
-    above that level. Returns the function, the column level where the tail takes over and the settled level."""
+    above that level. Returns the function, which takes arrays, the column level where the tail takes over and
+    the settled level."""
     top = column.tail.window[1]
     table = column.chain.at(column.vpix)
     levels = np.asarray(column.chain.vcol, dtype=float)
-
-    # the settled level from the tail law, bracketed by the table's crossing of the bias current
-    def net(vcol):
-        return tail_current(column, vcol) - column.bias_current(vcol)
 
     above = np.flatnonzero(table < column.bias_current(levels))
     if above.size == 0:
@@ -171,68 +221,109 @@ def chain_model(column):
     if above[0] == 0:
         raise ModelError(f"the bias current exceeds the chain current from the bottom of the table with the pixel at "
                          f"{column.vpix:g} V, so the column does not rise")
-    low = levels[max(above[0] - 3, 0)]
+    if not np.any(table > top):
+        raise ModelError(f"the chain table stays under the top of the tail window ({top:.3g} A) with the pixel at "
+                         f"{column.vpix:g} V")
+
+    # the tail law on a grid from below the table's entry into the window to above its crossing of the bias
+    entry = crossing(levels, table, top) or levels[0]
+    low = max(levels[0], entry - TAIL_MARGIN)
     high = min(levels[above[0]] + SETTLED_BRACKET, column.tail.levels[-1] - SETTLED_BRACKET)
-    if not net(low) > 0 > net(high):
+    grid = np.arange(low, high + TAIL_STEP / 2, TAIL_STEP)
+    if grid.size < 2:
+        raise ModelError(f"the tail law has no room between {low:g} and {high:g} V")
+    rows = table > 0
+    table_log = PchipInterpolator(levels[rows], np.log(table[rows]))
+    # the table lies within a few percent of the law, so Newton's method starts there
+    tail = tail_currents(column, grid, np.exp(table_log(grid)))
+    final = crossing(grid, tail / column.bias_current(grid), 1.0)
+    if final is None:
         raise ModelError(f"the tail law has no settled level between {low:g} and {high:g} V")
-    final = brentq(net, low, high, xtol=1e-12)
+    # and again on a fine grid across the grid step that holds it
+    fine = np.linspace(final - TAIL_STEP, final + TAIL_STEP, FINE_POINTS)
+    guess = np.exp(np.interp(fine, grid, np.log(np.maximum(tail, 1e-300))))
+    final = crossing(fine, tail_currents(column, fine, guess) / column.bias_current(fine), 1.0)
+    if final is None:
+        raise ModelError("the tail law's settled level was lost on the fine grid")
     held = column.bias_current(final)
     if not column.tail.window[0] <= held <= column.tail.window[1]:
         raise ModelError(f"the settled current {held:.3g} A lies outside the tail law's window "
                          f"{column.tail.window[0]:.3g} to {column.tail.window[1]:.3g} A")
+    start = crossing(grid, tail, top)
+    if start is None:
+        raise ModelError(f"the tail law does not reach the top of its window ({top:.3g} A) above {low:g} V")
 
-    # where the tail law reaches the top of its window
-    start = final
-    while tail_current(column, start) < top:
-        start -= 0.01
-        if start < levels[0]:
-            raise ModelError("the tail law does not reach the top of its window above the bottom of the table")
-    start = brentq(lambda vcol: tail_current(column, vcol) - top, start, start + 0.01, xtol=1e-12)
-
-    grid = np.arange(start, final + TAIL_ABOVE, TAIL_STEP)
-    if grid[-1] > levels[-1]:
-        raise ModelError(f"the tail reaches {grid[-1]:.3g} V, beyond the chain table's {levels[-1]:g} V")
-    tail = np.array([tail_current(column, vcol) for vcol in grid])
     positive = tail > 0
     tail_log = PchipInterpolator(grid[positive], np.log(tail[positive]))
-    lowest = np.flatnonzero(table > top)
-    if lowest.size == 0:
-        raise ModelError(f"the chain table stays under the top of the tail window ({top:.3g} A) with the pixel at "
-                         f"{column.vpix:g} V")
-    rows = table > 0
-    table_log = PchipInterpolator(levels[rows], np.log(table[rows]))
     ceiling = grid[positive][-1]
 
     def current(vcol):
-        if vcol < levels[0]:
-            raise ModelError(f"the column at {vcol:.4g} V lies below the chain table")
-        if vcol < start:
-            return float(np.exp(table_log(vcol)))
-        if vcol > ceiling:
-            return 0.0
-        return float(np.exp(tail_log(vcol)))
+        vcol = np.asarray(vcol, dtype=float)
+        if np.any(vcol < levels[0]):
+            raise ModelError(f"the column at {vcol.min():.4g} V lies below the chain table")
+        found = np.where(vcol < start, np.exp(table_log(np.minimum(vcol, start))),
+                         np.exp(tail_log(np.clip(vcol, start, ceiling))))
+        return np.where(vcol > ceiling, 0.0, found)
 
     return current, start, final
 
 
+def tail_slope(column, current, final, total):
+    """The time constant of the last approach, C_T over the slope of the net current at the settled level."""
+    step = 1e-4
+    slope = float((current(final - step) - column.bias_current(final - step))
+                  - (current(final + step) - column.bias_current(final + step))) / (2 * step)
+    if not slope > 0:
+        raise ModelError(f"the column has no stable settled level at {final:.6g} V")
+    return total / slope
+
+
 def settle(column):
-    """Integrate the column and OUT from vo0 until OUT holds its band about the settled level."""
+    """Settling of OUT from vo0, integrated quasi-statically along the column: dt = C_T dv / I_net(v), with OUT
+    behind the column by its own time constant through the channel, C_out / g."""
     if not column.c_column > 0 or not column.c_out > 0:
         raise ModelError("the column and OUT capacitances must be positive")
     current, start, final = chain_model(column)
     band = abs(final - column.vo0) * 2.0 ** -(column.bits + 1)
     total = column.c_column + column.c_out
-    step = 1e-4
-    slope = ((current(final - step) - column.bias_current(final - step))
-             - (current(final + step) - column.bias_current(final + step))) / (2 * step)
-    if not slope > 0:
-        raise ModelError(f"the column has no stable settled level at {final:.6g} V")
-    tau = total / slope
+    tau = tail_slope(column, current, final, total)
+    if not final - column.vo0 > band:
+        raise ModelError(f"the column starts at {column.vo0:g} V, inside the band about {final:.6g} V")
+
+    # along u = ln(v(inf) - v), where the exponential tail is smooth
+    distance = np.exp(np.linspace(np.log(final - column.vo0), np.log(band), QUADRATURE))
+    level = np.maximum(final - distance, column.vo0)
+    net = current(level) - column.bias_current(level)
+    if np.any(net <= 0):
+        stall = level[np.argmax(net <= 0)]
+        raise ModelError(f"the chain current falls to the bias current at {stall:.6g} V, short of the band")
+    # OUT trails the column by C_out / g, which both delays it and, where the net current falls with the
+    # column, slows the approach by C_out / C_T of that delay over the local time constant
+    lag = column.c_out / column.mux(final)
+    conductance = -np.gradient(net, level)
+    rate = (total + column.c_out / total * lag * np.maximum(conductance, 0.0)) * distance / net
+    steps = -np.diff(np.log(distance)) * (rate[1:] + rate[:-1]) / 2
+    elapsed = np.concatenate([[0.0], np.cumsum(steps)])
+    in_table = float(np.interp(start, level, elapsed)) if start > column.vo0 else 0.0
+    return Settling(time=float(elapsed[-1] + lag), final=final, band=band, tail_start=start, tail_time_constant=tau,
+                    time_in_table=in_table, t=elapsed + lag, vcol=level, vout=level)
+
+
+def settle_transient(column):
+    """Integrate the column and OUT from vo0 on two nodes until OUT holds its band about the settled level, the
+    reference that settle() is checked against."""
+    if not column.c_column > 0 or not column.c_out > 0:
+        raise ModelError("the column and OUT capacitances must be positive")
+    current, start, final = chain_model(column)
+    band = abs(final - column.vo0) * 2.0 ** -(column.bits + 1)
+    total = column.c_column + column.c_out
+    tau = tail_slope(column, current, final, total)
 
     def derivative(t, y):
         vcol, vout = y
         through = column.mux((vcol + vout) / 2) * (vcol - vout)
-        return [(current(vcol) - column.bias_current(vcol) - through) / column.c_column, through / column.c_out]
+        return [(float(current(vcol)) - column.bias_current(vcol) - through) / column.c_column,
+                through / column.c_out]
 
     def below(t, y):
         return y[1] - (final - band)
