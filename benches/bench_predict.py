@@ -1,9 +1,10 @@
 """One settling prediction against one extracted transient of the same corner, each timed in this run.
 
-The transient is channel 0 of benches/settle.sp, operating point and window, on the extracted netlist that the
-last signoff run left for the predict bench. Prints both times and their ratio; gates nothing.
+The transient is channel 0 with the predict bench's circuit and the settle bench's window, on the extracted
+netlist that the last signoff run left for the predict bench. Prints both times and their ratio; gates nothing.
 """
 
+import importlib.util
 import subprocess
 import sys
 import time
@@ -19,33 +20,7 @@ CORNER = "tt"
 RUN = ROOT / "build" / "signoff" / "readout_slice" / "spec" / "predict"
 REPEATS = 5
 
-DECK = """settling of channel 0 on the extracted slice, for the prediction benchmark
-.include {header}
-.include {netlist}
-.include {parameters}
-xdut vdd 0 vrst rst sel ibias col0 col1 col2 col3 col4 col5 col6 col7
-+ en0 en1 en2 en3 en4 en5 en6 en7 out readout_slice
-vvdd vdd 0 {{vdd}}
-vvrst vrst 0 {{vrst}}
-vrst rst 0 {{vdd}}
-vsel sel 0 dc {{vdd}} pwl(0 0 20n 0 21n {{vdd}})
-iref vdd ibias {{ibias}}
-ven0 en0 0 {{vdd}}
-ven1 en1 0 0
-ven2 en2 0 0
-ven3 en3 0 0
-ven4 en4 0 0
-ven5 en5 0 0
-ven6 en6 0 0
-ven7 en7 0 0
-ccol0 col0 0 {{ccol}}
-ccol1 col1 0 {{ccol}}
-ccol2 col2 0 {{ccol}}
-ccol3 col3 0 {{ccol}}
-ccol4 col4 0 {{ccol}}
-ccol5 col5 0 {{ccol}}
-ccol6 col6 0 {{ccol}}
-ccol7 col7 0 {{ccol}}
+CONTROL = """
 .control
 set num_threads=1
 option reltol=1e-4
@@ -56,6 +31,14 @@ tran 2n 2.5205u
 """
 
 
+def bench_module():
+    """benches/predict.py, whose circuit this transient shares."""
+    found = importlib.util.spec_from_file_location("predict_bench", ROOT / "benches" / "predict.py")
+    module = importlib.util.module_from_spec(found)
+    found.loader.exec_module(module)
+    return module
+
+
 def main():
     folders = [folder for folder in sorted(RUN.glob(f"{CORNER}_*")) if "_sample_" not in folder.name]
     if len(folders) != 1 or not (folders[0] / "cells.spice").is_file():
@@ -63,8 +46,10 @@ def main():
         return 1
     folder = folders[0]
     deck = folder / "bench_predict.sp"
-    deck.write_text(DECK.format(header=folder / "header.spice", netlist=folder / "cells.spice",
-                                parameters=ROOT / "build" / "netlist" / "readout_slice.param.spice"))
+    circuit = bench_module().CIRCUIT.format(header=folder / "header.spice", netlist=folder / "cells.spice",
+                                            parameters=ROOT / "build" / "netlist" / "readout_slice.param.spice",
+                                            supplied="")
+    deck.write_text("settling of channel 0 on the extracted slice, for the prediction benchmark\n" + circuit + CONTROL)
 
     started = time.perf_counter()
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)

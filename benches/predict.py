@@ -22,8 +22,7 @@ LAST_WINDOW = 10e-6
 FLOATING_WINDOW = 6e-6
 FLOATING_DRIFT_FROM = 4e-6
 
-DECK = """predict bench: channel 0 at the design bias and at half of it, its read noise, and the pixel left floating
-.include {header}
+CIRCUIT = """.include {header}
 .include {netlist}
 .include {parameters}
 {supplied}
@@ -51,7 +50,10 @@ ccol4 col4 0 {{ccol}}
 ccol5 col5 0 {{ccol}}
 ccol6 col6 0 {{ccol}}
 ccol7 col7 0 {{ccol}}
+"""
 
+DECK = """predict bench: channel 0 at the design bias and at half of it, its read noise, and the pixel left floating
+""" + CIRCUIT + """
 .control
 set num_threads=1
 option numdgt=7

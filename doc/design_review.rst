@@ -68,8 +68,8 @@ Review of the plan
      - Settle bench (settling). The predict bench's floating-pixel run,
        printed by ``abbot-settle study``.
      - Covered. benches/settle.sp holds RST high and takes v(inf) from the
-       operating point of the same circuit. In ``signoff run`` at RUNCOMMIT
-       the worst of eight channels settles in 399 to 659 ns (ff -40 C to
+       operating point of the same circuit. In ``signoff run`` at 343e372
+       the worst of eight channels settles in 394 to 659 ns (ff -40 C to
        ss 85 C). With RST released 10 ns before SEL rises, the predict bench
        reads OUT drifting by -0.12 to -0.65 mV/us, and settling against the
        level 6 us after the edge reads 3.2 to 5.4 us at the same corners.
@@ -85,9 +85,10 @@ Review of the plan
      - noise_prediction at every corner. Unit test of the mux-only integral
        against kT/C on 1 pF worked by hand.
      - Covered. The noise bench reads 114 to 154 uV and the prediction lands
-       14% to 15% low at every corner (RUNCOMMIT, doc/model.rst). The
+       14% to 15% low at every corner (343e372, doc/model.rst). The
        devices alone agree with the model (98.3 against 99.5 uV at OUT at
-       tt, from ngspice's breakdown by generator), and the rest is the
+       tt, from ngspice's breakdown by generator on the extracted netlist of
+       ``.ci/run`` at 926ffe4), and the rest is the
        thermal noise of the extracted wiring resistance in series with the
        sample capacitor, which the model leaves out. The mux-only integral
        equals kT/C on 1 pF times its thermal factor to 1%
@@ -117,10 +118,10 @@ Review of the plan
        are reported beside it.
      - settling_prediction. Fit test with a case just past the gm/Id limit.
      - Covered. The prediction integrates the chain table above 3 Ib and the
-       tail law below it, and settles 4.2% to 5.3% early against the
-       extracted slice at every corner (RUNCOMMIT, doc/model.rst). A hand
+       tail law below it, and settles 3.7% to 4.9% early against the
+       extracted slice at every corner (343e372, doc/model.rst). A hand
        estimate of the exponential tail from the fitted gm and the total
-       capacitance gives 504 ns against the model's 506 ns at tt
+       capacitance gives 506 ns against the model's 508 ns at tt
        (tests/test_predict.py holds it to 15%).
    * - 6
      - A maximum pixel level set where the row select leaves triode is too
@@ -153,10 +154,10 @@ Review of the plan
        1913 ns elsewhere). The longest length the fits accept is 3.83 um,
        since above it the follower's strong-inversion fit at ss 85 C is
        refused, so no 3 us size is predicted and the row stays in
-       signoff/pending narrowed to that. A schematic-free check of the
-       patched slice, ``signoff sim`` of the settle bench, read 2234 ns at tt
-       and 2945 ns at ss 85 C, and the faults check catches it on
-       spec:settling (RUNCOMMIT). tests/test_predict.py fits the pinned size
+       signoff/pending narrowed to that. In ``.ci/run`` at 343e372 the
+       faults check catches it on spec:settling, where the extracted slice
+       settles in 1532 to 2945 ns over the corners (2945 ns at ss 85 C, four
+       corners past 2000 ns). tests/test_predict.py fits the pinned size
        at ss 85 C and holds the stated 2450 ns to 5%.
    * - 8
      - When the mux moves from a channel at 0.9 V to one at 0.225 V, the
@@ -169,7 +170,7 @@ Review of the plan
      - Second case of the settle bench (settling_channel_switch).
      - Partly covered. The settle bench moves OUT from channel 0 at the top
        of the swing to channel 7 at the bottom and reads 903 to 1086 ns
-       (RUNCOMMIT), under 2 us at every corner. The bias search that keeps
+       (343e372), under 2 us at every corner. The bias search that keeps
        it there waits for the sizing search.
    * - 9
      - With IBIAS at 1.5 uA, channel-length modulation at the top of the
@@ -330,8 +331,10 @@ These rows are findings 16 to 20 of the third review, numbered as there.
        minutes in the budget table below, and the total stays under
        45 minutes.
      - The 2-core time of every closing note, and the budget table.
-     - Holds for today's content (budget table). The settle, noise and
-       predict benches, the grid of the search and the pitch variant are
+     - Holds for today's content (budget table): 15 min 10 s on 2 cores at
+       343e372 with the settle, noise and predict benches, one transient
+       a corner reading the eight channels in turn, and the fault
+       row_select_shrunk. The grid of the search and the pitch variant are
        not built.
    * - 19
      - A narrower pitch variant builds another LEF and symbol. Its
@@ -358,12 +361,13 @@ Budget
 ------
 
 ``.ci/run`` on a clean clone with an empty HOME, pinned to 2 cores with
-``taskset -c 0,1``, took 9 min 10 s at commit d2d72cb, against 10 min 36 s at
-d64a2bf and 10 min 9 s at 6cf24cb, whose code is the same. Each stage's time
-on 2 cores is taken from the run at d2d72cb, whose output was stamped with
-the time of each line, and from the times of its run folders. The time per
-run is ngspice's own elapsed time for a deck of 6cf24cb run on the extracted
-netlist of ``.ci/run`` at 8161c3d, one ngspice at a time on each core.
+``taskset -c 0,1``, took 15 min 10 s at commit 343e372, against 9 min 10 s at
+d2d72cb before the settle, noise and predict benches and the fault
+row_select_shrunk. Each stage's time on 2 cores is taken from that run, whose
+output was stamped with the time of each line. The time per run of a bench
+is the span between the times of its deck and its log in that run's folders,
+two runs at a time on the two cores, and a bench's share of the spec check
+is half the sum of its runs.
 
 .. list-table::
    :header-rows: 1
@@ -376,60 +380,89 @@ netlist of ``.ci/run`` at 8161c3d, one ngspice at a time on each core.
    * - install (``make install``)
      - none
      -
-     - 2 s
-     - d2d72cb
+     - 1 s
+     - 343e372
    * - ``make slice``: size, fit, mux, netlist, layout
      - 15 ngspice (3 a corner), 1 Magic
      -
-     - 61 s, of which the fit 57 s
-     - d2d72cb
+     - 69 s, of which the fit 64 s
+     - 343e372
    * - pytest
-     - 1227 tests, 41 ngspice, 11 Magic
+     - 1328 tests, 2 of them strict xfails, 58 ngspice, 11 Magic (counted by a
+       wrapper on PATH in a run of the same tests)
      -
-     - 46 s
-     - d2d72cb
+     - 80 s
+     - 343e372
    * - ``make dummies``
      - 1 Magic
      -
      - 2 s
-     - d2d72cb
+     - 343e372
    * - signoff drc, lvs, pex
      - KLayout, Magic, netgen
      -
      - 4 s
-     - d2d72cb
-   * - spec: transfer at the corners
-     - 5
-     - 24 to 51 s
-     - 108 s with the samples
-     - d2d72cb
-   * - spec: transfer, mismatch samples
-     - 40
-     - 0.48 to 0.64 s
-     - (above)
-     - d2d72cb
-   * - spec: inject
+     - 343e372
+   * - spec: transfer at the corners and its mismatch samples
+     - 5 and 40
+     - 26.6 to 57.1 s and 0.5 to 1.0 s
+     - 107 s
+     - 343e372
+   * - spec: inject at the corners and its mismatch samples
      - 45
-     - 6.7 to 12.7 s
-     - 161 s
-     - d2d72cb
+     - 6.7 to 11.1 s
+     - 190 s
+     - 343e372
    * - spec: reset and pixel_node
      - 5 and 5
-     - 5.0 to 5.1 s and 3.4 to 3.6 s
-     - 26 s
-     - d2d72cb
-   * - faults: five builds, five transfer runs, drc and lvs
-     - 5 entries
+     - 5.5 to 8.3 s and 3.8 to 4.7 s
+     - 28 s
+     - 343e372
+   * - spec: settle, eight channels and the switch in one run a corner
+     - 5
+     - 29.7 to 34.1 s
+     - 80 s
+     - 343e372
+   * - spec: noise, eight channels in one run a corner
+     - 5
+     - 9.3 to 10.5 s
+     - 25 s
+     - 343e372
+   * - spec: predict (prediction, two transients, noise and the floating
+       pixel in one ngspice run a corner)
+     - 5
+     - 27.2 to 38.7 s
+     - 84 s
+     - 343e372
+   * - spec check in all
+     - 115
      -
-     - 145 s
-     - d2d72cb
+     - 521 s
+     - 343e372
+   * - faults: six builds, five transfer and five settle runs, drc, lvs
+       and extraction
+     - 6 entries
+     -
+     - 234 s
+     - 343e372
+   * - ``abbot-settle study``
+     - none
+     -
+     - 3 s
+     - 343e372
    * - total
      -
      -
-     - 550 s, 9 min 10 s
-     - d2d72cb
+     - 910 s, 15 min 10 s
+     - 343e372
 
-At commit 8161c3d the same content took 22 min 56 s in the same way, while
+The settle, noise and predict benches add 15 spec runs, one of each bench a
+corner, and the fault row_select_shrunk remakes the design, netlist and
+layout, extracts the slice and runs the settle bench at the five corners.
+Together they add 6 min on 2 cores to the run at d2d72cb.
+
+At commit 8161c3d, before the repairs that brought it to 9 min 10 s, the
+content of that commit took 22 min 56 s in the same way, while
 other runs of this session shared the machine, some of them on the same two
 cores. There pytest took 167 s and fitted all 15 decks again after the fit
 of ``make slice`` (10 runs, 49 s), and the spec check took 958 s, most of it

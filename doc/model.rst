@@ -569,7 +569,7 @@ integrated from 1 Hz to 10 GHz, then referred to VRST through the gain at
 kT/C term is added.
 
 One call from Python, with its output on the fits that ``make slice`` makes at
-commit RUNCOMMIT:
+commit 343e372:
 
 .. code-block:: python
 
@@ -582,11 +582,11 @@ commit RUNCOMMIT:
 
 .. code-block:: text
 
-   627.6 1.704 132.3
+   630.4 1.701 132.3
    ss_hot
-     settling 627.6 ns to 0.8640 V within 0.422 mV; 99.5 ns on the chain table, the rest on the tail law from 0.8040 V; tail time constant 114.3 ns
+     settling 630.4 ns to 0.8640 V within 0.422 mV; 102.4 ns on the chain table, the rest on the tail law from 0.8040 V; tail time constant 114.3 ns
      capacitance column 2008.1 fF, OUT 1063.7 fF (sample capacitor 999.9 fF, wiring 18.7 fF)
-     settling at half the bias current 1069.2 ns, ratio 1.704
+     settling at half the bias current 1072.5 ns, ratio 1.701
      noise 132.3 uV input-referred, 110.0 uV at OUT, gain 0.8318
      noise parts (uV input-referred): follower 74.2, row select 17.0, reset 29.6, column bias 61.7, bias reference 59.3, mux 59.2
 
@@ -596,7 +596,7 @@ Against the extracted slice
 The predict bench of signoff/readout_slice.toml runs the prediction for each
 corner and simulates channel 0 of the extracted slice with the settle and
 noise benches' stimulus, at the design bias and at half of it. In ``signoff
-run signoff/readout_slice.toml`` at commit RUNCOMMIT:
+run signoff/readout_slice.toml`` at commit 343e372:
 
 .. list-table::
    :header-rows: 1
@@ -611,55 +611,57 @@ run signoff/readout_slice.toml`` at commit RUNCOMMIT:
      - Half-bias ratio predicted
      - Simulated
    * - tt
-     - 506.2
+     - 508.3
      - 529.4
-     - 4.4%
+     - 4.0%
      - 114.9
      - 134.6
      - 14.6%
-     - 1.705
+     - 1.703
      - 1.689
    * - ss 85 C
-     - 627.6
-     - 658.7
-     - 4.7%
+     - 630.4
+     - 658.5
+     - 4.3%
      - 132.3
      - 154.1
      - 14.1%
-     - 1.704
+     - 1.701
      - 1.673
    * - ff -40 C
-     - 372.9
+     - 374.3
      - 393.6
-     - 5.3%
+     - 4.9%
      - 96.5
-     - 114.0
+     - 113.9
      - 15.3%
-     - 1.732
+     - 1.730
      - 1.705
    * - sf
-     - 496.6
+     - 499.3
      - 518.5
-     - 4.2%
+     - 3.7%
      - 114.4
      - 134.4
      - 14.9%
-     - 1.692
+     - 1.689
      - 1.683
    * - fs
-     - 517.4
+     - 519.2
      - 541.8
-     - 4.5%
+     - 4.2%
      - 116.2
-     - 135.2
+     - 135.1
      - 14.0%
-     - 1.708
+     - 1.706
      - 1.692
 
-The prediction settles 4% to 5% early at every corner. Noise reads 14% to 15%
-low, and the cause is known. ngspice's breakdown of the extracted slice's
-noise at tt by generator (``noise`` with a summary point) gives 98.3 uV at OUT
-from the devices, against the model's 99.5 uV, and 62.6 uV from the thermal
+The prediction settles 3.7% to 4.9% early at every corner. Noise reads 14% to 15%
+low, and the cause is known. ngspice's breakdown by generator (``noise``
+with a summary point) of channel 0 of benches/noise.sp at tt, in a separate run
+on the extracted netlist of ``.ci/run`` at 926ffe4, whose layout is this one's,
+gives 98.3 uV at OUT from the devices, against the model's 99.5 uV, and
+62.6 uV from the thermal
 noise of the extracted wiring resistance, chiefly the few ohms in series with
 the sample capacitor's plates (OUT to its top plate, and its bottom plate to
 VSS), whose noise is integrated up to 10 GHz at the OUT port. The model has no
@@ -667,7 +669,7 @@ wiring resistance, so the figure lands low by that term. Both errors lie well
 inside the 25% of rows settling_prediction and noise_prediction.
 
 A lower column bias settles more slowly on SKY130, at every corner. The
-prediction rises from 456 to 1073 ns at tt (335 to 1331 ns over the corners)
+prediction rises from 458 to 1076 ns at tt (337 to 1334 ns over the corners)
 as the bias falls from 1.5 to 0.5 uA, and the extracted slice takes 1.67 to
 1.71 times as long at half the design bias. The tail's time constant, near
 C_T n U_T / I_b in weak inversion, grows as the bias falls, which is the

@@ -86,8 +86,8 @@ def total_capacitance(prediction):
 
 def test_settling_at_tt_against_a_hand_estimate(slice_fit, tt_prediction):
     # The column looks into the follower's source, gm + gmbs + gds = 30.86 + 2.42 + 1.58 = 34.86 uS, and
-    # C_T = 2008.1 + 1064.1 fF, so tau = 88.1 ns. After 83.0 ns on the table, 88.1 ns * ln(49.4 mV / 0.415 mV)
-    # = 421 ns, 504 ns in all against the model's 506 ns.
+    # C_T = 2008.1 + 1064.1 fF, so tau = 88.1 ns. After 85.1 ns on the table, 88.1 ns * ln(49.4 mV / 0.415 mV)
+    # = 421 ns, 506 ns in all against the model's 508 ns.
     follower = slice_fit.results["tt"]["noise"]["follower"]
     tau = total_capacitance(tt_prediction) / (follower["gm"] + follower["gmbs"] + follower["gds"])
     settling = tt_prediction.settling

@@ -211,14 +211,19 @@ def predict_corner(design, corner, corner_fit, ccol, wiring):
     return Prediction(corner.name, settling, half, noise, total, ccol)
 
 
+def inputs(design_path, limits_path):
+    """The design, the limits, the column load of the settling row and the painted wiring's capacitance."""
+    design = design_file.read(design_path)
+    limits = spec.read_limits(limits_path)
+    wiring = layout.wiring_capacitance(design, kit.wire_capacitance(design["kit"]))
+    return design, limits, column_load(limits), wiring
+
+
 def settling_against_bias(design_path=design_file.DESIGN, biases=(), corners=None, limits_path=fit.LIMITS,
                           fit_folder=fit.FOLDER):
     """Predicted settling time (s) at each bias current, per corner; a bias whose settled point lies outside
     the fitted tail law is refused."""
-    design = design_file.read(design_path)
-    limits = spec.read_limits(limits_path)
-    ccol = column_load(limits)
-    wiring = layout.wiring_capacitance(design, kit.wire_capacitance(design["kit"]))
+    design, limits, ccol, wiring = inputs(design_path, limits_path)
     found = {}
     for corner in fit.select_corners(limits, corners):
         corner_fit = load_fit(corner, design, Path(fit_folder))
@@ -235,13 +240,9 @@ def settling_against_bias(design_path=design_file.DESIGN, biases=(), corners=Non
 
 def predict(design_path=design_file.DESIGN, corners=None, limits_path=fit.LIMITS, fit_folder=fit.FOLDER):
     """The prediction at each corner named (every corner of the limits file by default), in their order."""
-    design = design_file.read(design_path)
-    limits = spec.read_limits(limits_path)
-    chosen = fit.select_corners(limits, corners)
-    ccol = column_load(limits)
-    wiring = layout.wiring_capacitance(design, kit.wire_capacitance(design["kit"]))
+    design, limits, ccol, wiring = inputs(design_path, limits_path)
     found = []
-    for corner in chosen:
+    for corner in fit.select_corners(limits, corners):
         corner_fit = load_fit(corner, design, Path(fit_folder))
         found.append(predict_corner(design, corner, corner_fit, ccol, wiring))
     return found

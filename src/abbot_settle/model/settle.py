@@ -278,15 +278,21 @@ def tail_slope(column, current, final, total):
     return total / slope
 
 
-def settle(column):
-    """Settling of OUT from vo0, integrated quasi-statically along the column: dt = C_T dv / I_net(v), with OUT
-    behind the column by its own time constant through the channel, C_out / g."""
+def setup(column):
+    """The chain current, the tail's start, the settled level, the band, the total capacitance and the tail's
+    time constant of a column."""
     if not column.c_column > 0 or not column.c_out > 0:
         raise ModelError("the column and OUT capacitances must be positive")
     current, start, final = chain_model(column)
     band = abs(final - column.vo0) * 2.0 ** -(column.bits + 1)
     total = column.c_column + column.c_out
-    tau = tail_slope(column, current, final, total)
+    return current, start, final, band, total, tail_slope(column, current, final, total)
+
+
+def settle(column):
+    """Settling of OUT from vo0, integrated quasi-statically along the column: dt = C_T dv / I_net(v), with OUT
+    behind the column by its own time constant through the channel, C_out / g."""
+    current, start, final, band, total, tau = setup(column)
     if not final - column.vo0 > band:
         raise ModelError(f"the column starts at {column.vo0:g} V, inside the band about {final:.6g} V")
 
@@ -312,12 +318,7 @@ def settle(column):
 def settle_transient(column):
     """Integrate the column and OUT from vo0 on two nodes until OUT holds its band about the settled level, the
     reference that settle() is checked against."""
-    if not column.c_column > 0 or not column.c_out > 0:
-        raise ModelError("the column and OUT capacitances must be positive")
-    current, start, final = chain_model(column)
-    band = abs(final - column.vo0) * 2.0 ** -(column.bits + 1)
-    total = column.c_column + column.c_out
-    tau = tail_slope(column, current, final, total)
+    current, start, final, band, total, tau = setup(column)
 
     def derivative(t, y):
         vcol, vout = y

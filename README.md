@@ -63,7 +63,7 @@ The benches run on signoff's extracted slice. benches/transfer.sp reads the colu
 
 `abbot-settle predict` integrates the column and OUT quasi-statically from the fitted chain-current table, with the follower's tail law below three times the bias current, into the capacitances of the design file, the mux fit and the layout generator's own wiring, and sums the fitted thermal and flicker noise of every device in the path through the small-signal network of the settled column. It reads no extracted netlist, so it runs before the layout exists. The same prediction can be called from Python (`abbot_settle.predict.predict(design_path, corners=[NAME])`), and doc/model.rst shows one call with its output. A point outside the fitted chain table or the tail law's window is refused, never extrapolated.
 
-On SKY130 a lower column bias settles more slowly, at every corner. In `signoff run signoff/readout_slice.toml` at commit RUNCOMMIT the extracted slice takes 1.67 to 1.71 times as long at half the design bias (row bias_trend), and the prediction says 1.69 to 1.73; the prediction lands 4.2% to 5.3% early on settling and 14% to 15% low on noise (rows settling_prediction and noise_prediction, at most 25%). `abbot-settle study` prints the predicted curve from 0.5 to 1.5 uA at every corner beside those simulated points, and the floating-pixel case, where OUT drifts by -0.12 to -0.65 mV/us once RST is released.
+On SKY130 a lower column bias settles more slowly, at every corner. In `signoff run signoff/readout_slice.toml` at commit 343e372 the extracted slice takes 1.67 to 1.71 times as long at half the design bias (row bias_trend), and the prediction says 1.69 to 1.73; the prediction lands 3.7% to 4.9% early on settling and 14% to 15% low on noise (rows settling_prediction and noise_prediction, at most 25%). `abbot-settle study` prints the predicted curve from 0.5 to 1.5 uA at every corner beside those simulated points, and the floating-pixel case, where OUT drifts by -0.12 to -0.65 mV/us once RST is released.
 
 ## Device fits
 
