@@ -158,7 +158,10 @@ Review of the plan
        faults check catches it on spec:settling, where the extracted slice
        settles in 1532 to 2945 ns over the corners (2945 ns at ss 85 C, four
        corners past 2000 ns). tests/test_predict.py fits the pinned size
-       at ss 85 C and holds the stated 2450 ns to 5%.
+       at ss 85 C and holds the stated 2450 ns to 5%. The prediction reads
+       17% low there, since the long row select leaves triode near the
+       settled column, where its resistance at Ib no longer describes it
+       (abbot-settle:miss:long_row_select_prediction).
    * - 8
      - When the mux moves from a channel at 0.9 V to one at 0.225 V, the
        follower cannot sink current and only the bias current discharges the

@@ -49,7 +49,7 @@ MUX_OVERLAP_LEVEL = 0.6
 MUX_OVERLAP_SPAN = 0.5
 MUX_NOISE_LEVEL = 0.5
 MUX_NOISE_VDS = 0.02
-MUX_NOISE_PARAMETERS = ("gm", "gds", "gmbs", "id", "vdsat")
+MUX_NOISE_PARAMETERS = ("gm", "gds", "id", "vdsat")
 # the enable inverter's transfer curve, input from 0 V to vdd in these steps
 MUX_INVERTER_STEP = 0.01
 MUX_INVERTER = spec.ENABLE_INVERTER
