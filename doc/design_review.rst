@@ -334,8 +334,8 @@ These rows are findings 16 to 20 of the third review, numbered as there.
        minutes in the budget table below, and the total stays under
        45 minutes.
      - The 2-core time of every closing note, and the budget table.
-     - Holds for today's content (budget table): 15 min 10 s on 2 cores at
-       343e372 with the settle, noise and predict benches, one transient
+     - Holds for today's content (budget table): 13 min 36 s on 2 cores at
+       e303ffd with the settle, noise and predict benches, one transient
        a corner reading the eight channels in turn, and the fault
        row_select_shrunk. The grid of the search and the pitch variant are
        not built.
@@ -364,13 +364,14 @@ Budget
 ------
 
 ``.ci/run`` on a clean clone with an empty HOME, pinned to 2 cores with
-``taskset -c 0,1``, took 15 min 10 s at commit 343e372, against 9 min 10 s at
+``taskset -c 0,1``, took 13 min 36 s at commit e303ffd, against 9 min 10 s at
 d2d72cb before the settle, noise and predict benches and the fault
-row_select_shrunk. Each stage's time on 2 cores is taken from that run, whose
-output was stamped with the time of each line. The time per run of a bench
-is the span between the times of its deck and its log in that run's folders,
-two runs at a time on the two cores, and a bench's share of the spec check
-is half the sum of its runs.
+row_select_shrunk. The run at 343e372, whose figures are the same, took
+15 min 10 s while other work shared the machine. Each stage's time on 2 cores
+is taken from the run at e303ffd, whose output was stamped with the time of
+each line. The time per run of a bench is the span between the times of its
+deck and its log in that run's folders, two runs at a time on the two cores,
+and a bench's share of the spec check is half the sum of its runs.
 
 .. list-table::
    :header-rows: 1
@@ -383,86 +384,86 @@ is half the sum of its runs.
    * - install (``make install``)
      - none
      -
-     - 1 s
-     - 343e372
+     - 2 s
+     - e303ffd
    * - ``make slice``: size, fit, mux, netlist, layout
      - 15 ngspice (3 a corner), 1 Magic
      -
-     - 69 s, of which the fit 64 s
-     - 343e372
+     - 66 s, of which the fit 62 s
+     - e303ffd
    * - pytest
      - 1328 tests, 2 of them strict xfails, 58 ngspice, 11 Magic (counted by a
        wrapper on PATH in a run of the same tests)
      -
-     - 80 s
-     - 343e372
+     - 70 s
+     - e303ffd
    * - ``make dummies``
      - 1 Magic
      -
      - 2 s
-     - 343e372
+     - e303ffd
    * - signoff drc, lvs, pex
      - KLayout, Magic, netgen
      -
-     - 4 s
-     - 343e372
+     - 5 s
+     - e303ffd
    * - spec: transfer at the corners and its mismatch samples
      - 5 and 40
-     - 26.6 to 57.1 s and 0.5 to 1.0 s
-     - 107 s
-     - 343e372
+     - 23.6 to 45.1 s and 0.5 to 0.6 s
+     - 90 s
+     - e303ffd
    * - spec: inject at the corners and its mismatch samples
      - 45
-     - 6.7 to 11.1 s
-     - 190 s
-     - 343e372
+     - 6.5 to 8.5 s
+     - 160 s
+     - e303ffd
    * - spec: reset and pixel_node
      - 5 and 5
-     - 5.5 to 8.3 s and 3.8 to 4.7 s
-     - 28 s
-     - 343e372
+     - 4.8 to 5.1 s and 3.6 to 4.0 s
+     - 22 s
+     - e303ffd
    * - spec: settle, eight channels and the switch in one run a corner
      - 5
-     - 29.7 to 34.1 s
-     - 80 s
-     - 343e372
+     - 28.9 to 31.7 s
+     - 76 s
+     - e303ffd
    * - spec: noise, eight channels in one run a corner
      - 5
-     - 9.3 to 10.5 s
-     - 25 s
-     - 343e372
+     - 7.4 to 8.7 s
+     - 20 s
+     - e303ffd
    * - spec: predict (prediction, two transients, noise and the floating
        pixel in one ngspice run a corner)
      - 5
-     - 27.2 to 38.7 s
-     - 84 s
-     - 343e372
+     - 24.8 to 27.3 s
+     - 65 s
+     - e303ffd
    * - spec check in all
      - 115
      -
-     - 521 s
-     - 343e372
+     - 438 s
+     - e303ffd
    * - faults: six builds, five transfer and five settle runs, drc, lvs
        and extraction
      - 6 entries
      -
-     - 234 s
-     - 343e372
+     - 235 s
+     - e303ffd
    * - ``abbot-settle study``
      - none
      -
-     - 3 s
-     - 343e372
+     - 2 s
+     - e303ffd
    * - total
+     - 
      -
-     -
-     - 910 s, 15 min 10 s
-     - 343e372
+     - 816 s, 13 min 36 s
+     - e303ffd
 
 The settle, noise and predict benches add 15 spec runs, one of each bench a
 corner, and the fault row_select_shrunk remakes the design, netlist and
 layout, extracts the slice and runs the settle bench at the five corners.
-Together they add 6 min on 2 cores to the run at d2d72cb.
+Together they add 4 min 26 s on 2 cores to the run at d2d72cb.
 
 At commit 8161c3d, before the repairs that brought it to 9 min 10 s, the
 content of that commit took 22 min 56 s in the same way, while
