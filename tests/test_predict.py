@@ -522,3 +522,11 @@ def test_quadrature_agrees_with_the_two_node_integration(slice_fit, monkeypatch,
     fast, reference = settle.settle(column), settle.settle_transient(column)
     assert fast.final == pytest.approx(reference.final, abs=1e-9)
     assert fast.time == pytest.approx(reference.time, rel=1e-2)
+
+
+def test_mux_width_off_the_fitted_grid_is_refused(copied):
+    # the mux block is read as the mux stage reads it, so a width not on its grid is never interpolated
+    _, folder = copied
+    edit_json(folder / "tt.json", lambda data: data["mux"]["nfet"]["widths"].pop(6))
+    with pytest.raises(predict.PredictionError, match="mux nfet W 1.26 um is not on the fitted grid"):
+        predict_copy(copied)

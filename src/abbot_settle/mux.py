@@ -65,6 +65,8 @@ class Device:
     off: np.ndarray
     on: np.ndarray
     overlap: float
+    # drain current noise over 4kT gds, at the widths that the mux deck sweeps for noise
+    thermal_factor: float = None
 
 
 @dataclass(frozen=True)
@@ -169,7 +171,8 @@ def read_table(fit, corner, source):
                 _values(entry, "released_charge_c", levels.size, label, sign=-1 if kind == "nfet" else 1),
                 _values(entry, "off_capacitance_f", levels.size, label, positive=True),
                 _values(entry, "on_capacitance_f", levels.size, label, positive=True),
-                _number(entry, "overlap_f", label)))
+                _number(entry, "overlap_f", label),
+                _number(entry["noise"], "thermal_factor", f"{label} noise") if entry.get("noise") else None))
         devices[kind] = tuple(found)
     return Table(corner.name, corner.temp, corner.vdd, str(source), length, levels, models, devices,
                  *read_inverter(block, corner.vdd, where))

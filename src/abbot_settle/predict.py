@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import design as design_file
-from . import fit, kit, layout, spec
+from . import fit, kit, layout, mux, spec
 from .model import noise as noise_model
 from .model import settle as settle_model
 from .model.readout import ModelError
@@ -51,11 +51,20 @@ def column_load(limits):
     return value
 
 
-def mux_entry(corner_fit, kind, w, corner):
-    for entry in corner_fit["mux"][kind]["widths"]:
-        if abs(entry["w"] - w) < 1e-9:
-            return entry
-    raise PredictionError(f"the mux fit at {corner} has no {kind} of width {w:g} um")
+def mux_table(corner_fit):
+    """The corner's mux block, read and checked as the mux stage reads it."""
+    corner = spec.Corner(corner_fit["corner"], corner_fit["process"], corner_fit["vdd"], corner_fit["temp"])
+    try:
+        return mux.read_table(corner_fit, corner, f"the fit at {corner.name}")
+    except mux.MuxError as error:
+        raise PredictionError(str(error)) from None
+
+
+def mux_device(table, design, role, kind):
+    try:
+        return table.device(kind, design["devices"][role]["w"])
+    except mux.MuxError as error:
+        raise PredictionError(str(error)) from None
 
 
 def level_value(levels, values, level):
@@ -69,13 +78,12 @@ def capacitances(design, corner_fit, ccol, level, wiring):
     fitted = corner_fit.get("capacitance")
     if not fitted:
         raise PredictionError(f"the fit at {corner} has no device capacitances")
-    levels = corner_fit["mux"]["levels_v"]
+    table = mux_table(corner_fit)
 
     def mux(role, kind, quantity):
-        entry = mux_entry(corner_fit, kind, devices[role]["w"], corner)
-        return level_value(levels, entry[quantity], level)
+        return level_value(table.levels, getattr(mux_device(table, design, role, kind), quantity), level)
 
-    half_on = (mux("mux_nfet", "nfet", "on_capacitance_f") + mux("mux_pfet", "pfet", "on_capacitance_f")) / 2
+    half_on = (mux("mux_nfet", "nfet", "on") + mux("mux_pfet", "pfet", "on")) / 2
     column = {"load": ccol, "wiring": wiring[f"COL[{CHANNEL}]"], "row_select": fitted["row_select"]["csb"],
               "column_bias": fitted["column_bias"]["cdb"], "mux channel": half_on}
     others = design["columns"] - 1
@@ -83,12 +91,12 @@ def capacitances(design, corner_fit, ccol, level, wiring):
         "sample capacitor": devices["sample_cap"]["capacitance"],
         "wiring": wiring["OUT"],
         "mux channel": half_on,
-        "own dummies, off": 2 * (mux("mux_dummy_nfet", "nfet", "off_capacitance_f")
-                                 + mux("mux_dummy_pfet", "pfet", "off_capacitance_f")),
-        "other switches, off": others * (mux("mux_nfet", "nfet", "off_capacitance_f")
-                                         + mux("mux_pfet", "pfet", "off_capacitance_f")),
-        "other dummies, on": others * (mux("mux_dummy_nfet", "nfet", "on_capacitance_f")
-                                       + mux("mux_dummy_pfet", "pfet", "on_capacitance_f")),
+        "own dummies, off": 2 * (mux("mux_dummy_nfet", "nfet", "off")
+                                 + mux("mux_dummy_pfet", "pfet", "off")),
+        "other switches, off": others * (mux("mux_nfet", "nfet", "off")
+                                         + mux("mux_pfet", "pfet", "off")),
+        "other dummies, on": others * (mux("mux_dummy_nfet", "nfet", "on")
+                                       + mux("mux_dummy_pfet", "pfet", "on")),
     }
     vb = {"bias gates": design["columns"] * fitted["column_bias"]["cgg"], "reference": fitted["bias_reference"]["cgg"],
           "wiring": wiring["IBIAS"]}
@@ -96,11 +104,9 @@ def capacitances(design, corner_fit, ccol, level, wiring):
 
 
 def mux_conductance(design, corner_fit):
-    devices = design["devices"]
-    corner = corner_fit["corner"]
-    nfet = mux_entry(corner_fit, "nfet", devices["mux_nfet"]["w"], corner)
-    pfet = mux_entry(corner_fit, "pfet", devices["mux_pfet"]["w"], corner)
-    return corner_fit["mux"]["levels_v"], np.asarray(nfet["conductance_s"]) + np.asarray(pfet["conductance_s"])
+    table = mux_table(corner_fit)
+    nfet, pfet = mux_device(table, design, "mux_nfet", "nfet"), mux_device(table, design, "mux_pfet", "pfet")
+    return table.levels, nfet.conductance + pfet.conductance
 
 
 def need(corner_fit, *keys):
@@ -167,15 +173,15 @@ def noise_network(design, corner_fit, total, level):
     )
 
     # the channel's thermal noise, each device at its own fitted factor against its conductance
-    devices = design["devices"]
+    table = mux_table(corner_fit)
     white = 0.0
     for role, kind in (("mux_nfet", "nfet"), ("mux_pfet", "pfet")):
-        entry = mux_entry(corner_fit, kind, devices[role]["w"], corner_fit["corner"])
-        if not entry.get("noise"):
+        device = mux_device(table, design, role, kind)
+        if device.thermal_factor is None:
             raise PredictionError(f"the mux fit at {corner_fit['corner']} has no noise of the {kind} at "
-                                  f"{devices[role]['w']:g} um")
-        white += noise_model.thermal(corner_fit["temp"], level_value(levels, entry["conductance_s"], level),
-                                     entry["noise"]["thermal_factor"])
+                                  f"{device.w:g} um")
+        white += noise_model.thermal(corner_fit["temp"], level_value(table.levels, device.conductance, level),
+                                     device.thermal_factor)
     fits = {role: (term["white"], term["flicker_coefficient"], term["flicker_exponent"]) for role, term in terms.items()}
     fits["mux"] = (white, 0.0, 1.0)
     return network, noise_model.sources(network, fits, corner_fit["temp"])

@@ -13,9 +13,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from .readout import ModelError
+from .settle import BOLTZMANN, CELSIUS
 
-BOLTZMANN = 1.380649e-23
-CELSIUS = 273.15
 NODES = ("pixel", "source", "column", "out", "vb")
 GROUND = None
 PER_DECADE = 100
