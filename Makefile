@@ -14,15 +14,17 @@ $(STAMP): pyproject.toml
 
 install: $(STAMP)
 
-# every stage runs each time, so that signoff judges what was just built
+# every stage runs each time, so that signoff judges what was just built; size makes the final fit at the
+# sizes it chooses
 slice: $(STAMP)
+	$(ABBOT) fit --grid --spec $(SPEC)
 	$(ABBOT) size $(SPEC)
-	$(ABBOT) fit
 	$(ABBOT) mux
 	$(ABBOT) netlist
 	$(ABBOT) layout
 
-# what a fault's patch can touch, on the fits that slice left in build/fit
+# what a fault's patch can touch, on the grid that slice left in build/fit/grid; size fits again only where
+# the patch moves a size or the bias
 stages:
 	$(ABBOT) size $(SPEC)
 	$(ABBOT) mux
@@ -30,8 +32,7 @@ stages:
 	$(ABBOT) layout
 
 fit: $(STAMP)
-	$(ABBOT) size $(SPEC)
-	$(ABBOT) fit
+	$(ABBOT) fit --grid --spec $(SPEC)
 
 check: $(STAMP)
 	$(ABBOT) check

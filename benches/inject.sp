@@ -4,13 +4,13 @@ readout slice charge-injection bench: the step on OUT when EN falls, at three le
 xdut vdd 0 vrst rst sel ibias col0 col1 col2 col3 col4 col5 col6 col7
 + en0 en1 en2 en3 en4 en5 en6 en7 out readout_slice
 
-* one transient carries every edge: the pixels step up through three levels, held by RST, and at
-* each level the channels are enabled in turn; stepping upward lets the follower, not the bias
-* current, carry the column and OUT to the next level
+* one transient carries every edge: the pixels step up through three levels, held by RST, to the
+* maximum pixel level, and at each level the channels are enabled in turn; stepping upward lets the
+* follower, not the bias current, carry the column and OUT to the next level
 .param slot=1.8u on=1.5u start=1u edge=1n
 .param period={start + 8 * slot}
 vvdd vdd 0 {vdd}
-vvrst vrst 0 pwl(0 0 {period} 0 {period + 100n} {vrst / 2} {2 * period} {vrst / 2} {2 * period + 100n} {vrst})
+vvrst vrst 0 pwl(0 0 {period} 0 {period + 100n} {vpix_max / 2} {2 * period} {vpix_max / 2} {2 * period + 100n} {vpix_max})
 vrst rst 0 {vdd}
 vsel sel 0 {vdd}
 iref vdd ibias {ibias}

@@ -6,7 +6,7 @@ xdut vdd 0 vrst rst sel ibias col0 col1 col2 col3 col4 col5 col6 col7
 
 * the pixel held at the maximum pixel level through the reset device, the row selected
 vvdd vdd 0 {vdd}
-vvrst vrst 0 dc {vrst} ac 1
+vvrst vrst 0 dc {vpix_max} ac 1
 vrst rst 0 {vdd}
 vsel sel 0 {vdd}
 iref vdd ibias {ibias}

@@ -30,7 +30,7 @@ xdut vdd 0 vrst rst sel ibias col0 col1 col2 col3 col4 col5 col6 col7
 + en0 en1 en2 en3 en4 en5 en6 en7 out readout_slice
 
 vvdd vdd 0 {{vdd}}
-vvrst vrst 0 dc {{vrst}} ac 1
+vvrst vrst 0 dc {{vpix_max}} ac 1
 vrst rst 0 dc {{vdd}} pwl(0 {{vdd}} 1 {{vdd}})
 vsel sel 0 dc {{vdd}} pwl(0 0 20n 0 21n {{vdd}})
 iref vdd ibias {{ibias}}

@@ -1,4 +1,4 @@
-readout slice reset bench: column and pixel step when RST falls after a reset to the maximum pixel level
+readout slice reset bench: column and pixel step when RST falls after a reset to the reset drain level
 .include ../build/netlist/readout_slice.param.spice
 
 * every mux channel disabled, so OUT is away from the columns

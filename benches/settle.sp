@@ -7,7 +7,7 @@ xdut vdd 0 vrst rst sel ibias col0 col1 col2 col3 col4 col5 col6 col7
 * each source's dc value sets the operating point, which gives the settled level, and its pwl drives the
 * transient, whose own operating point takes the pwl's value at 0; the control block alters both
 vvdd vdd 0 {vdd}
-vvrst vrst 0 dc {vrst} pwl(0 {vrst} 1 {vrst})
+vvrst vrst 0 dc {vpix_max} pwl(0 {vpix_max} 1 {vpix_max})
 vrst rst 0 {vdd}
 vsel sel 0 dc {vdd} pwl(0 0 20n 0 21n {vdd})
 iref vdd ibias {ibias}

@@ -1,4 +1,4 @@
-readout slice transfer bench: swing, gain and mux on-resistance at OUT, and column bias current at the top of the swing
+readout slice transfer bench: swing, gain and mux on-resistance at OUT, and column bias current at the maximum pixel level
 * The operating point comes from the design file through the netlist stage.
 .include ../build/netlist/readout_slice.param.spice
 
@@ -9,7 +9,9 @@ xdut vdd 0 vrst rst sel ibias col0 col1 col2 col3 col4 col5 col6 col7
 .csparam mismatch = {mc_mm_switch}
 
 vvdd vdd 0 {vdd}
-vvrst vrst 0 {vrst}
+* VRST's dc value, the maximum pixel level, holds the pixel in the op analyses; its pwl, at the reset
+* drain level, drives the transient, whose own operating point takes the pwl's value at 0
+vvrst vrst 0 dc {vpix_max} pwl(0 {vrst} 1 {vrst})
 vsel sel 0 {vdd}
 iref vdd ibias {ibias}
 
@@ -85,8 +87,8 @@ let ron = vector(8)
 let probe = 0
 let resistance = 0
 
-* bias current: each column settles at the level that VRST gives it, then, with the row deselected,
-* is held there while the current into its bias source is read
+* bias current: each column settles with its pixel at the maximum pixel level, then, with the row
+* deselected, is held there while the current into its bias source is read
 op
 let supply = v(vdd)
 let top = vector(8)
@@ -132,8 +134,8 @@ while index < 8
   let index = index + 1
 end
 
-* the pixel levels once RST has fallen after a reset to VRST, 1 us after the edge; a failed meas
-* leaves its vector as it was, so each starts below any level a pixel can reach
+* the pixel levels once RST has fallen after a reset to the reset drain level, 1 us after the edge; a
+* failed meas leaves its vector as it was, so each starts below any level a pixel can reach
 option chgtol=1e-18 reltol=1e-4
 tran 1n 3u 0 2n
 let pixel0 = -1e3

@@ -1,3 +1,4 @@
+import importlib.util
 import re
 import shutil
 import subprocess
@@ -5,6 +6,8 @@ import tomllib
 from pathlib import Path
 
 import pytest
+
+from abbot_settle import netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 TRANSFER = ROOT / "benches" / "transfer.sp"
@@ -20,15 +23,16 @@ def idle_mux():
     return ["cout OUT VSS 1p", "rout OUT VSS 1e12"]
 
 
-def stub_slice(currents, knees=None, resistances=None, bend=None, bend_from=0.0):
+def stub_slice(currents, knees=None, resistances=None, bend=None, bend_from=0.0, held_level=None):
     """A readout_slice with the real ports and a transfer known by hand.
 
     The pixel follows VRST while RST is high and sits PIXEL_STEP below it once RST has fallen. While SEL is
     high, column k is fed a current that settles it on its sink at 0.2 V plus 0.9 times the pixel up to
     knees[k] and 0.6 times the rest, less bend times the square of the pixel above bend_from; the sink is chosen so that the
-    column draws currents[k] at the level that VRST gives it. Channel k joins COL[k] to OUT through
-    resistances[k] while EN[k] is high.
+    column draws currents[k] with the pixel held at held_level, by default the maximum pixel level of POINT.
+    Channel k joins COL[k] to OUT through resistances[k] while EN[k] is high.
     """
+    held_level = POINT["vpix_max"] if held_level is None else held_level
     knees = knees or [1.0] * 8
     resistances = resistances or [2e3] * 8
     lines = [HEADER, "rref IBIAS VSS 1meg", "cout OUT VSS 1p", "rout OUT VSS 1e12"]
@@ -37,7 +41,7 @@ def stub_slice(currents, knees=None, resistances=None, bend=None, bend_from=0.0)
         pixel = f"v(pix{index})"
         past = f"max({pixel} - {bend_from}, 0)"
         level = f"(0.2 + 0.9 * min({pixel}, {knee}) + 0.6 * max({pixel} - {knee}, 0) - {bend or 0} * {past} * {past})"
-        top = stub_level(0.7, knee, bend or 0, bend_from)
+        top = stub_level(held_level, knee, bend or 0, bend_from)
         sink = top / current
         lines += [f"bpix{index} pix{index} VSS v = v(VRST) - {PIXEL_STEP} * (1.8 - v(RST)) / 1.8",
                   f"bfeed{index} VSS COL[{index}] i = v(SEL) / 1.8 * {level} / {sink:.9g}",
@@ -49,6 +53,10 @@ def stub_slice(currents, knees=None, resistances=None, bend=None, bend_from=0.0)
 
 PIXEL_STEP = 0.08
 
+# the operating point that run_deck writes: the maximum pixel level lies the stub's step under the reset
+# drain level, as the design sets it
+POINT = {"vrst": 0.7, "vpix_max": 0.62, "ibias": 1.3e-6}
+
 
 def stub_level(pixel, knee, bend=0.0, bend_from=0.0):
     past = max(pixel - bend_from, 0)
@@ -57,7 +65,7 @@ def stub_level(pixel, knee, bend=0.0, bend_from=0.0):
 
 def stub_swing(knee, bend=0.0, bend_from=0.0):
     """The swing and gain spread that the bench's definition gives on the stub, worked on its own 5 mV grid."""
-    top = 0.7 - PIXEL_STEP
+    top = POINT["vrst"] - PIXEL_STEP
     points = [index * 0.005 for index in range(round(top / 0.005) + 1)]
     output = [stub_level(point, knee, bend, bend_from) for point in points]
     gain = [(output[index + 1] - output[index]) / 0.005 for index in range(len(points) - 1)]
@@ -79,16 +87,24 @@ def stub_swing(knee, bend=0.0, bend_from=0.0):
 SUPPLIED = {"vdd": "1.8", "ccol": "2p", "rst_edge": "2n", "mc_mm_switch": "0"}
 
 
+def write_point(folder, point=None):
+    """The operating point file as the netlist stage writes it, under folder."""
+    path = folder / "build" / "netlist" / "readout_slice.param.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist.parameters({"cell": "readout_slice", "operating_point": point or POINT}))
+    return path
+
+
 def run_deck(tmp_path, source, stub, operating_point=True, supplied=None, extra="", replace=None):
     """The deck as signoff runs it alone: parameters after the title line, the stub slice in place of the
-    extracted one, the design's operating point where the netlist stage writes it. replace maps lines of
-    the deck to the lines that take their place."""
+    extracted one, the design's operating point where the netlist stage writes it, POINT unless
+    operating_point gives another. replace maps lines of the deck to the lines that take their place."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     (tmp_path / "benches").mkdir(exist_ok=True)
     (tmp_path / "build" / "netlist").mkdir(parents=True, exist_ok=True)
     if operating_point:
-        (tmp_path / "build" / "netlist" / "readout_slice.param.spice").write_text(".param vrst=0.7 ibias=1.3u\n")
+        write_point(tmp_path, None if operating_point is True else operating_point)
     parameters = "".join(f".param {name}={value}\n" for name, value in (supplied or SUPPLIED).items())
     title, rest = source.read_text().split("\n", 1)
     if extra:
@@ -147,7 +163,7 @@ def test_transfer_swing_ends_at_the_level_that_rst_leaves(tmp_path):
     # knees above 0.62 V: the gain holds to the top, which the falling RST leaves 80 mV under VRST
     done, _ = run_bench(tmp_path, CURRENTS, knees=[0.65] * 8)
     assert clean(done), done.stdout + done.stderr
-    assert float(figures(done)["swing_v"]) == pytest.approx(0.9 * (0.7 - PIXEL_STEP), rel=1e-4)
+    assert float(figures(done)["swing_v"]) == pytest.approx(0.9 * (POINT["vrst"] - PIXEL_STEP), rel=1e-4)
 
 
 # the deck reads the stub's first 5 mV step 2.4 uV high (gain 0.89999 where 0.8995 is worked by hand), which
@@ -227,9 +243,9 @@ RESET = ROOT / "benches" / "reset.sp"
 
 
 def reset_stub(step, drift_per_us):
-    """Column 0 follows the pixel node, which drops by step volts as RST falls and then leaks."""
+    """Column 0 follows the pixel node, which follows VRST, drops by step volts as RST falls and then leaks."""
     lines = [HEADER, "rref IBIAS VSS 1meg", *idle_mux(),
-             f"bpix pix0 VSS v = 0.7 - {step} * (1.8 - v(RST)) / 1.8 - {drift_per_us} * max(time - 2.002e-6, 0) * 1e6",
+             f"bpix pix0 VSS v = v(VRST) - {step} * (1.8 - v(RST)) / 1.8 - {drift_per_us} * max(time - 2.002e-6, 0) * 1e6",
              "ecol COL[0] VSS pix0 VSS 0.8"]
     lines += [f"rcol{index} COL[{index}] VSS 1meg" for index in range(1, 8)]
     return "\n".join(lines + [".ends readout_slice"])
@@ -245,6 +261,13 @@ def test_reset_steps_and_drift_against_a_stub(tmp_path):
     assert float(found["pixel_step_mv"]) == pytest.approx(50 + 0.998, rel=1e-3)
     assert float(found["column_step_mv"]) == pytest.approx(0.8 * (50 + 0.998), rel=1e-3)
     assert float(found["column_drift_mv_per_us"]) == pytest.approx(0.8, rel=1e-3)
+
+
+def test_reset_cut_short_prints_no_step(tmp_path):
+    # the transient stops at 2.5 us, before the levels after the edge are read at 3 us
+    done = run_deck(tmp_path, RESET, reset_stub(0.05, 0.001), replace={"tran 1n 6u 0 2n": "tran 1n 2.5u 0 2n"})
+    assert "out of interval" in done.stdout + done.stderr
+    assert not {"column_step_mv", "pixel_step_mv", "column_drift_mv_per_us"} & set(figures(done))
 
 
 def test_reset_without_its_operating_point_fails(tmp_path):
@@ -289,6 +312,10 @@ LIMITS_TABLE = tomllib.loads((ROOT / "signoff" / "readout_slice.limits.toml").re
 BENCHES = {bench["name"]: ROOT / bench["deck"] for bench in CONFIGURATION["bench"] if "deck" in bench}
 
 
+# the names that the netlist stage writes into the operating point file
+OPERATING_POINT = set(re.findall(r"(\w+)=", netlist.parameters({"cell": "readout_slice", "operating_point": POINT})))
+
+
 def supplied_to(bench):
     names = {"vdd", "temp", "seed"}
     for row in CONFIGURATION["spec"] + LIMITS_TABLE["spec"]:
@@ -326,7 +353,7 @@ def test_deck_sets_no_parameter_that_signoff_supplies(bench):
     # timing constants
     used = {name for expression in re.findall(r"\{([^}]*)\}", text.lower())
             for name in re.findall(r"(?<![\w.])[a-z_]\w*", expression)}
-    known = supplied_to(bench) | {"vrst", "ibias", "mc_mm_switch"} | deck_parameters(text)
+    known = supplied_to(bench) | OPERATING_POINT | {"mc_mm_switch"} | deck_parameters(text)
     assert used <= known, used - known
 
 
@@ -466,3 +493,185 @@ def test_inject_without_its_operating_point_fails(tmp_path):
     done = run_deck(tmp_path, INJECT, inject_stub(COUPLINGS), operating_point=False)
     assert done.returncode != 0
     assert "pedestal_mv" not in figures(done)
+
+
+# pixel levels: a bench that holds RST high puts the pixel at the maximum pixel level, and one that resets the
+# pixel and lets RST fall resets it to the reset drain level, the maximum pixel level plus the reset step
+
+LEVELS = ("vrst", "vpix_max")
+PREDICT = ROOT / "benches" / "predict.py"
+
+
+def predict_bench():
+    found = importlib.util.spec_from_file_location("predict_bench", PREDICT)
+    module = importlib.util.module_from_spec(found)
+    found.loader.exec_module(module)
+    return module
+
+
+def predict_deck(folder, stub, point=None):
+    """The predict bench's deck as its simulate() writes it, on a stub and with an operating point file here."""
+    bench = predict_bench()
+    (folder / "header.spice").write_text(".param vdd=1.8\n.param ccol=2p\n")
+    (folder / "stub.spice").write_text(stub + "\n")
+    text = bench.deck_text(folder / "header.spice", folder / "stub.spice")
+    assert f".include {bench.PARAMETERS}\n" in text
+    return text.replace(f".include {bench.PARAMETERS}\n", f".include {write_point(folder, point)}\n")
+
+
+def deck_texts(folder):
+    texts = {name: path.read_text() for name, path in BENCHES.items()}
+    texts["predict"] = predict_deck(folder, stub_slice(CURRENTS))
+    return texts
+
+
+def levels_named(text):
+    return {name for expression in re.findall(r"\{([^}]*)\}", text)
+            for name in re.findall(r"(?<![\w.])[a-z_]\w*", expression.lower()) if name in LEVELS}
+
+
+def vrst_levels(text):
+    """Which pixel levels the source on node vrst takes: its dc value, which the operating points use, its
+    transient function, and what the control block alters it to, through vectors set from a .csparam or
+    from the source's own dc value."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    source = next(line for line in lines
+                  if line[:1].lower() == "v" and "vrst" in line.lower().split()[1:3])
+    name = source.split()[0].lower()
+    value = " ".join(source.split()[3:])
+    function = re.search(r"(?i)\b(pwl|pulse|sin|exp)\s*\(.*?\)", value)
+    steady = value[:function.start()] + value[function.end():] if function else value
+    dc = levels_named(steady)
+    vectors = {}
+    for line in lines:
+        if match := re.match(r"(?i)\s*\.csparam\s+(\w+)\s*=\s*(.*)", line):
+            vectors[match[1].lower()] = levels_named(match[2])
+        elif match := re.match(rf"(?i)\s*let\s+(\w+)\s*=\s*@{name}\[dc\]\s*$", line):
+            vectors[match[1].lower()] = dc
+    altered = set()
+    for line in lines:
+        if re.match(rf"(?i)\s*alter\s+{name}\b", line):
+            altered |= levels_named(line)
+            for vector in re.findall(r"\$&(\w+)", line):
+                altered |= vectors.get(vector.lower(), set())
+    return {"dc": dc, "transient": levels_named(function[0]) if function else dc, "altered": altered}
+
+
+HELD = {"dc": {"vpix_max"}, "transient": {"vpix_max"}, "altered": set()}
+RELEASED = {"dc": {"vrst"}, "transient": {"vrst"}, "altered": set()}
+EXPECTED_LEVELS = {"transfer": {"dc": {"vpix_max"}, "transient": {"vrst"}, "altered": set()},
+                   "settle": {**HELD, "altered": {"vpix_max"}}, "noise": HELD,
+                   "inject": {"dc": set(), "transient": {"vpix_max"}, "altered": set()},
+                   "predict": HELD, "reset": RELEASED, "pixel_node": RELEASED}
+
+
+def swapped(text):
+    """The deck with the two pixel levels swapped wherever it names them."""
+    return re.sub(r"\{[^}]*\}", lambda found: re.sub(r"\b(vrst|vpix_max)\b",
+                                                     lambda name: LEVELS[1 - LEVELS.index(name[1])], found[0]), text)
+
+
+def test_every_deck_has_its_expected_levels():
+    assert set(EXPECTED_LEVELS) == set(BENCHES) | {"predict"}
+
+
+@pytest.mark.parametrize("bench", sorted(EXPECTED_LEVELS))
+def test_deck_puts_the_pixel_at_its_level(tmp_path, bench):
+    assert vrst_levels(deck_texts(tmp_path)[bench]) == EXPECTED_LEVELS[bench]
+
+
+@pytest.mark.parametrize("bench", sorted(EXPECTED_LEVELS))
+def test_deck_level_check_sees_the_levels_swapped(tmp_path, bench):
+    assert vrst_levels(swapped(deck_texts(tmp_path)[bench])) != EXPECTED_LEVELS[bench]
+
+
+def test_deck_level_check_sees_an_alter_to_the_other_level():
+    text = RESET.read_text().replace("\n.control\n", "\n.csparam held = {vpix_max}\n.control\nalter vvrst dc = $&held\n")
+    assert vrst_levels(text)["altered"] == {"vpix_max"}
+
+
+# the two levels far apart, so that a figure read at the wrong one is far from its hand value
+APART = {"vrst": 0.9, "vpix_max": 0.4, "ibias": 1.3e-6}
+
+
+def held_pixel(column):
+    """The pixel level under a column that the stub holds at 0.2 V plus 0.9 times it."""
+    return (column - 0.2) / 0.9
+
+
+def transfer_levels(tmp_path, deck):
+    done = run_deck(tmp_path, deck, stub_slice(CURRENTS, held_level=APART["vpix_max"]), operating_point=APART)
+    assert clean(done), done.stdout + done.stderr
+    # the sink draws CURRENTS at the maximum pixel level; the column current scales with the column level
+    ratio = float(figures(done)["ibias_ua"]) / (max(CURRENTS) * 1e6)
+    held = held_pixel(ratio * stub_level(APART["vpix_max"], 1.0))
+    tops = [float(top) for top in re.findall(r"(?m)^channel \d pixel top (\S+) V", done.stdout)]
+    assert len(tops) == 8, done.stdout
+    return {"operating point": held, "transient": max(tops) + PIXEL_STEP}
+
+
+FAST = [100e-6] * 8
+
+
+def settle_levels(tmp_path, deck):
+    done = run_deck(tmp_path, deck, stub_slice(FAST, held_level=APART["vpix_max"]), operating_point=APART)
+    settled = re.search(r"(?m)^channel 0 settled (\S+) V", done.stdout)
+    assert settled, done.stdout + done.stderr
+    return {"operating point": held_pixel(float(settled[1]))}
+
+
+def inject_levels(tmp_path, deck):
+    done = run_deck(tmp_path, deck, stub_slice(FAST, held_level=APART["vpix_max"]), operating_point=APART)
+    top = re.search(r"(?m)^edge level 2 channel 0 before (\S+) V", done.stdout)
+    assert top, done.stdout + done.stderr
+    return {"transient": held_pixel(float(top[1]))}
+
+
+def reset_levels(tmp_path, deck):
+    done = run_deck(tmp_path, deck, reset_stub(0.05, 0.0), operating_point=APART,
+                    extra='echo "pixel_held_v = $&pixel_before_v"')
+    assert done.returncode == 0, done.stdout + done.stderr
+    return {"transient": float(figures(done)["pixel_held_v"])}
+
+
+def predict_levels(tmp_path, text):
+    (tmp_path / "predict.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "predict.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    settled = re.search(r"(?m)^case 0 settled (\S+) V", done.stdout)
+    assert settled, done.stdout + done.stderr
+    return {"operating point": held_pixel(float(settled[1]))}
+
+
+RUNS = {"transfer": (transfer_levels, {"operating point": "vpix_max", "transient": "vrst"}),
+        "settle": (settle_levels, {"operating point": "vpix_max"}),
+        "inject": (inject_levels, {"transient": "vpix_max"}),
+        "reset": (reset_levels, {"transient": "vrst"}),
+        "predict": (predict_levels, {"operating point": "vpix_max"})}
+
+
+def run_levels(tmp_path, bench, swap=False):
+    reader, _ = RUNS[bench]
+    if bench == "predict":
+        text = predict_deck(tmp_path, stub_slice(FAST, held_level=APART["vpix_max"]), APART)
+        return reader(tmp_path, swapped(text) if swap else text)
+    deck = BENCHES[bench]
+    if swap:
+        (tmp_path / "edited").mkdir()
+        deck = tmp_path / "edited" / deck.name
+        deck.write_text(swapped(BENCHES[bench].read_text()))
+    return reader(tmp_path, deck)
+
+
+@pytest.mark.parametrize("bench", sorted(RUNS))
+def test_bench_run_reads_its_figures_at_its_levels(tmp_path, bench):
+    # by hand: the stub's pixel follows VRST with RST high, so each figure gives back the level VRST had
+    found = run_levels(tmp_path, bench)
+    expected = {analysis: APART[level] for analysis, level in RUNS[bench][1].items()}
+    assert found == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("bench", sorted(RUNS))
+def test_bench_run_with_its_levels_swapped_reads_the_other_levels(tmp_path, bench):
+    found = run_levels(tmp_path, bench, swap=True)
+    other = {analysis: APART[LEVELS[1 - LEVELS.index(level)]] for analysis, level in RUNS[bench][1].items()}
+    assert found == pytest.approx(other, abs=1e-3)

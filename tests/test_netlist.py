@@ -76,3 +76,15 @@ def test_netlist_refuses_a_design_without_its_mux(workdir):
     size.run(CASES / "good.yaml")
     with pytest.raises(DesignError, match="no mux_nfet; run 'abbot-settle mux'"):
         netlist.write()
+
+
+def test_parameters_give_both_pixel_levels_and_the_bias():
+    design = {"cell": "readout_slice", "operating_point": {"vrst": 0.78, "vpix_max": 0.7, "ibias": 1.3e-06}}
+    lines = netlist.parameters(design).splitlines()
+    assert lines[1:] == [".param vrst=0.78 vpix_max=0.7 ibias=1.3e-06"]
+
+
+def test_parameters_refuse_a_design_without_its_maximum_pixel_level():
+    design = {"cell": "readout_slice", "operating_point": {"vrst": 0.7, "ibias": 1.3e-06}}
+    with pytest.raises(DesignError, match=r"no maximum pixel level \(vpix_max\); run 'abbot-settle size'"):
+        netlist.parameters(design)

@@ -6,15 +6,15 @@ from pathlib import Path
 
 import pytest
 
-from test_benches import HEADER, SUPPLIED, clean, figures, run_deck
+from test_benches import HEADER, POINT, SUPPLIED, clean, figures, predict_deck, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTLE = ROOT / "benches" / "settle.sp"
 NOISE = ROOT / "benches" / "noise.sp"
 
-# what run_deck gives every deck: VRST from its operating point, ccol from SUPPLIED, and no .temp, so
-# ngspice runs at its default of 27 C
-VRST = 0.7
+# what run_deck gives every deck: the maximum pixel level from its operating point, at which the settle
+# bench holds VRST, ccol from SUPPLIED, and no .temp, so ngspice runs at its default of 27 C
+VPIX_MAX = POINT["vpix_max"]
 CCOL = 2e-12
 TEMPERATURE = 273.15 + 27
 BOLTZMANN = 1.380649e-23
@@ -49,10 +49,10 @@ def settling_ns(resistance):
 
 
 def switch_settling_ns(resistance):
-    # OUT holds the top (0.83 V) from channel 0 and column 7 sits at the level of a 0 V pixel (0.2 V); 1 ohm
-    # shares their charge at 0.41 V within picoseconds, and OUT then falls with tau_7 to within 1/2048 of
+    # OUT holds the top (0.758 V) from channel 0 and column 7 sits at the level of a 0 V pixel (0.2 V); 1 ohm
+    # shares their charge at 0.386 V within picoseconds, and OUT then falls with tau_7 to within 1/2048 of
     # the whole step
-    top, bottom = column_level(VRST), column_level(0.0)
+    top, bottom = column_level(VPIX_MAX), column_level(0.0)
     shared = (CCOL * bottom + OUT_LOAD * top) / (CCOL + OUT_LOAD)
     return resistance * (CCOL + OUT_LOAD) * math.log(2048 * (shared - bottom) / (top - bottom)) * 1e9
 
@@ -74,7 +74,7 @@ def test_settle_channel_switch_settles_with_channel_7(tmp_path, resistances):
     done = run_deck(tmp_path, SETTLE, settle_stub(resistances))
     assert clean(done), done.stdout + done.stderr
     levels = re.search(r"(?m)^switch from channel 0 at (\S+) V to channel 7 at (\S+) V in", done.stdout)
-    assert float(levels[1]) == pytest.approx(column_level(VRST), rel=1e-4)
+    assert float(levels[1]) == pytest.approx(column_level(VPIX_MAX), rel=1e-4)
     assert float(levels[2]) == pytest.approx(column_level(0.0), rel=1e-4)
     assert float(figures(done)["switch_settling_ns"]) == pytest.approx(switch_settling_ns(resistances[7]), rel=1e-2)
 
@@ -212,10 +212,9 @@ def test_predict_error_is_a_magnitude(bench, predicted, simulated):
 
 
 def run_predict_deck(tmp_path, bench, stub, replace=None):
-    """The predict bench's deck on a stub, as its simulate() runs it."""
-    (tmp_path / "header.spice").write_text(".param vdd=1.8\n.param ccol=2p\n")
-    (tmp_path / "stub.spice").write_text(stub + "\n")
-    text = bench.deck_text(tmp_path / "header.spice", tmp_path / "stub.spice")
+    """The predict bench's deck on a stub, as its simulate() runs it, with the operating point file written
+    here in place of the build's."""
+    text = predict_deck(tmp_path, stub)
     for line, replacement in (replace or {}).items():
         assert f"\n{line}\n" in text, line
         text = text.replace(f"\n{line}\n", f"\n{replacement}\n")

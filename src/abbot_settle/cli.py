@@ -10,18 +10,17 @@ DEFAULT_SPEC = "specs/readout_slice.yaml"
 
 
 def command_size(arguments):
-    design = size.run(arguments.spec)
+    # imported here so that the other stages do not load scipy
+    from . import fit, mux, predict
+    from .model import ModelError
+    try:
+        design = size.run(arguments.spec, workers=arguments.workers)
+    except (size.SizeError, fit.FitError, fit.RunError, mux.MuxError, predict.PredictionError, ModelError) as error:
+        print(f"abbot-settle: size: {error}", file=sys.stderr)
+        return 1
+    for line in size.report(design):
+        print(line)
     print(f"wrote {design_file.DESIGN}")
-    for role, device in design["devices"].items():
-        how = "pinned" if role in design["pinned"] else "fixed"
-        print(f"  {role:15s} {device['model']:32s} W {device['w']:g} um L {device['l']:g} um ({how})")
-    if not {"mux_nfet", "mux_pfet"} <= set(design["pinned"]):
-        print("  the mux switches are chosen by 'abbot-settle mux' after the fit")
-    point = design["operating_point"]
-    print(f"  VRST {point['vrst']:g} V, IBIAS {point['ibias'] * 1e6:.3f} uA, "
-          f"worst column {design['prediction']['worst_column_current_a'] * 1e6:.3f} uA predicted")
-    for miss in design["misses"]:
-        print(f"  predicted miss: {miss}")
     return 0
 
 
@@ -107,51 +106,62 @@ def command_predict(arguments):
 
 def command_fit(arguments):
     # imported here so that the other stages do not load scipy
-    from . import fit, kit
-    from .fit import table
+    from . import fit, kit, mux
+    from .fit import grid, table
     try:
-        outcome = fit.run_fit(corners=arguments.corner, workers=arguments.workers, grid=not arguments.no_grid)
-    except (fit.FitError, fit.RunError, kit.KitError) as error:
+        if arguments.grid:
+            checked = spec.read(arguments.spec)
+            outcome = grid.run_grid(checked.kit, grid.fixed_devices(checked.devices), checked.limits,
+                                    mux.column_load(checked.limits), corners=arguments.corner, workers=arguments.workers)
+        else:
+            outcome = fit.run_fit(design_file.read(), corners=arguments.corner, workers=arguments.workers)
+    except (fit.FitError, fit.RunError, kit.KitError, mux.MuxError) as error:
         print(f"abbot-settle: fit: {error}", file=sys.stderr)
         return 1
+    if arguments.grid:
+        for path in outcome.written.values():
+            print(f"wrote {path}")
+        print(f"{outcome.runs} ngspice runs, wall time {outcome.seconds:.1f} s")
+        # a refused grid point is left out of the search
+        for message in outcome.refused:
+            print(f"abbot-settle: grid point left out: {message}", file=sys.stderr)
+        return 0
     for name, result in outcome.results.items():
         follower = result["follower"]
         line = f"  {name:8s} follower "
-        if "weak_inversion" in follower:
+        if "strong_inversion" in follower:
             weak, strong = follower["weak_inversion"], follower["strong_inversion"]
             line += (f"n {min(weak['n']):.3f} to {max(weak['n']):.3f}, gm/Id error {100 * weak['worst_gm_id_error']:+.2f}%, "
                      f"gamma {strong['gamma']:.3f} from IC {strong['ic_low']:.3g}"
                      + ("" if strong["gamma_in_paper_range"] else " (outside the paper's 1 < gamma <= 2)"))
+        elif "weak_inversion" in follower:
+            line += "tail law only"
         else:
             line += "not fitted"
         undefined = sum(entry["lambda_f"] is None for entry in follower["drain"]["lambda_f"])
         line += f", lambda_f undefined at {undefined} of {len(follower['drain']['lambda_f'])} points"
-        if mux := result.get("mux"):
-            resistance, level = table.worst_resistance(mux, 0.84, 2.5)
-            line += (f", mux {len(mux['nfet']['widths'])} nfet and {len(mux['pfet']['widths'])} pfet widths at "
-                     f"{len(mux['levels_v'])} levels, 0.84/2.5 um pair at most {resistance / 1e3:.2f} kOhm at {level:.2f} V")
+        if mux_fit := result.get("mux"):
+            resistance, level = table.worst_resistance(mux_fit, 0.84, 2.5)
+            line += (f", mux {len(mux_fit['nfet']['widths'])} nfet and {len(mux_fit['pfet']['widths'])} pfet widths at "
+                     f"{len(mux_fit['levels_v'])} levels, 0.84/2.5 um pair at most {resistance / 1e3:.2f} kOhm at {level:.2f} V")
         else:
             line += ", mux refused"
-        if grid := result.get("grid"):
-            line += f", grid {sum('error' not in entry for entry in grid)} of {len(grid)} sizes fitted"
         print(line + (f", {len(result['refused'])} fits refused" if result["refused"] else ""))
     for path in outcome.written.values():
         print(f"wrote {path}")
     print(f"wrote {outcome.table}")
     print(f"{outcome.runs} ngspice runs, wall time {outcome.seconds:.1f} s")
-    # a refused grid size is left out of the search; any other refusal leaves a stage without its fit
-    grid = {entry["error"] for result in outcome.results.values() for entry in result.get("grid", []) if "error" in entry}
     for message in outcome.refused:
-        kind = "fit refused, grid size left out" if message in grid else "fit refused"
-        print(f"abbot-settle: {kind}: {message}", file=sys.stderr)
-    return 1 if any(message not in grid for message in outcome.refused) else 0
+        print(f"abbot-settle: fit refused: {message}", file=sys.stderr)
+    return 1 if outcome.refused else 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="abbot-settle", description="Sizing of a 3T pixel readout slice on SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
-    one = commands.add_parser("size", help="write the design file from a specification")
+    one = commands.add_parser("size", help="search the sizes and operating point and write the design file")
     one.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
+    one.add_argument("--workers", type=int, help="ngspice processes at once for the final fit (default and cap: the number of cores)")
     one.set_defaults(run=command_size)
     one = commands.add_parser("check", help="fail when the design is predicted to miss a row")
     one.set_defaults(run=command_check)
@@ -163,7 +173,8 @@ def main(argv=None):
     one = commands.add_parser("fit", help="sweep the devices in ngspice and fit them at every corner")
     one.add_argument("--workers", type=int, help="ngspice processes at once (default and cap: the number of cores)")
     one.add_argument("--corner", nargs="+", action="extend", metavar="NAME", help="corners of the limits file to fit (default: all)")
-    one.add_argument("--no-grid", action="store_true", help="fit at the design's sizes only, without the follower grid")
+    one.add_argument("--grid", action="store_true", help="fit the sizing search's grid and the mux devices instead of the design's sizes")
+    one.add_argument("--spec", default=DEFAULT_SPEC, help="the specification whose fixed devices the grid uses (with --grid)")
     one.set_defaults(run=command_fit)
     one = commands.add_parser("mux", help="size the mux switches and dummies from the fits and write them to the design file")
     one.set_defaults(run=command_mux)

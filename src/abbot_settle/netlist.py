@@ -65,8 +65,10 @@ def subcircuit(design):
 
 def parameters(design):
     point = design["operating_point"]
+    if "vpix_max" not in point:
+        raise design_file.DesignError("the design has no maximum pixel level (vpix_max); run 'abbot-settle size' again")
     return (f"* operating point of {design['cell']}, written by abbot-settle netlist from the design file\n"
-            f".param vrst={point['vrst']:g} ibias={point['ibias']:g}\n")
+            f".param vrst={point['vrst']:g} vpix_max={point['vpix_max']:g} ibias={point['ibias']:g}\n")
 
 
 def write(design_path=design_file.DESIGN):

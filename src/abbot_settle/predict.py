@@ -83,9 +83,13 @@ def capacitances(design, corner_fit, ccol, level, wiring):
     def mux(role, kind, quantity):
         return level_value(table.levels, getattr(mux_device(table, design, role, kind), quantity), level)
 
+    # the fit gives each capacitance per um of width
+    def device(role, quantity):
+        return fitted[role][quantity] * devices[role]["w"]
+
     half_on = (mux("mux_nfet", "nfet", "on") + mux("mux_pfet", "pfet", "on")) / 2
-    column = {"load": ccol, "wiring": wiring[f"COL[{CHANNEL}]"], "row_select": fitted["row_select"]["csb"],
-              "column_bias": fitted["column_bias"]["cdb"], "mux channel": half_on}
+    column = {"load": ccol, "wiring": wiring[f"COL[{CHANNEL}]"], "row_select": device("row_select", "csb"),
+              "column_bias": device("column_bias", "cdb"), "mux channel": half_on}
     others = design["columns"] - 1
     out = {
         "sample capacitor": devices["sample_cap"]["capacitance"],
@@ -98,7 +102,7 @@ def capacitances(design, corner_fit, ccol, level, wiring):
         "other dummies, on": others * (mux("mux_dummy_nfet", "nfet", "on")
                                        + mux("mux_dummy_pfet", "pfet", "on")),
     }
-    vb = {"bias gates": design["columns"] * fitted["column_bias"]["cgg"], "reference": fitted["bias_reference"]["cgg"],
+    vb = {"bias gates": design["columns"] * device("column_bias", "cgg"), "reference": device("bias_reference", "cgg"),
           "wiring": wiring["IBIAS"]}
     return {"column": column, "out": out, "vb": vb}
 
@@ -119,7 +123,7 @@ def need(corner_fit, *keys):
     return value
 
 
-def column_model(design, corner_fit, total, ibias=None):
+def column_model(design, corner_fit, total, ibias=None, vpix=None):
     devices = design["devices"]
     chain = need(corner_fit, "chain")
     weak = need(corner_fit, "follower", "weak_inversion")
@@ -133,7 +137,7 @@ def column_model(design, corner_fit, total, ibias=None):
         tail=settle_model.TailLaw(tuple(weak["vs"]), tuple(weak["vgs_at_ib"]), tuple(weak["n"]),
                                   tuple(weak["specific_current"]), corner_fit["ib"], corner_fit["temp"],
                                   tuple(weak["window"])),
-        vpix=design["operating_point"]["vrst"],
+        vpix=design["operating_point"]["vpix_max"] if vpix is None else vpix,
         ibias=design["operating_point"]["ibias"] if ibias is None else ibias,
         mirror_ratio=ratio,
         lambda_i=need(corner_fit, "column_bias", "lambda_i"),
@@ -149,6 +153,10 @@ def column_model(design, corner_fit, total, ibias=None):
 
 def noise_network(design, corner_fit, total, level):
     fitted = need(corner_fit, "capacitance")
+
+    def device(role, quantity):
+        return fitted[role][quantity] * design["devices"][role]["w"]
+
     terms = {role: need(corner_fit, "noise", role) for role in NOISE_ROLES}
     for role, term in terms.items():
         if "gmbs" not in term:
@@ -164,9 +172,9 @@ def noise_network(design, corner_fit, total, level):
         bias_gm=terms["column_bias"]["gm"], bias_gds=terms["column_bias"]["gds"],
         reference_g=terms["bias_reference"]["gm"] + terms["bias_reference"]["gds"],
         mux_g=level_value(levels, conductance, level),
-        c_pixel=fitted["reset"]["csb"] + fitted["reset"]["cgs"] + fitted["follower"]["cgd"],
-        c_gate_source=fitted["follower"]["cgs"],
-        c_source=fitted["follower"]["csb"] + fitted["row_select"]["cdb"] + fitted["row_select"]["cgd"],
+        c_pixel=device("reset", "csb") + device("reset", "cgs") + device("follower", "cgd"),
+        c_gate_source=device("follower", "cgs"),
+        c_source=device("follower", "csb") + device("row_select", "cdb") + device("row_select", "cgd"),
         c_column=sum(total["column"].values()),
         c_out=sum(total["out"].values()),
         c_vb=sum(total["vb"].values()),
@@ -187,20 +195,34 @@ def noise_network(design, corner_fit, total, level):
     return network, noise_model.sources(network, fits, corner_fit["temp"])
 
 
+def settled_table_level(design, corner_fit):
+    """The column level where the table's chain current first falls below the bias current, with the pixel at its
+    maximum level; the capacitances follow the mux there."""
+    chain = need(corner_fit, "chain")
+    table = settle_model.ChainTable(np.asarray(chain["vpix"], float), np.asarray(chain["vcol"], float),
+                                    np.asarray(chain["i"], float)).at(design["operating_point"]["vpix_max"])
+    below = np.flatnonzero(table < design["operating_point"]["ibias"])
+    if below.size == 0:
+        raise PredictionError(f"the chain table at {corner_fit['corner']} never falls below the bias current")
+    return float(chain["vcol"][below[0]])
+
+
+def settling_and_switch(design, corner_fit, ccol, wiring):
+    """Settling from a precharged column with the pixel at its maximum level, and the channel switch from that
+    level to a column whose pixel is at 0 V (s)."""
+    total = capacitances(design, corner_fit, ccol, settled_table_level(design, corner_fit), wiring)
+    try:
+        settling = settle_model.settle(column_model(design, corner_fit, total))
+        switch = settle_model.switch(column_model(design, corner_fit, total, vpix=0.0), settling.final)
+    except ModelError as error:
+        raise PredictionError(f"{corner_fit['corner']}: {error}") from None
+    return settling.time, switch
+
+
 def predict_corner(design, corner, corner_fit, ccol, wiring):
     """Settling at the design bias and at half of it, and read noise, at one corner."""
-    chain = need(corner_fit, "chain")
-    vpix = design["operating_point"]["vrst"]
     ibias = design["operating_point"]["ibias"]
-
-    # the capacitances follow the mux at the level where the table's chain current meets the bias current
-    table = settle_model.ChainTable(np.asarray(chain["vpix"], float), np.asarray(chain["vcol"], float),
-                                    np.asarray(chain["i"], float)).at(vpix)
-    below = np.flatnonzero(table < ibias)
-    if below.size == 0:
-        raise PredictionError(f"the chain table at {corner.name} never falls below the bias current")
-    level = float(chain["vcol"][below[0]])
-    total = capacitances(design, corner_fit, ccol, level, wiring)
+    total = capacitances(design, corner_fit, ccol, settled_table_level(design, corner_fit), wiring)
 
     try:
         settling = settle_model.settle(column_model(design, corner_fit, total))
@@ -256,9 +278,7 @@ def predict(design_path=design_file.DESIGN, corners=None, limits_path=fit.LIMITS
 
 def load_fit(corner, design, folder):
     """The corner's fit, refused when it was made at other sizes, bias, models or decks than the design's."""
-    record = fit.store.read(fit.corner_path(corner.name, folder))["provenance"]
-    grid = "grid" in (record.get("decks") or {})
-    return fit.load(corner, design, folder, grid=grid)
+    return fit.load(corner, design, folder)
 
 
 def report(predictions):

@@ -21,9 +21,12 @@ MUX_NFET_MIN_W = 0.84
 # the enable inverter of every mux channel, the same at every size of the slice
 ENABLE_INVERTER = {"inverter_nfet": {"model": "sky130_fd_pr__nfet_01v8", "w": 0.42, "l": 0.15},
                    "inverter_pfet": {"model": "sky130_fd_pr__pfet_01v8", "w": 0.84, "l": 0.15}}
-TOP_KEYS = {"cell", "kit", "limits", "columns", "devices", "operating_point", "column_buffer"}
+TOP_KEYS = {"cell", "kit", "limits", "columns", "margin", "devices", "operating_point", "column_buffer"}
 DEVICE_KEYS = {"model", "w", "l"}
 OPERATING_KEYS = {"vrst", "ibias"}
+# the roles whose size the search chooses unless the specification pins it; the reference takes the column
+# bias's size
+SEARCHED = ("follower", "row_select", "column_bias", "bias_reference")
 BUFFER_KEYS = ("c_in", "c_out", "c_adc")
 
 # mantissa, exponent and at most one SPICE scale factor, with m for milli and meg for mega
@@ -79,6 +82,8 @@ class Spec:
     operating_point: dict
     column_buffer: dict
     limits: Limits = field(repr=False)
+    margin: float = 0.0
+    pinned: frozenset = frozenset()
 
 
 def read_limits(path):
@@ -229,8 +234,20 @@ def read(path):
             raise SpecError(f"{path}: device {role} must be a mapping")
         if unknown := set(entry) - DEVICE_KEYS:
             raise SpecError(f"{path}: device {role}: unknown key {sorted(unknown)[0]!r}")
+        if "model" not in entry:
+            raise SpecError(f"{path}: device {role}: missing key 'model'")
+        if role in SEARCHED and not {"w", "l"} & set(entry):
+            try:
+                found = kit.device(kit_name, str(entry["model"]))
+            except kit.KitError as error:
+                raise SpecError(f"{path}: {error}") from None
+            if found.kind != ROLE_KIND[role]:
+                raise SpecError(f"{path}: device {role} needs a model of kind {ROLE_KIND[role]}, and {found.name} is of kind {found.kind}")
+            checked[role] = {"model": str(entry["model"])}
+            continue
         if missing := sorted(DEVICE_KEYS - set(entry)):
-            raise SpecError(f"{path}: device {role}: missing key {missing[0]!r}")
+            free = " (a searched device is pinned by both W and L, or left to the search by neither)" if role in SEARCHED else ""
+            raise SpecError(f"{path}: device {role}: missing key {missing[0]!r}{free}")
         w = _number(entry["w"], f"{path}: device {role}: w")
         l = _number(entry["l"], f"{path}: device {role}: l")
         try:
@@ -244,20 +261,39 @@ def read(path):
             _check_mux(path, role, str(entry["model"]), w, l)
         checked[role] = {"model": str(entry["model"]), "w": w, "l": l}
 
-    point = data["operating_point"]
+    bias, reference = checked["column_bias"], checked["bias_reference"]
+    if ("w" in bias) != ("w" in reference) and "w" in reference:
+        raise SpecError(f"{path}: device bias_reference is pinned and column_bias is not; the reference takes the "
+                        f"column bias's size")
+    if "w" in bias and "w" in reference and (bias["w"], bias["l"]) != (reference["w"], reference["l"]):
+        raise SpecError(f"{path}: device bias_reference ({reference['w']:g}/{reference['l']:g} um) must take the "
+                        f"column bias's size ({bias['w']:g}/{bias['l']:g} um)")
+    if "w" in bias and "w" not in reference:
+        checked["bias_reference"] = {**reference, "w": bias["w"], "l": bias["l"]}
+    pinned = {role for role in SEARCHED if "w" in devices[role]}
+
+    point = data["operating_point"] if data["operating_point"] is not None else {}
     if not isinstance(point, dict):
         raise SpecError(f"{path}: operating_point must be a mapping")
     if unknown := set(point) - OPERATING_KEYS:
         raise SpecError(f"{path}: operating_point: unknown key {sorted(unknown)[0]!r}")
-    if missing := sorted(OPERATING_KEYS - set(point)):
-        raise SpecError(f"{path}: operating_point: missing key {missing[0]!r}")
-    vrst = _number(point["vrst"], f"{path}: operating_point: vrst")
-    ibias = _number(point["ibias"], f"{path}: operating_point: ibias")
+    operating = {}
     vdd = min(corner.vdd for corner in limits.corners)
-    if not 0 < vrst < vdd:
-        raise SpecError(f"{path}: operating_point: vrst {vrst} V must lie between 0 and {vdd} V")
-    if not 0 < ibias < 1e-3:
-        raise SpecError(f"{path}: operating_point: ibias {ibias} A must lie between 0 and 0.001 A (the value is in amperes)")
+    if "vrst" in point:
+        vrst = _number(point["vrst"], f"{path}: operating_point: vrst")
+        if not 0 < vrst < vdd:
+            raise SpecError(f"{path}: operating_point: vrst {vrst} V must lie between 0 and {vdd} V")
+        operating["vrst"] = vrst
+    if "ibias" in point:
+        ibias = _number(point["ibias"], f"{path}: operating_point: ibias")
+        if not 0 < ibias < 1e-3:
+            raise SpecError(f"{path}: operating_point: ibias {ibias} A must lie between 0 and 0.001 A (the value is in amperes)")
+        operating["ibias"] = ibias
+    pinned |= set(operating)
+
+    margin = number(data["margin"])
+    if margin is None or not 0 <= margin < 1:
+        raise SpecError(f"{path}: margin must be a fraction of each limit from 0 up to 1, not {data['margin']!r}")
 
     buffer = data["column_buffer"]
     if not isinstance(buffer, dict):
@@ -273,7 +309,8 @@ def read(path):
             raise SpecError(f"{path}: column_buffer: {key} {value} F must lie between 0 and 1 nF (the value is in farads)")
         capacitances[key] = value
 
-    return Spec(path, str(data["cell"]), kit_name, columns, checked, {"vrst": vrst, "ibias": ibias}, capacitances, limits)
+    return Spec(path, str(data["cell"]), kit_name, columns, checked, operating, capacitances, limits, margin,
+                frozenset(pinned))
 
 
 def _check_mux(path, role, model, w, l):

@@ -10,7 +10,7 @@ from .. import design as design_file
 from .. import kit, spec
 from . import runner, store, sweeps, table
 from .fits import (FitError, NoLine, check_chain, fit_access_resistance, fit_capacitance, fit_follower,
-                   fit_lambda, fit_mux, fit_noise)
+                   fit_lambda, fit_mux, fit_noise, fit_weak_inversion, join_levels)
 from .runner import RunError
 
 LIMITS = Path("signoff/readout_slice.limits.toml")
@@ -50,9 +50,6 @@ def check_devices(design):
     for role in sweeps.SLICE_ROLES:
         device = design["devices"][role]
         kit.device(kit_name, device["model"]).check(device["w"], device["l"], role)
-    follower = kit.device(kit_name, design["devices"]["follower"]["model"])
-    for size in sweeps.grid_sizes():
-        follower.check(size["w"], size["l"], "follower grid")
     for kind in sweeps.MUX_KINDS:
         device = kit.device(kit_name, sweeps.MUX_MODELS[kind])
         for w in sweeps.mux_widths(kind):
@@ -104,14 +101,13 @@ def fit_drain(entries, vdd, corner):
     return found, refused
 
 
-def fit_corner(corner, data, devices, point, grid=None, mux=None):
-    """Every fit of one corner at the design's sizes, of the follower grid when its sweeps are given, and of
-    the mux devices.
+def fit_corner(corner, data, devices, point, mux=None):
+    """Every fit of one corner at the design's sizes, with the mux fit of the grid file beside them.
 
-    Returns the result, partial where a fit was refused, and the refusals, those of grid sizes included. The
-    mux is refused when its sweeps are not given.
+    Returns the result, partial where a fit was refused, and the refusals. The mux is refused when no fit of it
+    is given.
     """
-    ib, vpix = point["ibias"], point["vrst"]
+    ib, vpix = point["ibias"], point["vpix_max"]
     found, refused = {}, []
     top = None
 
@@ -128,6 +124,15 @@ def fit_corner(corner, data, devices, point, grid=None, mux=None):
         top = settling_start(found["chain"], vpix)
         attempt("follower", fit_follower, data["follower_idvg"], ib, corner.temp, top, corner.name, "follower",
                 data.get("follower_tail_idvg"))
+        # where the strong-inversion law is refused the tail law still serves the settling prediction
+        if "follower" not in found:
+            try:
+                weak = fit_weak_inversion(join_levels(data["follower_idvg"], data["follower_tail_idvg"], corner.name,
+                                                      "follower"), ib, corner.temp, corner.name, "follower")
+            except FitError as error:
+                refused.append(str(error))
+            else:
+                found["follower"] = {"weak_inversion": weak}
     else:
         refused.append(f"follower at {corner.name}: not fitted, since the chain current that sets its range was refused")
     drain, unread = fit_drain(data["follower_idvd"], corner.vdd, corner.name)
@@ -140,9 +145,9 @@ def fit_corner(corner, data, devices, point, grid=None, mux=None):
     for role, entry in data["noise"].items():
         attempt(("noise", role), fit_noise, entry, corner.temp, corner.name, role)
     if mux is None:
-        refused.append(f"mux at {corner.name}: not fitted, since no sweeps of the mux devices were given")
+        refused.append(f"mux at {corner.name}: not fitted, since the grid file holds no mux fit")
     else:
-        attempt("mux", fit_mux, mux, corner.name, corner.temp)
+        found["mux"] = mux
 
     result = {
         "corner": corner.name,
@@ -164,54 +169,27 @@ def fit_corner(corner, data, devices, point, grid=None, mux=None):
     }
     if "mux" in found:
         result["mux"] = found["mux"]
-
-    result["grid"] = fit_grid(corner, grid or {}, point, top)
-    refused += [entry["error"] for entry in result["grid"] if "error" in entry]
     return result, refused
 
 
-def fit_grid(corner, data, point, top):
-    """The follower laws of every grid size, each over its own regions, up to top as in the final fit.
-
-    With top None, since the chain current was refused, every size is refused.
-    """
-    entries = []
-    for (w, l), idvg in data.items():
-        device = f"follower {w:g}/{l:g} um"
-        if top is None:
-            entries.append({"w": w, "l": l, "error": f"{device} at {corner.name}: not fitted, since the chain "
-                                                     f"current that sets its range was refused"})
-            continue
-        try:
-            fitted = fit_follower(idvg, point["ibias"], corner.temp, top, corner.name, device)
-        except FitError as error:
-            entries.append({"w": w, "l": l, "error": str(error)})
-            continue
-        entries.append({"w": w, "l": l, **fitted})
-    return entries
-
-
-def provenance(corner, design, library, decks=None, grid=True):
+def provenance(corner, design, library, decks=None):
     """What a fit of this corner is made from: model files, decks, sweep ranges, sizes and bias.
 
-    decks maps "final", "grid" and "mux" to the text that was run; by default they are rendered afresh from
-    the templates, which is how a later stage checks an old fit against today's decks. The sizes are those of
-    the roles fitted at the design's sizes and the grids, so that the mux stage, which writes its devices
-    into the design after the fit, leaves the fit current.
+    decks maps "final" and "mux" to the text that was run, the mux deck being the grid fit's; by default they
+    are rendered afresh from the templates, which is how a later stage checks an old fit against today's decks.
+    The sizes are those of the roles fitted at the design's sizes and the mux grid, so that the mux stage,
+    which writes its devices into the design after the fit, leaves the fit current.
     """
     devices, point = design["devices"], design["operating_point"]
     if decks is None:
         decks = {"final": sweeps.final_deck(corner, devices, point, library, FOLDER).text,
                  "mux": sweeps.mux_deck(corner, library, FOLDER).text}
-        if grid:
-            decks["grid"] = sweeps.grid_deck(corner, devices["follower"]["model"], library, FOLDER).text
     sizes = {role: {"w": devices[role]["w"], "l": devices[role]["l"]} for role in sweeps.SLICE_ROLES}
-    sizes["grid"] = [[size["w"], size["l"]] for size in sweeps.grid_sizes()] if "grid" in decks else []
     sizes["mux"] = mux_sizes()
     return store.record(store.model_hashes(library, corner.process),
                         {kind: store.deck_hash(text, library) for kind, text in decks.items()},
                         sweeps.ranges(corner.vdd), sizes,
-                        {"ibias": point["ibias"], "vrst": point["vrst"]})
+                        {"ibias": point["ibias"], "vpix_max": point["vpix_max"]})
 
 
 def mux_provenance(corner, kit_name):
@@ -254,25 +232,24 @@ def load_mux(corner, kit_name, folder=FOLDER):
     return data
 
 
-def load(corner, design, folder=FOLDER, grid=True):
+def load(corner, design, folder=FOLDER):
     """The fit of one corner, refused when it was made from other model files, decks, sweeps, sizes or bias."""
     library = check_devices(design)
-    return store.read(corner_path(corner.name, folder), provenance(corner, design, library, grid=grid))
+    return store.read(corner_path(corner.name, folder), provenance(corner, design, library))
 
 
-def run_fit(design_path=design_file.DESIGN, limits_path=LIMITS, corners=None, workers=None, grid=True,
-            folder=FOLDER, progress=print):
-    """Sweep and fit every chosen corner at the design's sizes, the mux devices, and the follower grid unless
-    grid is False.
+def run_fit(design, limits_path=LIMITS, corners=None, workers=None, folder=FOLDER, grid_folder=None,
+            progress=print):
+    """Sweep and fit every chosen corner at the design's sizes, with each corner's mux fit copied from its grid
+    file, which was made from the same mux deck.
 
     Every corner is written to folder/CORNER.json. A refused fit leaves its entry out of the file, is
     named in the file's "refused" list and in the outcome, and a later stage must refuse to use the corner
-    for what is missing. A refused grid size stays in the grid with its message. The outcome counts the
-    ngspice runs, one per deck.
+    for what is missing. The outcome counts the ngspice runs, one per deck.
     """
+    from . import grid as grid_fit
     started = time.monotonic()
     workers = runner.worker_count(workers)
-    design = design_file.read(design_path)
     limits = spec.read_limits(limits_path)
     if limits.kit and limits.kit != design["kit"]:
         raise spec.SpecError(f"the design's kit {design['kit']!r} differs from {limits.path}'s {limits.kit!r}")
@@ -280,44 +257,37 @@ def run_fit(design_path=design_file.DESIGN, limits_path=LIMITS, corners=None, wo
     library = check_devices(design)
     devices, point = design["devices"], design["operating_point"]
     folder = Path(folder)
+    grid_folder = Path(grid_folder) if grid_folder else grid_fit.FOLDER
     runs = folder / "runs"
 
     for corner in chosen:
         corner_path(corner.name, folder).unlink(missing_ok=True)
-
-    # decks
-    decks = {}
+    mux_fits = {}
     for corner in chosen:
-        decks[(corner.name, "final")] = sweeps.final_deck(corner, devices, point, library, runs / corner.name / "final")
-        decks[(corner.name, "mux")] = sweeps.mux_deck(corner, library, runs / corner.name / "mux")
-        if grid:
-            decks[(corner.name, "grid")] = sweeps.grid_deck(corner, devices["follower"]["model"], library,
-                                                            runs / corner.name / "grid")
+        try:
+            mux_fits[corner.name] = load_mux(corner, design["kit"], grid_folder).get("mux")
+        except FitError:
+            mux_fits[corner.name] = None
+
+    decks = {corner.name: sweeps.final_deck(corner, devices, point, library, runs / corner.name / "final")
+             for corner in chosen}
     outputs = runner.run(decks.values(), workers=workers, progress=progress)
 
-    # fits
     outcome = Outcome(runs=len(outputs))
     for corner in chosen:
-        deck = decks[(corner.name, "final")]
+        deck = decks[corner.name]
         data = sweeps.final_sweeps(deck, outputs[deck.name], corner, devices, point)
-        grid_data = None
-        if grid:
-            deck = decks[(corner.name, "grid")]
-            grid_data = sweeps.grid_sweeps(deck, outputs[deck.name])
-        deck = decks[(corner.name, "mux")]
-        mux = sweeps.mux_sweeps(deck, outputs[deck.name], corner)
-        outcome.sweeps[corner.name] = {**data, "mux": mux}
-        result, refused = fit_corner(corner, data, devices, point, grid_data, mux)
-        texts = {kind: decks[(corner.name, kind)].text for kind in ("final", "grid", "mux")
-                 if (corner.name, kind) in decks}
-        result["provenance"] = provenance(corner, design, library, texts)
+        outcome.sweeps[corner.name] = data
+        result, refused = fit_corner(corner, data, devices, point, mux_fits[corner.name])
+        mux_text = sweeps.mux_deck(corner, library, FOLDER).text
+        result["provenance"] = provenance(corner, design, library, {"final": deck.text, "mux": mux_text})
         result["refused"] = refused
         outcome.refused += refused
         outcome.written[corner.name] = store.write(corner_path(corner.name, folder), _plain(result))
 
     # the results table is made from the files as a later stage reads them
     for corner in chosen:
-        outcome.results[corner.name] = load(corner, design, folder, grid)
+        outcome.results[corner.name] = load(corner, design, folder)
     outcome.table = table.write(outcome.results, limits, outcome.runs, folder / "results.rst")
     outcome.seconds = time.monotonic() - started
     return outcome

@@ -12,7 +12,7 @@ from .fits import FitError
 FORMAT = 2
 
 PARTS = ("models", "decks", "sweeps", "sizes", "operating_point")
-UNITS = {"ibias": "A", "vrst": "V"}
+UNITS = {"ibias": "A", "vrst": "V", "vpix_max": "V"}
 JSON_TYPES = {list: "list", str: "string", int: "number", float: "number", bool: "boolean", type(None): "null"}
 
 

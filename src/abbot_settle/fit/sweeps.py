@@ -29,9 +29,6 @@ FOLLOWER_POINTS = ("settled", "start")
 # The drain and source capacitances to the body are the junctions (capbd, capbs).
 CAPACITANCES = (("cgg", "", "cgg"), ("cgs", "-", "cgs"), ("cgd", "-", "cgd"), ("cdb", "", "capbd"), ("csb", "", "capbs"))
 
-GRID_WIDTHS = (0.42, 1.0, 2.0, 4.0)
-GRID_LENGTHS = (0.5, 0.9)
-
 # mux switch widths and their halves, for the dummies
 MUX_NFET_WIDTHS = (0.42, 0.5, 0.63, 0.75, 0.84, 1.0, 1.26, 1.5)
 MUX_PFET_WIDTHS = (0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0)
@@ -212,7 +209,7 @@ def final_deck(corner, devices, point, library, folder):
     noise_vectors = [f"noise_{role}_{name}" for role in NOISE_ROLES for name in NOISE_PARAMETERS + ("vds",)]
     vdd = corner.vdd
     text = render("final.sp.j2", title=_title("final", corner), library=library, process=corner.process,
-                  temp=_number(corner.temp), vdd=vdd, vpix=point["vrst"], ib=point["ibias"], bias_vds=BIAS_VDS,
+                  temp=_number(corner.temp), vdd=vdd, vpix=point["vpix_max"], ib=point["ibias"], bias_vds=BIAS_VDS,
                   devices=devices, copies=copies, capacitance_probes=probes, noise_roles=NOISE_ROLES,
                   noise_parameters=NOISE_PARAMETERS, noise_op_vectors=noise_vectors,
                   noise_bias=_noise_bias(copies[0]["nodes"]), noise=NOISE, source_levels=SOURCE_LEVELS,
@@ -229,19 +226,6 @@ def final_deck(corner, devices, point, library, folder):
     outputs["row_select_ra.txt"] = ROW_SELECT_VCOL.points
     outputs["chain.txt"] = CHAIN_VPIX.points * CHAIN_VCOL.points
     return Deck(f"{corner.name}/final", Path(folder), text, outputs)
-
-
-def grid_sizes():
-    return [{"w": w, "l": l} for l in GRID_LENGTHS for w in GRID_WIDTHS]
-
-
-def grid_deck(corner, model, library, folder):
-    """The deck of one corner for the follower grid: Id against Vg of every grid size at every source level."""
-    text = render("grid.sp.j2", title=_title("grid", corner), library=library, process=corner.process,
-                  temp=_number(corner.temp), vdd=corner.vdd, model=model, sizes=grid_sizes(),
-                  source_levels=SOURCE_LEVELS, follower_vg=FOLLOWER_VG)
-    outputs = {f"grid_idvg_{index}.txt": FOLLOWER_VG.points for index in range(len(SOURCE_LEVELS))}
-    return Deck(f"{corner.name}/grid", Path(folder), text, outputs)
 
 
 def _column(deck_name, output, name, column):
@@ -321,19 +305,6 @@ def final_sweeps(deck, outputs, corner, devices, point):
     return {"follower_idvg": follower_idvg, "follower_tail_idvg": follower_tail_idvg, "follower_idvd": follower_idvd,
             "bias_idvd": bias_idvd,
             "row_select_ra": row_select_ra, "capacitance": capacitance, "chain": chain, "noise": noise}
-
-
-def grid_sweeps(deck, outputs):
-    """The follower Id against Vg of every grid size, as {(w, l): idvg}."""
-    name = deck.name
-    for index in range(len(SOURCE_LEVELS)):
-        _scale(name, f"grid_idvg_{index}.txt", outputs[f"grid_idvg_{index}.txt"], FOLLOWER_VG.values)
-    found = {}
-    for number, size in enumerate(grid_sizes()):
-        rows = [_column(name, outputs[f"grid_idvg_{index}.txt"], f"grid_idvg_{index}.txt", f"id{number}")
-                for index in range(len(SOURCE_LEVELS))]
-        found[(size["w"], size["l"])] = {"vs": np.array(SOURCE_LEVELS), "vg": FOLLOWER_VG.values, "id": np.vstack(rows)}
-    return found
 
 
 def mux_widths(kind):

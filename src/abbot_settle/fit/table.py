@@ -125,21 +125,6 @@ def _capacitance(results):
     return _list_table("Capacitance per um of width at the operating point", header, rows)
 
 
-def _grid(results):
-    rows = []
-    for name, result in results.items():
-        for entry in result.get("grid", []):
-            size = f"{entry['w']:g}/{entry['l']:g}"
-            if "error" in entry:
-                rows.append([name, size, "refused", "", "", entry["error"]])
-                continue
-            weak, strong = entry["weak_inversion"], entry["strong_inversion"]
-            rows.append([name, size, f"{strong['gamma']:.3f}", f"{strong['ic_low']:.3g}", _levels(weak["n"], ".3f"),
-                         f"gm/Id {100 * weak['worst_gm_id_error']:+.1f}%, residuals {weak['worst_residual']:.4f} "
-                         f"and {strong['residual']:.4f}"])
-    return _list_table("Follower grid", ["Corner", "W/L (um)", "gamma", "IC from", "n", "checks"], rows)
-
-
 def _width(mux, kind, w):
     return next(entry for entry in mux[kind]["widths"] if abs(entry["w"] - w) < 1e-9)
 
@@ -242,7 +227,7 @@ def render(results, limits, runs, commit):
     lines = [NOTE, f"Made at commit {commit} from {len(results)} corners of {Path(limits.path).name} ({corners}) "
                    f"in {runs} ngspice runs.", ""]
     lines += (_weak(results) + _strong(results) + _drain(results) + _others(results) + _noise(results)
-              + _capacitance(results) + _grid(results) + _mux_pairs(results) + _mux_devices(results)
+              + _capacitance(results) + _mux_pairs(results) + _mux_devices(results)
               + _inverter(results))
     refused = [message for result in results.values() for message in result.get("refused", [])]
     lines += ["Refusals:", ""]

@@ -357,3 +357,52 @@ def settle_transient(column):
     vout = np.concatenate([segments[0].y[1]] + [segment.y[1, 1:] for segment in segments[1:]])
     return Settling(time=float(max(crossings)), final=final, band=band, tail_start=start, tail_time_constant=tau,
                     time_in_table=float(min(entries)) if entries else 0.0, t=t, vcol=vcol, vout=vout)
+
+
+
+def switch(column, start):
+    """Settling of OUT after the mux moves to this column from a channel that left OUT at start, above the
+    column's settled level.
+
+    The channel shares OUT's charge with the column within a few ns, and from that level the chain carries less
+    than the bias current, so the bias source pulls both capacitances down: dt = C_T dv / (I_bias - I_chain),
+    with the chain on its tail law, until OUT holds within (start - v(inf)) / 2^(bits + 1) of its settled
+    level. OUT trails by C_out / g.
+    """
+    if not column.c_column > 0 or not column.c_out > 0:
+        raise ModelError("the column and OUT capacitances must be positive")
+    table = column.chain.at(column.vpix)
+    levels = np.asarray(column.chain.vcol, dtype=float)
+    above = np.flatnonzero(table < column.bias_current(levels))
+    if above.size == 0 or above[0] == 0:
+        raise ModelError(f"the chain table has no settled level with the pixel at {column.vpix:g} V")
+    total = column.c_column + column.c_out
+    low = max(levels[0], levels[above[0]] - 2 * SETTLED_BRACKET - 2 * TAIL_STEP)
+    high = max(start, levels[above[0]]) + SETTLED_BRACKET
+    if high > column.tail.levels[-1]:
+        raise ModelError(f"the channel switch starts at {start:.4g} V, above the tail fit's top level")
+    grid = np.arange(low, high + TAIL_STEP / 2, TAIL_STEP)
+    rows = table > 0
+    guess = np.exp(PchipInterpolator(levels[rows], np.log(table[rows]))(grid))
+    tail = tail_currents(column, grid, guess)
+    final = crossing(grid, tail / column.bias_current(grid), 1.0)
+    if final is None:
+        raise ModelError(f"the tail law has no settled level between {low:g} and {high:g} V")
+    if not start > final:
+        raise ModelError(f"the channel switch starts at {start:.6g} V, not above the settled level {final:.6g} V")
+    positive = tail > 0
+    tail_log = PchipInterpolator(grid[positive], np.log(tail[positive]))
+
+    band = (start - final) * 2.0 ** -(column.bits + 1)
+    shared = (column.c_out * start + column.c_column * final) / total
+    distance = np.exp(np.linspace(np.log(shared - final), np.log(band), QUADRATURE))
+    level = final + distance
+    net = column.bias_current(level) - np.exp(tail_log(level))
+    if np.any(net <= 0):
+        stall = level[np.argmax(net <= 0)]
+        raise ModelError(f"the bias current falls to the chain current at {stall:.6g} V, short of the band")
+    lag = column.c_out / column.mux(final)
+    conductance = np.gradient(net, level)
+    rate = (total + column.c_out / total * lag * np.maximum(conductance, 0.0)) * distance / net
+    steps = -np.diff(np.log(distance)) * (rate[1:] + rate[:-1]) / 2
+    return float(np.sum(steps) + lag)

@@ -33,7 +33,7 @@ vcol col 0 0
 {{ device("chain_follower", "vdd", "pix", "chain_mid", "follower") }}
 {{ device("chain_row_select", "chain_mid", "vdd", "col", "row_select") }}
 
-* slice at the operating point, reset on and pixel at vrst
+* slice at the operating point, reset on and the pixel at its maximum level
 * The second copy has twice the widths and twice the current, so it sits at the same voltages
 * and gives the slope of each capacitance against width.
 {% for copy in copies %}
@@ -105,7 +105,12 @@ dc vfg {{ follower_vg.start | number }} {{ follower_vg.stop | number }} {{ follo
 let id = -i(vfd)
 wrdata follower_idvg_{{ index }}.txt id
 meas dc gate_settled when id={{ ib | number }}
-meas dc gate_start when id=$settling_start
+* a small follower can fall short of the start current at the top source level, and then takes the
+* sweep's top gate
+let gate_start = {{ follower_vg.stop | number }}
+if vecmax(id) > $settling_start
+  meas dc gate_start when id=$settling_start
+end
 set settled_gate = "$&gate_settled"
 set start_gate = "$&gate_start"
 {% for point in follower_points %}
