@@ -3,7 +3,7 @@ SPEC ?= specs/readout_slice.yaml
 ABBOT = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m abbot_settle
 STAMP = build/.installed
 
-.PHONY: all slice stages fit check install test pytest signoff dummies study bench-predict clean
+.PHONY: all slice stages fit check install test pytest signoff dummies study bench-predict bench-size clean
 
 all: slice
 
@@ -56,6 +56,10 @@ study:
 # outside CI's gates: one prediction against one extracted transient of the same corner, both timed here
 bench-predict:
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) benches/bench_predict.py
+
+# outside CI's gates: the whole flow from the specification to signoff's verdict, each stage timed
+bench-size: $(STAMP)
+	PYTHONPATH=$(CURDIR)/src $(PYTHON) benches/bench_size.py
 
 test: slice pytest dummies signoff study
 

@@ -4,14 +4,15 @@ Device fits
 The fit stage sweeps the slice's devices in ngspice at every corner of the limits file and fits the laws
 that the readout model and its prediction use. Each law is fitted only over the region where it holds, and
 the fit states that region. The decks are rendered from the Jinja2 templates in
-``src/abbot_settle/fit/templates``. Each corner gets one deck at the design file's sizes, one for the mux
-devices and one for the follower grid. Every deck includes the kit's ``combined/sky130.lib.spice`` with the
-corner's section and runs on one thread in its own folder under ``build/fit/runs``. ``abbot-settle fit``
-writes ``build/fit/CORNER.json`` for every corner and the results table ``build/fit/results.rst``, whose
-first line after the note names the commit it was made at (marked where tracked files differ from it), and
-prints the number of ngspice runs it made, one per deck. That is three per corner with the grid and two with
-``--no-grid``. ``make slice`` runs the whole fit, grid included, and the tests read what it left in
-``build/fit`` rather than fitting again, so a ``.ci/run`` makes 15 fit runs.
+``src/abbot_settle/fit/templates``. ``abbot-settle fit --grid`` sweeps the sizing search's grid and the mux
+devices (doc/sizing.rst), and ``abbot-settle fit`` sweeps the design file's sizes with one final deck per
+corner, copying each corner's mux fit from its grid file, which was made from the same mux deck. Every deck
+includes the kit's ``combined/sky130.lib.spice`` with the corner's section and runs on one thread in its own
+folder under ``build/fit/runs``. The final fit writes ``build/fit/CORNER.json`` for every corner and the
+results table ``build/fit/results.rst``, whose first line after the note names the commit it was made at
+(marked where tracked files differ from it), and prints the number of ngspice runs it made, one per deck.
+``abbot-settle size`` makes the final fit itself at the sizes it chooses, so ``make slice`` runs 16 grid runs
+and 16 at the chosen sizes, and the tests read what it left in ``build/fit`` rather than fitting again.
 
 Regions and laws
 ----------------

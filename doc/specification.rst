@@ -3,7 +3,9 @@ Specification file
 
 The specification is the YAML file from which ``abbot-settle size`` builds the design file
 (specs/readout_slice.yaml for the readout slice). It names the cell, the process kit and the limits
-file, and it gives the model and size of every device of the slice and the operating point. Every key
+file, the margin that the sizing search holds every binding row to, and the model of every device of
+the slice. The follower, row select, column bias and bias reference are sized by the search unless a
+size is given, and IBIAS and VRST are chosen by it unless they are given. Every key
 is checked before build/design/readout_slice.json is written. The first check that fails stops the
 tool with a message that names the file and the key, and a design file left by an earlier
 run is removed, so that no later stage reads a stale design.
@@ -14,7 +16,8 @@ folder that holds the sky130A kit, and the tool stops with an error when it is u
 Keys
 ----
 
-Every key below must be present, apart from the optional mux switch roles, and any other key is refused. A size or level is a number in one of
+Every key below must be present, apart from the sizes of the searched roles, the mux switch roles and
+the keys under operating_point, and any other key is refused. A size or level is a number in one of
 the forms given under Numbers.
 
 .. list-table::
@@ -42,6 +45,11 @@ the forms given under Numbers.
      - number
      -
      - a whole number of at least 1
+   * - margin
+     - number
+     -
+     - 0 <= margin < 1, a fraction of each limit. The search takes a design only when every binding
+       row is predicted that far inside its limit at every corner.
    * - devices.ROLE.model
      - text
      -
@@ -51,7 +59,9 @@ the forms given under Numbers.
      - number
      - um
      - greater than 0. For a transistor, W and L must lie together in one model bin of the device,
-       with a tolerance of 1e-6 um on each bin edge.
+       with a tolerance of 1e-6 um on each bin edge. A searched role (follower, row_select,
+       column_bias, bias_reference) is pinned by giving both W and L and left to the search by giving
+       neither. The bias reference always takes the column bias's size.
    * - devices.ROLE.l
      - number
      - um
@@ -59,11 +69,13 @@ the forms given under Numbers.
    * - operating_point.vrst
      - number
      - V
-     - 0 < vrst < the lowest vdd of the limits file's corners (both bounds excluded)
+     - optional; 0 < vrst < the lowest vdd of the limits file's corners (both bounds excluded). When it
+       is not given, the search sets it above the maximum pixel level by the predicted reset step.
    * - operating_point.ibias
      - number
      - A
-     - 0 < ibias < 0.001 (both bounds excluded)
+     - optional; 0 < ibias < 0.001 (both bounds excluded). When it is not given, the search chooses it
+       from its grid.
    * - column_buffer.c_in, column_buffer.c_out, column_buffer.c_adc
      - number
      - F
@@ -74,9 +86,9 @@ the forms given under Numbers.
 Roles
 -----
 
-``devices`` holds these six roles, each a mapping of model, w and l, and may hold the two mux
-switch roles below it. A mux switch that is given is pinned, so the mux stage keeps and checks it
-instead of choosing it.
+``devices`` holds these six roles, each a mapping of model, w and l (w and l left out for a searched role
+that the search sizes), and may hold the two mux switch roles below it. A mux switch that is given is
+pinned, so the mux stage keeps and checks it instead of choosing it.
 
 .. list-table::
    :header-rows: 1

@@ -76,6 +76,41 @@ def with_mux(design):
     return design
 
 
+
+# the reset step that a design written without a fit leaves between VRST and the maximum pixel level
+RESET_STEP_V = 0.08
+
+
+def pinned_design(case, path=DESIGN, vpix_max=None):
+    """The design file of a fully pinned case as the size stage would write it, made without any fit or search.
+
+    Every searched size, IBIAS and VRST must be pinned. The maximum pixel level lies RESET_STEP_V under VRST
+    unless vpix_max is given.
+    """
+    from abbot_settle import design as design_file
+    from abbot_settle import size, spec
+    checked = spec.read(case)
+    free = [role for role in spec.SEARCHED if "w" not in checked.devices[role]]
+    free += [key for key in ("ibias", "vrst") if key not in checked.operating_point]
+    if free:
+        raise ValueError(f"{case}: {', '.join(free)} not pinned, and only the search chooses them")
+    point = checked.operating_point
+    design = {
+        "format": design_file.FORMAT,
+        "cell": checked.cell,
+        "kit": checked.kit,
+        "columns": checked.columns,
+        "devices": checked.devices | size.fixed_devices(),
+        "operating_point": {"ibias": point["ibias"], "vrst": point["vrst"],
+                            "vpix_max": round(point["vrst"] - RESET_STEP_V, 6) if vpix_max is None else vpix_max},
+        "column_buffer": checked.column_buffer,
+        "pinned": sorted(checked.pinned),
+        "misses": [],
+    }
+    design_file.write(design, path)
+    return design
+
+
 def edited_case(folder, role, key, value):
     data = yaml.safe_load((CASES / "good.yaml").read_text())
     data["devices"][role][key] = value

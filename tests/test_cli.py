@@ -2,7 +2,7 @@ import os
 import subprocess
 import sys
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, pinned_design
 
 
 def test_size_command_reports_bad_spec(stale_design, workdir):
@@ -17,11 +17,31 @@ def test_size_command_reports_bad_spec(stale_design, workdir):
     assert not stale_design.exists()
 
 
+def test_garbled_spec_fails_and_removes_design(stale_design, workdir):
+    environment = os.environ | {"PYTHONPATH": str(ROOT / "src")}
+    done = subprocess.run([sys.executable, "-m", "abbot_settle", "size", str(CASES / "garbled.yaml")], cwd=workdir,
+                          capture_output=True, text=True, timeout=60, env=environment)
+    assert done.returncode == 1
+    assert done.stderr.startswith(f"abbot-settle: {CASES / 'garbled.yaml'}: not valid YAML")
+    assert "Traceback" not in done.stderr
+    assert "wrote" not in done.stdout
+    assert not stale_design.exists()
+
+
+def test_size_command_without_the_grid_removes_design(stale_design, workdir):
+    environment = os.environ | {"PYTHONPATH": str(ROOT / "src")}
+    done = subprocess.run([sys.executable, "-m", "abbot_settle", "size", str(CASES / "good.yaml")], cwd=workdir,
+                          capture_output=True, text=True, timeout=60, env=environment)
+    assert done.returncode == 1
+    assert done.stderr.startswith("abbot-settle: size: corner tt: build/fit/grid/tt.json: no such fit file")
+    assert "Traceback" not in done.stderr
+    assert not stale_design.exists()
+
+
 def test_mux_command_without_a_fit_names_the_corner(workdir):
     environment = os.environ | {"PYTHONPATH": str(ROOT / "src")}
     command = [sys.executable, "-m", "abbot_settle"]
-    assert subprocess.run(command + ["size", str(CASES / "good.yaml")], cwd=workdir, capture_output=True, timeout=60,
-                          env=environment).returncode == 0
+    pinned_design(CASES / "good.yaml")
     design = (workdir / "build" / "design" / "readout_slice.json").read_text()
     done = subprocess.run(command + ["mux"], cwd=workdir, capture_output=True, text=True, timeout=60, env=environment)
     assert done.returncode == 1

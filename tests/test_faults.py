@@ -9,15 +9,16 @@ from pathlib import Path
 
 import pytest
 
+from abbot_settle import spec
 from abbot_settle.layout import PITCH_UM
-from conftest import MUX_SIZES
+from conftest import CASES, DESIGN, MUX_SIZES, pinned_design
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
 POLY_FAULT = FAULTS / "poly_spacing_cut.patch"
 COLUMN = 5
 DEVICE = f"sel{COLUMN}"
-SHIFT_UM = 2.97
+SHIFT_UM = 4.05
 
 GENERATE = """\
 import json, sys
@@ -98,14 +99,12 @@ def scripts(tmp_path_factory):
     assert done.returncode == 0, done.stdout + done.stderr
 
     work = base / "work"
-    shutil.copytree(ROOT / "specs", work / "specs")
-    (work / "signoff").mkdir()
+    (work / "signoff").mkdir(parents=True)
     shutil.copy(ROOT / "signoff" / "readout_slice.limits.toml", work / "signoff")
-    environment = os.environ | {"PYTHONPATH": str(base / "clean" / "src")}
-    done = subprocess.run([sys.executable, "-m", "abbot_settle", "size", "specs/readout_slice.yaml"], cwd=work,
-                          capture_output=True, text=True, timeout=120, env=environment, stdin=subprocess.DEVNULL)
-    design = work / "build" / "design" / "readout_slice.json"
-    assert done.returncode == 0 and design.is_file(), done.stdout + done.stderr
+    design = work / DESIGN
+    with pytest.MonkeyPatch.context() as patcher:
+        patcher.chdir(work)
+        pinned_design(CASES / "good.yaml", design)
     sized = json.loads(design.read_text())
     for role, (model, w) in MUX_SIZES.items():
         sized["devices"][role] = {"model": model, "w": w, "l": 0.35}
@@ -182,3 +181,41 @@ def test_broken_patch_is_refused(tmp_path, old, new):
     broken = tmp_path / "broken.patch"
     broken.write_text(POLY_FAULT.read_text().replace(old, new, 1))
     assert len(problems(broken, tmp_path / "copy")) == 1
+
+
+# specification faults
+
+SPEC = "specs/readout_slice.yaml"
+SPEC_FAULTS = sorted(patch.name for patch in FAULTS.glob("*.patch") if SPEC in patched_files(patch))
+
+
+def patched_spec(patch, folder, monkeypatch):
+    """The specification with the patch applied, read from a copy of the tree's specification and limits."""
+    (folder / "specs").mkdir(parents=True)
+    shutil.copy(ROOT / SPEC, folder / SPEC)
+    (folder / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "readout_slice.limits.toml", folder / "signoff")
+    done = apply(patch, folder)
+    assert done.returncode == 0, done.stdout + done.stderr
+    monkeypatch.chdir(folder)
+    return spec.read(SPEC)
+
+
+def test_spec_faults_are_found():
+    assert SPEC_FAULTS == ["bias_reference_3ua.patch", "row_select_shrunk.patch"]
+
+
+def test_bias_fault_pins_the_current_it_names(tmp_path, monkeypatch):
+    patch = FAULTS / "bias_reference_3ua.patch"
+    stated = float(re.search(r"pins the bias reference current at (\S+) uA", " ".join(header(patch).split()))[1])
+    checked = patched_spec(patch, tmp_path, monkeypatch)
+    assert checked.pinned == {"ibias"}
+    assert checked.operating_point == {"ibias": pytest.approx(stated * 1e-6, rel=1e-12)}
+
+
+def test_row_select_fault_pins_the_size_it_names(tmp_path, monkeypatch):
+    patch = FAULTS / "row_select_shrunk.patch"
+    w, l = re.search(r"pins the row select at W (\S+) um and L (\S+) um", " ".join(header(patch).split())).groups()
+    checked = patched_spec(patch, tmp_path, monkeypatch)
+    assert checked.pinned == {"row_select"}
+    assert checked.devices["row_select"] == {"model": "sky130_fd_pr__nfet_01v8_lvt", "w": float(w), "l": float(l)}

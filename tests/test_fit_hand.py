@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from abbot_settle.fit import fit_corner, fits, settling_start
+from abbot_settle.fit import fit_corner, fits, grid, settling_start
 from abbot_settle.fit.fits import NoLine
 from abbot_settle.spec import Corner
 
@@ -208,15 +208,15 @@ def test_mux_comparison_catches_a_factor_of_two_or_a_swapped_sign(mux, key, scal
 def committed():
     corner = Corner(SWEEPS["corner"], SWEEPS["process"], SWEEPS["vdd"], SWEEPS["temp"])
     devices = {role: {"model": "", **size} for role, size in SWEEPS["sizes"].items()}
-    point = {"ibias": SWEEPS["ib"], "vrst": SWEEPS["vpix"]}
-    grid = {(size["w"], size["l"]): size["idvg"] for size in SWEEPS["grid"]}
-    return corner, devices, point, grid
+    point = {"ibias": SWEEPS["ib"], "vpix_max": SWEEPS["vpix"]}
+    return corner, devices, point
 
 
 @pytest.fixture(scope="module")
 def corner_fit():
-    corner, devices, point, grid = committed()
-    return fit_corner(corner, copy.deepcopy(SWEEPS), devices, point, grid, copy.deepcopy(MUX_SWEEPS))
+    corner, devices, point = committed()
+    mux_fit = fits.fit_mux(copy.deepcopy(MUX_SWEEPS), MUX_SWEEPS["corner"], MUX_SWEEPS["temp"])
+    return fit_corner(corner, copy.deepcopy(SWEEPS), devices, point, mux_fit)
 
 
 def test_committed_sweeps_are_fitted_without_a_refusal(corner_fit):
@@ -278,7 +278,7 @@ def test_other_committed_fits_are_accepted(corner_fit):
 
 
 @pytest.mark.parametrize("size", SWEEPS["grid"], ids=lambda size: f"{size['w']:g}/{size['l']:g} um")
-def test_committed_grid_size_is_fitted(corner_fit, size):
+def test_committed_grid_size_holds_both_laws(corner_fit, size):
     result, _ = corner_fit
     top = result["settling_start_current"]
     fitted = fits.fit_follower(size["idvg"], SWEEPS["ib"], SWEEPS["temp"], top, SWEEPS["corner"],
@@ -286,6 +286,12 @@ def test_committed_grid_size_is_fitted(corner_fit, size):
     assert abs(fitted["weak_inversion"]["worst_gm_id_error"]) <= fits.GM_ID_LIMIT
     assert fitted["strong_inversion"]["residual"] <= fits.LAW_RESIDUAL_LIMIT
 
-    entry = next(one for one in result["grid"] if (one["w"], one["l"]) == (size["w"], size["l"]))
-    assert "error" not in entry
-    assert entry["strong_inversion"]["gamma"] == pytest.approx(fitted["strong_inversion"]["gamma"])
+
+@pytest.mark.parametrize("size", SWEEPS["grid"], ids=lambda size: f"{size['w']:g}/{size['l']:g} um")
+def test_committed_grid_size_holds_the_tail_law_at_every_grid_current(size):
+    for ib in grid.SEARCH.ibias:
+        law = fits.fit_weak_inversion(size["idvg"], ib, SWEEPS["temp"], SWEEPS["corner"],
+                                      f"follower {size['w']:g}/{size['l']:g} um")
+        assert abs(law["worst_gm_id_error"]) <= fits.GM_ID_LIMIT
+        assert law["worst_residual"] <= fits.LAW_RESIDUAL_LIMIT
+        assert law["window"] == pytest.approx([ib / fits.TAIL_SPAN, ib * fits.TAIL_SPAN])

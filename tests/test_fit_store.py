@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from abbot_settle import fit, size, spec
-from abbot_settle.fit import check_devices, corner_path, load, store, sweeps
+from abbot_settle import design as design_file
+from abbot_settle import fit, spec
+from abbot_settle.fit import check_devices, corner_path, grid, load, store, sweeps
 from abbot_settle.fit.fits import FitError
 from abbot_settle.fit.store import StaleFit
 from conftest import LIMITS, ROOT
@@ -35,7 +36,7 @@ FET = """* .include parts/commented.spice
 
 SWEEPS = {"follower_vg": [-1.0, 1.8, 0.005], "bias_vds": [0.0, 1.8, 0.01]}
 SIZES = {"follower": {"w": 2.0, "l": 0.5}, "column_bias": {"w": 1.0, "l": 4.0}, "grid": [[0.42, 0.5], [2.0, 0.5]]}
-POINT = {"ibias": 2e-06, "vrst": 1.2}
+POINT = {"ibias": 2e-06, "vpix_max": 1.2}
 
 
 def write_text(path, text):
@@ -174,7 +175,7 @@ def test_record_is_what_read_loads_back(tmp_path):
 
 def test_record_refuses_nan():
     with pytest.raises(StaleFit, match="not plain JSON"):
-        provenance(operating_point={"ibias": math.nan, "vrst": 1.2})
+        provenance(operating_point={"ibias": math.nan, "vpix_max": 1.2})
 
 
 def test_stale_fit_is_a_fit_error():
@@ -226,10 +227,14 @@ def test_model_file_changes_are_named(library, tmp_path, edit, change):
     ({}, {"sizes": {**SIZES, "grid": [[0.42, 0.5]]}},
      "made at other sizes: grid 2/0.5 um in the file, not in the design"),
     ({}, {"sizes": {**SIZES, "grid": [[2.0, 0.5], [0.42, 0.5]]}}, "made at other sizes: grid sizes in another order"),
-    ({}, {"operating_point": {"ibias": 3e-06, "vrst": 1.2}},
+    ({}, {"operating_point": {"ibias": 3e-06, "vpix_max": 1.2}},
      "made at another operating point: ibias 2e-06 A in the file, 3e-06 A in the design"),
-    ({}, {"operating_point": {"ibias": 2e-06, "vrst": math.nextafter(1.2, 2.0)}},
-     "made at another operating point: vrst 1.2 V in the file, 1.2000000000000002 V in the design"),
+    ({}, {"operating_point": {"ibias": 2e-06, "vpix_max": math.nextafter(1.2, 2.0)}},
+     "made at another operating point: vpix_max 1.2 V in the file, 1.2000000000000002 V in the design"),
+    ({}, {"operating_point": {"ibias": 2e-06, "vpix_max": 1.2, "vrst": 1.3}},
+     "made at another operating point: vrst is not in the file"),
+    ({"operating_point": {"ibias": 2e-06, "vpix_max": 1.2, "vrst": 1.3}}, {},
+     "made at another operating point: vrst is in the file only"),
 ])
 def test_each_part_that_differs_is_named(tmp_path, in_file, now, text):
     path = fit_file(tmp_path, provenance(**in_file))
@@ -237,8 +242,8 @@ def test_each_part_that_differs_is_named(tmp_path, in_file, now, text):
 
 
 def test_equal_floats_pass(tmp_path):
-    path = fit_file(tmp_path, provenance(operating_point={"ibias": 2e-06, "vrst": 1.2}))
-    assert store.read(path, provenance(operating_point={"ibias": 2e-06, "vrst": 1.2}))
+    path = fit_file(tmp_path, provenance(operating_point={"ibias": 2e-06, "vpix_max": 1.2}))
+    assert store.read(path, provenance(operating_point={"ibias": 2e-06, "vpix_max": 1.2}))
 
 
 def test_other_format_is_named(tmp_path):
@@ -309,17 +314,49 @@ MUX_STAGE = {
 }
 
 
+def pinned_design():
+    """A design as the size stage writes it, before the mux stage adds its switches."""
+    devices = {
+        "follower": {"model": "sky130_fd_pr__nfet_03v3_nvt", "w": 2.0, "l": 0.5},
+        "row_select": {"model": "sky130_fd_pr__nfet_01v8_lvt", "w": 1.0, "l": 0.15},
+        "reset": {"model": "sky130_fd_pr__nfet_01v8", "w": 0.42, "l": 0.5},
+        "photodiode": {"model": "sky130_fd_pr__diode_pw2nd_05v5", "w": 2.0, "l": 2.0},
+        "column_bias": {"model": "sky130_fd_pr__nfet_01v8", "w": 2.0, "l": 4.0},
+        "bias_reference": {"model": "sky130_fd_pr__nfet_01v8", "w": 2.0, "l": 4.0},
+        "inverter_nfet": {"model": "sky130_fd_pr__nfet_01v8", "w": 0.42, "l": 0.15},
+        "inverter_pfet": {"model": "sky130_fd_pr__pfet_01v8", "w": 0.84, "l": 0.15},
+        "sample_cap": {"model": "sky130_fd_pr__cap_mim_m3_1", "w": 22.21, "l": 22.21, "capacitance": 1e-12},
+    }
+    return {"format": design_file.FORMAT, "cell": "readout_slice", "kit": "sky130", "columns": 8, "margin": 0.05,
+            "devices": devices, "operating_point": {"ibias": 1.3e-6, "vpix_max": 0.7, "vrst": 0.9}}
+
+
 @pytest.fixture
 def fitted(tmp_path):
     """A fit file of corner tt with the record of the sized design, which has no mux switches yet."""
-    with pytest.MonkeyPatch.context() as patch:
-        patch.chdir(ROOT)
-        design = size.build(spec.read(ROOT / "specs" / "readout_slice.yaml"))
+    design = pinned_design()
     corner = spec.read_limits(LIMITS).corners[0]
     assert not set(MUX_STAGE) & set(design["devices"])
     made_from = fit.provenance(corner, design, check_devices(design))
     store.write(corner_path(corner.name, tmp_path), {"corner": corner.name, "provenance": made_from})
     return corner, design, tmp_path
+
+
+def test_record_of_a_fit_holds_the_pixel_level_and_bias():
+    design = pinned_design()
+    corner = spec.read_limits(LIMITS).corners[0]
+    made_from = fit.provenance(corner, design, check_devices(design))
+    assert made_from["operating_point"] == {"ibias": 1.3e-6, "vpix_max": 0.7}
+    assert set(made_from["decks"]) == {"final", "mux"}
+    assert set(made_from["sizes"]) == set(sweeps.SLICE_ROLES) | {"mux"}
+
+
+def test_record_of_a_design_without_its_pixel_level_fails():
+    design = pinned_design()
+    del design["operating_point"]["vpix_max"]
+    corner = spec.read_limits(LIMITS).corners[0]
+    with pytest.raises(KeyError, match="vpix_max"):
+        fit.provenance(corner, design, check_devices(design))
 
 
 def test_fit_stays_current_when_the_mux_stage_writes_its_devices(fitted):
@@ -332,6 +369,7 @@ def test_fit_ignores_the_fixed_mux_parts(fitted):
     corner, design, folder = fitted
     design["devices"]["inverter_nfet"]["w"] = 0.84
     design["devices"]["sample_cap"]["w"] = 30.0
+    design["operating_point"]["vrst"] = 1.1
     load(corner, design, folder)
     for role in ("inverter_nfet", "inverter_pfet", "sample_cap"):
         del design["devices"][role]
@@ -399,3 +437,79 @@ def test_mux_fit_of_another_format_is_refused(fitted):
     corner_path(corner.name, folder).write_text(json.dumps(data))
     with pytest.raises(StaleFit, match=r"format 1, expected"):
         fit.load_mux(corner, design["kit"], folder)
+
+
+def test_fit_is_refused_at_another_pixel_level(fitted):
+    corner, design, folder = fitted
+    design["operating_point"]["vpix_max"] = 0.75
+    with pytest.raises(StaleFit, match=r"tt\.json: deck final differs from the one the current templates render; "
+                                       r"made at another operating point: vpix_max 0\.7 V in the file, 0\.75 V in the "
+                                       r"design$"):
+        load(corner, design, folder)
+
+
+# grid files, whose mux part the final fit reads
+
+SMALL = grid.Grid(followers=((1.0, 0.5),), row_selects=((0.42, 0.15),), biases=((1.0, 3.0),), ibias=(1.3e-6,))
+
+
+@pytest.fixture
+def grid_file(tmp_path):
+    """A grid file of corner tt over a small grid, with the mux block its provenance stands for."""
+    corner = spec.read_limits(LIMITS).corners[0]
+    fixed = grid.fixed_devices(pinned_design()["devices"])
+    made_from = grid.provenance(corner, "sky130", SMALL, fixed, 2e-12, folder=tmp_path)
+    store.write(grid.corner_file(corner, tmp_path), {"corner": "tt", "mux": {"levels_v": [0.0]}, "provenance": made_from})
+    return corner, fixed, tmp_path
+
+
+def test_grid_file_is_read_back(grid_file):
+    corner, fixed, folder = grid_file
+    assert grid.load(corner, "sky130", SMALL, fixed, 2e-12, folder)["corner"] == "tt"
+
+
+@pytest.mark.parametrize("change, text", [
+    (lambda fixed: (grid.Grid(((2.0, 0.5),), SMALL.row_selects, SMALL.biases, SMALL.ibias), fixed, 2e-12),
+     r"deck grid differs.*deck parts differs.*made at other sizes: search follower"),
+    (lambda fixed: (grid.Grid(SMALL.followers, SMALL.row_selects, SMALL.biases, (1.2e-6,)), fixed, 2e-12),
+     r"deck parts differs.*made at other sizes: search ibias"),
+    (lambda fixed: (SMALL, {**fixed, "reset": {**fixed["reset"], "w": 0.5}}, 2e-12),
+     r"deck parts differs.*made at other sizes: fixed"),
+    (lambda fixed: (SMALL, fixed, 3e-12), r"deck parts differs.*ccol 2e-12 in the file, 3e-12 in the design"),
+], ids=["follower", "ibias", "reset", "ccol"])
+def test_grid_file_is_refused_when_made_from_other_inputs(grid_file, change, text):
+    corner, fixed, folder = grid_file
+    searched, fixed_now, ccol = change(fixed)
+    with pytest.raises(StaleFit, match=text):
+        grid.load(corner, "sky130", searched, fixed_now, ccol, folder)
+
+
+def test_mux_fit_of_a_grid_file_stays_current_for_another_search(grid_file):
+    corner, _, folder = grid_file
+    assert fit.load_mux(corner, "sky130", folder)["mux"] == {"levels_v": [0.0]}
+
+
+def test_mux_fit_of_a_grid_file_is_refused_after_the_mux_levels_change(grid_file, monkeypatch):
+    corner, _, folder = grid_file
+    monkeypatch.setattr(sweeps, "MUX_LEVELS", sweeps.Sweep(0.0, 1.2, 0.05))
+    with pytest.raises(StaleFit, match=r"the mux fit was made from other deck, sweeps;"):
+        fit.load_mux(corner, "sky130", folder)
+
+
+def test_grid_file_without_its_mux_is_refused_for_the_mux(grid_file):
+    corner, fixed, folder = grid_file
+    made_from = grid.provenance(corner, "sky130", SMALL, fixed, 2e-12, mux=False, folder=folder)
+    store.write(grid.corner_file(corner, folder), {"corner": "tt", "provenance": made_from})
+    with pytest.raises(StaleFit, match=r"the mux fit was made from other deck, sizes;"):
+        fit.load_mux(corner, "sky130", folder)
+
+
+def test_mismatch_file_is_refused_for_another_bias_grid(tmp_path):
+    limits = spec.read_limits(LIMITS)
+    corner = grid.mismatch_corner(limits)
+    store.write(tmp_path / grid.MISMATCH_FILE, {"corner": "tt", "provenance": grid.mismatch_provenance(
+        corner, "sky130", SMALL, folder=tmp_path)})
+    assert grid.load_mismatch(limits, "sky130", SMALL, tmp_path)["corner"] == "tt"
+    other = grid.Grid(SMALL.followers, SMALL.row_selects, ((2.0, 3.0),), SMALL.ibias)
+    with pytest.raises(StaleFit, match=r"deck mismatch differs.*made at other sizes: search"):
+        grid.load_mismatch(limits, "sky130", other, tmp_path)

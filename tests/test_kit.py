@@ -1,8 +1,10 @@
 import os
+import re
 import subprocess
 import sys
 
 import pytest
+import yaml
 
 from abbot_settle import kit, spec
 from conftest import CASES, ROOT
@@ -62,10 +64,28 @@ def test_unknown_kit_named_before_pdk_root(monkeypatch):
         kit.kit_path("nokit")
 
 
-def test_spec_without_pdk_root_fails(monkeypatch, workdir):
+@pytest.mark.parametrize("case", ["good.yaml", "all_free.yaml"])
+def test_spec_without_pdk_root_fails(monkeypatch, workdir, case):
     monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(spec.SpecError, match=rf"good\.yaml: {MISSING}"):
-        spec.read(CASES / "good.yaml")
+    with pytest.raises(spec.SpecError, match=rf"{re.escape(case)}: {MISSING}"):
+        spec.read(CASES / case)
+
+
+# a free device is checked against the kit by its model alone
+FREE_MODELS = [("follower", "sky130_fd_pr__nfet_99v9", r"device 'sky130_fd_pr__nfet_99v9' is not in kit 'sky130'"),
+               ("row_select", "sky130_fd_pr__pfet_01v8_lvt", r"device row_select needs a model of kind nfet, and "
+                                                             r"sky130_fd_pr__pfet_01v8_lvt is of kind pfet"),
+               ("column_bias", "sky130_fd_pr__diode_pw2nd_05v5", r"device column_bias needs a model of kind nfet")]
+
+
+@pytest.mark.parametrize("role, model, message", FREE_MODELS, ids=[role for role, _, _ in FREE_MODELS])
+def test_free_device_model_is_checked_against_the_kit(workdir, role, model, message):
+    data = yaml.safe_load((CASES / "all_free.yaml").read_text())
+    data["devices"][role]["model"] = model
+    path = workdir / "free_model.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    with pytest.raises(spec.SpecError, match=message):
+        spec.read(path)
 
 
 def test_size_command_without_pdk_root(stale_design, workdir):

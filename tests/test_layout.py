@@ -7,11 +7,11 @@ import numpy as np
 import pytest
 from scipy import ndimage
 
-from abbot_settle import kit, layout, netlist, size
+from abbot_settle import kit, layout, netlist
 from abbot_settle.design import DesignError
 from abbot_settle.layout import mux
 from abbot_settle.layout.geometry import METAL1_SPACING, MimCap, Mosfet
-from conftest import CASES, with_mux
+from conftest import CASES, pinned_design, with_mux
 
 
 def read_mag(path):
@@ -109,7 +109,7 @@ def test_gencell_mim_matches_geometry(tmp_path, w, l):
 # layout script
 
 def mux_design(nfet=1.0, pfet=3.0):
-    design = with_mux(size.run(CASES / "good.yaml"))
+    design = with_mux(pinned_design(CASES / "good.yaml"))
     for role, w in (("mux_nfet", nfet), ("mux_pfet", pfet), ("mux_dummy_nfet", nfet / 2), ("mux_dummy_pfet", pfet / 2)):
         design["devices"][role]["w"] = w
     return design
@@ -268,7 +268,7 @@ def test_source_track_must_clear_the_vdd_line(workdir, role, l, refused):
 
 
 def test_design_without_mux_devices_is_refused(workdir):
-    design = size.run(CASES / "good.yaml")
+    design = pinned_design(CASES / "good.yaml")
     with pytest.raises(DesignError, match="mux_nfet"):
         layout.build_script(design)
 

@@ -6,11 +6,11 @@ import pytest
 import yaml
 
 from abbot_settle import design as design_file
-from abbot_settle import mux, size
+from abbot_settle import mux, size, spec
 from abbot_settle.cli import main
 from abbot_settle.mux import MuxError
 from abbot_settle.spec import Corner
-from conftest import CASES
+from conftest import CASES, ROOT, pinned_design
 
 MUX_CASES = CASES / "mux"
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "pfet": "sky130_fd_pr__pfet_01v8_lvt"}
@@ -383,7 +383,7 @@ def test_pinned_width_is_kept_and_checked():
 
 @pytest.fixture
 def sized(workdir):
-    size.run(CASES / "good.yaml")
+    pinned_design(CASES / "good.yaml")
     return workdir
 
 
@@ -402,19 +402,26 @@ def test_stage_writes_the_pair_and_its_figures(sized):
 
 
 def test_stage_run_twice_gives_the_same_design(sized):
-    size.run(MUX_CASES / "pinned_narrow.yaml")
+    pinned_design(MUX_CASES / "pinned_narrow.yaml")
     first = mux.run(load=synthetic)
     assert mux.run(load=synthetic) == first
 
 
 def test_pinned_miss_makes_check_fail(sized, capsys):
-    size.run(MUX_CASES / "pinned_narrow.yaml")
+    pinned_design(MUX_CASES / "pinned_narrow.yaml")
     design = mux.run(load=synthetic)
     assert (design["devices"]["mux_nfet"]["w"], design["devices"]["mux_pfet"]["w"]) == (0.84, 1.5)
     assert design["mux"]["reason"].startswith("mux_nfet and mux_pfet pinned; ")
     assert [miss.split(":")[0] for miss in design["misses"]] == ["mux_ron"]
     assert main(["check"]) == 1
     assert "predicted miss: mux_ron: mux nfet 0.84 um, pfet 1.5 um" in capsys.readouterr().out
+
+
+def test_size_keeps_both_pinned_switches_pinned(workdir):
+    # every other size and the bias are pinned on the grid, so the search has one candidate
+    sizing = size.build(spec.read(MUX_CASES / "pinned_narrow.yaml"), folder=ROOT / "build" / "fit" / "grid")
+    assert (sizing.design["devices"]["mux_nfet"]["w"], sizing.design["devices"]["mux_pfet"]["w"]) == (0.84, 1.5)
+    assert {"mux_nfet", "mux_pfet"} <= set(sizing.design["pinned"])
 
 
 def pinned_spec(folder, role, w):
@@ -426,7 +433,7 @@ def pinned_spec(folder, role, w):
 
 
 def test_pinned_nfet_is_kept_by_the_stage(sized):
-    size.run(pinned_spec(sized, "mux_nfet", 1.5))
+    pinned_design(pinned_spec(sized, "mux_nfet", 1.5))
     design = mux.run(load=synthetic)
     assert design["devices"]["mux_nfet"]["w"] == 1.5
     assert design["devices"]["mux_dummy_nfet"]["w"] == 0.75
@@ -436,13 +443,13 @@ def test_pinned_nfet_is_kept_by_the_stage(sized):
 @pytest.mark.parametrize("role, w, message", [("mux_nfet", 0.9, r"nfet W 0\.9 um is not on the fitted grid"),
                                               ("mux_pfet", 1.25, r"pfet W 0\.625 um is not on the fitted grid")])
 def test_pinned_width_off_the_grid_fails(sized, role, w, message):
-    size.run(pinned_spec(sized, role, w))
+    pinned_design(pinned_spec(sized, role, w))
     with pytest.raises(MuxError, match=message):
         mux.run(load=synthetic)
 
 
 def test_pinned_model_other_than_the_fit_fails(sized):
-    size.run(pinned_spec(sized, "mux_nfet", 1.0))
+    pinned_design(pinned_spec(sized, "mux_nfet", 1.0))
     design = design_file.read()
     design["devices"]["mux_nfet"]["model"] = "sky130_fd_pr__nfet_01v8"
     design_file.write(design)

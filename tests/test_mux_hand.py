@@ -5,10 +5,10 @@ import re
 import numpy as np
 import pytest
 
-from abbot_settle import kit, mux, netlist, size, spec
+from abbot_settle import kit, mux, netlist, spec
 from abbot_settle.fit import corner_path
 from abbot_settle.fit.runner import Deck, run
-from conftest import CASES, LIMITS, ROOT
+from conftest import CASES, LIMITS, ROOT, pinned_design
 
 SPEC = ROOT / "specs" / "readout_slice.yaml"
 NFET, PFET = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"
@@ -46,7 +46,7 @@ def test_buffer_for_the_design(workdir):
     # the stage on the specification's own values: C_fb = 2 fF/um2 * 22.36 um * 22.36 um = 999.9392 fF,
     # C_in 100 fF, C_out 200 fF, C_adc 2 pF, M = 8, and at tt 27 C the synthetic fit's C_p for the chosen
     # 1.26/1.5 um pair, largest at 0.95 V: 7.2565 fF
-    size.run(CASES / "good.yaml")
+    pinned_design(CASES / "good.yaml")
     tt = mux.run(load=synthetic)["mux"]["corners"]["tt"]
     assert tt["parasitic_f"] == pytest.approx(7.2565e-15, rel=1e-4)
     # beta = 999.9392 / (1999.8784 + 58.052 + 100) = 0.463379
@@ -136,7 +136,8 @@ def second_runs(slice_fit, tmp_path_factory):
     """Both decks in one call, so that they run side by side."""
     folder = tmp_path_factory.mktemp("mux_second")
     design = slice_fit.design
-    levels = (0.0, design["operating_point"]["vrst"])
+    # RST is held high, so the pixel sits at its maximum level as in the inject bench
+    levels = (0.0, design["operating_point"]["vpix_max"])
     decks = [device_deck(folder), pedestal_deck(folder, design, levels)]
     found = run(decks, progress=None)
     return found["mux/devices"], found["mux/pedestal"]["pedestal.txt"], design
@@ -162,9 +163,9 @@ def estimate_at(table, design, level, dummies):
     return float(np.interp(level, table.levels, steps))
 
 
-@pytest.mark.parametrize("index", [0, 1], ids=["pixel_at_0V", "pixel_at_vrst"])
+@pytest.mark.parametrize("index", [0, 1], ids=["pixel_at_0V", "pixel_at_vpix_max"])
 def test_pedestal_of_a_plain_gate_against_a_second_run(tt_table, second_runs, index):
-    # without dummies the nfet's channel charge pulls OUT down by 0.4 to 2 mV; the estimate's split of it
+    # without dummies the nfet's channel charge pulls OUT down by 0.3 to 2.2 mV; the estimate's split of it
     # between OUT and the column, through the switches that still conduct, is held to 2%
     _, found, design = second_runs
     level, simulated = found["out_level"][index], found["plain"][index]
@@ -172,7 +173,7 @@ def test_pedestal_of_a_plain_gate_against_a_second_run(tt_table, second_runs, in
     assert estimate_at(tt_table, design, level, dummies=False) == pytest.approx(simulated, rel=0.02)
 
 
-@pytest.mark.parametrize("index", [0, 1], ids=["pixel_at_0V", "pixel_at_vrst"])
+@pytest.mark.parametrize("index", [0, 1], ids=["pixel_at_0V", "pixel_at_vpix_max"])
 def test_pedestal_with_dummies_against_a_second_run(tt_table, second_runs, index):
     # the dummies cancel all but a few hundredths of a mV, so the estimate is held to the sign of the second
     # run and a factor of 2

@@ -3,9 +3,9 @@ from collections import Counter
 
 import pytest
 
-from abbot_settle import netlist, size
+from abbot_settle import netlist
 from abbot_settle.design import DesignError
-from conftest import CASES, with_mux
+from conftest import CASES, pinned_design, with_mux
 
 ROLES = {"PD": "photodiode", "RST": "reset", "FOL": "follower", "SEL": "row_select", "BIAS": "column_bias",
          "REF": "bias_reference", "MN": "mux_nfet", "MP": "mux_pfet", "DN": "mux_dummy_nfet", "DP": "mux_dummy_pfet",
@@ -18,7 +18,7 @@ def instances(text, cell):
 
 
 def test_netlist_matches_design(workdir):
-    design = with_mux(size.run(CASES / "good.yaml"))
+    design = with_mux(pinned_design(CASES / "good.yaml"))
     text = netlist.write().read_text()
     assert (workdir / netlist.NETLIST).is_file()
 
@@ -49,7 +49,7 @@ def test_netlist_matches_design(workdir):
 
 
 def test_mux_channels_are_wired_by_phase(workdir):
-    with_mux(size.run(CASES / "good.yaml"))
+    with_mux(pinned_design(CASES / "good.yaml"))
     lines = instances(netlist.write().read_text(), "readout_slice")
     terminals = {line.split()[0]: line.split()[1:5] for line in lines if not line.startswith("XCS")}
     for channel in range(8):
@@ -65,7 +65,7 @@ def test_mux_channels_are_wired_by_phase(workdir):
 
 
 def test_ports_end_with_enables_and_out(workdir):
-    with_mux(size.run(CASES / "good.yaml"))
+    with_mux(pinned_design(CASES / "good.yaml"))
     header = netlist.write().read_text().split(".subckt ", 1)[1].splitlines()[0].split()
     columns = [f"COL[{index}]" for index in range(8)]
     enables = [f"EN[{index}]" for index in range(8)]
@@ -73,7 +73,7 @@ def test_ports_end_with_enables_and_out(workdir):
 
 
 def test_netlist_refuses_a_design_without_its_mux(workdir):
-    size.run(CASES / "good.yaml")
+    pinned_design(CASES / "good.yaml")
     with pytest.raises(DesignError, match="no mux_nfet; run 'abbot-settle mux'"):
         netlist.write()
 

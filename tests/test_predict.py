@@ -2,6 +2,7 @@ import json
 import math
 import re
 import shutil
+import subprocess
 from dataclasses import replace
 
 import numpy as np
@@ -9,7 +10,7 @@ import pytest
 
 from abbot_settle import cli
 from abbot_settle import design as design_file
-from abbot_settle import kit, layout, predict, spec
+from abbot_settle import kit, layout, predict, size, spec
 from abbot_settle.fit import fits, store
 from abbot_settle.fit.fits import FitError
 from abbot_settle.layout.geometry import Rect
@@ -85,9 +86,9 @@ def total_capacitance(prediction):
 
 
 def test_settling_at_tt_against_a_hand_estimate(slice_fit, tt_prediction):
-    # The column looks into the follower's source, gm + gmbs + gds = 30.86 + 2.42 + 1.58 = 34.86 uS, and
-    # C_T = 2008.1 + 1064.1 fF, so tau = 88.1 ns. After 85.1 ns on the table, 88.1 ns * ln(49.4 mV / 0.415 mV)
-    # = 421 ns, 506 ns in all against the model's 508 ns.
+    # The column looks into the follower's source, gm + gmbs + gds = 21.40 + 2.27 + 1.42 = 25.09 uS, and
+    # C_T = 2008.4 + 1064.1 fF, so tau = 122.4 ns. After 166.2 ns on the table, 122.4 ns * ln(73.8 mV / 0.419 mV)
+    # = 633 ns, 799 ns in all against the model's 839 ns.
     follower = slice_fit.results["tt"]["noise"]["follower"]
     tau = total_capacitance(tt_prediction) / (follower["gm"] + follower["gmbs"] + follower["gds"])
     settling = tt_prediction.settling
@@ -113,10 +114,13 @@ def test_mux_alone_gives_its_kt_over_c():
     assert [name for name, part in result.parts.items() if part] == ["mux"]
 
 
-def single_pole(term, transfer, conductance, total):
-    """Power at OUT (V^2) of a drain current noise that reaches OUT as i / transfer, over the column's pole."""
+def single_pole(term, transfer, conductance, total, second_pole=None):
+    """Power at OUT (V^2) of a drain current noise that reaches OUT as i / transfer, over the column's pole, and
+    for white noise also over a second pole (Hz) where one is given."""
     pole = conductance / (2 * math.pi * total)
     white = term["white"] * conductance / (4 * total)
+    if second_pole:
+        white *= second_pole / (pole + second_pole)
     exponent, coefficient = term["flicker_exponent"], term["flicker_coefficient"]
     # K / f^af from 1 Hz to the pole. K ln(pole) would leave out a fifth of the bias devices' noise, whose af is 0.84.
     if abs(exponent - 1) < 1e-6:
@@ -141,11 +145,13 @@ def mux_power(corner_fit, design, level, column_capacitance, out_capacitance):
 
 
 def test_noise_at_tt_against_a_hand_sum(slice_fit, tt_prediction):
-    # The follower's source takes g_s = 34.86 uS, and with the row select's 347 uS in series the column
-    # takes g = 31.74 uS. C_T is 3072.2 fF, so the pole is at 1.64 MHz. The follower reaches OUT through g_s,
-    # the bias through g and the reference through g reference_g / bias gm. By hand, in 1e-9 V^2, the
-    # follower gives 3.65, the bias 2.12, the reference 2.10 and the mux 1.97 (kT 0.773 / 1064.1 fF
-    # * 2008.1 / 3072.2), 99.2 uV in all against the model's 99.5 uV.
+    # The follower's source takes g_s = 25.09 uS, and with the row select's 121 uS in series the column
+    # takes g = 20.84 uS. C_T is 3072.5 fF, so the pole is at 1.08 MHz. The follower reaches OUT through g_s,
+    # the bias through g and the reference through g reference_g / bias gm. The reference's noise also
+    # passes VB, 18.19 uS into 573.1 fF of bias gates, reference and wiring, a pole at 5.05 MHz that keeps
+    # 0.82 of its white noise. By hand, in 1e-9 V^2, the follower gives 19.5, the bias 3.48, the reference
+    # 3.00 and the mux 1.96 (kT 0.769 / 1064.1 fF * 2008.4 / 3072.5), 167.1 uV in all against the model's
+    # 161.5 uV.
     corner_fit = slice_fit.results["tt"]
     terms = corner_fit["noise"]
     follower, select, bias, reference = (terms[role] for role in ("follower", "row_select", "column_bias",
@@ -156,10 +162,11 @@ def test_noise_at_tt_against_a_hand_sum(slice_fit, tt_prediction):
     out_capacitance = sum(tt_prediction.capacitance["out"].values())
     total = column_capacitance + out_capacitance
     mirror = (reference["gm"] + reference["gds"]) / bias["gm"]
+    gate_pole = (reference["gm"] + reference["gds"]) / (2 * math.pi * sum(tt_prediction.capacitance["vb"].values()))
     hand = {
         "follower": single_pole(follower, source, conductance, total),
         "column_bias": single_pole(bias, conductance, conductance, total),
-        "bias_reference": single_pole(reference, conductance * mirror, conductance, total),
+        "bias_reference": single_pole(reference, conductance * mirror, conductance, total, gate_pole),
         "mux": mux_power(corner_fit, slice_fit.design, tt_prediction.settling.final, column_capacitance,
                          out_capacitance),
     }
@@ -263,9 +270,11 @@ def test_corner_without_a_fit_file_is_refused(copied):
 def test_design_at_another_row_select_size_is_refused(copied):
     design, _ = copied
     width = json.loads(design.read_text())["devices"]["row_select"]["w"]
-    edit_json(design, lambda data: data["devices"]["row_select"].update(w=width + 0.5))
+    # a size as a specification gives it, so that the message shows it in full
+    other = round(width + 0.5, 6)
+    edit_json(design, lambda data: data["devices"]["row_select"].update(w=other))
     with pytest.raises(store.StaleFit, match=rf"made at other sizes: row_select w {width:g} um in the file, "
-                                             rf"{width + 0.5:g} um in the design"):
+                                             rf"{other:g} um in the design"):
         predict_copy(copied)
 
 
@@ -489,23 +498,37 @@ def test_predict_command_refuses_a_corner_not_in_the_limits(slice_fit, monkeypat
     assert "corner 'nokit_corner' is not in" in capsys.readouterr().err
 
 
-def test_row_select_fault_states_the_tool_prediction(slice_fit, tmp_path, monkeypatch):
-    # the fault's first lines give the tool's settling at ss 85 C for the row select it pins; a fit at those
-    # sizes, made here at that corner alone, must give it back within 5%
-    patch = (ROOT / "tests" / "faults" / "row_select_shrunk.patch").read_text()
-    stated = float(re.search(r"gives (\d+) ns of settling at ss 85 C", patch)[1])
-    width = float(re.search(r"(?m)^\+    w: (\S+)$", patch)[1])
-    length = float(re.search(r"(?m)^\+    l: (\S+)$", patch)[1])
-    chosen = json.loads((ROOT / DESIGN).read_text())
-    chosen["devices"]["row_select"].update(w=width, l=length)
-    (tmp_path / "build" / "design").mkdir(parents=True)
-    (tmp_path / "build" / "design" / "readout_slice.json").write_text(json.dumps(chosen))
+def test_row_select_fault_states_the_tool_prediction(tmp_path, monkeypatch):
+    # the fault's first lines give the size stage's settling at ss 85 C and its range at the other corners. The
+    # stage is run here on the patched specification, searching the grid that make slice left and confirming
+    # at the pinned row select with its own one-point grid and final fit, about 45 s on two cores.
+    patch = ROOT / "tests" / "faults" / "row_select_shrunk.patch"
+    text = patch.read_text()
+    stated = float(re.search(r"abbot-settle\s+size predicts (\d+) ns of settling at ss 85 C", text)[1])
+    low, high = (float(value) for value in re.search(r"\((\d+) to (\d+) ns at the other corners\)", text).groups())
+    (tmp_path / "specs").mkdir()
+    shutil.copy(ROOT / "specs" / "readout_slice.yaml", tmp_path / "specs")
     (tmp_path / "signoff").mkdir()
-    shutil.copy(ROOT / "signoff" / "readout_slice.limits.toml", tmp_path / "signoff")
+    shutil.copy(LIMITS, tmp_path / "signoff")
+    done = subprocess.run([shutil.which("patch") or "patch", "-p1", "--fuzz=0", f"--input={patch}"], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=60, stdin=subprocess.DEVNULL)
+    assert done.returncode == 0, done.stdout + done.stderr
     monkeypatch.chdir(tmp_path)
-    assert cli.main(["fit", "--no-grid", "--corner", "ss_hot", "--workers", "1"]) in (0, 1)
-    made = predict.predict(corners=["ss_hot"])[0]
-    assert made.settling.time * 1e9 == pytest.approx(stated, rel=0.05)
+
+    checked = spec.read("specs/readout_slice.yaml")
+    assert checked.pinned == {"row_select"}
+    grid = ROOT / "build" / "fit" / "grid"
+    sizing = size.build(checked, folder=grid)
+    made = size.confirm(sizing, tmp_path / "fit", tmp_path / "point", grid, workers=2, progress=None)
+    width = float(re.search(r"(?m)^\+    w: (\S+)$", text)[1])
+    length = float(re.search(r"(?m)^\+    l: (\S+)$", text)[1])
+    assert made["devices"]["row_select"] == {"model": "sky130_fd_pr__nfet_01v8_lvt", "w": width, "l": length}
+    settling = made["prediction"]["rows"]["settling"]
+    assert settling["ss_hot"] == pytest.approx(stated, rel=0.01)
+    others = [value for corner, value in settling.items() if corner != "ss_hot"]
+    assert min(others) == pytest.approx(low, rel=0.01)
+    assert max(others) == pytest.approx(high, rel=0.01)
+    assert any(miss.startswith("settling: ") and " at ss_hot " in miss for miss in made["misses"])
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold", "sf", "fs"])

@@ -7,7 +7,7 @@ import yaml
 
 from abbot_settle import size, spec
 from abbot_settle.spec import SpecError
-from conftest import CASES, DESIGN, edited_case
+from conftest import CASES, DESIGN, ROOT, edited_case, pinned_design
 
 BAD_CASES = [
     ("absent.yaml", r"specification .*absent\.yaml does not exist"),
@@ -42,6 +42,14 @@ BAD_CASES = [
     ("vrst_at_vdd.yaml", r"vrst_at_vdd\.yaml: operating_point: vrst 1\.8 V must lie between 0 and 1\.8 V"),
     ("ibias_zero.yaml", r"ibias_zero\.yaml: operating_point: ibias 0\.0 A must lie between 0 and 0\.001 A"),
     ("ibias_1ma.yaml", r"ibias_1ma\.yaml: operating_point: ibias 0\.001 A must lie between 0 and 0\.001 A"),
+    ("margin_absent.yaml", r"margin_absent\.yaml: missing key 'margin'"),
+    ("margin_negative.yaml", r"margin_negative\.yaml: margin must be a fraction of each limit from 0 up to 1, not -0\.05$"),
+    ("margin_one.yaml", r"margin_one\.yaml: margin must be a fraction of each limit from 0 up to 1, not 1$"),
+    ("margin_text.yaml", r"margin_text\.yaml: margin must be a fraction of each limit from 0 up to 1, not 'abc'$"),
+    ("follower_w_only.yaml", r"device follower: missing key 'l' \(a searched device is pinned by both W and L"),
+    ("reference_other_size.yaml", r"device bias_reference \(2/3 um\) must take the column bias's size \(2/4 um\)"),
+    ("reference_pinned_alone.yaml", r"device bias_reference is pinned and column_bias is not"),
+    ("column_bias_long.yaml", r"device column_bias: sky130_fd_pr__nfet_01v8 has no model bin for W 2 um L 20\.21 um"),
 ]
 
 
@@ -53,14 +61,108 @@ def test_bad_spec_fails_and_removes_design(case_limits, stale_design, case, mess
 
 
 def test_good_spec_writes_design(workdir):
-    size.run(CASES / "good.yaml")
+    pinned_design(CASES / "good.yaml")
     design = json.loads((workdir / DESIGN).read_text())
     assert design["columns"] == 8
     assert design["devices"]["follower"] == {"model": "sky130_fd_pr__nfet_03v3_nvt", "w": 2.0, "l": 0.5}
+    assert design["pinned"] == ["bias_reference", "column_bias", "follower", "ibias", "row_select", "vrst"]
+
+
+def test_good_spec_pins_every_searched_size(workdir):
+    checked = spec.read(CASES / "good.yaml")
+    assert checked.pinned == frozenset(spec.SEARCHED) | {"ibias", "vrst"}
+    assert checked.margin == 0.05
+    assert checked.operating_point == {"vrst": 0.7, "ibias": 1.3e-6}
+
+
+# the search's choices left open
+
+def test_every_searched_device_left_free(workdir):
+    checked = spec.read(CASES / "all_free.yaml")
+    assert checked.pinned == frozenset()
+    assert checked.operating_point == {}
+    for role in spec.SEARCHED:
+        assert checked.devices[role] == {"model": spec.read(CASES / "good.yaml").devices[role]["model"]}
+    assert checked.devices["reset"] == {"model": "sky130_fd_pr__nfet_01v8", "w": 0.42, "l": 0.5}
+
+
+def test_default_specification_leaves_the_search_free(workdir):
+    checked = spec.read(ROOT / "specs" / "readout_slice.yaml")
+    assert checked.pinned == frozenset()
+    assert checked.margin == 0.05
+
+
+def test_column_bias_pinned_alone_sizes_the_reference(workdir):
+    checked = spec.read(CASES / "column_bias_pinned.yaml")
+    assert "column_bias" in checked.pinned
+    assert not {"follower", "row_select", "ibias", "vrst"} & checked.pinned
+    assert checked.devices["bias_reference"] == {"model": "sky130_fd_pr__nfet_01v8", "w": 3.0, "l": 3.0}
+
+
+def free_case(folder, role, **sizes):
+    """all_free.yaml with some sizes of one searched role given."""
+    data = yaml.safe_load((CASES / "all_free.yaml").read_text())
+    data["devices"][role].update(sizes)
+    path = folder / f"free_{len(list(folder.glob('free_*.yaml')))}.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path
+
+
+HALF_PINNED = [(role, key) for role in ("follower", "row_select", "column_bias") for key in ("w", "l")]
+
+
+@pytest.mark.parametrize("role, key", HALF_PINNED, ids=[f"{role}-{key}" for role, key in HALF_PINNED])
+def test_searched_device_given_one_size_fails(stale_design, workdir, role, key):
+    missing = "l" if key == "w" else "w"
+    with pytest.raises(SpecError, match=rf"device {role}: missing key '{missing}' \(a searched device is pinned by both"):
+        size.run(free_case(workdir, role, **{key: 4.0}))
+    assert not stale_design.exists()
+
+
+@pytest.mark.parametrize("role, w, l", [("follower", 1.0, 0.5), ("row_select", 1.0, 0.15), ("column_bias", 1.0, 4.0)])
+def test_searched_device_pinned_by_both_sizes(workdir, role, w, l):
+    checked = spec.read(free_case(workdir, role, w=w, l=l))
+    assert checked.pinned == {role}
+    assert (checked.devices[role]["w"], checked.devices[role]["l"]) == (w, l)
+
+
+# the operating point as a whole, one level of it, or none
+POINTS = [
+    ("{}", {}),
+    ("", {}),
+    ("null", {}),
+    ("{ibias: 1.3u}", {"ibias": 1.3e-6}),
+    ("{vrst: 0.7}", {"vrst": 0.7}),
+    ("{vrst: 0.7, ibias: 1.3u}", {"vrst": 0.7, "ibias": 1.3e-6}),
+]
+
+
+@pytest.mark.parametrize("text, point", POINTS, ids=[text or "empty" for text, _ in POINTS])
+def test_operating_point_pins_what_it_gives(workdir, text, point):
+    case = workdir / "point.yaml"
+    source = (CASES / "all_free.yaml").read_text()
+    assert source.count("operating_point: {}\n") == 1
+    case.write_text(source.replace("operating_point: {}\n", f"operating_point: {text}\n"))
+    checked = spec.read(case)
+    assert checked.operating_point == point
+    assert checked.pinned == frozenset(point)
+
+
+@pytest.mark.parametrize("text", ["[0.7]", "0.7"])
+def test_operating_point_that_is_not_a_mapping_fails(stale_design, workdir, text):
+    case = workdir / "point.yaml"
+    case.write_text((CASES / "all_free.yaml").read_text().replace("operating_point: {}\n", f"operating_point: {text}\n"))
+    with pytest.raises(SpecError, match=r"operating_point must be a mapping"):
+        size.run(case)
+    assert not stale_design.exists()
 
 
 # each size sits on, or 0.01 um past, the edge of its model's bins
 EDGES = [
+    ("column_bias", "l", 20.2, True),
+    ("column_bias", "l", 20.21, False),
+    ("column_bias", "w", 0.42, True),
+    ("column_bias", "w", 0.41, False),
     ("row_select", "w", 0.42, True),
     ("row_select", "w", 0.41, False),
     ("follower", "l", 0.5, True),
@@ -73,8 +175,13 @@ EDGES = [
 @pytest.mark.parametrize("role, key, value, inside", EDGES, ids=[f"{role}-{key}-{value}" for role, key, value, _ in EDGES])
 def test_bin_edges(workdir, stale_design, role, key, value, inside):
     case = edited_case(workdir, role, key, value)
+    if role == "column_bias":
+        # the reference must keep the column bias's size
+        data = yaml.safe_load(case.read_text())
+        data["devices"]["bias_reference"][key] = value
+        case.write_text(yaml.safe_dump(data, sort_keys=False))
     if inside:
-        design = size.run(case)
+        design = pinned_design(case)
         assert design["devices"][role][key] == value
         assert json.loads(stale_design.read_text())["devices"][role][key] == value
         return
@@ -90,6 +197,7 @@ PLACES = {
     "follower.l": ("    model: sky130_fd_pr__nfet_03v3_nvt\n    w: 2.0\n    l: 0.5\n", "l: 0.5"),
     "vrst": ("  vrst: 0.7\n", "vrst: 0.7"),
     "ibias": ("  ibias: 1.30e-6\n", "ibias: 1.30e-6"),
+    "margin": ("margin: 0.05\n", "margin: 0.05"),
 }
 
 
@@ -126,9 +234,31 @@ RANGES = [
 
 @pytest.mark.parametrize("key, text, value", RANGES, ids=[f"{key}-{text}" for key, text, _ in RANGES])
 def test_range_just_inside(stale_design, workdir, key, text, value):
-    design = size.run(written_case(workdir, key, text))
+    design = pinned_design(written_case(workdir, key, text))
     assert design_value(design, key) == value
     assert design_value(json.loads(stale_design.read_text()), key) == value
+
+
+# the margin on and just inside its range, and just past it on each side
+MARGINS_ACCEPTED = [("0", 0.0), ("0.999", 0.999), ("5e-2", 0.05), ("'0.05'", 0.05)]
+MARGINS_REFUSED = [("1", "1"), ("1.0", "1.0"), ("1.001", "1.001"), ("-0.001", "-0.001"), ("abc", "'abc'"), ("''", "''"),
+                   ("", "None"), (".nan", "nan"), ("true", "True"), ("[0.05]", "[0.05]")]
+
+
+@pytest.mark.parametrize("text, value", MARGINS_ACCEPTED, ids=[text for text, _ in MARGINS_ACCEPTED])
+def test_margin_accepted(workdir, text, value):
+    found = spec.read(written_case(workdir, "margin", text)).margin
+    assert found == value
+    assert type(found) is float
+
+
+@pytest.mark.parametrize("text, shown", MARGINS_REFUSED, ids=[text or "empty" for text, _ in MARGINS_REFUSED])
+def test_margin_refused(stale_design, workdir, text, shown):
+    case = written_case(workdir, "margin", text)
+    with pytest.raises(SpecError, match=rf"{re.escape(case.name)}: margin must be a fraction of each limit from 0 up to 1, "
+                                        rf"not {re.escape(shown)}$"):
+        size.run(case)
+    assert not stale_design.exists()
 
 
 # the lowest supply picks the vrst bound, whichever corner holds it
@@ -143,7 +273,7 @@ LOW_SUPPLY = [
 def test_vrst_bound_is_lowest_corner_supply(case_limits, stale_design, workdir, limits, vrst, inside):
     case = written_case(workdir, "vrst", vrst, limits=limits)
     if inside:
-        assert size.run(case)["operating_point"]["vrst"] == float(vrst)
+        assert pinned_design(case)["operating_point"]["vrst"] == float(vrst)
         return
     with pytest.raises(SpecError, match=rf"vrst {vrst} V must lie between 0 and 1\.6 V"):
         size.run(case)
@@ -173,7 +303,7 @@ WRITTEN = [
 
 @pytest.mark.parametrize("key, text, value", WRITTEN, ids=[f"{key}-{text}" for key, text, _ in WRITTEN])
 def test_written_number_accepted(stale_design, workdir, key, text, value):
-    design = size.run(written_case(workdir, key, text))
+    design = pinned_design(written_case(workdir, key, text))
     assert design_value(design, key) == value
     assert type(design_value(design, key)) is type(value)
     assert design_value(json.loads(stale_design.read_text()), key) == value
@@ -310,7 +440,7 @@ def buffer_case(folder, **values):
 
 
 def test_column_buffer_is_carried_in_farads(workdir):
-    design = size.run(buffer_case(workdir, c_in="150f"))
+    design = pinned_design(buffer_case(workdir, c_in="150f"))
     assert design["column_buffer"] == {"c_in": 1.5e-13, "c_out": 2e-13, "c_adc": 2e-12}
 
 
@@ -332,7 +462,7 @@ def test_column_buffer_faults(stale_design, workdir, values, message):
 
 
 def test_column_buffer_just_under_a_nanofarad(workdir):
-    assert size.run(buffer_case(workdir, c_adc="0.999n"))["column_buffer"]["c_adc"] == pytest.approx(0.999e-9)
+    assert pinned_design(buffer_case(workdir, c_adc="0.999n"))["column_buffer"]["c_adc"] == pytest.approx(0.999e-9)
 
 
 def mux_case(folder, role, model, w, l=0.35):
@@ -347,10 +477,13 @@ NFET, PFET = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"
 
 
 def test_pinned_mux_switch_is_kept(workdir):
-    design = size.run(mux_case(workdir, "mux_nfet", NFET, 0.84))
+    design = pinned_design(mux_case(workdir, "mux_nfet", NFET, 0.84))
     assert design["devices"]["mux_nfet"] == {"model": NFET, "w": 0.84, "l": 0.35}
-    assert "mux_nfet" in design["pinned"]
     assert "mux_pfet" not in design["devices"]
+
+
+def test_pinned_mux_switch_is_marked_pinned(workdir):
+    assert "mux_nfet" in spec.read(mux_case(workdir, "mux_nfet", NFET, 0.84)).pinned
 
 
 MUX_FAULTS = [
@@ -371,7 +504,8 @@ def test_pinned_mux_switch_faults(stale_design, workdir, role, model, w, l, mess
 
 
 def test_fixed_mux_parts_and_sample_capacitance(workdir):
-    devices = size.run(CASES / "good.yaml")["devices"]
+    devices = pinned_design(CASES / "good.yaml")["devices"]
+    assert {role: devices[role] for role in size.FIXED} == size.fixed_devices()
     assert devices["inverter_nfet"] == {"model": "sky130_fd_pr__nfet_01v8", "w": 0.42, "l": 0.15}
     assert devices["inverter_pfet"] == {"model": "sky130_fd_pr__pfet_01v8", "w": 0.84, "l": 0.15}
     # 2 fF/um2 over (22.21 + 0.15) um squared

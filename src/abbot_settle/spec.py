@@ -270,7 +270,7 @@ def read(path):
                         f"column bias's size ({bias['w']:g}/{bias['l']:g} um)")
     if "w" in bias and "w" not in reference:
         checked["bias_reference"] = {**reference, "w": bias["w"], "l": bias["l"]}
-    pinned = {role for role in SEARCHED if "w" in devices[role]}
+    pinned = {role for role in SEARCHED if "w" in devices[role]} | {role for role in MUX_ROLES if role in devices}
 
     point = data["operating_point"] if data["operating_point"] is not None else {}
     if not isinstance(point, dict):

@@ -3,6 +3,7 @@ cell: readout_slice
 kit: sky130
 limits: signoff/readout_slice.limits.toml
 columns: 8
+margin: 0.05
 devices:
   follower:
     model: sky130_fd_pr__nfet_03v3_nvt

@@ -3,6 +3,7 @@ cell: readout_slice
 kit: sky130
 limits: limits/corner_lacks_name.limits.toml
 columns: 8
+margin: 0.05
 
 devices:
   follower:

@@ -3,6 +3,7 @@ cell: readout_slice
 kit: nokit
 limits: signoff/readout_slice.limits.toml
 columns: 8
+margin: 0.05
 
 devices:
   follower:

@@ -101,7 +101,7 @@ def fit_drain(entries, vdd, corner):
     return found, refused
 
 
-def fit_corner(corner, data, devices, point, mux=None):
+def fit_corner(corner, data, devices, point, mux=None, mux_refused=None):
     """Every fit of one corner at the design's sizes, with the mux fit of the grid file beside them.
 
     Returns the result, partial where a fit was refused, and the refusals. The mux is refused when no fit of it
@@ -126,9 +126,11 @@ def fit_corner(corner, data, devices, point, mux=None):
                 data.get("follower_tail_idvg"))
         # where the strong-inversion law is refused the tail law still serves the settling prediction
         if "follower" not in found:
+            tail = data.get("follower_tail_idvg")
+            sweep = data["follower_idvg"] if tail is None else join_levels(data["follower_idvg"], tail, corner.name,
+                                                                            "follower")
             try:
-                weak = fit_weak_inversion(join_levels(data["follower_idvg"], data["follower_tail_idvg"], corner.name,
-                                                      "follower"), ib, corner.temp, corner.name, "follower")
+                weak = fit_weak_inversion(sweep, ib, corner.temp, corner.name, "follower")
             except FitError as error:
                 refused.append(str(error))
             else:
@@ -145,7 +147,8 @@ def fit_corner(corner, data, devices, point, mux=None):
     for role, entry in data["noise"].items():
         attempt(("noise", role), fit_noise, entry, corner.temp, corner.name, role)
     if mux is None:
-        refused.append(f"mux at {corner.name}: not fitted, since the grid file holds no mux fit")
+        reason = f"its grid file was refused ({mux_refused})" if mux_refused else "the grid file holds no mux fit"
+        refused.append(f"mux at {corner.name}: not fitted, since {reason}")
     else:
         found["mux"] = mux
 
@@ -262,12 +265,12 @@ def run_fit(design, limits_path=LIMITS, corners=None, workers=None, folder=FOLDE
 
     for corner in chosen:
         corner_path(corner.name, folder).unlink(missing_ok=True)
-    mux_fits = {}
+    mux_fits, mux_refusals = {}, {}
     for corner in chosen:
         try:
             mux_fits[corner.name] = load_mux(corner, design["kit"], grid_folder).get("mux")
-        except FitError:
-            mux_fits[corner.name] = None
+        except FitError as error:
+            mux_fits[corner.name], mux_refusals[corner.name] = None, str(error)
 
     decks = {corner.name: sweeps.final_deck(corner, devices, point, library, runs / corner.name / "final")
              for corner in chosen}
@@ -278,7 +281,7 @@ def run_fit(design, limits_path=LIMITS, corners=None, workers=None, folder=FOLDE
         deck = decks[corner.name]
         data = sweeps.final_sweeps(deck, outputs[deck.name], corner, devices, point)
         outcome.sweeps[corner.name] = data
-        result, refused = fit_corner(corner, data, devices, point, mux_fits[corner.name])
+        result, refused = fit_corner(corner, data, devices, point, mux_fits[corner.name], mux_refusals.get(corner.name))
         mux_text = sweeps.mux_deck(corner, library, FOLDER).text
         result["provenance"] = provenance(corner, design, library, {"final": deck.text, "mux": mux_text})
         result["refused"] = refused

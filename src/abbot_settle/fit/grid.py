@@ -261,7 +261,7 @@ def fit_tails(followers, corner, grid):
         for ib in grid.ibias:
             try:
                 law = fit_weak_inversion(join_levels(idvg, tail, corner.name, device), ib, corner.temp, corner.name,
-                                         device)
+                                         f"{device} at {ib * 1e6:g} uA")
             except FitError as error:
                 laws.append({"ib": ib, "error": str(error)})
                 refused.append(str(error))

@@ -1,0 +1,287 @@
+import math
+from dataclasses import replace
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+
+from abbot_settle import size, spec
+from abbot_settle.fit import grid as grid_fit
+from abbot_settle.model import settle
+from abbot_settle.model import transfer
+from abbot_settle.model.readout import ModelError
+from conftest import LIMITS
+
+# the settled column by hand: a chain I = I0 exp((vpix - vcol - V0) / (n UT)) against a constant bias current
+# settles at vcol = vpix - V0 - n UT ln(Ib / I0), a gain of 1
+I0 = 1e-6
+V0 = 0.2
+N_UT = 0.04
+IB = 1.2e-6
+VPIX = np.round(np.arange(0.0, 1.2 + 1e-9, 0.02), 6)
+VCOL = np.round(np.arange(0.0, 1.2 + 1e-9, 0.02), 6)
+
+
+def exponential_table():
+    return I0 * np.exp((VPIX[:, None] - VCOL[None, :] - V0) / N_UT)
+
+
+def by_hand(pixel):
+    return pixel - V0 - N_UT * math.log(IB / I0)
+
+
+@pytest.mark.parametrize("pixel", [0.3, 0.51, 0.77])
+def test_settled_level_by_hand(pixel):
+    level = transfer.settled_levels(VPIX, VCOL, exponential_table(), np.full(VCOL.size, IB), [pixel])[0]
+    assert level == pytest.approx(by_hand(pixel), abs=1e-6)
+
+
+def test_spline_level_by_hand():
+    chain = transfer.Chain(VPIX, VCOL, exponential_table())
+    pixels = np.array([0.33, 0.5, 0.905])
+    levels = chain.levels(pixels, VCOL, np.full(VCOL.size, IB))
+    assert levels == pytest.approx([by_hand(one) for one in pixels], abs=2e-5)
+
+
+def test_pixel_outside_the_table_is_refused():
+    with pytest.raises(ModelError, match="outside the chain table"):
+        transfer.settled_levels(VPIX, VCOL, exponential_table(), np.full(VCOL.size, IB), [1.2 + 1e-3])
+
+
+def test_row_that_never_meets_the_bias_has_no_level():
+    level = transfer.settled_levels(VPIX, VCOL, exponential_table(), np.full(VCOL.size, 1e3), [0.5])[0]
+    assert math.isnan(level)
+
+
+def bent(slope_after, knee=0.6, top=0.9, step=0.005):
+    pixels = np.round(np.arange(0.0, top + step / 2, step), 6)
+    levels = np.where(pixels <= knee, 0.2 + 0.85 * pixels, 0.2 + 0.85 * knee + slope_after * (pixels - knee))
+    return pixels, levels
+
+
+@pytest.mark.parametrize("share, top", [(0.899, 0.6), (0.901, 0.9)], ids=["just past 90%", "just inside 90%"])
+def test_walk_stops_where_the_gain_falls_under_90_percent(share, top):
+    pixels, levels = bent(0.85 * share)
+    walked = transfer.walk(pixels, levels)
+    assert walked.top_pixel == pytest.approx(top, abs=1e-9)
+    assert walked.bottom == pytest.approx(0.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["peak first", "peak last"])
+def test_walk_takes_the_last_of_equal_peaks(order):
+    # gains 1.0 then 0.5 then 1.0 again: the walk starts from the second peak and stops at the dip
+    pixels = np.round(np.arange(0.0, 0.3 + 1e-9, 0.01), 6)
+    gains = np.array([1.0] * 10 + [0.5] * 5 + [1.0] * 15)[::order]
+    levels = np.concatenate([[0.0], np.cumsum(gains * 0.01)])
+    walked = transfer.walk(pixels, levels)
+    assert (walked.low, walked.high) == ((15, 29) if order == 1 else (20, 29))
+
+
+def test_walk_without_a_level_is_refused():
+    pixels, levels = bent(0.85)
+    levels[3] = np.nan
+    with pytest.raises(ModelError, match="settled column level at every pixel"):
+        transfer.walk(pixels, levels)
+
+
+# the channel switch against a second integration of the same column
+
+def tail_law(specific=1e6 * 1e-6):
+    return settle.TailLaw((0.0, 1.8), (-0.1, -0.1), (1.5, 1.5), (specific, specific), 1e-6, 27.0, (1e-6 / 3, 3e-6))
+
+
+def column(**changes):
+    law = tail_law()
+    vpix, vcol = np.array([0.6, 0.7, 0.8]), np.round(np.arange(0.5, 1.0 + 1e-9, 0.01), 6)
+    table = settle.ChainTable(vpix, vcol, np.array([[law.current(p - v, v) for v in vcol] for p in vpix]))
+    base = settle.Column(chain=table, tail=law, vpix=0.7, ibias=1e-6, mirror_ratio=1.0, lambda_i=0.0,
+                         reference_vds=0.5, access_levels=(0.0, 1.8), access_resistance=(0.0, 0.0),
+                         mux_levels=(0.0, 1.8), mux_conductance=(1e-2, 1e-2), c_column=2e-12, c_out=1e-12)
+    return replace(base, **changes)
+
+
+def test_switch_by_hand():
+    # above v(inf) = 0.8 V the chain carries Ib exp(-y), y = (v - v(inf)) / (n UT), so C_T dv/dt = -Ib (1 - e^-y)
+    # and t = C_T n UT / Ib ln((e^y0 - 1) / (e^y1 - 1)); n UT = 38.79739 mV, C_T n UT / Ib = 116.3922 ns
+    # OUT at 1.0 V shares with the column at 0.8 V: 0.8667 V, y0 = 1.718264; band 0.2 V / 2048, y1 = 2.517062e-3
+    # t = 116.3922 ns * ln(4.574370 / 2.520232e-3) = 873.45 ns, and OUT trails by 1 pF / 10 mS = 0.1 ns
+    assert settle.switch(column(), 1.0) == pytest.approx(873.55e-9, rel=1e-2)
+
+
+def test_switch_against_two_nodes():
+    one = column(mux_conductance=(2e-4, 2e-4))
+    law, start = one.tail, 1.0
+
+    def derivative(t, y):
+        vcol, vout = y
+        through = 2e-4 * (vcol - vout)
+        return [(law.current(one.vpix - vcol, vcol) - one.ibias - through) / one.c_column, through / one.c_out]
+
+    final = 0.8
+    band = (start - final) / 2048
+    times = np.linspace(0, 3e-6, 30001)
+    solved = solve_ivp(derivative, (0, 3e-6), [final, start], t_eval=times, method="LSODA", rtol=1e-9, atol=1e-13)
+    outside = np.flatnonzero(np.abs(solved.y[1] - final) > band)
+    assert settle.switch(one, start) == pytest.approx(times[outside[-1] + 1], rel=0.02)
+
+
+def test_switch_from_below_the_settled_level_is_refused():
+    with pytest.raises(ModelError, match="not above the settled level"):
+        settle.switch(column(), 0.79)
+
+
+# the search on a small grid whose best point is known by hand
+
+SMALL = grid_fit.Grid(followers=((1.0, 0.5), (2.0, 0.5)), row_selects=((0.7, 0.15), (1.0, 0.15), (1.5, 0.15)),
+                      biases=((2.0, 4.0),), ibias=(1.2e-6, 1.3e-6))
+
+
+class HandEvaluator:
+    """Swing 0.5 V + 0.1 V/um of row select width, and a worst column of 1.1 times IBIAS, at two corners."""
+
+    corners = ("tt", "ss_hot")
+
+    def cheap(self, candidate):
+        figures = size.Figures(candidate, vpix_max=0.8, vrst=0.88)
+        figures.rows["swing"] = {name: 0.5 + 0.1 * candidate.row_select[0] for name in self.corners}
+        figures.rows["bias_current"] = {name: 1.1 * candidate.ibias * 1e6 for name in self.corners}
+        return figures
+
+    def full(self, figures):
+        figures.rows["settling"] = {name: 1000.0 for name in self.corners}
+        return figures
+
+
+def small_spec(margin, pinned=frozenset(), devices=None):
+    return SimpleNamespace(limits=spec.read_limits(LIMITS), margin=margin, pinned=pinned, devices=devices or {},
+                           operating_point={})
+
+
+def reversed_grid(grid):
+    return grid_fit.Grid(grid.followers[::-1], grid.row_selects[::-1], grid.biases[::-1], grid.ibias[::-1])
+
+
+@pytest.mark.parametrize("grid", [SMALL, reversed_grid(SMALL)], ids=["rising", "falling"])
+def test_search_finds_the_hand_winner_in_either_order(grid):
+    # swing 0.5 + 0.1 W >= 0.6 * 1.05 = 0.63 V needs W >= 1.3 um, so 1.5 um; 1.1 * 1.3 uA = 1.43 uA misses
+    # 1.5 / 1.05 = 1.4286 uA, so 1.2 uA; the smaller follower has the smaller pixel
+    found = size.search(small_spec(0.05), HandEvaluator(), grid, 0.05)
+    assert found.winner.candidate == size.Candidate((1.0, 0.5), (1.5, 0.15), (2.0, 4.0), 1.2e-6)
+    assert found.judgement.meets
+    assert "0.7/0.15 um misses swing" in found.reasons["row_select"]
+    assert "1.3 uA misses bias_current" in found.reasons["ibias"]
+
+
+def test_least_margin_of_the_winner_by_hand():
+    # swing 0.65 V against 0.6 V is 8.33%, the bias current 1.32 uA against 1.5 uA is 12%
+    found = size.search(small_spec(0.05), HandEvaluator(), SMALL, 0.05)
+    assert found.judgement.worst == pytest.approx(0.05 / 0.6, rel=1e-9)
+    assert found.judgement.worst_row == "swing at tt"
+
+
+@pytest.mark.parametrize("step, meets", [(-1e-4, True), (1e-4, False)], ids=["just inside", "just past"])
+def test_margin_about_the_best_design(step, meets):
+    margin = 0.05 / 0.6 + step
+    found = size.search(small_spec(margin), HandEvaluator(), SMALL, margin)
+    assert found.judgement.meets is meets
+    if not meets:
+        assert all(miss.startswith("swing:") for miss in found.judgement.misses)
+        # the nearest miss is still written, with its row
+        assert found.winner.candidate.row_select == (1.5, 0.15)
+
+
+def test_pinned_size_is_kept_and_searched_at_the_nearest_grid_point():
+    devices = {"row_select": {"w": 0.42, "l": 3.83}}
+    found = size.search(small_spec(0.05, frozenset({"row_select"}), devices), HandEvaluator(), SMALL, 0.05)
+    assert found.winner.candidate.row_select == (0.7, 0.15)
+    assert found.reasons["row_select"] == "pinned in the specification"
+    assert size.exact(small_spec(0.05, frozenset({"row_select"}), devices), found.winner.candidate)[1] == (0.42, 3.83)
+
+
+def test_refused_candidates_rank_after_every_predicted_one():
+    predicted = size.Figures(size.Candidate((1.0, 0.5), (0.7, 0.15), (2.0, 4.0), 1.2e-6))
+    predicted.rows["swing"] = {"tt": 0.1, "ss_hot": 0.1}
+    refused = size.Figures(size.Candidate((1.0, 0.5), (0.7, 0.15), (2.0, 4.0), 1.2e-6), refused="no chain")
+    limits = spec.read_limits(LIMITS)
+    keys = [size.rank_key(one, size.judge(one, limits, 0.05, ["swing"])) for one in (refused, predicted)]
+    assert sorted(keys) == keys[::-1]
+
+
+# the grid holds its points only
+
+def corner_grid():
+    data = {"chain_vpix": VPIX.tolist(), "chain_vcol": VCOL.tolist(), "ibias": [1.2e-6],
+            "followers": [{"w": 1.0, "l": 0.5, "tails": [{"ib": 1.2e-6, "n": [1.5]}]}],
+            "pairs": [{"follower": [1.0, 0.5], "row_select": [1.0, 0.15], "i": exponential_table().tolist()}],
+            "row_selects": [{"w": 1.0, "l": 0.15, "csb": 1e-16, "access": [{"ib": 1.2e-6, "levels": [0, 1], "values": [1e3, 1e3]}]}],
+            "biases": [{"w": 2.0, "l": 4.0, "cdb": 1e-16, "cgg": 1e-15,
+                        "mirrors": [{"ib": 1.2e-6, "gate": 0.7, "vds": VCOL.tolist(), "id": [IB] * VCOL.size}]}],
+            "reset": [{"w": 1.0, "l": 0.5, "levels": [0.7, 0.9], "before": [0.7, 0.9], "after": [0.62, 0.82]}]}
+    return size.CornerGrid(data, spec.Corner("tt", "tt", 1.8, 27.0))
+
+
+def test_grid_point_is_read():
+    grid = corner_grid()
+    assert grid.chain((1.0, 0.5), (1.0, 0.15)).shape == (VPIX.size, VCOL.size)
+    assert grid.tail((1.0, 0.5), 1.2e-6)["n"] == [1.5]
+
+
+@pytest.mark.parametrize("follower, select", [((1.0, 0.5), (1.2, 0.15)), ((1.5, 0.5), (1.0, 0.15))],
+                         ids=["row select between points", "follower between points"])
+def test_size_between_grid_points_is_refused(follower, select):
+    with pytest.raises(size.SizeError, match="holds no chain"):
+        corner_grid().chain(follower, select)
+
+
+def test_bias_current_between_grid_points_is_refused():
+    with pytest.raises(size.SizeError, match="holds no tail law at bias current"):
+        corner_grid().tail((1.0, 0.5), 1.25e-6)
+
+
+def test_mismatch_off_the_grid_scales_with_area():
+    sigmas = {(2.0, 4.0): 0.024}
+    assert size.mismatch_sigma(sigmas, (2.0, 4.0)) == 0.024
+    assert size.mismatch_sigma(sigmas, (4.0, 8.0)) == pytest.approx(0.012)
+
+
+# the predicted reset step against the reset bench, on the schematic netlist of the slice just built
+
+def test_reset_step_against_the_reset_bench(slice_fit, tmp_path):
+    import json
+    import re
+    import shutil
+    import subprocess
+
+    from conftest import ROOT
+    from abbot_settle import kit
+    chosen = json.loads((ROOT / "build" / "design" / "readout_slice.json").read_text())
+    predicted = chosen["prediction"]["notes"]["reset_step_mv"]["tt"]
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "build" / "netlist").mkdir(parents=True)
+    for name in ("readout_slice.spice", "readout_slice.param.spice"):
+        shutil.copy(ROOT / "build" / "netlist" / name, tmp_path / "build" / "netlist" / name)
+    title, rest = (ROOT / "benches" / "reset.sp").read_text().split("\n", 1)
+    header = (f".lib {kit.model_library('sky130')} tt\n.temp 27\n.param vdd=1.8 ccol=2e-12 rst_edge=2e-9\n"
+              f".include ../build/netlist/readout_slice.spice\n")
+    (tmp_path / "benches" / "reset.sp").write_text(f"{title}\n{header}{rest}")
+    done = subprocess.run(["ngspice", "-b", "reset.sp"], cwd=tmp_path / "benches", capture_output=True, text=True,
+                          timeout=300)
+    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    assert "pixel_step_mv" in found, done.stdout[-2000:] + done.stderr[-2000:]
+    assert float(found["pixel_step_mv"]) == pytest.approx(predicted, rel=0.1)
+
+
+def test_first_pinned_design_is_predicted_to_miss_swing(slice_fit, monkeypatch):
+    # the slice as first built (VRST 0.7 V pinned) read 0.542 to 0.561 V of swing on the extracted slice,
+    # worst at sf (.ci/run at 8161c3d); the search's prediction holds it within 2% at that corner
+    from conftest import CASES, ROOT
+    monkeypatch.chdir(ROOT)
+    sizing = size.build(spec.read(CASES / "pinned_first_cells.yaml"), folder=ROOT / "build" / "fit" / "grid")
+    design = sizing.design
+    assert (design["operating_point"]["ibias"], design["operating_point"]["vrst"]) == (1.3e-6, 0.7)
+    missed = {miss.split(" at ")[1].split(" ")[0] for miss in design["misses"] if miss.startswith("swing:")}
+    assert missed == {"tt", "ss_hot", "ff_cold", "sf", "fs"}
+    swing = sizing.search.winner.rows["swing"]
+    assert min(swing, key=swing.get) == "sf"
+    assert swing["sf"] == pytest.approx(0.542, rel=0.02)

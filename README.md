@@ -22,7 +22,7 @@ The stages can be run alone once the package is installed with `pip install -e .
 | check | `abbot-settle check` | exits non-zero when the design is predicted to miss a row |
 | netlist | `abbot-settle netlist` | build/netlist/readout_slice.spice, build/netlist/readout_slice.param.spice |
 | layout | `abbot-settle layout` | build/layout/readout_slice.tcl, build/gds/readout_slice.gds |
-| fit | `abbot-settle fit [--workers N] [--corner NAME] [--no-grid]` | build/fit/CORNER.json, build/fit/results.rst |
+| fit | `abbot-settle fit --grid [--spec SPEC]`, then `abbot-settle fit [--workers N] [--corner NAME]` at the design's sizes | build/fit/grid/CORNER.json and mismatch.json; build/fit/CORNER.json, build/fit/results.rst |
 | dummies | `python3 -m abbot_settle.dummies GDS` (`make dummies`) | build/dummies/readout_slice.spice; exits non-zero on a dummy that is missing or on the wrong phase |
 | predict | `abbot-settle predict [--corner NAME]` | prints the predicted settling, settling at half the bias and read noise at each corner, with their parts |
 | study | `abbot-settle study [--signoff-run FOLDER]` | build/study/settling_vs_bias.png, energy_vs_bias.png, swing_vs_bias.png, settling_vs_bias_sky130.png |
