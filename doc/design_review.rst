@@ -103,11 +103,12 @@ Review of the plan
        them, and a prediction for any other sizes is refused.
      - Test that alters one size in a design file and expects the refusal.
        The prediction rows.
-     - Open. The grid fit and the final fit at the design's sizes are built
-       (doc/fits.rst). Each fit file records the sizes, model files, decks and
-       sweeps it was made from, and ``abbot_settle.fit.load`` refuses one made
-       at other sizes (tests/test_fit_engine.py). The prediction that reads it
-       is not built.
+     - Covered. The search reads the grid of doc/sizing.rst and refuses a
+       size or current between its points (tests/test_search.py). The size
+       stage then fits the chosen sizes, and each fit file records the sizes,
+       model files, decks and sweeps it was made from, so that
+       ``abbot_settle.fit.load`` refuses one made at other sizes
+       (tests/test_fit_engine.py, tests/test_predict.py).
    * - 5
      - Near 1.2 uA the follower is in weak inversion, where a power-law fit
        gives gm/Id of 30.8/V against 22.5/V simulated at tt and puts settling
@@ -133,8 +134,11 @@ Review of the plan
        are sizing variables.
      - Transfer bench (swing) and noise bench at the chosen level, at every
        corner.
-     - Open. Waits for the maximum pixel level rule in sizing and for the
-       swing part of the transfer bench.
+     - Covered. The size stage sets vpix_max at the highest level where the
+       gain holds 90% of its peak at the worst corner (the swing row's own
+       criterion, not the 95% of the plan): 0.815 V for the searched design,
+       bound at ss 85 C. The noise bench reads 179 to 254 uV there and the
+       swing 0.667 to 0.726 V (``.ci/run`` at 50831f2).
    * - 7
      - The row select settles in 3 us only with L near 4 um, which the plan
        did not let the tool choose. A pinned size that the tool then refused
@@ -146,22 +150,16 @@ Review of the plan
        predicted to settle in 3 us. bias_reference_3ua raises IBIAS to 3 uA.
      - Fault entries row_select_shrunk and bias_reference_3ua. Test that the
        predicted 3 us holds within 5% for the pinned size.
-     - Partly covered. bias_reference_3ua is planted as a patch to the
-       specification that raises IBIAS to 3 uA, and signoff's faults check
-       catches it on spec:bias_current in every whole signoff run.
-       row_select_shrunk pins the row select at W 0.42 um and L 3.83 um,
-       where ``abbot-settle predict`` gives 2450 ns at ss 85 C (1390 to
-       1913 ns elsewhere). The longest length the fits accept is 3.83 um,
-       since above it the follower's strong-inversion fit at ss 85 C is
-       refused, so no 3 us size is predicted and the row stays in
-       signoff/pending narrowed to that. In ``.ci/run`` at 343e372 the
-       faults check catches it on spec:settling, where the extracted slice
-       settles in 1532 to 2945 ns over the corners (2945 ns at ss 85 C, four
-       corners past 2000 ns). tests/test_predict.py fits the pinned size
-       at ss 85 C and holds the stated 2450 ns to 5%. The prediction reads
-       17% low there, since the long row select leaves triode near the
-       settled column, where its resistance at Ib no longer describes it
-       (abbot-settle:miss:long_row_select_prediction).
+     - Covered. bias_reference_3ua pins IBIAS at 3 uA, where the size
+       stage predicts a worst column of 3.12 to 3.15 uA, and
+       row_select_shrunk pins the row select at W 0.42 um and L 5.6 um,
+       where it predicts 3030 ns at ss 85 C. Where the follower's
+       strong-inversion law is refused the fit now keeps its tail law, so a
+       3 us length is predicted. Both specifications are searched and
+       written with their misses, and signoff's faults check catches them on
+       spec:bias_current and spec:settling (``.ci/run`` at 50831f2). tests/test_predict.py
+       runs the size stage on the patched specification and holds the stated
+       figures to 1%.
    * - 8
      - When the mux moves from a channel at 0.9 V to one at 0.225 V, the
        follower cannot sink current and only the bias current discharges the
@@ -171,10 +169,9 @@ Review of the plan
      - Stretch row settling_channel_switch at every corner. The bias search
        keeps this case under 2 us.
      - Second case of the settle bench (settling_channel_switch).
-     - Partly covered. The settle bench moves OUT from channel 0 at the top
-       of the swing to channel 7 at the bottom and reads 903 to 1086 ns
-       (343e372), under 2 us at every corner. The bias search that keeps
-       it there waits for the sizing search.
+     - Covered. The search predicts the switch at every corner and holds it
+       under 2 us with the margin (1080 to 1348 ns predicted for the searched
+       design). The settle bench reads 1125 to 1393 ns (``.ci/run`` at 50831f2).
    * - 9
      - With IBIAS at 1.5 uA, channel-length modulation at the top of the
        swing and mirror mismatch carry the worst column past the 1.5 uA limit
@@ -185,9 +182,13 @@ Review of the plan
      - bias_current and bias_current_mismatch on the extracted slice. Unit
        test of the size stage's estimate just past the limit
        (tests/test_size.py).
-     - Covered. Both rows are met in ``signoff run
-       signoff/readout_slice.toml`` on this layout (1.315 uA at the worst
-       corner, 1.419 uA at the worst of 40 samples).
+     - Covered. The search takes the column current from the fitted mirror
+       curve at the top of the swing and adds 3 sigma of the mirror spread
+       fitted from 100 pairs of each bias size at the typical corner's
+       mismatch models. For the searched 3/4 um devices at 1.2 uA it
+       predicts 1.279 to 1.294 uA, and the extracted slice reads 1.206 to 1.220 uA at the corners and 1.288 uA at the worst of 40 samples
+       (``.ci/run`` at 50831f2). A bias current just past the margin is a miss in
+       tests/test_search.py.
    * - 10
      - The native follower's threshold of about -0.25 V holds the column at
        0.18 to 0.30 V with the pixel at 0 V, so a narrow row select at ss 85 C
@@ -197,7 +198,11 @@ Review of the plan
        and never forward-biases the photodiode. The search keeps the row
        select wide enough for the swing row with margin.
      - swing at every corner.
-     - Open. Waits for the swing part of the transfer bench.
+     - Covered. The search predicts the swing from a pixel at 0 V, where the
+       bias source's own curve holds it, and keeps the least pixel area that
+       meets it with the margin. For the first design (VRST 0.7 V) it
+       predicts 0.538 V at sf against 0.542 V extracted (.ci/run at 8161c3d,
+       tests/test_search.py).
 
 Second review
 -------------
@@ -227,8 +232,11 @@ Second review
        (runs named in the notes). In ``signoff run
        signoff/readout_slice.toml`` on this layout the column falls by 54.6
        to 70.7 mV over the five corners (62.0 mV at tt, 58.6 mV at ss 85 C).
-       The VRST rule is not built, so the case stays open as
-       abbot-settle:miss:reset_step.
+       The size stage now sets VRST above vpix_max by the reset step that it
+       predicts from a transient of the pixel at every corner (61 to 105 mV
+       for the searched design), and a test holds that step to 10% against
+       benches/reset.sp on the schematic slice at tt. The reset bench reads a
+       column step of 40 to 65 mV, less than predicted since the extracted wiring adds to the pixel capacitance, so the pixel lands above vpix_max on the extracted slice (``.ci/run`` at 50831f2).
    * - 12
      - A dummy with its gate on the wrong net passes LVS, which drops shorted
        dummies, as well as the dummy count and a pedestal run on one channel.
@@ -252,7 +260,8 @@ Second review
 Review of the second plan
 -------------------------
 
-This row is finding 15 of the review of the second plan, numbered as there.
+These rows are findings 11, 12, 14 and 15 of the review of the second plan,
+numbered as there.
 
 .. list-table::
    :header-rows: 1
@@ -264,6 +273,44 @@ This row is finding 15 of the review of the second plan, numbered as there.
      - Fix
      - Covered by
      - State
+   * - 11
+     - Once sizes are searched, a patch that pins IBIAS at 3 uA or the row
+       select at its 3 us size has no design that meets every row. A size
+       stage that then wrote no design file would crash the fault's build,
+       which signoff counts as no catch.
+     - CI fails
+     - The best design is always written with its predicted misses, and only
+       ``abbot-settle check`` fails. Both patches are remade against the new
+       specification with their predicted figures in their first lines.
+     - The fault entries bias_reference_3ua and row_select_shrunk.
+     - Covered. Both builds write a design and both faults are caught
+       (``.ci/run`` at 50831f2). tests/test_search.py keeps the nearest miss on a grid where
+       no design meets the margin.
+   * - 12
+     - The first grid held the follower alone, so every row select or bias
+       candidate would be refused, and the row select sets the top of the
+       swing.
+     - blocks sizing
+     - The grid holds every row select and bias size the search may choose,
+       a chain table for each follower and row select pair, and lambda_i and
+       mismatch for each bias size. The prediction accepts grid points only.
+     - The search's tests and its closing figures.
+     - Covered. doc/sizing.rst names the grid: 8 follower, 10 row select and
+       6 bias sizes at 5 bias currents, 16 ngspice runs, 146 s on 2 cores
+       (``.ci/run`` at 50831f2). A size or current between points is refused
+       (tests/test_search.py).
+   * - 14
+     - Once VRST lies above the maximum pixel level by the reset step, a bench
+       that holds RST high with the pixel at VRST measures noise, settling
+       and bias current 70 mV above that level, where the gain is under 90%
+       of its peak.
+     - wrong figure
+     - The design file carries vpix_max and vrst. Benches that hold RST high
+       use vpix_max, and the reset bench and the top of the swing use vrst.
+     - A test of the level each bench uses, and the swing and noise rows.
+     - Covered. tests/test_benches.py reads the level each deck gives the
+       VRST source and runs each bench on a stub slice with the two levels
+       far apart, where a deck with the levels swapped fails.
    * - 15
      - Forty samples of eight channels at three levels, and the five
        corners, are 1,080 inject transients if each edge is a run, far past
@@ -302,9 +349,9 @@ These rows are findings 16 to 20 of the third review, numbered as there.
      - The fault row_select_shrunk caught at spec:settling after the sizing
        search (issues 11 and 12), and a test that predicts an off-grid
        pinned row select.
-     - Open. Every device is still pinned, and the final fit is made at the
-       design's own sizes, which is the second half of the fix. The
-       prediction and the search are not built (signoff/pending).
+     - Covered. A pinned value is searched at the nearest grid point and
+       predicted from fits at its own value (tests/test_search.py,
+       tests/test_predict.py). The fault is caught at spec:settling (``.ci/run`` at 50831f2).
    * - 17
      - A failed ``meas`` keeps its previous value, so a transient that stops
        short reports the worst of the windows it reached and exits 0. The

@@ -776,9 +776,6 @@ def without_commit(text):
     return re.sub(r"(?m)^Made at commit .*? from ", "Made at commit (any) from ", text)
 
 
-@pytest.mark.xfail(strict=True, reason="doc/fit_results.rst is still the table of the fit before the grid stage "
-                                       "(15 ngspice runs, the old design); copy over it a build/fit/results.rst made "
-                                       "at a clean checkout")
 def test_real_results_table_is_the_one_the_documents_quote(real_fit):
     # the copy names the commit it was made at, which is older than the one it is committed in
     outcome, _ = real_fit

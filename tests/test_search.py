@@ -285,3 +285,19 @@ def test_first_pinned_design_is_predicted_to_miss_swing(slice_fit, monkeypatch):
     swing = sizing.search.winner.rows["swing"]
     assert min(swing, key=swing.get) == "sf"
     assert swing["sf"] == pytest.approx(0.542, rel=0.02)
+
+
+def test_corner_without_a_grid_fit_fails_and_leaves_no_design(slice_fit, tmp_path, monkeypatch):
+    from conftest import ROOT
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "specs").mkdir()
+    limits = LIMITS.read_text() + '\n[[corner]]\nname = "tt_warm"\nprocess = "tt"\nvdd = 1.8\ntemp = 50\n'
+    (tmp_path / "signoff" / LIMITS.name).write_text(limits)
+    (tmp_path / "specs" / "readout_slice.yaml").write_text((ROOT / "specs" / "readout_slice.yaml").read_text())
+    design = tmp_path / "build" / "design" / "readout_slice.json"
+    design.parent.mkdir(parents=True)
+    design.write_text("{}\n")
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(size.SizeError, match=r"corner tt_warm: .*tt_warm\.json: no such fit file"):
+        size.run("specs/readout_slice.yaml", design, grid_folder=ROOT / "build" / "fit" / "grid")
+    assert not design.exists()

@@ -17,7 +17,7 @@ The stages can be run alone once the package is installed with `pip install -e .
 
 | Stage | Command | Writes |
 |---|---|---|
-| size | `abbot-settle size [SPEC]` | build/design/readout_slice.json |
+| size | `abbot-settle size [SPEC] [--workers N]` | build/design/readout_slice.json, after the search and the final fit at the chosen sizes (build/fit/point, build/fit/CORNER.json); prints each choice with its reason and every row's predicted figure and margin at every corner |
 | mux | `abbot-settle mux` | the mux switches and dummies, with their figures, in build/design/readout_slice.json |
 | check | `abbot-settle check` | exits non-zero when the design is predicted to miss a row |
 | netlist | `abbot-settle netlist` | build/netlist/readout_slice.spice, build/netlist/readout_slice.param.spice |
@@ -27,6 +27,13 @@ The stages can be run alone once the package is installed with `pip install -e .
 | predict | `abbot-settle predict [--corner NAME]` | prints the predicted settling, settling at half the bias and read noise at each corner, with their parts |
 | study | `abbot-settle study [--signoff-run FOLDER]` | build/study/settling_vs_bias.png, energy_vs_bias.png, swing_vs_bias.png, settling_vs_bias_sky130.png |
 | bench-predict | `make bench-predict` | prints the time of one settling prediction against one extracted transient at tt, after `make test` |
+| bench-size | `make bench-size` | times the whole flow from the specification to signoff's verdict and prints each stage's share |
+
+## Sizing
+
+`abbot-settle size` chooses the native follower, the row select, the long-channel column bias (the reference takes its size) and IBIAS from the specification, and from them the maximum pixel level (vpix_max) and VRST. It searches a grid of 8 follower, 10 row select and 6 bias sizes at 5 bias currents, fitted at every corner by `abbot-settle fit --grid` in 16 ngspice runs, and predicts swing, bias current with 3 sigma of mirror mismatch, settling and channel-switch settling at every corner. Among the designs that meet every binding row with the specification's margin (5%) it takes the least pixel area, then the largest least margin, and it writes for each choice what the other grid values predict, so the row that bound it is named. vpix_max is the highest pixel level where the gain holds 90% of its peak at the worst corner, and VRST lies above it by the reset step predicted for the reset device and pixel capacitance. The benches that hold RST high put the pixel at vpix_max, and the reset bench and the top of the swing reset to VRST and let RST fall. The chosen design is then fitted at its own sizes, noise included, and the design file holds every row's predicted figure and margin at every corner. A size or IBIAS pinned in the specification is kept; where no design meets every row, the best is still written with its misses and `abbot-settle check` exits non-zero. doc/sizing.rst gives the grid, the models and the rules.
+
+On the default specification the search chooses a 0.42/0.5 um follower, a 0.42/0.15 um row select, 3/4 um bias devices and IBIAS 1.2 uA, with vpix_max 0.815 V and VRST 0.92 V. SIGNED_OFF_FIGURES
 
 ## Tools the project needs
 
@@ -46,10 +53,10 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 | Fault | Patch touches | Must fail |
 |---|---|---|
-| bias_reference_3ua | specification: IBIAS 3 uA | spec:bias_current |
-| row_select_shrunk | specification: row select W 0.42 um, L 3.83 um, where the tool predicts 2450 ns at ss 85 C | spec:settling |
+| bias_reference_3ua | specification: IBIAS pinned at 3 uA, where the tool predicts a worst column of 3.12 to 3.15 uA | spec:bias_current |
+| row_select_shrunk | specification: row select pinned at W 0.42 um, L 5.6 um, where the tool predicts 3030 ns at ss 85 C | spec:settling |
 | column_line_open | layout generator: column 3 cut between bias and row select | lvs |
-| poly_spacing_cut | layout generator: the row select of column 5 moved 2.97 um up, its gate contact poly 0.15 um from the follower's | drc |
+| poly_spacing_cut | layout generator: the row select of column 5 moved 4.05 um up, its gate contact poly 0.15 um from the follower's | drc |
 | mux_inputs_shorted | layout generator: COL[2] and COL[3] joined on metal3 where they enter the mux | lvs |
 | dummy_gate_wrong_phase | layout generator: the nfet dummy of channel 4 gated by EN[4], its switch's own phase | `make dummies` |
 
@@ -57,7 +64,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 `abbot-settle mux` chooses the switch widths from the mux fits, at least gate area among the pairs that meet the on-resistance and pedestal rows with a design margin at every corner, and reports the feedback factor and input-referred noise of the next release's shared column buffer (Analysis of Front-end Multiplexing for Column Parallel Image Sensors, Table 2). Its pedestal estimate follows one channel through the inject bench's 1 ns EN edge, with ENB from the enable inverter's fitted transfer curve and the charge that the switches still pass shared with the column. On the schematic slice at tt it has the sign of a second ngspice run and lay within a factor of 1.35 of it at commit 6cf24cb (tests/test_mux_hand.py, doc/mux.rst). doc/mux.rst gives the model, the margins, the hand checks and why the extracted slice reads the other sign. On the default specification it chooses a 1.26 um nfet and a 2 um pfet with half-size dummies.
 
-The benches run on signoff's extracted slice. benches/transfer.sp reads the column bias current, the swing at OUT through each channel (its top where a reset to VRST leaves the pixel once RST falls, over the part where the gain stays at least 90% of its peak), the gain spread over the swing and each channel's on-resistance every 50 mV across it. benches/inject.sp reads the step on OUT when EN falls, for all eight channels at three levels in one transient. benches/settle.sp reads the settling at OUT through each channel from a precharged-low column with RST held high, against the settled level from the operating point of the same circuit, and the channel switch from channel 0 at the top of the swing to channel 7 at the bottom. benches/noise.sp integrates the noise at OUT from 1 Hz to 10 GHz through each channel and refers it to VRST through the gain at 1 Hz. The predict bench (benches/predict.py, a command bench) runs the tool's prediction for the corner beside a simulation of channel 0 with the same stimulus, at the design bias and at half of it, and lets the pixel float once to print its drift. A deck that reads several windows of one analysis starts each measured value below any level the circuit can reach, since a `meas` that fails leaves its old value, counts the windows it read and prints no figure from them unless it read all of them. A mismatch sample of transfer, which only the bias current rows read, stops once it has printed ibias_ua. In `.ci/run` at commit 8161c3d the worst on-resistance was 3.67 kOhm (ss 85 C) against 5 kOhm, the worst pedestal 0.255 mV over 40 mismatch samples and 0.168 mV over the corners against 1 mV, and the swing 0.542 to 0.561 V against 0.6 V, which stays open in signoff/pending until the tool raises VRST by the reset step.
+The benches run on signoff's extracted slice. benches/transfer.sp reads the column bias current, the swing at OUT through each channel (its top where a reset to VRST leaves the pixel once RST falls, over the part where the gain stays at least 90% of its peak), the gain spread over the swing and each channel's on-resistance every 50 mV across it. benches/inject.sp reads the step on OUT when EN falls, for all eight channels at three levels in one transient. benches/settle.sp reads the settling at OUT through each channel from a precharged-low column with RST held high, against the settled level from the operating point of the same circuit, and the channel switch from channel 0 at the top of the swing to channel 7 at the bottom. benches/noise.sp integrates the noise at OUT from 1 Hz to 10 GHz through each channel and refers it to VRST through the gain at 1 Hz. Every bench that holds RST high puts the pixel at vpix_max. The predict bench (benches/predict.py, a command bench) runs the tool's prediction for the corner beside a simulation of channel 0 with the same stimulus, at the design bias and at half of it, and lets the pixel float once to print its drift. A deck that reads several windows of one analysis starts each measured value below any level the circuit can reach, since a `meas` that fails leaves its old value, counts the windows it read and prints no figure from them unless it read all of them. A mismatch sample of transfer, which only the bias current rows read, stops once it has printed ibias_ua. BENCH_FIGURES
 
 ## Prediction
 
@@ -67,7 +74,7 @@ On SKY130 a lower column bias settles more slowly, at every corner. In `signoff 
 
 ## Device fits
 
-`abbot-settle fit` (or `make fit`) sweeps the follower, row select, reset, bias source and reference, and the mux nfet and pfet on a grid of widths at L 0.35 um, in ngspice at the five corners of the limits file, in parallel, one ngspice process and one thread per worker. Each law is fitted over the region where it holds: the follower's tail law (slope factor n and specific current, exponential in weak inversion) from Ib / 3 to 3 Ib, its power law (Kn, vT0, eta, gamma) over strong inversion up to the start of settling, and lambda_f and lambda_i as lines over the window of Vds where they hold. It writes build/fit/CORNER.json, with a record of the model files, decks, sweeps and sizes it was made from that any later stage checks, and build/fit/results.rst, the table that doc/fits.rst quotes from its copy doc/fit_results.rst. It prints each refusal and the number of ngspice runs it made, and exits non-zero when a fit that a later stage reads is refused, a device at the design's sizes or the mux. A refused grid size is left out of the sizing search. One is refused today, listed in signoff/pending and explained in doc/fits.rst: the grid's 0.42/0.9 um follower, which lies beyond moderate inversion at Ib. At the settled point the follower's lambda_f is undefined (Id has no I0 (1 + lambda Vds) form there), and the drain is held at VDD in the Id against Vgs sweeps so that its effect is counted once. `make slice` runs the whole fit, grid included, and the tests read what it left in build/fit rather than fitting again, so `make test` makes the slice before pytest. The results table names the commit it was made at, and pytest compares it with doc/fit_results.rst in all but that.
+`abbot-settle fit --grid` (or `make fit`) sweeps the sizing search's grid and the mux nfet and pfet on a grid of widths at L 0.35 um, and `abbot-settle fit`, which the size stage runs at the sizes it chooses, sweeps the follower, row select, reset, bias source and reference of the design file, in ngspice at the five corners of the limits file, in parallel, one ngspice process and one thread per worker. Each law is fitted over the region where it holds: the follower's tail law (slope factor n and specific current, exponential in weak inversion) from Ib / 3 to 3 Ib, its power law (Kn, vT0, eta, gamma) over strong inversion up to the start of settling, and lambda_f and lambda_i as lines over the window of Vds where they hold. It writes build/fit/CORNER.json, with a record of the model files, decks, sweeps and sizes it was made from that any later stage checks, and build/fit/results.rst, the table that doc/fits.rst quotes from its copy doc/fit_results.rst. It prints each refusal and the number of ngspice runs it made, and exits non-zero when a fit that a later stage reads is refused, a device at the design's sizes or the mux. A refused grid point is printed and left out of the sizing search. One size is refused today, listed in signoff/pending and explained in doc/fits.rst: the grid's 0.42/0.9 um follower, which lies beyond moderate inversion at Ib. At the settled point the follower's lambda_f is undefined (Id has no I0 (1 + lambda Vds) form there), and the drain is held at VDD in the Id against Vgs sweeps so that its effect is counted once. `make slice` runs both fits, and the tests read what it left in build/fit rather than fitting again, so `make test` makes the slice before pytest. The results table names the commit it was made at, and pytest compares it with doc/fit_results.rst in all but that.
 
 ## Readout model
 
