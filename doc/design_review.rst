@@ -157,7 +157,10 @@ Review of the plan
        strong-inversion law is refused the fit now keeps its tail law, so a
        3 us length is predicted. Both specifications are searched and
        written with their misses, and signoff's faults check catches them on
-       spec:bias_current and spec:settling (``.ci/run`` at 50831f2). tests/test_predict.py
+       spec:bias_current (3.00 to 3.02 uA) and spec:settling (3364 ns at
+       ss 85 C, 1721 to 2566 ns elsewhere, so the prediction reads 7% to 10%
+       low there, abbot-settle:miss:long_row_select_prediction) in
+       ``.ci/run`` at 50831f2. tests/test_predict.py
        runs the size stage on the patched specification and holds the stated
        figures to 1%.
    * - 8
@@ -411,14 +414,12 @@ Budget
 ------
 
 ``.ci/run`` on a clean clone with an empty HOME, pinned to 2 cores with
-``taskset -c 0,1``, took 13 min 36 s at commit e303ffd, against 9 min 10 s at
-d2d72cb before the settle, noise and predict benches and the fault
-row_select_shrunk. The run at 343e372, whose figures are the same, took
-15 min 10 s while other work shared the machine. Each stage's time on 2 cores
-is taken from the run at e303ffd, whose output was stamped with the time of
-each line. The time per run of a bench is the span between the times of its
-deck and its log in that run's folders, two runs at a time on the two cores,
-and a bench's share of the spec check is half the sum of its runs.
+``taskset -c 0,1``, took 21 min 18 s at commit 50831f2, against 13 min 36 s at
+e303ffd before the sizing search. Each stage's time on 2 cores is taken from
+that run, whose output was stamped with the time of each line. The time per run
+of a bench is the span between the times of its deck and its log in that run's
+folders, two runs at a time on the two cores, and a bench's share of the spec
+check is about half the sum of its runs.
 
 .. list-table::
    :header-rows: 1
@@ -431,93 +432,94 @@ and a bench's share of the spec check is half the sum of its runs.
    * - install (``make install``)
      - none
      -
-     - 2 s
-     - e303ffd
-   * - ``make slice``: size, fit, mux, netlist, layout
-     - 15 ngspice (3 a corner), 1 Magic
+     - 1 s
+     - 50831f2
+   * - ``make slice``: grid fit
+     - 16 ngspice (grid, parts and mux decks a corner, one mismatch deck)
      -
-     - 66 s, of which the fit 62 s
-     - e303ffd
+     - 148 s
+     - 50831f2
+   * - ``make slice``: size (search, one-point grid and final fit at the
+       chosen sizes), mux, netlist, layout
+     - 16 ngspice, 1 Magic
+     -
+     - 93 s for size, 6 s for the rest
+     - 50831f2
    * - pytest
-     - 1328 tests, 2 of them strict xfails, 58 ngspice, 11 Magic (counted by a
-       wrapper on PATH in a run of the same tests)
+     - 1517 tests, 2 of them strict xfails
      -
-     - 70 s
-     - e303ffd
+     - 139 s
+     - 50831f2
    * - ``make dummies``
      - 1 Magic
      -
      - 2 s
-     - e303ffd
+     - 50831f2
    * - signoff drc, lvs, pex
      - KLayout, Magic, netgen
      -
-     - 5 s
-     - e303ffd
+     - 6 s
+     - 50831f2
    * - spec: transfer at the corners and its mismatch samples
      - 5 and 40
-     - 23.6 to 45.1 s and 0.5 to 0.6 s
-     - 90 s
-     - e303ffd
+     - 24 to 30 s and under 1 s
+     - 80 s
+     - 50831f2
    * - spec: inject at the corners and its mismatch samples
      - 45
-     - 6.5 to 8.5 s
-     - 160 s
-     - e303ffd
+     - 6 to 9 s
+     - 155 s
+     - 50831f2
    * - spec: reset and pixel_node
      - 5 and 5
-     - 4.8 to 5.1 s and 3.6 to 4.0 s
-     - 22 s
-     - e303ffd
+     - 4 to 5 s and 3 to 4 s
+     - 20 s
+     - 50831f2
    * - spec: settle, eight channels and the switch in one run a corner
      - 5
-     - 28.9 to 31.7 s
-     - 76 s
-     - e303ffd
+     - 23 to 28 s
+     - 63 s
+     - 50831f2
    * - spec: noise, eight channels in one run a corner
      - 5
-     - 7.4 to 8.7 s
-     - 20 s
-     - e303ffd
+     - 5 to 6 s
+     - 14 s
+     - 50831f2
    * - spec: predict (prediction, two transients, noise and the floating
        pixel in one ngspice run a corner)
      - 5
-     - 24.8 to 27.3 s
-     - 65 s
-     - e303ffd
+     - about 22 s
+     - 55 s
+     - 50831f2
    * - spec check in all
      - 115
      -
-     - 438 s
-     - e303ffd
-   * - faults: six builds, five transfer and five settle runs, drc, lvs
-       and extraction
+     - 392 s
+     - 50831f2
+   * - faults: six builds (each searching the grid again, the two
+       specification faults also fitting their pinned sizes), five transfer
+       and five settle runs, drc, lvs and extraction
      - 6 entries
      -
-     - 235 s
-     - e303ffd
+     - 493 s
+     - 50831f2
    * - ``abbot-settle study``
      - none
      -
-     - 2 s
-     - e303ffd
+     - 3 s
+     - 50831f2
    * - total
-     - 
      -
-     - 816 s, 13 min 36 s
-     - e303ffd
+     -
+     - 1278 s, 21 min 18 s
+     - 50831f2
 
-The settle, noise and predict benches add 15 spec runs, one of each bench a
-corner, and the fault row_select_shrunk remakes the design, netlist and
-layout, extracts the slice and runs the settle bench at the five corners.
-Together they add 4 min 26 s on 2 cores to the run at d2d72cb.
-
-At commit 8161c3d, before the repairs that brought it to 9 min 10 s, the
-content of that commit took 22 min 56 s in the same way, while
-other runs of this session shared the machine, some of them on the same two
-cores. There pytest took 167 s and fitted all 15 decks again after the fit
-of ``make slice`` (10 runs, 49 s), and the spec check took 958 s, most of it
-in the 40 mismatch samples of transfer at 32.5 s a run.
+The sizing search adds the grid fit (148 s), the search and the fit at the
+chosen sizes (93 s, against a 62 s fit of the design before), about 70 s of
+pytest, most of it the test that runs the size stage on the row_select_shrunk
+specification, and 258 s of faults, since every fault build searches the grid
+again and the two specification faults fit their own sizes. This leaves
+23 min 42 s of the 45 minutes for the rest of release one.
 
 Notes
 -----

@@ -33,7 +33,7 @@ The stages can be run alone once the package is installed with `pip install -e .
 
 `abbot-settle size` chooses the native follower, the row select, the long-channel column bias (the reference takes its size) and IBIAS from the specification, and from them the maximum pixel level (vpix_max) and VRST. It searches a grid of 8 follower, 10 row select and 6 bias sizes at 5 bias currents, fitted at every corner by `abbot-settle fit --grid` in 16 ngspice runs, and predicts swing, bias current with 3 sigma of mirror mismatch, settling and channel-switch settling at every corner. Among the designs that meet every binding row with the specification's margin (5%) it takes the least pixel area, then the largest least margin, and it writes for each choice what the other grid values predict, so the row that bound it is named. vpix_max is the highest pixel level where the gain holds 90% of its peak at the worst corner, and VRST lies above it by the reset step predicted for the reset device and pixel capacitance. The benches that hold RST high put the pixel at vpix_max, and the reset bench and the top of the swing reset to VRST and let RST fall. The chosen design is then fitted at its own sizes, noise included, and the design file holds every row's predicted figure and margin at every corner. A size or IBIAS pinned in the specification is kept; where no design meets every row, the best is still written with its misses and `abbot-settle check` exits non-zero. doc/sizing.rst gives the grid, the models and the rules.
 
-On the default specification the search chooses a 0.42/0.5 um follower, a 0.42/0.15 um row select, 3/4 um bias devices and IBIAS 1.2 uA, with vpix_max 0.815 V and VRST 0.92 V. SIGNED_OFF_FIGURES
+On the default specification the search chooses a 0.42/0.5 um follower, a 0.42/0.15 um row select, 3/4 um bias devices and IBIAS 1.2 uA, with vpix_max 0.815 V and VRST 0.92 V. Its pixel devices take 0.273 um2 of gate area against 1.15 um2 in the first, pinned design. Swing binds: the search predicts 0.667 V at ss 85 C, 11% over the limit, and the other rows keep wider margins (settling 1083 ns, noise 238 uV and channel switch 1348 ns at ss 85 C, worst column 1.294 uA with 3 sigma of mismatch). In `.ci/run` at commit 50831f2 signoff met every row of the specification on the extracted slice: swing 0.667 to 0.726 V, settling 654 to 1140 ns, noise 179 to 254 uV, channel switch 1125 to 1393 ns, worst column 1.206 to 1.220 uA at the corners and 1.288 uA over 40 mismatch samples, and the run ended `SIGNOFF PASS`. The first design is kept as tests/cases/pinned_first_cells.yaml, for which the search predicts 0.538 to 0.558 V of swing with VRST pinned at 0.7 V, a miss at every corner, where the extracted slice read 0.542 to 0.561 V (`.ci/run` at 8161c3d).
 
 ## Tools the project needs
 
@@ -64,13 +64,13 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 `abbot-settle mux` chooses the switch widths from the mux fits, at least gate area among the pairs that meet the on-resistance and pedestal rows with a design margin at every corner, and reports the feedback factor and input-referred noise of the next release's shared column buffer (Analysis of Front-end Multiplexing for Column Parallel Image Sensors, Table 2). Its pedestal estimate follows one channel through the inject bench's 1 ns EN edge, with ENB from the enable inverter's fitted transfer curve and the charge that the switches still pass shared with the column. On the schematic slice at tt it has the sign of a second ngspice run and lay within a factor of 1.35 of it at commit 6cf24cb (tests/test_mux_hand.py, doc/mux.rst). doc/mux.rst gives the model, the margins, the hand checks and why the extracted slice reads the other sign. On the default specification it chooses a 1.26 um nfet and a 2 um pfet with half-size dummies.
 
-The benches run on signoff's extracted slice. benches/transfer.sp reads the column bias current, the swing at OUT through each channel (its top where a reset to VRST leaves the pixel once RST falls, over the part where the gain stays at least 90% of its peak), the gain spread over the swing and each channel's on-resistance every 50 mV across it. benches/inject.sp reads the step on OUT when EN falls, for all eight channels at three levels in one transient. benches/settle.sp reads the settling at OUT through each channel from a precharged-low column with RST held high, against the settled level from the operating point of the same circuit, and the channel switch from channel 0 at the top of the swing to channel 7 at the bottom. benches/noise.sp integrates the noise at OUT from 1 Hz to 10 GHz through each channel and refers it to VRST through the gain at 1 Hz. Every bench that holds RST high puts the pixel at vpix_max. The predict bench (benches/predict.py, a command bench) runs the tool's prediction for the corner beside a simulation of channel 0 with the same stimulus, at the design bias and at half of it, and lets the pixel float once to print its drift. A deck that reads several windows of one analysis starts each measured value below any level the circuit can reach, since a `meas` that fails leaves its old value, counts the windows it read and prints no figure from them unless it read all of them. A mismatch sample of transfer, which only the bias current rows read, stops once it has printed ibias_ua. BENCH_FIGURES
+The benches run on signoff's extracted slice. benches/transfer.sp reads the column bias current, the swing at OUT through each channel (its top where a reset to VRST leaves the pixel once RST falls, over the part where the gain stays at least 90% of its peak), the gain spread over the swing and each channel's on-resistance every 50 mV across it. benches/inject.sp reads the step on OUT when EN falls, for all eight channels at three levels in one transient. benches/settle.sp reads the settling at OUT through each channel from a precharged-low column with RST held high, against the settled level from the operating point of the same circuit, and the channel switch from channel 0 at the top of the swing to channel 7 at the bottom. benches/noise.sp integrates the noise at OUT from 1 Hz to 10 GHz through each channel and refers it to VRST through the gain at 1 Hz. Every bench that holds RST high puts the pixel at vpix_max. The predict bench (benches/predict.py, a command bench) runs the tool's prediction for the corner beside a simulation of channel 0 with the same stimulus, at the design bias and at half of it, and lets the pixel float once to print its drift. A deck that reads several windows of one analysis starts each measured value below any level the circuit can reach, since a `meas` that fails leaves its old value, counts the windows it read and prints no figure from them unless it read all of them. A mismatch sample of transfer, which only the bias current rows read, stops once it has printed ibias_ua. In `.ci/run` at commit 50831f2 the worst on-resistance was 3.83 kOhm (ss 85 C) against 5 kOhm, the worst pedestal 0.250 mV over 40 mismatch samples and 0.167 mV over the corners against 1 mV, and the swing 0.667 to 0.726 V against 0.6 V.
 
 ## Prediction
 
 `abbot-settle predict` integrates the column and OUT quasi-statically from the fitted chain-current table, with the follower's tail law below three times the bias current, into the capacitances of the design file, the mux fit and the layout generator's own wiring, and sums the fitted thermal and flicker noise of every device in the path through the small-signal network of the settled column. It reads no extracted netlist, so it runs before the layout exists. The same prediction can be called from Python (`abbot_settle.predict.predict(design_path, corners=[NAME])`), and doc/model.rst shows one call with its output. A point outside the fitted chain table or the tail law's window is refused, never extrapolated.
 
-On SKY130 a lower column bias settles more slowly, at every corner. In `signoff run signoff/readout_slice.toml` at commit 343e372 the extracted slice takes 1.67 to 1.71 times as long at half the design bias (row bias_trend), and the prediction says 1.69 to 1.73; the prediction lands 3.7% to 4.9% early on settling and 14% to 15% low on noise (rows settling_prediction and noise_prediction, at most 25%). `abbot-settle study` prints the predicted curve from 0.5 to 1.5 uA at every corner beside those simulated points, and the floating-pixel case, where OUT drifts by -0.12 to -0.65 mV/us once RST is released.
+On SKY130 a lower column bias settles more slowly, at every corner. In `signoff run signoff/readout_slice.toml` of `.ci/run` at commit 50831f2 the extracted slice takes 1.50 to 1.52 times as long at half the design bias (row bias_trend), and the prediction says 1.48 to 1.54; the prediction lands 2.9% to 6.2% early on settling and 6.6% to 7.4% low on noise (rows settling_prediction and noise_prediction, at most 25%). `abbot-settle study` prints the predicted curve from 0.5 to 1.5 uA at every corner beside those simulated points, and the floating-pixel case, where OUT drifts by -0.16 to -0.70 mV/us once RST is released.
 
 ## Device fits
 
