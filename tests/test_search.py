@@ -301,3 +301,19 @@ def test_corner_without_a_grid_fit_fails_and_leaves_no_design(slice_fit, tmp_pat
     with pytest.raises(size.SizeError, match=r"corner tt_warm: .*tt_warm\.json: no such fit file"):
         size.run("specs/readout_slice.yaml", design, grid_folder=ROOT / "build" / "fit" / "grid")
     assert not design.exists()
+
+
+@pytest.mark.parametrize("after, kept", [([0.62, 0.82, 0.82], 2), ([0.62, 0.82, 0.81], 2), ([0.62, 0.82, 0.83], 3)],
+                         ids=["flat", "falling", "rising"])
+def test_reset_table_ends_where_the_pixel_stops_rising(after, kept):
+    grid = corner_grid()
+    grid.reset[(1.0, 0.5)] = {"levels": [0.7, 0.9, 1.1], "after": after}
+    levels, found = grid.after_reset((1.0, 0.5))
+    assert list(found) == after[:kept] and len(levels) == kept
+
+
+def test_reset_table_that_never_rises_is_refused():
+    grid = corner_grid()
+    grid.reset[(1.0, 0.5)] = {"levels": [0.7, 0.9], "after": [0.62, 0.6]}
+    with pytest.raises(ModelError, match="does not rise with VRST"):
+        grid.after_reset((1.0, 0.5))

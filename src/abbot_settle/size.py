@@ -1,14 +1,14 @@
-"""The sizing search over the fitted grid, the operating point it sets, and the final fit that confirms it.
+"""The sizing search over the fitted grid, the operating point it sets, and the fits at the chosen sizes that
+predict it again.
 
 The search chooses the follower, the row select, the column bias (the reference takes its size) and IBIAS.
-Every candidate lies on the grid; a size or current pinned off the grid is searched at the nearest grid value
-and predicted exactly from the final fit at its own value. The reset device, photodiode, enable inverters and
-sample capacitor are fixed, and the mux stage chooses the switches.
+Every candidate lies on the grid. A size or current pinned off the grid is searched at the nearest grid value
+and predicted from fits made at its own value. The reset device, photodiode, enable inverters and sample
+capacitor are fixed, and the mux stage chooses the switches.
 """
 
 import math
 from dataclasses import dataclass, field
-from functools import cached_property
 from pathlib import Path
 
 import numpy as np
@@ -17,14 +17,13 @@ from . import design as design_file
 from . import kit, layout, mux, spec as spec_file
 from .fit import grid as grid_fit
 from .fit.fits import FitError
-from .model import settle as settle_model
 from .model import transfer as transfer_model
 from .model.readout import ModelError
 
 MISMATCH_SIGMAS = 3.0
 LEVEL_ROUNDING = 1e-3
-# candidates confirmed by a final fit before the best of them is taken
-CONFIRMATIONS = 3
+# where no candidate meets every row, settling is integrated for this many of the nearest
+NEAREST_INTEGRATED = 12
 
 # fixed parts of the mux: the enable inverter of each channel and the sample capacitor, whose
 # nominal value follows the kit's area law, 2 fF/um2 over W and L each grown by 0.15 um
@@ -36,12 +35,11 @@ FIXED = {
     "sample_cap": {"model": "sky130_fd_pr__cap_mim_m3_1", "w": SAMPLE_CAP_SIDE_UM, "l": SAMPLE_CAP_SIDE_UM},
 }
 
-# rows the search predicts, with the sense of their limits; the mux rows come from the mux choice
+# rows the search predicts for every candidate, rows predicted at the chosen sizes only, and the mux stage's rows
 SEARCH_ROWS = ("settling", "settling_channel_switch", "swing", "bias_current", "bias_current_mismatch")
 MUX_ROWS = ("mux_ron", "pedestal", "pedestal_corners")
 FINAL_ROWS = ("noise",)
 STRETCH_BINDING = ("settling_channel_switch",)
-UNITS = {"ns": 1e-9, "V": 1.0, "uA": 1e-6, "uV": 1e-6, "kohm": 1e3, "mV": 1e-3, "%": 1e-2}
 
 
 class SizeError(ValueError):
@@ -146,8 +144,15 @@ class CornerGrid:
         return np.interp(levels, one["vds"], one["id"])
 
     def after_reset(self, follower):
+        """VRST against the pixel level it leaves once RST has fallen, up to where that level stops rising, as a
+        reset from a high VRST ends short of it."""
         entry = self._need(self.reset, follower, "reset step of follower")
-        return np.asarray(entry["levels"], float), np.asarray(entry["after"], float)
+        levels, after = np.asarray(entry["levels"], float), np.asarray(entry["after"], float)
+        falls = np.flatnonzero(np.diff(after) <= 0)
+        end = falls[0] + 1 if falls.size else after.size
+        if end < 2:
+            raise ModelError(f"the pixel left by a reset at {self.corner.name} does not rise with VRST")
+        return levels[:end], after[:end]
 
 
 def read_grids(limits, kit_name, fixed, ccol, grid=grid_fit.SEARCH, folder=grid_fit.FOLDER, mux_needed=True):
@@ -439,7 +444,7 @@ def search(spec, evaluator, grid, margin):
         if best[1].meets and (following is None or following[0].candidate.pixel_area > best[0].candidate.pixel_area + 1e-9
                               or not following[1].meets):
             break
-        if not best[1].meets and index >= CONFIRMATIONS * 4 and not any(one[1].meets for one in judged[index + 1:]):
+        if not best[1].meets and index + 1 >= NEAREST_INTEGRATED and not any(one[1].meets for one in judged[index + 1:]):
             break
     feasible = sum(1 for _, judgement in judged if judgement.meets)
     winner, judgement = best
@@ -484,10 +489,6 @@ def explain(spec, evaluator, grid, margin, rows, winner, judgement, options):
 
 
 # the stage
-
-def read_spec(spec_path):
-    return spec_file.read(spec_path)
-
 
 def mux_choice(spec, grids):
     tables = {}

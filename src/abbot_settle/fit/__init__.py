@@ -6,7 +6,6 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import design as design_file
 from .. import kit, spec
 from . import runner, store, sweeps, table
 from .fits import (FitError, NoLine, check_chain, fit_access_resistance, fit_capacitance, fit_follower,
