@@ -236,29 +236,25 @@ class Evaluator:
         for name, grid in self.grids.items():
             chain = grid.transfer_chain(candidate.follower, candidate.row_select)
             tops[name] = transfer_model.gain_top(chain, *grid.mirror_curve(candidate.bias, candidate.ibias))
+        resets = {name: grid.after_reset(candidate.follower) for name, grid in self.grids.items()}
         pinned = self.spec.operating_point.get("vrst")
         if pinned is not None:
-            for name, grid in self.grids.items():
-                levels, after = grid.after_reset(candidate.follower)
+            for name, (levels, after) in resets.items():
                 if not levels[0] <= pinned <= levels[-1]:
                     raise ModelError(f"the pinned VRST {pinned:g} V lies outside the reset table's {levels[0]:g} to "
-                                     f"{levels[-1]:g} V")
+                                     f"{levels[-1]:g} V at {name}")
                 pixel_tops[name] = float(np.interp(pinned, levels, after))
             held = min(min(tops.values()), min(pixel_tops.values()))
             return math.floor(held / LEVEL_ROUNDING + 1e-9) * LEVEL_ROUNDING, pinned, tops, pixel_tops
         vpix_max = math.floor(min(tops.values()) / LEVEL_ROUNDING + 1e-9) * LEVEL_ROUNDING
         needed = {}
-        for name, grid in self.grids.items():
-            levels, after = grid.after_reset(candidate.follower)
+        for name, (levels, after) in resets.items():
             if not after[0] <= vpix_max <= after[-1]:
                 raise ModelError(f"at {name} a reset leaves the pixel at {after[0]:.3f} to {after[-1]:.3f} V over "
                                  f"VRST {levels[0]:g} to {levels[-1]:g} V, which does not reach {vpix_max:.3f} V")
             needed[name] = float(np.interp(vpix_max, after, levels))
         vrst = math.ceil(max(needed.values()) / LEVEL_ROUNDING - 1e-9) * LEVEL_ROUNDING
-        for name, grid in self.grids.items():
-            levels, after = grid.after_reset(candidate.follower)
-            if vrst > levels[-1]:
-                raise ModelError(f"VRST {vrst:.3f} V lies above the reset table's {levels[-1]:g} V at {name}")
+        for name, (levels, after) in resets.items():
             pixel_tops[name] = float(np.interp(vrst, levels, after))
         return vpix_max, vrst, tops, pixel_tops
 
