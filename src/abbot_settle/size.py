@@ -455,7 +455,6 @@ def explain(spec, evaluator, grid, margin, rows, winner, judgement, options):
     labels = {"follower": lambda v: f"{v[0]:g}/{v[1]:g} um", "row_select": lambda v: f"{v[0]:g}/{v[1]:g} um",
               "bias": lambda v: f"{v[0]:g}/{v[1]:g} um", "ibias": lambda v: f"{v * 1e6:.3g} uA"}
     values = {"follower": grid.followers, "row_select": grid.row_selects, "bias": grid.biases, "ibias": grid.ibias}
-    own = {"follower": "follower", "row_select": "row_select", "bias": "column_bias", "ibias": "ibias"}
     for variable in VARIABLES:
         chosen = getattr(winner.candidate, variable)
         if len(options[variable]) == 1:
