@@ -125,3 +125,10 @@ Where no design meets every row, pinned or not, the best is still written with i
 A follower at L 0.9 um settles its column at pixel 0 V where the bias source is out of saturation, which
 the channel-switch model (a line in Vds for the bias current) does not describe, so such candidates are
 refused and left out.
+
+Run time
+--------
+
+``make bench-size`` times the whole flow from the specification to signoff's verdict. On 2 cores at commit
+3b7c599 it took 1232 s: the grid fit 143 s (11.6%), the size stage with its fits at the chosen sizes 93 s
+(7.6%), the mux, netlist and layout stages 6 s, and signoff 990 s (80.4%), which ended ``SIGNOFF PASS``.
