@@ -247,8 +247,8 @@ def test_equal_floats_pass(tmp_path):
 
 
 def test_other_format_is_named(tmp_path):
-    path = fit_file(tmp_path, {**provenance(), "format": 1})
-    assert message(path, provenance()) == f"{path}: format 1, expected 2"
+    path = fit_file(tmp_path, {**provenance(), "format": 2})
+    assert message(path, provenance()) == f"{path}: format 2, expected 3"
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -272,7 +272,7 @@ def test_missing_file(tmp_path):
     ('{"corner": "tt", ', "not valid JSON"),
     ("[1, 2]\n", "not a fit file (a JSON list, expected an object)"),
     ('{"corner": "tt"}\n', "no record of what the fit was made from"),
-    ('{"corner": "tt", "provenance": {}}\n', "format missing, expected 2"),
+    ('{"corner": "tt", "provenance": {}}\n', "format missing, expected 3"),
     ('{"corner": "tt", "provenance": [2]}\n', "the record of what the fit was made from is not a table"),
 ])
 def test_garbled_file(tmp_path, text, error):

@@ -145,26 +145,30 @@ def mux_power(corner_fit, design, level, column_capacitance, out_capacitance):
 
 
 def test_noise_at_tt_against_a_hand_sum(slice_fit, tt_prediction):
-    # The follower's source takes g_s = 25.09 uS, and with the row select's 121 uS in series the column
-    # takes g = 20.84 uS. C_T is 3072.5 fF, so the pole is at 1.08 MHz. The follower reaches OUT through g_s,
-    # the bias through g and the reference through g reference_g / bias gm. The reference's noise also
-    # passes VB, 18.19 uS into 573.1 fF of bias gates, reference and wiring, a pole at 5.05 MHz that keeps
-    # 0.82 of its white noise. By hand, in 1e-9 V^2, the follower gives 19.5, the bias 3.48, the reference
-    # 3.00 and the mux 1.96 (kT 0.769 / 1064.1 fF * 2008.4 / 3072.5), 167.1 uV in all against the model's
-    # 161.5 uV.
+    # Figures from build/fit/tt.json of the current fit. The follower's source takes g_s = 25.09 uS and the row
+    # select passes gds + gm + gmbs = 127.7 uS in series, so the column takes G = 22.04 uS. C_T is 3072.5 fF, a
+    # pole at 1.14 MHz. The follower reaches OUT through G (g_s + gds) / gds, the select through G (g_s + gds) / g_s,
+    # the reset through its g over the follower's gain of 0.804, the bias through G and the reference through
+    # G reference_g / bias gm, past a pole of 5.05 MHz at VB. By hand, in 1e-9 V^2, the follower gives 17.44, the
+    # select 0.293, the reset 0.444, the bias 3.25, the reference 2.78 and the mux 1.96, 161.7 uV at OUT in all
+    # against the model's 161.5 uV.
     corner_fit = slice_fit.results["tt"]
     terms = corner_fit["noise"]
-    follower, select, bias, reference = (terms[role] for role in ("follower", "row_select", "column_bias",
-                                                                  "bias_reference"))
+    follower, select, reset, bias, reference = (terms[role] for role in ("follower", "row_select", "reset",
+                                                                         "column_bias", "bias_reference"))
     source = follower["gm"] + follower["gmbs"] + follower["gds"]
-    conductance = 1 / (1 / source + 1 / select["gds"]) + bias["gds"]
+    conductance = ((select["gm"] + select["gmbs"] + select["gds"]) * source / (source + select["gds"])
+                   + bias["gds"])
+    gain = follower["gm"] * select["gds"] / (conductance * (source + select["gds"]))
     column_capacitance = sum(tt_prediction.capacitance["column"].values())
     out_capacitance = sum(tt_prediction.capacitance["out"].values())
     total = column_capacitance + out_capacitance
     mirror = (reference["gm"] + reference["gds"]) / bias["gm"]
     gate_pole = (reference["gm"] + reference["gds"]) / (2 * math.pi * sum(tt_prediction.capacitance["vb"].values()))
     hand = {
-        "follower": single_pole(follower, source, conductance, total),
+        "follower": single_pole(follower, follower["gm"] / gain, conductance, total),
+        "row_select": single_pole(select, conductance * (source + select["gds"]) / source, conductance, total),
+        "reset": single_pole(reset, reset["gds"] / gain, conductance, total),
         "column_bias": single_pole(bias, conductance, conductance, total),
         "bias_reference": single_pole(reference, conductance * mirror, conductance, total, gate_pole),
         "mux": mux_power(corner_fit, slice_fit.design, tt_prediction.settling.final, column_capacitance,
@@ -172,9 +176,14 @@ def test_noise_at_tt_against_a_hand_sum(slice_fit, tt_prediction):
     }
 
     model = tt_prediction.noise
+    assert set(model.parts) == set(hand)
+    assert model.gain == pytest.approx(gain, rel=1e-3)
+    # the hand forms leave out the mux's own pole near 79 MHz and stay within 3% of the model, so 5% still
+    # catches any part at twice or half its size
     for name, power in hand.items():
-        assert model.parts[name] == pytest.approx(power, rel=0.2), name
-    assert model.output == pytest.approx(math.sqrt(sum(hand.values())), rel=0.2)
+        assert model.parts[name] == pytest.approx(power, rel=0.05), name
+    assert model.output ** 2 == pytest.approx(sum(model.parts.values()), rel=1e-9)
+    assert model.output ** 2 == pytest.approx(sum(hand.values()), rel=0.02)
 
 
 # limits of the settling model

@@ -131,6 +131,56 @@ def test_switch_from_below_the_settled_level_is_refused():
         settle.switch(column(), 0.79)
 
 
+def triode_column(**changes):
+    # with the pixel at 0 V the chain carries Ib exp(-0.1 V / n UT) = 0.076 uA at a 0 V column, under the lambda
+    # line, so the column settles a few mV up, where the source in triode, Ib (1 - exp(-v / 30 mV)), meets it
+    law = settle.TailLaw((0.0, 1.8), (0.1, 0.1), (1.5, 1.5), (1e-6, 1e-6), 1e-6, 27.0, (1e-6 / 3, 3e-6))
+    vpix, vcol = np.array([0.0, 0.1, 0.2]), np.round(np.arange(0.0, 1.0 + 1e-9, 0.01), 6)
+    table = settle.ChainTable(vpix, vcol, np.array([[law.current(p - v, v) for v in vcol] for p in vpix]))
+    drain = np.round(np.arange(0.0, 1.2 + 1e-9, 0.005), 6)
+    base = settle.Column(chain=table, tail=law, vpix=0.0, ibias=1e-6, mirror_ratio=1.0, lambda_i=0.0,
+                         reference_vds=0.5, access_levels=(0.0, 1.8), access_resistance=(0.0, 0.0),
+                         mux_levels=(0.0, 1.8), mux_conductance=(2e-4, 2e-4), c_column=2e-12, c_out=1e-12,
+                         bias_levels=tuple(drain), bias_values=tuple(1e-6 * (1 - np.exp(-drain / 0.03))),
+                         bias_knee=0.3)
+    return replace(base, **changes)
+
+
+def test_switch_without_the_triode_curve_is_refused():
+    with pytest.raises(ModelError, match="no settled level with the pixel at 0 V"):
+        settle.switch(triode_column(bias_levels=(), bias_values=(), bias_knee=None), 0.6)
+
+
+def test_switch_into_triode_against_two_nodes():
+    one = triode_column()
+    law, start = one.tail, 0.6
+
+    def derivative(t, y):
+        vcol, vout = y
+        through = 2e-4 * (vcol - vout)
+        return [(law.current(one.vpix - vcol, vcol) - float(one.pulled_current(vcol)) - through) / one.c_column,
+                through / one.c_out]
+
+    # the settled level where the chain meets the source in triode
+    levels = np.linspace(0.0, 0.05, 500001)
+    net = np.array([law.current(-v, v) for v in levels[::1000]]) - one.pulled_current(levels[::1000])
+    final = float(np.interp(0.0, -net, levels[::1000]))
+    assert 0.001 < final < 0.01
+    band = (start - final) / 2048
+    times = np.linspace(0, 3e-6, 30001)
+    solved = solve_ivp(derivative, (0, 3e-6), [final, start], t_eval=times, method="LSODA", rtol=1e-9, atol=1e-13)
+    outside = np.flatnonzero(np.abs(solved.y[1] - final) > band)
+    assert settle.switch(one, start) == pytest.approx(times[outside[-1] + 1], rel=0.02)
+
+
+@pytest.mark.parametrize("level, line", [(0.299, False), (0.301, True)], ids=["below the knee", "above the knee"])
+def test_source_current_takes_the_curve_below_the_knee_only(level, line):
+    one = triode_column(lambda_i=0.1)
+    expected = one.bias_current(level) if line else (1e-6 * (1 - math.exp(-level / 0.03)) * one.bias_current(0.3)
+                                                     / (1e-6 * (1 - math.exp(-0.3 / 0.03))))
+    assert float(one.pulled_current(level)) == pytest.approx(expected, rel=1e-4)
+
+
 # the search on a small grid whose best point is known by hand
 
 SMALL = grid_fit.Grid(followers=((1.0, 0.5), (2.0, 0.5)), row_selects=((0.7, 0.15), (1.0, 0.15), (1.5, 0.15)),
@@ -146,6 +196,8 @@ class HandEvaluator:
         figures = size.Figures(candidate, vpix_max=0.8, vrst=0.88)
         figures.rows["swing"] = {name: 0.5 + 0.1 * candidate.row_select[0] for name in self.corners}
         figures.rows["bias_current"] = {name: 1.1 * candidate.ibias * 1e6 for name in self.corners}
+        # the stretch row, least for the wider follower and worst at ss 85 C
+        figures.rows["gain_error"] = {"tt": 9.0 - 2.0 * candidate.follower[0], "ss_hot": 10.0 - 2.0 * candidate.follower[0]}
         return figures
 
     def full(self, figures):
@@ -191,6 +243,35 @@ def test_margin_about_the_best_design(step, meets):
         assert found.winner.candidate.row_select == (1.5, 0.15)
 
 
+@pytest.mark.parametrize("grid", [SMALL, reversed_grid(SMALL)], ids=["rising", "falling"])
+def test_largest_least_margin_on_the_grid_by_hand(grid):
+    # the widest row select gives swing 0.65 V, 8.33% over 0.6 V, and 1.2 uA gives 12% on the bias current, so
+    # no candidate passes 8.33%; of the two followers that reach it the smaller pixel ranks first
+    found = size.search(small_spec(0.05), HandEvaluator(), grid, 0.05)
+    figures, judgement = found.ranking.widest()
+    assert judgement.worst == pytest.approx(0.05 / 0.6, rel=1e-9)
+    assert figures.candidate == size.Candidate((1.0, 0.5), (1.5, 0.15), (2.0, 4.0), 1.2e-6)
+
+
+@pytest.mark.parametrize("grid", [SMALL, reversed_grid(SMALL)], ids=["rising", "falling"])
+def test_least_gain_error_of_a_design_that_meets_by_hand(grid):
+    # the 2 um follower meets every row with a larger pixel, and its gain error is 6% at ss 85 C against 8%
+    found = size.search(small_spec(0.05), HandEvaluator(), grid, 0.05)
+    figures, error = found.ranking.least_gain_error()
+    assert error == pytest.approx(6.0)
+    assert figures.candidate.follower == (2.0, 0.5)
+    assert figures.candidate.row_select == (1.5, 0.15)
+    record = size.reach_record({"least_gain_error": (figures, error)})
+    assert record["least_gain_error"]["corner"] == "ss_hot"
+
+
+def test_no_gain_error_where_no_design_meets():
+    margin = 0.05 / 0.6 + 1e-4
+    found = size.search(small_spec(margin), HandEvaluator(), SMALL, margin)
+    assert found.ranking.least_gain_error() is None
+    assert found.ranking.widest()[1].worst == pytest.approx(0.05 / 0.6, rel=1e-9)
+
+
 def test_pinned_size_is_kept_and_searched_at_the_nearest_grid_point():
     devices = {"row_select": {"w": 0.42, "l": 3.83}}
     found = size.search(small_spec(0.05, frozenset({"row_select"}), devices), HandEvaluator(), SMALL, 0.05)
@@ -206,6 +287,101 @@ def test_refused_candidates_rank_after_every_predicted_one():
     limits = spec.read_limits(LIMITS)
     keys = [size.rank_key(one, size.judge(one, limits, 0.05, ["swing"])) for one in (refused, predicted)]
     assert sorted(keys) == keys[::-1]
+
+
+def meeting(follower, row_select, worst):
+    figures = size.Figures(size.Candidate(follower, row_select, (2.0, 4.0), 1.2e-6))
+    return figures, size.Judgement({}, [], worst, "swing at tt")
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["wider margin first", "wider margin last"])
+def test_equal_pixels_rank_by_the_larger_least_margin(order):
+    # 1 x 0.5 + 0.7 x 0.15 and 0.5 x 1 + 0.7 x 0.15 um2 are the same pixel
+    pairs = [meeting((1.0, 0.5), (0.7, 0.15), 0.2), meeting((0.5, 1.0), (0.7, 0.15), 0.1)][::order]
+    assert pairs[0][0].candidate.pixel_area == pytest.approx(pairs[1][0].candidate.pixel_area)
+    ranked = sorted(pairs, key=lambda pair: size.rank_key(*pair))
+    assert [pair[1].worst for pair in ranked] == [0.2, 0.1]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["smaller first", "smaller last"])
+def test_smaller_pixel_ranks_before_a_larger_margin(order):
+    pairs = [meeting((1.0, 0.5), (0.7, 0.15), 0.05), meeting((2.0, 0.5), (0.7, 0.15), 0.3)][::order]
+    ranked = sorted(pairs, key=lambda pair: size.rank_key(*pair))
+    assert [pair[0].candidate.follower for pair in ranked] == [(1.0, 0.5), (2.0, 0.5)]
+
+
+# the search with every row integrated in rank order
+
+class CountingEvaluator(HandEvaluator):
+    def __init__(self):
+        self.integrated = []
+
+    def full(self, figures):
+        self.integrated.append(figures.candidate)
+        return super().full(figures)
+
+
+def test_ranking_integrates_only_what_could_come_first():
+    evaluator = CountingEvaluator()
+    found = size.search(small_spec(0.05), evaluator, SMALL, 0.05)
+    assert found.winner.candidate == size.Candidate((1.0, 0.5), (1.5, 0.15), (2.0, 4.0), 1.2e-6)
+    # the winner, then each value of the explained variables with the others held
+    assert evaluator.integrated[0] == found.winner.candidate
+    assert len(set(evaluator.integrated)) == len(evaluator.integrated)
+
+
+def test_a_candidate_refused_on_integration_gives_way():
+    class Refusing(HandEvaluator):
+        def full(self, figures):
+            super().full(figures)
+            if figures.candidate.follower == (1.0, 0.5):
+                figures.refused = "no settled level"
+            return figures
+
+    found = size.search(small_spec(0.05), Refusing(), SMALL, 0.05)
+    assert found.winner.candidate == size.Candidate((2.0, 0.5), (1.5, 0.15), (2.0, 4.0), 1.2e-6)
+    order = [figures.candidate for figures, _ in found.ranking.in_order()]
+    assert order.index(size.Candidate((1.0, 0.5), (1.5, 0.15), (2.0, 4.0), 1.2e-6)) >= len(order) - 6
+
+
+# a VRST that one corner's reset table does not reach
+
+class ResetGrid:
+    def __init__(self, top, levels, after):
+        self.top, self.table = top, (np.array(levels), np.array(after))
+
+    def transfer_chain(self, follower, select):
+        return self.top
+
+    def mirror_curve(self, bias, ib):
+        return None, None
+
+    def after_reset(self, follower):
+        return self.table
+
+
+def reset_evaluator(monkeypatch, grids):
+    monkeypatch.setattr(size.transfer_model, "gain_top", lambda chain, vds, current: chain)
+    return size.Evaluator(SimpleNamespace(limits=None, operating_point={}), grids, {}, None, 2e-12, None)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["higher need first", "higher need last"])
+@pytest.mark.parametrize("end, refused", [(0.90, True), (0.92, False)], ids=["table short", "table reaches"])
+def test_vrst_past_a_corner_reset_table_is_refused(monkeypatch, order, end, refused):
+    # vpix_max 0.82 V; ss 85 C leaves 0.82 V from VRST 0.92 V, tt from 0.88 V, and tt's table ends at `end`
+    tt = ResetGrid(0.85, [0.80, 0.85, end], [0.74, 0.79, 0.79 + (end - 0.85) * 1.0])
+    ss_hot = ResetGrid(0.82, [0.80, 0.90, 1.00], [0.70, 0.80, 0.90])
+    grids = dict([("tt", tt), ("ss_hot", ss_hot)][::order])
+    evaluator = reset_evaluator(monkeypatch, grids)
+    candidate = size.Candidate((1.0, 0.5), (0.7, 0.15), (2.0, 4.0), 1.2e-6)
+    if refused:
+        with pytest.raises(ModelError, match=r"VRST 0\.920 V, which ss_hot needs, lies past tt's reset table, where "
+                                             r"the pixel stops rising at VRST 0\.9 V"):
+            evaluator.operating_point(candidate)
+    else:
+        vpix_max, vrst, _, pixel_tops = evaluator.operating_point(candidate)
+        assert (vpix_max, vrst) == (pytest.approx(0.82), pytest.approx(0.92))
+        assert pixel_tops["tt"] == pytest.approx(0.86)
 
 
 # the grid holds its points only

@@ -3,10 +3,11 @@ import math
 import re
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from test_benches import HEADER, POINT, SUPPLIED, clean, figures, predict_deck, run_deck
+from test_benches import HEADER, POINT, SUPPLIED, clean, figures, predict_deck, run_deck, write_point
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTLE = ROOT / "benches" / "settle.sp"
@@ -235,3 +236,79 @@ def test_predict_deck_cut_short_gives_no_settling(tmp_path, bench):
     assert re.findall(r"(?m)^case (\d) not settled$", log) == ["0", "1"], log
     with pytest.raises(bench.BenchError, match="settling at the design bias, settling at half the bias"):
         bench.read(log)
+
+
+def bias_stub(leakage, pixel_capacitance):
+    """OUT is charged toward the pixel while SEL is high through a conductance of the IBIAS pin's current over
+    BIAS_VOLTAGE, so it settles on OUT_LOAD as one pole whose time constant is inverse in the bias. The pixel
+    sits on pixel_capacitance, held at VRST through 1 mS while RST is high, and leakage flows out of it once
+    RST has fallen. The pin itself sits at 0 V."""
+    lines = [HEADER, "vbias IBIAS VSS 0",
+             f"bfollow VSS OUT i = i(vbias) / {BIAS_VOLTAGE:g} * (v(SEL) / 1.8 * v(pixel) - v(OUT))",
+             f"cout OUT VSS {OUT_LOAD:g}", "rout OUT VSS 1e12",
+             "breset VSS pixel i = v(RST) / 1.8 * 1e-3 * (v(VRST) - v(pixel))",
+             f"ileak pixel VSS {leakage:g}", f"cpixel pixel VSS {pixel_capacitance:g}", "rpixel pixel VSS 1e12"]
+    lines += [f"rcol{index} COL[{index}] VSS 1meg" for index in range(8)]
+    return "\n".join(lines + [".ends readout_slice"])
+
+
+BIAS_VOLTAGE = 0.05
+LEAKAGE = 5e-9
+PIXEL_CAPACITANCE = 2e-12
+
+
+def bias_settling_ns(bias):
+    return OUT_LOAD * BIAS_VOLTAGE / bias * math.log(2048) * 1e9
+
+
+def leakage_drift():
+    # falling, in V/s; the 1 TOhm on the pixel adds 0.01%
+    return -LEAKAGE / PIXEL_CAPACITANCE
+
+
+def floating_settling_ns(bench):
+    # OUT falls as a ramp once it has caught the pixel, so the last crossing of the band about its final
+    # level lies the band's width over the drift before the end
+    rate = -leakage_drift()
+    final = VPIX_MAX - rate * bench.FLOATING_WINDOW
+    return (bench.FLOATING_WINDOW - final / 2048 / rate) * 1e9
+
+
+@pytest.fixture(scope="module")
+def bias_log(tmp_path_factory, bench):
+    return run_predict_deck(tmp_path_factory.mktemp("bias"), bench, bias_stub(LEAKAGE, PIXEL_CAPACITANCE))
+
+
+def test_predict_deck_halves_the_bias_of_a_stub(bias_log, bench):
+    # 26 uS at 1.3 uA on 1 pF settles in 293 ns, and in twice that at half the bias
+    found = bench.read(bias_log)
+    assert found["settling_ns"] == pytest.approx(bias_settling_ns(POINT["ibias"]), rel=1e-2)
+    assert found["half_bias_ns"] == pytest.approx(bias_settling_ns(POINT["ibias"] / 2), rel=1e-2)
+    assert found["half_bias_ns"] / found["settling_ns"] == pytest.approx(2.0, rel=1e-2)
+
+
+def test_predict_deck_reads_the_drift_of_a_leaking_pixel(bias_log, bench):
+    # 5 nA out of 2 pF is -2.5 mV/us
+    found = bench.read(bias_log)
+    assert found["drift_mv_per_us"] == pytest.approx(leakage_drift() * 1e-3, rel=1e-2)
+    assert found["floating_settling_ns"] == pytest.approx(floating_settling_ns(bench), rel=1e-4)
+
+
+def test_predict_prints_the_stub_figures_for_signoff(tmp_path, monkeypatch, capsys, bench):
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n.param ccol=2p\n")
+    (tmp_path / "stub.spice").write_text(bias_stub(LEAKAGE, PIXEL_CAPACITANCE) + "\n")
+    monkeypatch.setattr(bench, "PARAMETERS", write_point(tmp_path))
+    for name, value in (("CORNER", "tt"), ("DIR", str(folder)), ("HEADER", str(tmp_path / "header.spice")),
+                        ("NETLIST", str(tmp_path / "stub.spice")), ("CCOL", "2e-12")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    # a predicted ratio of 1.5, apart from the stub's 2
+    made = SimpleNamespace(noise=SimpleNamespace(input_referred=1e-6), ccol=CCOL, settling=SimpleNamespace(time=1e-7),
+                           half_bias=SimpleNamespace(time=1.5e-7), settling_ratio_half_bias=1.5)
+    monkeypatch.setattr(bench.predict, "predict", lambda corners: [made])
+    assert bench.main() == 0
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
+    assert float(printed["settling_ratio_half_bias"]) == pytest.approx(2.0, rel=1e-2)
+    assert float(printed["floating_drift_mv_per_us"]) == pytest.approx(leakage_drift() * 1e-3, rel=1e-2)
+    assert float(printed["floating_settling_ns"]) == pytest.approx(floating_settling_ns(bench), rel=1e-4)

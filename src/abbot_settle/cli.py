@@ -18,7 +18,7 @@ def command_size(arguments):
     except (size.SizeError, fit.FitError, fit.RunError, mux.MuxError, predict.PredictionError, ModelError) as error:
         print(f"abbot-settle: size: {error}", file=sys.stderr)
         return 1
-    for line in size.report(design):
+    for line in size.prediction_report(design):
         print(line)
     print(f"wrote {design_file.DESIGN}")
     return 0

@@ -148,7 +148,17 @@ def column_model(design, corner_fit, total, ibias=None, vpix=None):
         mux_conductance=tuple(conductance),
         c_column=sum(total["column"].values()),
         c_out=sum(total["out"].values()),
+        **bias_curve(corner_fit),
     )
+
+
+def bias_curve(corner_fit):
+    """The column source's measured curve and the bottom of its lambda window, where the fit holds both."""
+    bias = corner_fit["column_bias"]
+    if "curve" not in bias or "window" not in bias:
+        return {}
+    return {"bias_levels": tuple(bias["curve"]["vds"]), "bias_values": tuple(bias["curve"]["id"]),
+            "bias_knee": float(bias["window"][0])}
 
 
 def noise_network(design, corner_fit, total, level):

@@ -7,6 +7,7 @@ and predicted from fits made at its own value. The reset device, photodiode, ena
 capacitor are fixed, and the mux stage chooses the switches.
 """
 
+import heapq
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -22,8 +23,6 @@ from .model.readout import ModelError
 
 MISMATCH_SIGMAS = 3.0
 LEVEL_ROUNDING = 1e-3
-# where no candidate meets every row, settling is integrated for this many of the nearest
-NEAREST_INTEGRATED = 12
 
 # fixed parts of the mux: the enable inverter of each channel and the sample capacitor, whose
 # nominal value follows the kit's area law, 2 fF/um2 over W and L each grown by 0.15 um
@@ -254,7 +253,12 @@ class Evaluator:
                                  f"VRST {levels[0]:g} to {levels[-1]:g} V, which does not reach {vpix_max:.3f} V")
             needed[name] = float(np.interp(vpix_max, after, levels))
         vrst = math.ceil(max(needed.values()) / LEVEL_ROUNDING - 1e-9) * LEVEL_ROUNDING
+        highest = max(needed, key=needed.get)
         for name, (levels, after) in resets.items():
+            # each table ends where the pixel stops rising, so a VRST past its end is not read at its last level
+            if vrst > levels[-1] + 1e-9:
+                raise ModelError(f"VRST {vrst:.3f} V, which {highest} needs, lies past {name}'s reset table, where "
+                                 f"the pixel stops rising at VRST {levels[-1]:g} V")
             pixel_tops[name] = float(np.interp(vrst, levels, after))
         return vpix_max, vrst, tops, pixel_tops
 
@@ -300,7 +304,8 @@ class Evaluator:
                           "i": grid.chain(candidate.follower, candidate.row_select)},
                 "follower": {"weak_inversion": law},
                 "row_select": {"levels": access["levels"], "values": access["values"]},
-                "column_bias": {"lambda_i": mirror["lambda_i"], "gate": mirror["gate"]},
+                "column_bias": {"lambda_i": mirror["lambda_i"], "gate": mirror["gate"], "window": mirror["window"],
+                                "curve": {"vds": list(mirror["vds"]), "id": list(mirror["id"])}},
                 "capacitance": capacitance, "mux": grid.data["mux"], "refused": []}
 
     def full(self, figures):
@@ -374,14 +379,87 @@ def judge(figures, limits, margin, rows):
 
 # the search
 
+class Ranking:
+    """The candidates in the order of their rank with every row predicted. A row added by the integration can only
+    lower a candidate's rank, so each is integrated only once it is the best that is left on its cheap rows, and
+    one that stays first once integrated is next in order."""
+
+    def __init__(self, spec, evaluator, candidates, margin, rows):
+        self.spec, self.evaluator, self.margin, self.rows = spec, evaluator, margin, rows
+        self.candidates = candidates
+        self.cheap = {}
+        for candidate in candidates:
+            figures = evaluator.cheap(candidate)
+            self.cheap[candidate] = (figures, judge(figures, spec.limits, margin, rows))
+        self.integrated = {}
+
+    def evaluate(self, candidate):
+        """The candidate with every row predicted, integrated once."""
+        if candidate not in self.integrated:
+            figures = self.cheap[candidate][0] if candidate in self.cheap else self.evaluator.cheap(candidate)
+            self.evaluator.full(figures)
+            self.integrated[candidate] = (figures, judge(figures, self.spec.limits, self.margin, self.rows))
+        return self.integrated[candidate]
+
+    def best(self, candidate):
+        return self.integrated.get(candidate) or self.cheap[candidate]
+
+    def in_order(self):
+        """Every candidate, best first, each integrated."""
+        # an entry keyed on the cheap rows goes back with its full key, which may have been found meanwhile
+        heap = [(rank_key(*self.best(candidate)), index, candidate in self.integrated, candidate)
+                for index, candidate in enumerate(self.cheap)]
+        heapq.heapify(heap)
+        while heap:
+            _, index, full, candidate = heapq.heappop(heap)
+            if full:
+                yield self.integrated[candidate]
+                continue
+            heapq.heappush(heap, (rank_key(*self.evaluate(candidate)), index, True, candidate))
+
+    def widest(self):
+        """The largest least margin that any candidate reaches with every row predicted, with its figures; the
+        cheap rows bound it from above."""
+        order = sorted(self.cheap.items(), key=lambda item: (-item[1][1].worst, rank_key(*item[1])))
+        found = None
+        for candidate, (_, cheap) in order:
+            if cheap.refused or (found is not None and found[1].worst >= cheap.worst):
+                break
+            figures, judgement = self.evaluate(candidate)
+            if not judgement.refused and (found is None or judgement.worst > found[1].worst):
+                found = (figures, judgement)
+        return found
+
+    def least_gain_error(self):
+        """Of the candidates that meet every binding row, the one of least predicted gain error at its worst corner,
+        with that error (%)."""
+        meeting = [(max(pair[0].rows["gain_error"].values()), rank_key(*pair), candidate)
+                   for candidate, pair in self.cheap.items() if pair[1].meets and "gain_error" in pair[0].rows]
+        for error, _, candidate in sorted(meeting, key=lambda one: one[:2]):
+            figures, judgement = self.evaluate(candidate)
+            if judgement.meets:
+                return figures, error
+        return None
+
+
 @dataclass
 class Search:
-    candidates: list
-    evaluated: int
+    ranking: Ranking
     winner: Figures
     judgement: Judgement
     reasons: dict
-    feasible: int
+
+    @property
+    def candidates(self):
+        return self.ranking.candidates
+
+    @property
+    def evaluated(self):
+        return len(self.ranking.integrated)
+
+    @property
+    def feasible(self):
+        return sum(1 for candidate in self.candidates if self.ranking.best(candidate)[1].meets)
 
 
 def choices(spec, grid):
@@ -413,42 +491,25 @@ def rank_key(figures, judgement):
             -judgement.worst, figures.candidate.ibias)
 
 
-def search(spec, evaluator, grid, margin):
+def ranking(spec, evaluator, grid, margin):
     options = choices(spec, grid)
     stand_in = {"follower": on_grid(options["follower"], grid.followers),
                 "row_select": on_grid(options["row_select"], grid.row_selects),
                 "bias": on_grid(options["bias"], grid.biases),
                 "ibias": on_grid(options["ibias"], grid.ibias)}
-    rows = binding_rows(spec.limits)
     candidates = [Candidate(f, r, b, i) for f in stand_in["follower"] for r in stand_in["row_select"]
                   for b in stand_in["bias"] for i in stand_in["ibias"]]
-    cheap = [evaluator.cheap(candidate) for candidate in candidates]
-    judged = [(figures, judge(figures, spec.limits, margin, rows)) for figures in cheap]
-    judged.sort(key=lambda pair: rank_key(*pair))
-
-    # settling is integrated in rank order, across the whole first group of equal pixel area that meets the
-    # cheap rows, so that its margins take part in the choice within the group
-    evaluated, best = 0, None
-    for index, (figures, _) in enumerate(judged):
-        evaluator.full(figures)
-        evaluated += 1
-        judgement = judge(figures, spec.limits, margin, rows)
-        judged[index] = (figures, judgement)
-        if best is None or rank_key(figures, judgement) < rank_key(*best):
-            best = (figures, judgement)
-        following = judged[index + 1] if index + 1 < len(judged) else None
-        if best[1].meets and (following is None or following[0].candidate.pixel_area > best[0].candidate.pixel_area + 1e-9
-                              or not following[1].meets):
-            break
-        if not best[1].meets and index + 1 >= NEAREST_INTEGRATED and not any(one[1].meets for one in judged[index + 1:]):
-            break
-    feasible = sum(1 for _, judgement in judged if judgement.meets)
-    winner, judgement = best
-    reasons = explain(spec, evaluator, grid, margin, rows, winner, judgement, options)
-    return Search(candidates, evaluated, winner, judgement, reasons, feasible)
+    return Ranking(spec, evaluator, list(dict.fromkeys(candidates)), margin, binding_rows(spec.limits)), options
 
 
-def explain(spec, evaluator, grid, margin, rows, winner, judgement, options):
+def search(spec, evaluator, grid, margin):
+    ranked, options = ranking(spec, evaluator, grid, margin)
+    winner, judgement = next(ranked.in_order())
+    reasons = explain(spec, ranked, grid, winner, judgement, options)
+    return Search(ranked, winner, judgement, reasons)
+
+
+def explain(spec, ranked, grid, winner, judgement, options):
     """For each variable, the row that bound the choice: what the next grid values of that variable, the others
     held, predict."""
     reasons = {}
@@ -465,8 +526,7 @@ def explain(spec, evaluator, grid, margin, rows, winner, judgement, options):
             if value == chosen:
                 continue
             other = Candidate(**{**{name: getattr(winner.candidate, name) for name in VARIABLES}, variable: value})
-            figures = evaluator.full(evaluator.cheap(other))
-            verdict = judge(figures, spec.limits, margin, rows)
+            figures, verdict = ranked.evaluate(other)
             if verdict.refused:
                 notes.append(f"{labels[variable](value)} is not predicted ({figures.refused})")
             elif verdict.misses:
@@ -516,6 +576,8 @@ class Sizing:
     design: dict
     evaluator: Evaluator
     search: Search
+    grid: object = None
+    reach: dict = field(default_factory=dict)
 
 
 def build(spec, grid=grid_fit.SEARCH, folder=grid_fit.FOLDER):
@@ -531,18 +593,43 @@ def build(spec, grid=grid_fit.SEARCH, folder=grid_fit.FOLDER):
     choice = mux_choice(spec, grids)
     evaluator = Evaluator(spec, grids, sigmas, choice, ccol, kit.wire_capacitance(spec.kit))
     found = search(spec, evaluator, grid, spec.margin)
-    winner = found.winner
+    # the mux stage holds its rows to targets of its own, the same for every candidate
+    switches = Figures(found.winner.candidate, rows=mux_figures(choice, spec.limits))
+    reach = {"widest": found.ranking.widest(), "least_gain_error": found.ranking.least_gain_error(),
+             "mux": judge(switches, spec.limits, spec.margin, list(MUX_ROWS))}
+    return Sizing(spec, sized(spec, grid, found, found.reasons, reach), evaluator, found, grid, reach)
+
+
+def reach_record(reach):
+    """How far the grid reaches: its largest least margin and its least gain error among the designs that meet."""
+    record = {}
+    if reach.get("widest"):
+        figures, judgement = reach["widest"]
+        record["widest_margin"] = {"margin": judgement.worst, "row": judgement.worst_row,
+                                   "design": figures.candidate.label()}
+    if reach.get("mux"):
+        record["mux_margin"] = {"margin": reach["mux"].worst, "row": reach["mux"].worst_row}
+    if reach.get("least_gain_error"):
+        figures, error = reach["least_gain_error"]
+        worst = max(figures.rows["gain_error"], key=figures.rows["gain_error"].get)
+        record["least_gain_error"] = {"pct": error, "corner": worst, "design": figures.candidate.label()}
+    return record
+
+
+def sized(spec, grid, found, reasons, reach, chosen=None):
+    """The design file of a ranked candidate, the search's winner unless another is given."""
+    winner, judgement = chosen or (found.winner, found.judgement)
     candidate = Candidate(*exact(spec, winner.candidate))
-    design = evaluator.design(candidate, winner.vpix_max, winner.vrst)
+    design = found.ranking.evaluator.design(candidate, winner.vpix_max, winner.vrst)
     design["pinned"] = sorted(spec.pinned)
     design["margin"] = spec.margin
     design["search"] = {
         "grid": grid.record(), "candidates": len(found.candidates), "integrated": found.evaluated,
-        "meeting": found.feasible, "reasons": found.reasons, "stand_in": winner.candidate.label(),
-        "rows": winner.rows, "vpix_max": winner.vpix_max, "vrst": winner.vrst,
+        "meeting": found.feasible, "reasons": reasons, "stand_in": winner.candidate.label(),
+        "rows": winner.rows, "vpix_max": winner.vpix_max, "vrst": winner.vrst, **reach_record(reach),
     }
-    design["misses"] = [] if found.judgement.meets else list(found.judgement.misses)
-    return Sizing(spec, design, evaluator, found)
+    design["misses"] = [] if judgement.meets else list(judgement.misses)
+    return design
 
 
 def exact(spec, candidate):
@@ -595,17 +682,7 @@ def confirm(sizing, fit_folder=None, point_folder=POINT_FOLDER, grid_folder=grid
         fits = {corner.name: fit.load(corner, design, fit_folder) for corner in limits.corners}
     wiring = evaluator.wiring(design, candidate)
     notes = dict(figures.notes)
-    for corner in limits.corners:
-        try:
-            made = predict.predict_corner(design, corner, fits[corner.name], ccol, wiring)
-        except predict.PredictionError as error:
-            figures.notes.setdefault("refused", {})[corner.name] = str(error)
-            continue
-        notes.setdefault("settling_ratio_half_bias", {})[corner.name] = made.settling_ratio_half_bias
-        if made.noise is None:
-            notes.setdefault("refused", {})[corner.name] = made.noise_refused
-            continue
-        figures.rows.setdefault("noise", {})[corner.name] = made.noise.input_referred * 1e6
+    figures.rows.update(final_rows(design, limits.corners, fits, ccol, wiring, notes))
     figures.rows.update(mux_figures(evaluator.mux_choice, limits))
     rows = binding_rows(limits)
     judgement = judge(figures, limits, spec.margin, rows + [name for name in figures.rows if name not in rows])
@@ -620,17 +697,60 @@ def confirm(sizing, fit_folder=None, point_folder=POINT_FOLDER, grid_folder=grid
     return design
 
 
+def final_rows(design, corners, fits, ccol, wiring, notes):
+    """Noise and the half-bias ratio from the final fit at each corner; a corner refused keeps its reason in
+    notes."""
+    from . import predict
+    rows = {}
+    for corner in corners:
+        try:
+            made = predict.predict_corner(design, corner, fits[corner.name], ccol, wiring)
+        except predict.PredictionError as error:
+            notes.setdefault("refused", {})[corner.name] = str(error)
+            continue
+        notes.setdefault("settling_ratio_half_bias", {})[corner.name] = made.settling_ratio_half_bias
+        if made.noise is None:
+            notes.setdefault("refused", {})[corner.name] = made.noise_refused
+            continue
+        rows.setdefault("noise", {})[corner.name] = made.noise.input_referred * 1e6
+    return rows
+
+
 def expected_corners(name, limits):
     return 1 if name in ("bias_current_mismatch", "pedestal") else len(limits.corners)
 
 
+# candidates confirmed in rank order before the stage gives up
+CONFIRM_ATTEMPTS = 4
+
+
 def run(spec_path, design_path=design_file.DESIGN, grid_folder=grid_fit.FOLDER, fit_folder=None,
         point_folder=POINT_FOLDER, workers=None, progress=print):
-    """Search, confirm and write the design file; on any failure no design file is left."""
+    """Search, confirm and write the design file. A candidate that its own fits refuse gives way to the next in
+    rank order; on any other failure no design file is left."""
+    from . import fit
     try:
         spec = spec_file.read(spec_path)
         sizing = build(spec, folder=grid_folder)
-        design = confirm(sizing, fit_folder, point_folder, grid_folder, workers, progress)
+        design = None
+        for attempt, chosen in enumerate(sizing.search.ranking.in_order()):
+            if chosen[1].refused:
+                raise SizeError("no candidate on the grid is predicted")
+            if attempt:
+                reasons = explain(spec, sizing.search.ranking, sizing.grid, *chosen, choices(spec, sizing.grid))
+                sizing.design = sized(spec, sizing.grid, sizing.search, reasons, sizing.reach, chosen)
+            if progress:
+                for line in search_report(sizing.design):
+                    progress(line)
+            try:
+                design = confirm(sizing, fit_folder, point_folder, grid_folder, workers, progress)
+                break
+            except (SizeError, fit.FitError) as error:
+                if progress:
+                    progress(f"abbot-settle: size: {chosen[0].candidate.label()} refused at its own sizes: {error}")
+                if attempt + 1 >= CONFIRM_ATTEMPTS:
+                    raise SizeError(f"the first {CONFIRM_ATTEMPTS} candidates in rank order were refused at their own "
+                                    f"sizes; the last: {error}") from None
     except Exception:
         design_file.remove(design_path)
         raise
@@ -641,6 +761,11 @@ def run(spec_path, design_path=design_file.DESIGN, grid_folder=grid_fit.FOLDER, 
 def report(design):
     """The chosen sizes with the row that bound each, the operating point, and every row's figure and margin at
     every corner."""
+    return search_report(design) + prediction_report(design)
+
+
+def search_report(design):
+    """The chosen sizes with the row that bound each, the operating point and how far the grid reaches."""
     devices, point = design["devices"], design["operating_point"]
     search = design.get("search", {})
     reasons = search.get("reasons", {})
@@ -653,9 +778,27 @@ def report(design):
     lines.append(f"  IBIAS {point['ibias'] * 1e6:.3g} uA: {reasons.get('ibias', '')}")
     lines.append(f"  vpix_max {point['vpix_max']:.3f} V, VRST {point['vrst']:.3f} V")
     if search:
-        lines.append(f"  search: {search['candidates']} candidates on the grid, {search['integrated']} integrated, "
-                     f"{search['meeting']} meet every binding row with a margin of {100 * design['margin']:g}%; least "
-                     f"margin {reasons.get('least margin', 'none')}")
+        lines.append(f"  search: {search['candidates']} candidates on the grid, {search['meeting']} meet every row "
+                     f"predicted for them with a margin of {100 * design['margin']:g}%, settling integrated for "
+                     f"{search['integrated']}; least margin {reasons.get('least margin', 'none')}")
+        widest, switches = search.get("widest_margin"), search.get("mux_margin")
+        lines.append(f"  largest least margin of the searched rows on the grid: {100 * widest['margin']:.1f}% "
+                     f"({widest['row']}), {widest['design']}" if widest else
+                     "  largest least margin of the searched rows on the grid: no design is predicted")
+        if switches:
+            reached = min(widest["margin"], switches["margin"]) if widest else switches["margin"]
+            lines.append(f"  least margin of the mux stage's rows: {100 * switches['margin']:.1f}% ({switches['row']}), "
+                         f"so no design reaches more than {100 * reached:.1f}%")
+        gain = search.get("least_gain_error")
+        lines.append(f"  least gain error of a design that meets every binding row: {gain['pct']:.2f}% at "
+                     f"{gain['corner']}, {gain['design']}" if gain else
+                     "  least gain error of a design that meets every binding row: none meets")
+    return lines
+
+
+def prediction_report(design):
+    """Every predicted row's figure and margin at every corner, the notes and the misses."""
+    lines = []
     prediction = design.get("prediction", {})
     rows, margins = prediction.get("rows", {}), prediction.get("margins", {})
     binding = set(prediction.get("binding", []))

@@ -161,9 +161,10 @@ def fit_corner(corner, data, devices, point, mux=None, mux_refused=None):
         "settling_start_current": top,
         # the Id against Vgs sweeps hold the drain at vdd, so the drain's effect is part of the laws there
         "follower": {**found.get("follower", {}), "drain": {"held_at": "vdd", "lambda_f": drain}},
-        "column_bias": {"gate": bias["vg"], **({"lambda_i": found["lambda_i"]["lambda"],
-                                                "window": found["lambda_i"]["window"],
-                                                "bend": found["lambda_i"]["bend"]} if "lambda_i" in found else {})},
+        "column_bias": {"gate": bias["vg"], "curve": {"vds": [float(v) for v in bias["vds"]],
+                                                      "id": [float(i) for i in bias["id"]]},
+                        **({"lambda_i": found["lambda_i"]["lambda"], "window": found["lambda_i"]["window"],
+                            "bend": found["lambda_i"]["bend"]} if "lambda_i" in found else {})},
         "row_select": found.get("row_select"),
         "capacitance": found.get("capacitance"),
         "chain": found.get("chain"),

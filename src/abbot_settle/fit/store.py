@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .fits import FitError
 
-FORMAT = 2
+FORMAT = 3
 
 PARTS = ("models", "decks", "sweeps", "sizes", "operating_point")
 UNITS = {"ibias": "A", "vrst": "V", "vpix_max": "V"}

@@ -28,6 +28,8 @@ RTOL = 1e-9
 LEVEL_ROUNDING = 1e-9
 ATOL = 1e-13
 HOLD = 10
+# least current of the column source in triode (A)
+BIAS_FLOOR = 1e-15
 MAX_DOUBLINGS = 12
 NEWTON_STEPS = 60
 FINE_POINTS = 64
@@ -128,9 +130,27 @@ class Column:
     c_out: float
     vo0: float = 0.0
     bits: int = 10
+    # the column source's measured Id against Vds and the bottom of its lambda window, below which it is used
+    bias_levels: tuple = ()
+    bias_values: tuple = ()
+    bias_knee: float = None
 
     def bias_current(self, vcol):
         return self.ibias * self.mirror_ratio * (1 + self.lambda_i * vcol) / (1 + self.lambda_i * self.reference_vds)
+
+    def pulled_current(self, vcol):
+        """The bias current with the source's own triode below its lambda window, scaled to meet the line at the
+        window's bottom; the lambda line alone where no curve is given."""
+        line = self.bias_current(vcol)
+        if not self.bias_levels or self.bias_knee is None:
+            return line
+        knee = self.bias_knee
+        measured_knee = float(np.interp(knee, self.bias_levels, self.bias_values))
+        if not measured_knee > 0:
+            raise ModelError(f"the column source's curve carries no current at {knee:g} V")
+        below = np.interp(vcol, self.bias_levels, self.bias_values) * self.bias_current(knee) / measured_knee
+        # the curve passes zero at the bottom, and the floor keeps the ratios of the settled level finite
+        return np.where(np.asarray(vcol) < knee, np.maximum(below, BIAS_FLOOR), line)
 
     def access(self, vcol):
         return float(np.interp(vcol, self.access_levels, self.access_resistance))
@@ -170,8 +190,10 @@ def tail_currents(column, vcols, guess=None):
         vs = vcols + resistance * current
         return current - column.tail.currents(column.vpix - vs, vs)
 
+    # a source held at the top level that still leaves the law above the current; below rounding, where the
+    # follower is off, left(upper) is zero
     high = left(upper)
-    if np.any(high < 0):
+    if np.any(high < -1e-9 * upper):
         worst = vcols[np.argmax(high < 0)]
         raise ModelError(f"with the column at {worst:.4g} V the follower's source would lie above the tail fit's "
                          f"top level of {column.tail.levels[-1]:g} V")
@@ -373,7 +395,7 @@ def switch(column, start):
         raise ModelError("the column and OUT capacitances must be positive")
     table = column.chain.at(column.vpix)
     levels = np.asarray(column.chain.vcol, dtype=float)
-    above = np.flatnonzero(table < column.bias_current(levels))
+    above = np.flatnonzero(table < column.pulled_current(levels))
     if above.size == 0 or above[0] == 0:
         raise ModelError(f"the chain table has no settled level with the pixel at {column.vpix:g} V")
     total = column.c_column + column.c_out
@@ -383,9 +405,12 @@ def switch(column, start):
         raise ModelError(f"the channel switch starts at {start:.4g} V, above the tail fit's top level")
     grid = np.arange(low, high + TAIL_STEP / 2, TAIL_STEP)
     rows = table > 0
-    guess = np.exp(PchipInterpolator(levels[rows], np.log(table[rows]))(grid))
+    logged = np.log(table[rows])
+    # beyond the table the interpolant can run far out, and the guess is only Newton's start
+    guess = np.exp(np.clip(PchipInterpolator(levels[rows], logged)(grid), logged.min(), logged.max()))
     tail = tail_currents(column, grid, guess)
-    final = crossing(grid, tail / column.bias_current(grid), 1.0)
+    with np.errstate(divide="ignore"):
+        final = crossing(grid, tail / column.pulled_current(grid), 1.0)
     if final is None:
         raise ModelError(f"the tail law has no settled level between {low:g} and {high:g} V")
     if not start > final:
@@ -397,7 +422,7 @@ def switch(column, start):
     shared = (column.c_out * start + column.c_column * final) / total
     distance = np.exp(np.linspace(np.log(shared - final), np.log(band), QUADRATURE))
     level = final + distance
-    net = column.bias_current(level) - np.exp(tail_log(level))
+    net = column.pulled_current(level) - np.exp(tail_log(level))
     if np.any(net <= 0):
         stall = level[np.argmax(net <= 0)]
         raise ModelError(f"the bias current falls to the chain current at {stall:.6g} V, short of the band")
