@@ -8,7 +8,8 @@ cover stands. Findings 1 to 10 come from the review of the plan, which was made
 on schematic-level ngspice decks with an ideal 2 pF column and a 1 pF sample
 capacitor and no extraction. Findings 11 and 12 come from a second review, which
 found its cases by reading the design, finding 15 from the review of the second
-plan, and findings 16 to 20 from the third review, made after the mux landing.
+plan, findings 16 to 20 from the third review, made after the mux landing, and
+the last nine rows from the review of the sizing search.
 
 The slice as built contains the eight test pixels, the eight column bias sources,
 the diode-connected bias reference, the 8:1 mux inside its tap ring and the
@@ -410,13 +411,141 @@ These rows are findings 16 to 20 of the third review, numbered as there.
      - Open. No device is folded today. The netlist and the fit decks write
        nf=1 and the fit's size record holds W and L only.
 
+Review of the search landing
+----------------------------
+
+These rows are the nine repairs of the review of the sizing search, numbered as there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 18 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - A margin of 0.15 or 0.3 in a copy of the default specification gave no
+       design file: the search took a 4/0.9 um follower that its own
+       integration had refused, the confirming fit refused it at ff -40 C,
+       the search's reasons were never printed, and numpy printed an
+       overflow warning from model/settle.py.
+     - CI fails
+     - The search integrates in exact rank order, so a refused candidate ranks
+       after every predicted one. A candidate that its own fits refuse gives
+       way to the next in rank order, up to four, each refusal printed. The
+       reasons are printed before the confirming fits, a tail-law check that
+       failed on rounding where the follower is off was mended, and the
+       channel switch's guess is held inside the table's range.
+     - tests/test_size.py: test_raised_margin_gives_the_nearest_design_with_its_misses
+       on tests/cases/margin_0.15.yaml and margin_0.3.yaml,
+       test_refused_winner_gives_way_to_the_next_in_rank_order and
+       test_every_candidate_refused_leaves_no_design; tests/test_search.py:
+       test_a_candidate_refused_on_integration_gives_way.
+     - Covered. ``abbot-settle size`` at 532d913 writes a design file for
+       both margins and ``abbot-settle check`` exits 1. At 0.15 it takes a
+       4/0.9 um follower and a 0.42/0.15 um row select, which miss
+       bias_current at every corner and mux_ron at ss 85 C. At 0.3 it takes
+       a 4/0.9 um follower and a 1/0.25 um row select, which also miss
+       mux_ron at sf and have no noise at fs, where the final fit refuses
+       the reset device's white level (0.194 in ln S against 0.1).
+   * - 2
+     - The 1/0.9 and 2/0.9 um followers were refused ("no settled level with
+       the pixel at 0 V") and the 4/0.9 um follower as in finding 1, so no
+       L 0.9 um follower took part at the chosen bias.
+     - wrong figure
+     - The channel switch takes the column source's fitted Id against Vds below
+       its lambda window, so a column that settles with the source in triode
+       is predicted. The 0.42/0.9 um follower stays refused by its tail law
+       and keeps its own row of signoff/pending.
+     - tests/test_search.py: test_switch_into_triode_against_two_nodes,
+       test_switch_without_the_triode_curve_is_refused and
+       test_source_current_takes_the_curve_below_the_knee_only.
+     - Covered. The search predicts 1/0.9, 2/0.9 and 4/0.9 um and reports each
+       as meeting every row with a larger pixel.
+   * - 3
+     - A VRST above one corner's reset table was read at the table's last
+       pixel level with no error, and that level set the top of the
+       predicted swing and the reset step.
+     - wrong figure
+     - Such a VRST is refused, naming the corner that needs it and the table's end.
+     - tests/test_search.py: test_vrst_past_a_corner_reset_table_is_refused,
+       with the corner that needs the higher VRST first and last, and a
+       table that reaches it.
+     - Covered.
+   * - 4
+     - The noise hand check had no hand figure for the row select or the
+       reset device and held the total to a partial sum within 20%, so a
+       doubled reset part passed.
+     - wrong figure
+     - Every part has its own closed-form figure, held within 5%, and the total
+       is held to the sum of all hand parts within 2%.
+     - tests/test_predict.py: test_noise_at_tt_against_a_hand_sum.
+     - Covered. Doubling or halving any of the six parts inside the model fails
+       the test on that part.
+   * - 5
+     - The predict bench's half-bias ratio and floating-pixel drift were never
+       held to a known value, so halving turned into doubling, or the drift's
+       sign flipped and scaled by 1e6, passed every test.
+     - wrong figure
+     - The bench's deck runs on a stub whose settling goes as 1 / IBIAS and whose
+       pixel leaks 5 nA from 2 pF once RST falls.
+     - tests/test_settle_benches.py: test_predict_deck_halves_the_bias_of_a_stub
+       (ratio 2 within 1%), test_predict_deck_reads_the_drift_of_a_leaking_pixel
+       (-2.5 mV/us within 1%) and test_predict_prints_the_stub_figures_for_signoff.
+     - Covered. Both changes fail the tests.
+   * - 6
+     - A corner refused by the prediction in the confirming fits lost its
+       reason, so the design file kept only "noise: not predicted at every
+       corner" and that corner's half-bias ratio was silently absent.
+     - wrong figure
+     - The reason is kept in the design file's notes and printed by the size report.
+     - tests/test_size.py: test_refused_corner_keeps_its_reason.
+     - Covered.
+   * - 7
+     - Among designs of equal pixel area the larger least margin ranks first,
+       but no test held it, and reversing the sign passed.
+     - wrong figure
+     - None needed in the code; the case is tested.
+     - tests/test_search.py: test_equal_pixels_rank_by_the_larger_least_margin and
+       test_smaller_pixel_ranks_before_a_larger_margin, each in both orders.
+     - Covered.
+   * - 8
+     - The search did not state the largest least margin that a design on the
+       grid reaches, nor the least gain error of a design that meets, so a
+       user could not tell how far the margin may be raised.
+     - missing figure
+     - The size report and design file give both, with their designs, and the
+       mux stage's own least margin beside them, which caps what any
+       candidate reaches. The row gain_error_repeatability was measured
+       again on today's design.
+     - tests/test_search.py: test_largest_least_margin_on_the_grid_by_hand,
+       test_least_gain_error_of_a_design_that_meets_by_hand and
+       test_no_gain_error_where_no_design_meets; the size stage of
+       ``.ci/run``.
+     - Covered. doc/sizing.rst gives the figures. The mux stage holds its rows to
+       targets of its own rather than to the specification's margin, so no
+       margin above the mux's 11.6% (mux_ron at ss 85 C) can be met.
+   * - 9
+     - The figures of the README's sizing section named the run at 50831f2,
+       while later commits changed how the operating point is found.
+     - wrong text
+     - Every quoted figure names the run that made it.
+     - The README and doc/sizing.rst.
+     - Covered for the figures changed here.
+
 Budget
 ------
 
 ``.ci/run`` on a clean clone with an empty HOME, pinned to 2 cores with
-``taskset -c 0,1``, took 21 min 18 s at commit 50831f2, against 13 min 36 s at
-e303ffd before the sizing search. Each stage's time on 2 cores is taken from
-that run, whose output was stamped with the time of each line. The time per run
+``taskset -c 0,1``, took 21 min 8 s at commit 532d913, the last commit of the
+repairs after the search landing that changes code (the commits after it change
+documents and signoff/pending's reasons only). It took 21 min 18 s at 50831f2
+and 13 min 36 s at e303ffd before the sizing search. Each stage's time on 2
+cores is taken from the run named in its row, whose output was stamped with the
+time of each line. The time per run
 of a bench is the span between the times of its deck and its log in that run's
 folders, two runs at a time on the two cores, and a bench's share of the spec
 check is about half the sum of its runs.
@@ -432,34 +561,34 @@ check is about half the sum of its runs.
    * - install (``make install``)
      - none
      -
-     - 1 s
-     - 50831f2
+     - 2 s
+     - 532d913
    * - ``make slice``: grid fit
      - 16 ngspice (grid, parts and mux decks a corner, one mismatch deck)
      -
-     - 148 s
-     - 50831f2
+     - 125 s
+     - 532d913
    * - ``make slice``: size (search, one-point grid and final fit at the
        chosen sizes), mux, netlist, layout
      - 16 ngspice, 1 Magic
      -
-     - 93 s for size, 6 s for the rest
-     - 50831f2
+     - 85 s for size, 6 s for the rest
+     - 532d913
    * - pytest
-     - 1517 tests, 2 of them strict xfails
+     - 1549 tests, 1 of them a strict xfail
      -
-     - 139 s
-     - 50831f2
+     - 198 s
+     - 532d913
    * - ``make dummies``
      - 1 Magic
      -
-     - 2 s
-     - 50831f2
+     - 3 s
+     - 532d913
    * - signoff drc, lvs, pex
      - KLayout, Magic, netgen
      -
-     - 6 s
-     - 50831f2
+     - 5 s
+     - 532d913
    * - spec: transfer at the corners and its mismatch samples
      - 5 and 40
      - 24 to 30 s and under 1 s
@@ -494,32 +623,35 @@ check is about half the sum of its runs.
    * - spec check in all
      - 115
      -
-     - 392 s
-     - 50831f2
+     - 369 s
+     - 532d913
    * - faults: six builds (each searching the grid again, the two
        specification faults also fitting their pinned sizes), five transfer
        and five settle runs, drc, lvs and extraction
      - 6 entries
      -
-     - 493 s
-     - 50831f2
+     - 471 s
+     - 532d913
    * - ``abbot-settle study``
      - none
      -
-     - 3 s
-     - 50831f2
+     - 4 s
+     - 532d913
    * - total
      -
      -
-     - 1278 s, 21 min 18 s
-     - 50831f2
+     - 1268 s, 21 min 8 s
+     - 532d913
 
 The sizing search adds the grid fit (148 s), the search and the fit at the
 chosen sizes (93 s, against a 62 s fit of the design before), about 70 s of
 pytest, most of it the test that runs the size stage on the row_select_shrunk
 specification, and 258 s of faults, since every fault build searches the grid
 again and the two specification faults fit their own sizes. This leaves
-23 min 42 s of the 45 minutes for the rest of release one.
+23 min 42 s of the 45 minutes for the rest of release one. The repairs after
+the search landing add 59 s of pytest, which now runs the search at the two
+raised margins (tests/test_size.py), and the size stage took 85 s against 93 s;
+at 532d913 that leaves 23 min 52 s.
 
 Notes
 -----

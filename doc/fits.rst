@@ -8,7 +8,8 @@ the fit states that region. The decks are rendered from the Jinja2 templates in
 devices (doc/sizing.rst), and ``abbot-settle fit`` sweeps the design file's sizes with one final deck per
 corner, copying each corner's mux fit from its grid file, which was made from the same mux deck. Every deck
 includes the kit's ``combined/sky130.lib.spice`` with the corner's section and runs on one thread in its own
-folder under ``build/fit/runs``. The final fit writes ``build/fit/CORNER.json`` for every corner and the
+folder: the final deck under ``build/fit/runs``, the grid's decks under ``build/fit/grid/runs`` and the
+one-point grid at the chosen sizes under ``build/fit/point/runs``. The final fit writes ``build/fit/CORNER.json`` for every corner and the
 results table ``build/fit/results.rst``, whose first line after the note names the commit it was made at
 (marked where tracked files differ from it), and prints the number of ngspice runs it made, one per deck.
 ``abbot-settle size`` makes the final fit itself at the sizes it chooses, so ``make slice`` runs 16 grid runs
@@ -236,18 +237,19 @@ Results
 -------
 
 The table below is ``doc/fit_results.rst``, a copy of the ``build/fit/results.rst`` that ``make slice``
-wrote in the project root at commit cac247e, at the sizes of specs/readout_slice.yaml (follower 2/0.5 um,
-row select 1/0.15 um, reset 0.42/0.5 um, bias and reference 2/4 um, Ib 1.30 uA, VRST 0.7 V). That run made
-15 ngspice runs in 45.0 s of wall time with four workers on this machine. ``tests/test_fit_engine.py``
+wrote in the project root at commit 50831f2, at the sizes that the search chose from specs/readout_slice.yaml
+(follower 0.42/0.5 um, row select 0.42/0.15 um, reset 0.42/0.5 um, bias and reference 3/4 um, Ib 1.2 uA,
+vpix_max 0.815 V), from 5 ngspice runs, one final deck a corner. ``tests/test_fit_engine.py``
 reads the fit that ``make slice`` left in ``build/fit`` and fails when its table differs from the copy in
 anything but the commit.
 
 .. include:: fit_results.rst
 
-In the tail, n is 1.56 to 1.62 at a source level of 0 V and falls to 1.43 to 1.47 at 0.9 V, as the body
-effect of the native device weakens with reverse body bias. Ib lies at IC 0.07 to 0.18. In strong
-inversion gamma is 1.03 (ff_cold) to 1.19 (ss_hot), inside the paper's range at every corner, from IC 3.2
-to 5.6 up to the start of settling.
+In the tail, n is 1.51 (ss_hot) to 1.66 (ff_cold) at a source level of 0 V and falls to 1.30 to 1.43 at
+0.9 V, as the body effect of the native device weakens with reverse body bias, and it is 1.39 to 1.41 at
+1.2 V. Ib lies at IC 0.28 to 0.56 at a source level of 0 V and 0.77 to 1.42 at 0.9 V, so the 0.42 um
+follower reaches moderate inversion at the top of the swing. In strong inversion gamma is 1.05 (ff_cold) to
+1.26 (ss_hot), inside the paper's range at every corner, from IC 5.6 to 10 up to the start of settling.
 
 The mux figures here are from the same run. The on-resistance of the 0.84 um nfet with the 2.5 um pfet is at
 its worst from 0.15 to 0.95 V at 0.95 V at every corner, 2.73 kOhm at ff_cold to 4.60 kOhm at ss_hot. Over all

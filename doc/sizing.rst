@@ -61,8 +61,8 @@ Each corner takes three ngspice runs, and the typical corner one more:
        section, seed 1
 
 From these the grid fits the follower's tail law at every IBIAS, lambda_i of every mirror, and the spread
-of the mirror ratio. The grid's 0.42/0.9 um follower is refused at every corner and IBIAS but one, as
-doc/fits.rst explains, and is left out of the search. That is 16 ngspice runs, and the size stage adds 16
+of the mirror ratio. The grid's 0.42/0.9 um follower is refused at every corner and IBIAS except 1.2 and
+1.25 uA at ff -40 C, as doc/fits.rst explains, so the search never takes it. That is 16 ngspice runs, and the size stage adds 16
 more at the chosen sizes.
 
 Search
@@ -87,7 +87,9 @@ For each candidate the search predicts, at every corner:
    * - settling_channel_switch
      - OUT shares its charge from the top of the swing with the column of a pixel at 0 V, and the bias
        source pulls both down against the chain's tail law: dt = C_T dv / (I_bias - I_chain), until OUT
-       holds half an LSB of 10 bits of the step
+       holds half an LSB of 10 bits of the step. Below the bottom of its lambda window the bias source
+       takes its own fitted Id against Vds, scaled to meet the line there, since a follower at L 0.9 um
+       settles that column with the source in triode
    * - noise
      - From the final fit only (see Confirmation)
    * - mux_ron, pedestal_corners, pedestal
@@ -102,9 +104,17 @@ to VRST and let RST fall.
 Candidates that meet every binding row with the margin come first, and among them the one with the least
 pixel area (follower and row select gate area), then the one with the largest least margin over every row
 and corner. Where none meets them, the one with the fewest rows and corners missed is taken, then the one
-with the largest least margin. Settling is integrated in that order over the first group of equal pixel
-area. For every variable the search writes what the other grid values of that variable, the rest held,
-predict, which names the row that bound the choice.
+with the largest least margin. The rows that need no integration are predicted for every candidate, and
+since settling can only add misses or lower a margin, they bound each candidate's rank. Settling is
+integrated for a candidate only once it ranks first on that bound among those left, so the candidates come
+out in their exact order with every row predicted, and a candidate refused on integration ranks last. For
+every variable the search writes what the other grid values of that variable, the rest held, predict,
+which names the row that bound the choice.
+
+The search also states how far the grid reaches. It finds the largest least margin over the rows it
+predicts (the cheap rows bound it from above, so few candidates are integrated), gives the least margin of
+the mux stage's rows beside it, which is the same for every candidate, and gives the least predicted gain
+error, the stretch row gain_error at its worst corner, among the designs that meet every binding row.
 
 A size or IBIAS pinned in the specification is kept. The search ranks candidates at the nearest grid
 value, and the design is then predicted at the pinned value from fits at that value. A size between grid
@@ -119,12 +129,30 @@ operating point, swing, bias current and settling are predicted again from the o
 from the final fit, and the design file holds every row's figure and margin at every corner with the
 predicted misses. Fits that are current are kept, so a stage run that leaves the sizes alone fits nothing.
 
+The search's reasons, the reach and the chosen sizes are printed before the confirming fits. A candidate
+that its own fits refuse gives way to the next in rank order, each refusal printed, up to four candidates.
 Where no design meets every row, pinned or not, the best is still written with its misses, and
-``abbot-settle check`` exits non-zero. The faults bias_reference_3ua and row_select_shrunk rely on this.
+``abbot-settle check`` exits non-zero. The faults bias_reference_3ua and row_select_shrunk rely on this, and
+tests/cases/margin_0.15.yaml and margin_0.3.yaml hold the default specification at margins that no design
+on the grid reaches.
 
-A follower at L 0.9 um settles its column at pixel 0 V where the bias source is out of saturation, which
-the channel-switch model (a line in Vds for the bias current) does not describe, so such candidates are
-refused and left out.
+Reach
+-----
+
+On the default specification (the size stage of ``.ci/run`` at commit 532d913) the search integrates 27 of
+the 2400 candidates. The largest least margin of the rows it predicts is 13.8%, bias_current at sf, with a
+4/0.9 um follower, a 0.42/0.15 um row select, 3/4 um bias devices and IBIAS 1.2 uA, since the grid's least
+IBIAS sets the worst column. The mux stage holds its rows to targets of its own and not to the
+specification's margin, and its least margin is 11.6% (mux_ron at ss 85 C) for every candidate, so no
+margin above 11.6% can be met without a wider switch. At margins of 0.15 and 0.3 (tests/cases) the stage
+writes the nearest design with its misses. Among the designs that meet every binding row, the least
+predicted gain error is 9.50% at ss 85 C, with a 2/0.5 um follower, a 2/0.15 um row select, 3/4 um bias
+devices and IBIAS 1.3 uA. The chosen design is predicted at 2.75% to 9.93% and read 3.05% to 9.90% on the
+extracted slice in the same run, against the stretch row's 1%, since the 90% gain criterion that sets the
+swing lets the gain fall by up to 10% across it.
+
+The channel-switch prediction lies 3.7% to 5.5% below the settle bench's 1124.5 to 1393.2 ns at every
+corner in that run (1080 ns at ff -40 C to 1325 ns at ss 85 C).
 
 Run time
 --------

@@ -33,7 +33,7 @@ The stages can be run alone once the package is installed with `pip install -e .
 
 `abbot-settle size` chooses the native follower, the row select, the long-channel column bias (the reference takes its size) and IBIAS from the specification, and from them the maximum pixel level (vpix_max) and VRST. It searches a grid of 8 follower, 10 row select and 6 bias sizes at 5 bias currents, fitted at every corner by `abbot-settle fit --grid` in 16 ngspice runs, and predicts swing, bias current with 3 sigma of mirror mismatch, settling and channel-switch settling at every corner. Among the designs that meet every binding row with the specification's margin (5%) it takes the least pixel area, then the largest least margin, and it writes for each choice what the other grid values predict, so the row that bound it is named. vpix_max is the highest pixel level where the gain holds 90% of its peak at the worst corner, and VRST lies above it by the reset step predicted for the reset device and pixel capacitance. The benches that hold RST high put the pixel at vpix_max, and the reset bench and the top of the swing reset to VRST and let RST fall. The chosen design is then fitted at its own sizes, noise included, and the design file holds every row's predicted figure and margin at every corner. A size or IBIAS pinned in the specification is kept; where no design meets every row, the best is still written with its misses and `abbot-settle check` exits non-zero. doc/sizing.rst gives the grid, the models and the rules.
 
-On the default specification the search chooses a 0.42/0.5 um follower, a 0.42/0.15 um row select, 3/4 um bias devices and IBIAS 1.2 uA, with vpix_max 0.815 V and VRST 0.92 V. Its pixel devices take 0.273 um2 of gate area against 1.15 um2 in the first, pinned design. Swing binds: the search predicts 0.667 V at ss 85 C, 11% over the limit, and the other rows keep wider margins (settling 1083 ns, noise 238 uV and channel switch 1348 ns at ss 85 C, worst column 1.294 uA with 3 sigma of mismatch). In `.ci/run` at commit 50831f2 signoff met every row of the specification on the extracted slice: swing 0.667 to 0.726 V, settling 654 to 1140 ns, noise 179 to 254 uV, channel switch 1125 to 1393 ns, worst column 1.206 to 1.220 uA at the corners and 1.288 uA over 40 mismatch samples, and the run ended `SIGNOFF PASS`. The first design is kept as tests/cases/pinned_first_cells.yaml, for which the search predicts 0.538 to 0.558 V of swing with VRST pinned at 0.7 V, a miss at every corner, where the extracted slice read 0.542 to 0.561 V (`.ci/run` at 8161c3d).
+On the default specification the search chooses a 0.42/0.5 um follower, a 0.42/0.15 um row select, 3/4 um bias devices and IBIAS 1.2 uA, with vpix_max 0.815 V and VRST 0.92 V (the size stage of `.ci/run` at commit 532d913). Its pixel devices take 0.273 um2 of gate area against 1.15 um2 in the first, pinned design. Swing binds: the search predicts 0.667 V at ss 85 C, 11% over the limit, and the other rows keep wider margins (settling 1083 ns, noise 238 uV and channel switch 1325 ns at ss 85 C, worst column 1.294 uA with 3 sigma of mismatch, in the same run). No design on the grid reaches a least margin above 11.6%, the mux stage's own on-resistance margin at ss 85 C, and of the rows the search predicts the best reaches 13.8% (bias_current at sf, with a 4/0.9 um follower). In `.ci/run` at commit 532d913 signoff met every row of the specification on the extracted slice: swing 0.667 to 0.726 V, settling 654 to 1140 ns, noise 179 to 254 uV, channel switch 1125 to 1393 ns, worst column 1.206 to 1.220 uA at the corners and 1.288 uA over 40 mismatch samples, and the run ended `SIGNOFF PASS`. The first design is kept as tests/cases/pinned_first_cells.yaml, for which the search predicts 0.538 to 0.558 V of swing with VRST pinned at 0.7 V, a miss at every corner, where the extracted slice read 0.542 to 0.561 V (`.ci/run` at 8161c3d).
 
 ## Tools the project needs
 
