@@ -131,6 +131,28 @@ def test_switch_from_below_the_settled_level_is_refused():
         settle.switch(column(), 0.79)
 
 
+def test_source_held_past_the_top_level_is_refused():
+    # 1 MOhm of row select lets 0.2 uA through from a 0.8 V column to the law's top level of 1.0 V, and a pixel
+    # at 1.2 V drives far more than that
+    law = settle.TailLaw((0.0, 1.0), (-0.1, -0.1), (1.5, 1.5), (1e-6, 1e-6), 1e-6, 27.0, (1e-6 / 3, 3e-6))
+    one = column(tail=law, vpix=1.2, access_resistance=(1e6, 1e6))
+    with pytest.raises(ModelError, match=r"with the column at 0\.8 V the follower's source would lie above the tail "
+                                         r"fit's top level of 1 V"):
+        settle.tail_currents(one, [0.8])
+
+
+def test_follower_off_near_the_top_level_is_not_refused():
+    # with the pixel at 0 V the follower carries 11 nA at a 0.3 V column and almost nothing near 1 V, and at
+    # 0.939 V rounding alone puts the law just above the current held
+    law = settle.TailLaw((0.0, 0.45, 0.9, 1.2), (-0.2, -0.12, -0.05, 0.0), (1.6, 1.45, 1.35, 1.4),
+                         (3e-6, 2e-6, 1.1e-6, 1e-6), 1.2e-6, -40.0, (0.4e-6, 3.6e-6))
+    one = column(tail=law, vpix=0.0, access_resistance=(4e3, 4e3))
+    levels = np.arange(0.3, 1.15, 0.0005)
+    found = settle.tail_currents(one, levels)
+    sources = levels + 4e3 * found
+    assert found == pytest.approx(law.currents(-sources, sources), rel=1e-6)
+
+
 def triode_column(**changes):
     # with the pixel at 0 V the chain carries Ib exp(-0.1 V / n UT) = 0.076 uA at a 0 V column, under the lambda
     # line, so the column settles a few mV up, where the source in triode, Ib (1 - exp(-v / 30 mV)), meets it

@@ -193,8 +193,9 @@ def tail_currents(column, vcols, guess=None):
     # a source held at the top level that still leaves the law above the current; below rounding, where the
     # follower is off, left(upper) is zero
     high = left(upper)
-    if np.any(high < -1e-9 * upper):
-        worst = vcols[np.argmax(high < 0)]
+    beyond = high < -1e-9 * upper
+    if np.any(beyond):
+        worst = vcols[np.argmax(beyond)]
         raise ModelError(f"with the column at {worst:.4g} V the follower's source would lie above the tail fit's "
                          f"top level of {column.tail.levels[-1]:g} V")
 
