@@ -542,8 +542,9 @@ Budget
 ``.ci/run`` on a clean clone with an empty HOME, pinned to 2 cores with
 ``taskset -c 0,1``, took 21 min 8 s at commit 532d913 of the repairs after the
 search landing. The commits after it change documents, signoff/pending's
-reasons, two tests of the tail law and the column level that one of its error
-messages names, and nothing that a stage builds. It took 21 min 18 s at 50831f2
+reasons, the column level that one of the tail law's error messages names, and
+the size stage's failure when every candidate left is refused, which no CI
+build reaches, each with its tests. It took 21 min 18 s at 50831f2
 and 13 min 36 s at e303ffd before the sizing search. Each stage's time on 2
 cores is taken from the run named in its row, whose output was stamped with the
 time of each line. The time per run

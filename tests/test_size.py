@@ -142,6 +142,25 @@ def test_every_candidate_refused_leaves_no_design(workdir, monkeypatch, stale_de
     assert not stale_design.exists()
 
 
+def test_candidates_running_out_leave_no_design(workdir, monkeypatch, stale_design):
+    # the hand grid holds 12 candidates, every one refused at its own sizes, before the attempts run out
+    hand_stage(monkeypatch, refused={1.0, 2.0})
+    monkeypatch.setattr(size, "CONFIRM_ATTEMPTS", 100)
+    with pytest.raises(size.SizeError, match=r"no further candidate on the grid is predicted; the last refused at its "
+                                             r"own sizes: follower \d um refused by its own fit"):
+        size.run("hand.yaml", design_path=stale_design, progress=None)
+    assert not stale_design.exists()
+
+
+def test_only_candidate_refused_leaves_no_design(workdir, monkeypatch, stale_design):
+    from test_search import HandEvaluator
+    hand_stage(monkeypatch, refused=set())
+    monkeypatch.setattr(HandEvaluator, "full", lambda self, figures: setattr(figures, "refused", "no chain") or figures)
+    with pytest.raises(size.SizeError, match=r"^no candidate on the grid is predicted$"):
+        size.run("hand.yaml", design_path=stale_design, progress=None)
+    assert not stale_design.exists()
+
+
 # the final rows and their refusals
 
 def test_refused_corner_keeps_its_reason(monkeypatch):

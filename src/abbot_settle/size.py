@@ -732,10 +732,10 @@ def run(spec_path, design_path=design_file.DESIGN, grid_folder=grid_fit.FOLDER, 
     try:
         spec = spec_file.read(spec_path)
         sizing = build(spec, folder=grid_folder)
-        design = None
+        design, refusal = None, None
         for attempt, chosen in enumerate(sizing.search.ranking.in_order()):
             if chosen[1].refused:
-                raise SizeError("no candidate on the grid is predicted")
+                break
             if attempt:
                 reasons = explain(spec, sizing.search.ranking, sizing.grid, *chosen, choices(spec, sizing.grid))
                 sizing.design = sized(spec, sizing.grid, sizing.search, reasons, sizing.reach, chosen)
@@ -746,11 +746,16 @@ def run(spec_path, design_path=design_file.DESIGN, grid_folder=grid_fit.FOLDER, 
                 design = confirm(sizing, fit_folder, point_folder, grid_folder, workers, progress)
                 break
             except (SizeError, fit.FitError) as error:
+                refusal = error
                 if progress:
                     progress(f"abbot-settle: size: {chosen[0].candidate.label()} refused at its own sizes: {error}")
                 if attempt + 1 >= CONFIRM_ATTEMPTS:
                     raise SizeError(f"the first {CONFIRM_ATTEMPTS} candidates in rank order were refused at their own "
                                     f"sizes; the last: {error}") from None
+        if design is None:
+            raise SizeError("no candidate on the grid is predicted" if refusal is None else
+                            f"no further candidate on the grid is predicted; the last refused at its own sizes: "
+                            f"{refusal}")
     except Exception:
         design_file.remove(design_path)
         raise
