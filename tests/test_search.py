@@ -343,7 +343,7 @@ class CountingEvaluator(HandEvaluator):
         return super().full(figures)
 
 
-def test_ranking_integrates_only_what_could_come_first():
+def test_ranking_integrates_the_winner_first_and_each_candidate_once():
     evaluator = CountingEvaluator()
     found = size.search(small_spec(0.05), evaluator, SMALL, 0.05)
     assert found.winner.candidate == size.Candidate((1.0, 0.5), (1.5, 0.15), (2.0, 4.0), 1.2e-6)
