@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from . import design as design_file
-from .layout import PORTS, column_ports
+from .ports import names
 
 MUX_DEVICES = ("mux_nfet", "mux_pfet", "mux_dummy_nfet", "mux_dummy_pfet", "inverter_nfet", "inverter_pfet", "sample_cap")
 
@@ -19,10 +19,6 @@ def mim(name, top, bottom, device):
     return f"X{name} {top} {bottom} {device['model']} W={device['w']:g} L={device['l']:g}"
 
 
-def enable_ports(columns):
-    return [f"EN[{index}]" for index in range(columns)]
-
-
 def diode(name, anode, cathode, device):
     area = device["w"] * device["l"]
     perimeter = 2 * (device["w"] + device["l"])
@@ -34,8 +30,7 @@ def subcircuit(design):
     columns = design["columns"]
     if missing := [role for role in MUX_DEVICES if role not in sizes]:
         raise design_file.DesignError(f"the design has no {missing[0]}; run 'abbot-settle mux' after the fit first")
-    ports = PORTS + column_ports(columns) + enable_ports(columns) + ["OUT"]
-    lines = [f".subckt {design['cell']} {' '.join(ports)}"]
+    lines = [f".subckt {design['cell']} {' '.join(names(columns))}"]
     for column in range(columns):
         pixel, middle, line = f"PIX{column}", f"MID{column}", f"COL[{column}]"
         lines += [

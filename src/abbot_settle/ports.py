@@ -1,0 +1,38 @@
+"""The slice's ports in the order of the netlist's subcircuit, with their directions."""
+
+from dataclasses import dataclass
+
+from .layout import PORTS, column_ports
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    direction: str
+    description: str
+
+
+RAILS = {
+    "VDD": ("supply", "1.8 V for pixels, mux and inverters"),
+    "VSS": ("ground", "ground and substrate, the only substrate tie"),
+    "VRST": ("input", "reset drain, sets the maximum pixel level"),
+    "RST": ("input", "reset gate, shared by the pixels"),
+    "SEL": ("input", "row select gate, shared by the pixels"),
+    "IBIAS": ("input", "reference current into the diode-connected device"),
+}
+
+
+def enable_ports(columns):
+    return [f"EN[{index}]" for index in range(columns)]
+
+
+def table(columns):
+    ports = [Port(name, *RAILS[name]) for name in PORTS]
+    ports += [Port(name, "inout", "column line, loaded by the bench's column capacitance") for name in column_ports(columns)]
+    ports += [Port(name, "input", "mux channel enable, active high, one at a time") for name in enable_ports(columns)]
+    ports.append(Port("OUT", "output", "sample capacitor top plate"))
+    return ports
+
+
+def names(columns):
+    return [port.name for port in table(columns)]
