@@ -11,11 +11,13 @@ import pytest
 
 from abbot_settle import spec
 from abbot_settle.layout import PITCH_UM
+from abbot_settle.layout.geometry import Rect
 from conftest import CASES, DESIGN, MUX_SIZES, pinned_design
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
 POLY_FAULT = FAULTS / "poly_spacing_cut.patch"
+RING_FAULT = FAULTS / "guard_ring_missing.patch"
 COLUMN = 5
 DEVICE = f"sel{COLUMN}"
 SHIFT_UM = 4.05
@@ -24,7 +26,9 @@ GENERATE = """\
 import json, sys
 from abbot_settle import layout
 from abbot_settle.design import read
-print(json.dumps({"module": layout.__file__, "tcl": layout.build_script(read(sys.argv[1])).text()}))
+script = layout.build_script(read(sys.argv[1]))
+ring = script.mux.ring
+print(json.dumps({"module": layout.__file__, "tcl": script.text(), "ring": [ring.x0, ring.y0, ring.x1, ring.y1]}))
 """
 
 
@@ -89,13 +93,11 @@ def changes(clean, patched, column):
     return stray, moved
 
 
-@pytest.fixture(scope="module")
-def scripts(tmp_path_factory):
+def layout_scripts(patch, base):
     """The layout script of the clean and of the patched generator, both from one sized design."""
-    base = tmp_path_factory.mktemp("faults")
     for name in ("clean", "patched"):
         shutil.copytree(ROOT / "src", base / name / "src", ignore=shutil.ignore_patterns("__pycache__"))
-    done = apply(POLY_FAULT, base / "patched")
+    done = apply(patch, base / "patched")
     assert done.returncode == 0, done.stdout + done.stderr
 
     work = base / "work"
@@ -119,7 +121,13 @@ def scripts(tmp_path_factory):
         result = json.loads(done.stdout)
         assert Path(result["module"]).is_relative_to(base / name / "src"), result["module"]
         found[name] = operations(result["tcl"])
+        found[f"{name}_ring"] = result["ring"]
     return found
+
+
+@pytest.fixture(scope="module")
+def scripts(tmp_path_factory):
+    return layout_scripts(POLY_FAULT, tmp_path_factory.mktemp("faults"))
 
 
 def test_poly_fault_moves_one_row_select(scripts):
@@ -172,6 +180,27 @@ def test_every_fault_patch_is_marked_and_applies(tmp_path):
     assert POLY_FAULT in patches, patches
     found = [problem for patch in patches for problem in problems(patch, tmp_path / patch.stem)]
     assert not found, "\n".join(found)
+
+
+def test_ring_fault_leaves_out_the_ring_alone(tmp_path):
+    from abbot_settle.layout import mux
+    found = layout_scripts(RING_FAULT, tmp_path)
+    removed = Counter(found["clean"]) - Counter(found["patched"])
+    added = Counter(found["patched"]) - Counter(found["clean"])
+    assert not added, list(added)
+
+    # the four strips of the ring, each with the layers that a tap strip paints, and nothing else
+    assert found["clean_ring"] == found["patched_ring"]
+    sides = [(rect.x0, rect.y0, rect.x1, rect.y1) for rect in mux.ring_sides(Rect(*found["clean_ring"])).values()]
+    diffusion = sorted(one[2] for one in removed.elements() if one[1] == "psubstratepdiff")
+    assert diffusion == sorted(tuple(round(value, 3) for value in side) for side in sides)
+    assert {one[1] for one in removed.elements()} == {"psubstratepdiff", "psubstratepcontact", "locali", "mcon", "metal1"}
+
+    def within(box):
+        return any(side[0] - 1e-9 <= box[0] and box[2] <= side[2] + 1e-9 and side[1] - 1e-9 <= box[1]
+                   and box[3] <= side[3] + 1e-9 for side in sides)
+
+    assert all(one[0] == "paint" and within(one[2]) for one in removed.elements())
 
 
 # a context line that the generator does not hold, and a header without its marker line
