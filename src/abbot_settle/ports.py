@@ -10,15 +10,17 @@ class Port:
     name: str
     direction: str
     description: str
+    use: str
 
 
+# direction, description and what the LEF's USE calls it
 RAILS = {
-    "VDD": ("supply", "1.8 V for pixels, mux and inverters"),
-    "VSS": ("ground", "ground and substrate, the only substrate tie"),
-    "VRST": ("input", "reset drain, sets the maximum pixel level"),
-    "RST": ("input", "reset gate, shared by the pixels"),
-    "SEL": ("input", "row select gate, shared by the pixels"),
-    "IBIAS": ("input", "reference current into the diode-connected device"),
+    "VDD": ("supply", "1.8 V for pixels, mux and inverters", "power"),
+    "VSS": ("ground", "ground and substrate, the only substrate tie", "ground"),
+    "VRST": ("input", "reset drain, sets the maximum pixel level", "analog"),
+    "RST": ("input", "reset gate, shared by the pixels", "signal"),
+    "SEL": ("input", "row select gate, shared by the pixels", "signal"),
+    "IBIAS": ("input", "reference current into the diode-connected device", "analog"),
 }
 
 
@@ -28,9 +30,9 @@ def enable_ports(columns):
 
 def table(columns):
     ports = [Port(name, *RAILS[name]) for name in PORTS]
-    ports += [Port(name, "inout", "column line, loaded by the bench's column capacitance") for name in column_ports(columns)]
-    ports += [Port(name, "input", "mux channel enable, active high, one at a time") for name in enable_ports(columns)]
-    ports.append(Port("OUT", "output", "sample capacitor top plate"))
+    ports += [Port(name, "inout", "column line, loaded by the bench's column capacitance", "analog") for name in column_ports(columns)]
+    ports += [Port(name, "input", "mux channel enable, active high, one at a time", "signal") for name in enable_ports(columns)]
+    ports.append(Port("OUT", "output", "sample capacitor top plate", "analog"))
     return ports
 
 
