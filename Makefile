@@ -3,7 +3,8 @@ SPEC ?= specs/readout_slice.yaml
 ABBOT = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m abbot_settle
 STAMP = build/.installed
 
-.PHONY: all slice stages fit check install test pytest signoff dummies study bench-predict bench-size clean
+.PHONY: all slice stages fit check install test pytest signoff dummies guard-ring views datasheet study bench-predict \
+	bench-size clean
 
 all: slice
 
@@ -22,6 +23,7 @@ slice: $(STAMP)
 	$(ABBOT) mux
 	$(ABBOT) netlist
 	$(ABBOT) layout
+	$(ABBOT) views
 
 # what a fault's patch can touch, on the grid that slice left in build/fit/grid; size fits again only where
 # the patch moves a size or the bias
@@ -39,7 +41,7 @@ check: $(STAMP)
 
 # the tests read the fit that slice leaves in build/fit, so that it is made once
 pytest: slice
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -m "not signoff_run" tests
 
 signoff:
 	signoff run signoff/readout_slice.toml
@@ -48,6 +50,20 @@ signoff:
 # extraction
 dummies:
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m abbot_settle.dummies build/gds/readout_slice.gds
+
+# KLayout's Python module, which the machine's $$PYTHON_EXE carries
+guard-ring:
+	@test -n "$(PYTHON_EXE)" || { echo "guard-ring: PYTHON_EXE is not set" >&2; exit 1; }
+	$(PYTHON_EXE) rules/guard_ring.py build/gds/readout_slice.gds
+
+# symbol, Verilog and LEF under build/views, which the rebuilt check compares with views/
+views:
+	$(ABBOT) views
+
+# from the whole signoff run before it, refused when that run judged another GDS or netlist
+datasheet:
+	$(ABBOT) datasheet
+	$(PYTHON) -m pytest -q -m signoff_run tests
 
 # the study reads the predict bench of the signoff run before it
 study:
@@ -61,7 +77,7 @@ bench-predict:
 bench-size: $(STAMP)
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) benches/bench_size.py
 
-test: slice pytest dummies signoff study
+test: slice pytest dummies guard-ring signoff study datasheet
 
 clean:
 	rm -rf build

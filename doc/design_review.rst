@@ -264,8 +264,8 @@ Second review
 Review of the second plan
 -------------------------
 
-These rows are findings 11, 12, 14 and 15 of the review of the second plan,
-numbered as there.
+These rows are findings 11 to 15 of the review of the second plan, numbered as
+there.
 
 .. list-table::
    :header-rows: 1
@@ -303,6 +303,19 @@ numbered as there.
        6 bias sizes at 5 bias currents, 16 ngspice runs, 146 s on 2 cores
        (``.ci/run`` at 50831f2). A size or current between points is refused
        (tests/test_search.py).
+   * - 13
+     - A views stage that writes into views/ makes a [[rebuilt]] entry
+       compare a file with itself, and a datasheet made inside
+       ``make slice`` always precedes the signoff run that it must read.
+     - CI fails
+     - ``abbot-settle views`` writes the symbol, Verilog and LEF under
+       build/views/ only, and signoff's [[rebuilt]] entries compare them with
+       the committed views/. The datasheet is its own step after signoff in
+       ``make test``, and refuses a run whose input hashes for the GDS or the
+       netlist differ from the files just built, or that was not whole.
+     - signoff's rebuilt check, and tests/test_datasheet.py with runs of other
+       inputs and a run that was not whole.
+     - Covered. RUN13
    * - 14
      - Once VRST lies above the maximum pixel level by the reset step, a bench
        that holds RST high with the pixel at VRST measures noise, settling
@@ -398,7 +411,9 @@ These rows are findings 16 to 20 of the third review, numbered as there.
      - Each variant has its own committed views and build folder, both
        named through the same [vars] entry.
      - signoff's rebuilt check passing on both variants (issues 13 and 14).
-     - Open. No view and no variant is built.
+     - Open for the variant. The default's symbol, Verilog and LEF are
+       committed in views/ and built in build/views/, and the rebuilt check
+       judges them (RUN19). No variant is built.
    * - 20
      - A device folded to fit a narrower pitch has fingers of W/nf, which may
        fall in another model bin, and the native device does not scale, so

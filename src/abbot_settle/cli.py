@@ -44,6 +44,33 @@ def command_layout(arguments):
     return 0
 
 
+def command_views(arguments):
+    # imported here so that the other stages do not need Magic's LEF writer
+    from . import views
+    from .views import lef
+    try:
+        written = views.write()
+    except lef.LefError as error:
+        print(f"abbot-settle: views: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+def command_datasheet(arguments):
+    # imported here so that the other stages do not load matplotlib
+    from . import datasheet
+    try:
+        written = datasheet.build(run_folder=arguments.signoff_run)
+    except datasheet.DatasheetError as error:
+        print(f"abbot-settle: datasheet: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
 def command_mux(arguments):
     # imported here so that the other stages do not load the fits
     from . import mux
@@ -170,6 +197,12 @@ def main(argv=None):
     one = commands.add_parser("layout", help="write the Magic Tcl and the GDS from the design file")
     one.add_argument("--no-magic", action="store_true", help="write the Tcl only")
     one.set_defaults(run=command_layout)
+    one = commands.add_parser("views", help="write the symbol, Verilog and LEF views under build/views")
+    one.set_defaults(run=command_views)
+    one = commands.add_parser("datasheet", help="write doc/datasheet.rst from a whole signoff run of the slice just built")
+    one.add_argument("--signoff-run", dest="signoff_run", default="build/signoff/readout_slice", metavar="FOLDER",
+                     help="the signoff run whose report is read")
+    one.set_defaults(run=command_datasheet)
     one = commands.add_parser("fit", help="sweep the devices in ngspice and fit them at every corner")
     one.add_argument("--workers", type=int, help="ngspice processes at once (default and cap: the number of cores)")
     one.add_argument("--corner", nargs="+", action="extend", metavar="NAME", help="corners of the limits file to fit (default: all)")

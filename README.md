@@ -9,7 +9,7 @@ The tool reads a specification (specs/readout_slice.yaml, whose keys, checks and
 | Job | Command |
 |---|---|
 | Main job: design file, fits, mux sizing, netlist and GDS from the default specification | `make slice` |
-| Tests: the main job, then pytest on its fits, the dummy check, the whole sign-off run and the study that reads it | `make test` |
+| Tests: the main job, then pytest on its fits, the dummy check, the guard-ring rule, the whole sign-off run, and the study and datasheet that read it | `make test` |
 
 Both commands do all set-up on a fresh machine of the project's kind: they install the Python dependencies (PyYAML, Jinja2, NumPy, SciPy, Matplotlib, pytest) from PyPI. `.ci/run` also installs make and patch from Debian where they are missing, runs `make test` and prints signoff/pending.
 
@@ -23,6 +23,8 @@ The stages can be run alone once the package is installed with `pip install -e .
 | netlist | `abbot-settle netlist` | build/netlist/readout_slice.spice, build/netlist/readout_slice.param.spice |
 | layout | `abbot-settle layout` | build/layout/readout_slice.tcl, build/gds/readout_slice.gds |
 | fit | `abbot-settle fit --grid [--spec SPEC]`, then `abbot-settle fit [--workers N] [--corner NAME]` at the design's sizes | build/fit/grid/CORNER.json and mismatch.json; build/fit/CORNER.json, build/fit/results.rst |
+| views | `abbot-settle views` | build/views/readout_slice.sym, readout_slice.v and readout_slice.lef, never the committed copies in views/ |
+| guard-ring | `$PYTHON_EXE rules/guard_ring.py GDS` (`make guard-ring`) | prints one line per finding and exits non-zero on any, or on a missing or unreadable GDS |
 | dummies | `python3 -m abbot_settle.dummies GDS` (`make dummies`) | build/dummies/readout_slice.spice; exits non-zero on a dummy that is missing or on the wrong phase |
 | predict | `abbot-settle predict [--corner NAME]` | prints the predicted settling, settling at half the bias and read noise at each corner, with their parts |
 | study | `abbot-settle study [--signoff-run FOLDER]` | build/study/settling_vs_bias.png, energy_vs_bias.png, swing_vs_bias.png, settling_vs_bias_sky130.png |
@@ -47,6 +49,23 @@ The columns sit at a pitch of 10 um, so the slice is 80 um wide. Devices come fr
 
 signoff's LVS keeps every dummy, a device whose source and drain are both on OUT, and compares its gate, body, model and size with the schematic netlist, so it passes a dummy that the netlist stage itself writes wrong. `make dummies` holds the layout to the rule alone: it extracts the GDS flat with Magic, apart from signoff, so that it also runs on a layout that fails LVS, and checks, for every channel, the switch pair between COL[k] and OUT, the enable inverter, and the two dummies on OUT, each on the phase opposite to its own switch, with its body on its rail and half its switch's width within 1%.
 
+The guard-ring rule, rules/guard_ring.py, runs with KLayout's Python module (`$PYTHON_EXE`, `make guard-ring`) on the GDS alone. It takes the mux region as the width of the cell from the top of the sample capacitor's capm to the top of the mux n-well, which holds the slice's only pfets, and finds every transistor there (poly over diffusion) as a mux device: the switches, dummies and enable inverters, 48 on the slice. It passes only when one closed ring of p+ tap (tap under p+ implant, outside any n-well) has all of them inside its hole, and when the ring's net, traced through the contacts and metals above it, carries the VSS port label and no other. Tap pieces that touch or overlap form one ring, so a space of a single grid step opens it, and the rule then prints where the outline is open and how wide. Its tests (tests/test_guard_ring.py) write their own small GDS cases into tests/cases/guard_ring/: a closed ring, a missing ring, an n+ ring, a top side open by 0.005 um and by 1 um, two pieces that abut and two that overlap by 0.005 um, a device one grid step inside the ring's inner edge and one step over it, a device beyond the ring, two rings that share the devices (in both orders), a ring labelled VDD, unlabelled, or on VSS and VDD together, a layout without capm or n-well, and a garbled and a missing file. The GDS cases are not committed, since the tests write them afresh.
+
+## Views
+
+`abbot-settle views` (part of `make slice`) writes the block's views under build/views/ from the design file and the GDS, and the committed copies in views/ are what a chip team places. signoff's [[rebuilt]] entries compare each committed view with the one just built, so a committed view that differs from a fresh build fails CI, and after a change that moves a view the new one is copied into views/ and committed. Each view says in its first line that `abbot-settle views` wrote it.
+
+| View | File | Made by |
+|---|---|---|
+| Symbol | views/readout_slice.sym | the tool, for xschem, from the port table, with the pins in the order of the netlist's subcircuit and each pin's direction |
+| Verilog | views/readout_slice.v | the tool: a behavioural model of the mux select, where OUT follows the one enabled COL, holds when no enable is high, and is x when two or more are |
+| LEF | views/readout_slice.lef | Magic, from the GDS, with `lef write -hide`: every port a pin on its metal with its direction and use, the rest obstruction |
+| Datasheet | doc/datasheet.rst | `abbot-settle datasheet`, after a whole signoff run, from its report |
+
+The symbol's test (tests/test_symbol.py) opens it with the machine's xschem in batch mode, netlists one instance, and compares the pins, their order and directions with the subcircuit and the port table. The Verilog model's test (tests/test_verilog_model.py) runs the transistor-level mux of the schematic netlist in one ngspice run at tt, 27 C, for every enable pattern of one channel and of two, with each column driven at its own level over three sets of levels, and decides which column reaches OUT (within 2 mV of one column in all three sets, otherwise x), and holds after the enable falls. It runs the model in Icarus Verilog on the same patterns and fails on any difference. The planted tests/faults/verilog_swapped_enable.patch, which swaps the enables of channels 2 and 5 in the generator, must make it fail on exactly those two patterns. The LEF's pins are held to the port table when it is written, and signoff's lef check judges it against the layout.
+
+`abbot-settle datasheet` (`make datasheet`, which `make test` runs after signoff) writes doc/datasheet.rst and its figures in doc/datasheet/ from the whole signoff run in build/signoff/readout_slice: its report.json, spec/table.md and spec/values.csv. It names the run, its verdict and the commit of the tree, and gives the ports, the device sizes, the operating point, every row's figure at every corner with its margin and the tool's predicted figure beside it, a histogram of the samples of each mismatch row with its limit drawn in, and the settling against bias current on SKY130, predicted and from the run's predict bench. It refuses, and writes nothing, when the run was not whole (a check left out, or a verdict of PARTIAL or ERROR), when report.json's sha256 of the GDS or the schematic netlist differs from the files just built, and when a file of the run is missing or does not parse. Magic stamps each GDS it writes with the time, so a run made before the last `make slice` is always refused. The committed datasheet is the one that `.ci/run` made at the commit it names.
+
 ## Faults
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project before `make stages` rebuilds it.
@@ -59,6 +78,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 | poly_spacing_cut | layout generator: the row select of column 5 moved 4.05 um up, its gate contact poly 0.15 um from the follower's | drc |
 | mux_inputs_shorted | layout generator: COL[2] and COL[3] joined on metal3 where they enter the mux | lvs |
 | dummy_gate_wrong_phase | layout generator: the nfet dummy of channel 4 gated by EN[4], its switch's own phase | `make dummies` |
+| guard_ring_missing | layout generator: the mux guard ring left out, with its contacts and metal1 | `make guard-ring` |
 
 ## Mux and benches
 
