@@ -65,6 +65,14 @@ def test_weak_inversion_settling_by_hand():
     assert result.time == pytest.approx(649.543e-9, rel=1e-2)
 
 
+def test_drawn_charge_by_hand():
+    # with no lambda the follower carries Ib plus the current that charges C_T, so the charge from VDD is
+    # Ib * Ts + C_T * (v(inf) - band - vo0) = 1 uA * 649.5 ns + 3 pF * (0.3 V - 0.1465 mV) = 1.5491 pC
+    charge, result = settle.drawn_charge(column())
+    assert charge == pytest.approx(IB * result.time + 3e-12 * (0.3 - result.band), rel=2e-3)
+    assert charge == pytest.approx(1.5491e-12, rel=1e-2)
+
+
 @pytest.mark.parametrize("coefficient, expected", [(1e-6, 116.3922e-9), (0.5, 158.9947e-9), (2.0, 232.7843e-9)],
                          ids=["weak", "ic_0.5", "ic_2"])
 def test_tail_time_constant_by_hand(coefficient, expected):
@@ -97,6 +105,29 @@ def test_settling_at_tt_against_a_hand_estimate(slice_fit, tt_prediction):
 
 
 # noise worked by hand
+
+def test_energy_at_tt_against_a_hand_estimate(slice_fit, tt_prediction):
+    # VDD (I_col(v(inf)) Ts + C_T v(inf)) from a column precharged to 0 V, with the design bias and its mirror
+    energy = predict.energy_against_bias(design_path=ROOT / DESIGN, biases=[slice_fit.design["operating_point"]["ibias"]],
+                                         corners=["tt"], limits_path=LIMITS, fit_folder=slice_fit.folder)["tt"][0]
+    devices = slice_fit.design["devices"]
+    ratio = (devices["column_bias"]["w"] / devices["column_bias"]["l"]) / (devices["bias_reference"]["w"]
+                                                                         / devices["bias_reference"]["l"])
+    settling = tt_prediction.settling
+    current = slice_fit.design["operating_point"]["ibias"] * ratio
+    hand = 1.8 * (current * settling.time + total_capacitance(tt_prediction) * settling.final)
+    assert energy == pytest.approx(hand, rel=0.05)
+
+
+def test_energy_follows_the_order_of_the_biases(slice_fit):
+    def energies(biases):
+        return predict.energy_against_bias(design_path=ROOT / DESIGN, biases=biases, corners=["tt"], limits_path=LIMITS,
+                                           fit_folder=slice_fit.folder)["tt"]
+
+    rising, falling = energies([0.8e-6, 1.2e-6]), energies([1.2e-6, 0.8e-6])
+    assert rising == falling[::-1]
+    assert rising[0] != rising[1]
+
 
 def test_mux_alone_gives_its_kt_over_c():
     # the column is held by 1 S, so the channel's 0.85 * 4kT g works into 1 pF alone, pole at 47.7 MHz

@@ -433,16 +433,34 @@ def settling_figure(biases, predicted, simulated, design_bias, run_label):
     return figure
 
 
+def energy_figure(biases, energies, run_label):
+    figure = Figure(figsize=FIGURE_SIZE)
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    for index, (corner, values) in enumerate(energies.items()):
+        axes.plot([bias * 1e6 for bias in biases], [value * 1e12 for value in values], "-", color=f"C{index}",
+                  label=corner, gid=f"predicted {corner}")
+    axes.set_xlabel("IBIAS (uA)")
+    axes.set_ylabel("Energy from VDD until OUT settles (pJ)")
+    axes.set_title(f"SKY130 readout slice, one column, predicted\nfits of the signoff run {run_label}", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    return figure
+
+
 def bias_study(run, design_path, limits_path, fit_folder):
     biases = study.PROCESS_BIASES
     try:
         predicted = predict.settling_against_bias(design_path=design_path, biases=biases, limits_path=limits_path,
                                                   fit_folder=fit_folder)
+        energies = predict.energy_against_bias(design_path=design_path, biases=biases, limits_path=limits_path,
+                                               fit_folder=fit_folder)
         simulated = study.bench_points(run, predicted)
     except (predict.PredictionError, study.StudyError, fit.FitError, ModelError, design_file.DesignError,
             spec.SpecError, kit.KitError) as error:
         raise DatasheetError(f"settling against bias: {error}") from None
-    return biases, predicted, simulated
+    return biases, predicted, simulated, energies
 
 
 # text
@@ -623,7 +641,7 @@ def render(report, run, design, limits, rows, tree, bias, figures, configuration
                       f"dashed.", ""]
 
     # bias study
-    biases, predicted, simulated = bias
+    biases, predicted, simulated, energies = bias
     design_bias = point["ibias"]
     lines += heading("Settling against bias")
     lines += [f"The curves are the tool's predicted settling at every corner from {biases[0] * 1e6:g} to "
@@ -640,10 +658,19 @@ def render(report, run, design, limits, rows, tree, bias, figures, configuration
     lines += list_table("Predict bench (ns)",
                         ["Corner", f"Simulated at {design_bias * 1e6:g} uA", "Predicted", "Simulated at half",
                          "Predicted", "Ratio simulated", "Ratio predicted"], bench_rows)
-    lines += [_trend_words(biases, predicted, simulated, design_bias), "",
-              "Energy and swing against bias current are not drawn for SKY130. The tool's prediction gives "
-              "settling alone against bias, while it predicts the swing at the design's own bias only and the "
-              "readout energy not at all. Those curves exist for the paper's 0.35 um example only "
+    lines += [_trend_words(biases, predicted, simulated, design_bias), ""]
+    lines += heading("Energy against bias")
+    low, high = biases[0], biases[-1]
+    changes = [100 * (values[0] / values[-1] - 1) for values in energies.values()]
+    lines += [f"The energy is the charge that one column's follower draws from VDD, from the SEL edge until OUT "
+              f"settles, times VDD, integrated along the predicted settling from a column precharged to 0 V. "
+              f"The charge put on the column and sample capacitances outweighs the bias current's share, so at "
+              f"{low * 1e6:g} uA the energy lies {min(changes):+.1f}% to {max(changes):+.1f}% from its value at "
+              f"{high * 1e6:g} uA. No bench of the run measures it.", "",
+              f".. figure:: {figures['energy']}", "",
+              f"   Predicted energy of one read against IBIAS, fits of the signoff run {run_label}.", "",
+              "Swing against bias current is not drawn for SKY130, because the prediction reads the bias source's "
+              "fitted curve at the design's own current only. The paper's 0.35 um example draws it "
               "(``abbot-settle study``).", ""]
 
     # the run
@@ -772,9 +799,10 @@ def build(run_folder=RUN, design_path=design_file.DESIGN, gds=layout.GDS, netlis
     folder = out.parent / out.stem
     run_label = run.as_posix()
     drawn = {result.name: histogram(result, run_label) for result in rows if result.sampled}
-    drawn["settling"] = settling_figure(*bias, design["operating_point"]["ibias"], run_label)
-    names = {name: f"{out.stem}/{'settling_vs_bias' if name == 'settling' else name + '_samples'}.png"
-             for name in drawn}
+    drawn["settling"] = settling_figure(*bias[:3], design["operating_point"]["ibias"], run_label)
+    drawn["energy"] = energy_figure(bias[0], bias[3], run_label)
+    studies = {"settling": "settling_vs_bias", "energy": "energy_vs_bias"}
+    names = {name: f"{out.stem}/{studies.get(name, name + '_samples')}.png" for name in drawn}
     configuration = Path("signoff") / f"{report['name']}.toml"
     configuration = configuration if (root / configuration).is_file() else None
     tree = tree_state(root, [out, folder])

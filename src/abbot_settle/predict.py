@@ -276,6 +276,26 @@ def settling_against_bias(design_path=design_file.DESIGN, biases=(), corners=Non
     return found
 
 
+def energy_against_bias(design_path=design_file.DESIGN, biases=(), corners=None, limits_path=fit.LIMITS,
+                        fit_folder=fit.FOLDER):
+    """Predicted energy (J) drawn from VDD by one column's follower from the row select edge until OUT settles,
+    at each bias current, per corner."""
+    design, limits, ccol, wiring = inputs(design_path, limits_path)
+    found = {}
+    for corner in fit.select_corners(limits, corners):
+        corner_fit = load_fit(corner, design, Path(fit_folder))
+        made = predict_corner(design, corner, corner_fit, ccol, wiring)
+        energies = []
+        for ibias in biases:
+            try:
+                charge, _ = settle_model.drawn_charge(column_model(design, corner_fit, made.capacitance, ibias))
+            except ModelError as error:
+                raise PredictionError(f"{corner.name} at {ibias * 1e6:g} uA: {error}") from None
+            energies.append(corner.vdd * charge)
+        found[corner.name] = energies
+    return found
+
+
 def predict(design_path=design_file.DESIGN, corners=None, limits_path=fit.LIMITS, fit_folder=fit.FOLDER):
     """The prediction at each corner named (every corner of the limits file by default), in their order."""
     design, limits, ccol, wiring = inputs(design_path, limits_path)

@@ -338,6 +338,17 @@ def settle(column):
                     time_in_table=in_table, t=elapsed + lag, vcol=level, vout=level)
 
 
+def drawn_charge(column):
+    """Charge (C) that the follower draws from VDD from the row select edge until OUT settles: the chain
+    current along the settling, and the settled chain current while OUT trails the column at the end."""
+    current, *_ = setup(column)
+    settling = settle(column)
+    lag = settling.t[0]
+    chain = current(settling.vcol)
+    along = float(np.sum(np.diff(settling.t) * (chain[1:] + chain[:-1]) / 2))
+    return along + float(chain[-1]) * lag, settling
+
+
 def settle_transient(column):
     """Integrate the column and OUT from vo0 on two nodes until OUT holds its band about the settled level, the
     reference that settle() is checked against."""
