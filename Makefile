@@ -51,7 +51,7 @@ signoff:
 dummies:
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m abbot_settle.dummies build/gds/readout_slice.gds
 
-# KLayout's Python module, which the machine's $$PYTHON_EXE carries
+# the rule needs KLayout's Python module, which the machine's $PYTHON_EXE carries
 guard-ring:
 	@test -n "$(PYTHON_EXE)" || { echo "guard-ring: PYTHON_EXE is not set" >&2; exit 1; }
 	$(PYTHON_EXE) rules/guard_ring.py build/gds/readout_slice.gds

@@ -49,3 +49,24 @@ def test_mux_command_without_a_fit_names_the_corner(workdir):
     assert "no such fit file" in done.stderr
     assert "Traceback" not in done.stderr
     assert (workdir / "build" / "design" / "readout_slice.json").read_text() == design
+
+
+def test_views_command_without_a_layout_fails(workdir):
+    environment = os.environ | {"PYTHONPATH": str(ROOT / "src")}
+    pinned_design(CASES / "good.yaml")
+    done = subprocess.run([sys.executable, "-m", "abbot_settle", "views"], cwd=workdir, capture_output=True, text=True,
+                          timeout=60, env=environment)
+    assert done.returncode == 1
+    assert done.stderr.startswith("abbot-settle: views: no layout at build/gds/readout_slice.gds")
+    assert "Traceback" not in done.stderr
+
+
+def test_datasheet_command_without_a_run_fails(workdir):
+    environment = os.environ | {"PYTHONPATH": str(ROOT / "src")}
+    done = subprocess.run([sys.executable, "-m", "abbot_settle", "datasheet", "--signoff-run", "absent"], cwd=workdir,
+                          capture_output=True, text=True, timeout=60, env=environment)
+    assert done.returncode == 1
+    assert done.stderr.startswith("abbot-settle: datasheet: ")
+    assert "absent" in done.stderr
+    assert "Traceback" not in done.stderr
+    assert not (workdir / "doc").exists()

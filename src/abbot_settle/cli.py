@@ -44,31 +44,28 @@ def command_layout(arguments):
     return 0
 
 
-def command_views(arguments):
-    # imported here so that the other stages do not need Magic's LEF writer
-    from . import views
-    from .views import lef
+def wrote(stage, make, errors):
     try:
-        written = views.write()
-    except lef.LefError as error:
-        print(f"abbot-settle: views: {error}", file=sys.stderr)
+        written = make()
+    except errors as error:
+        print(f"abbot-settle: {stage}: {error}", file=sys.stderr)
         return 1
     for path in written:
         print(f"wrote {path}")
     return 0
+
+
+def command_views(arguments):
+    # imported here so that the other stages do not need Magic's LEF writer
+    from . import views
+    from .views import lef
+    return wrote("views", views.write, lef.LefError)
 
 
 def command_datasheet(arguments):
     # imported here so that the other stages do not load matplotlib
     from . import datasheet
-    try:
-        written = datasheet.build(run_folder=arguments.signoff_run)
-    except datasheet.DatasheetError as error:
-        print(f"abbot-settle: datasheet: {error}", file=sys.stderr)
-        return 1
-    for path in written:
-        print(f"wrote {path}")
-    return 0
+    return wrote("datasheet", lambda: datasheet.build(run_folder=arguments.signoff_run), datasheet.DatasheetError)
 
 
 def command_mux(arguments):

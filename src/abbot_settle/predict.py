@@ -257,43 +257,38 @@ def inputs(design_path, limits_path):
     return design, limits, column_load(limits), wiring
 
 
-def settling_against_bias(design_path=design_file.DESIGN, biases=(), corners=None, limits_path=fit.LIMITS,
-                          fit_folder=fit.FOLDER):
-    """Predicted settling time (s) at each bias current, per corner; a bias whose settled point lies outside
-    the fitted tail law is refused."""
+def against_bias(figure, design_path=design_file.DESIGN, biases=(), corners=None, limits_path=fit.LIMITS,
+                 fit_folder=fit.FOLDER):
+    """figure(corner, column) of the column at each bias current, per corner; a bias whose settled point lies
+    outside the fitted tail law is refused."""
     design, limits, ccol, wiring = inputs(design_path, limits_path)
     found = {}
     for corner in fit.select_corners(limits, corners):
         corner_fit = load_fit(corner, design, Path(fit_folder))
         made = predict_corner(design, corner, corner_fit, ccol, wiring)
-        times = []
+        values = []
         for ibias in biases:
             try:
-                times.append(settle_model.settle(column_model(design, corner_fit, made.capacitance, ibias)).time)
+                values.append(figure(corner, column_model(design, corner_fit, made.capacitance, ibias)))
             except ModelError as error:
                 raise PredictionError(f"{corner.name} at {ibias * 1e6:g} uA: {error}") from None
-        found[corner.name] = times
+        found[corner.name] = values
     return found
+
+
+def settling_against_bias(design_path=design_file.DESIGN, biases=(), corners=None, limits_path=fit.LIMITS,
+                          fit_folder=fit.FOLDER):
+    """Predicted settling time (s) at each bias current, per corner."""
+    return against_bias(lambda corner, column: settle_model.settle(column).time, design_path, biases, corners,
+                        limits_path, fit_folder)
 
 
 def energy_against_bias(design_path=design_file.DESIGN, biases=(), corners=None, limits_path=fit.LIMITS,
                         fit_folder=fit.FOLDER):
     """Predicted energy (J) drawn from VDD by one column's follower from the row select edge until OUT settles,
     at each bias current, per corner."""
-    design, limits, ccol, wiring = inputs(design_path, limits_path)
-    found = {}
-    for corner in fit.select_corners(limits, corners):
-        corner_fit = load_fit(corner, design, Path(fit_folder))
-        made = predict_corner(design, corner, corner_fit, ccol, wiring)
-        energies = []
-        for ibias in biases:
-            try:
-                charge, _ = settle_model.drawn_charge(column_model(design, corner_fit, made.capacitance, ibias))
-            except ModelError as error:
-                raise PredictionError(f"{corner.name} at {ibias * 1e6:g} uA: {error}") from None
-            energies.append(corner.vdd * charge)
-        found[corner.name] = energies
-    return found
+    return against_bias(lambda corner, column: corner.vdd * settle_model.drawn_charge(column)[0], design_path,
+                        biases, corners, limits_path, fit_folder)
 
 
 def predict(design_path=design_file.DESIGN, corners=None, limits_path=fit.LIMITS, fit_folder=fit.FOLDER):
