@@ -27,6 +27,7 @@ The stages can be run alone once the package is installed with `pip install -e .
 | guard-ring | `$PYTHON_EXE rules/guard_ring.py GDS` (`make guard-ring`) | prints one line per finding and exits non-zero on any, or on a missing or unreadable GDS |
 | dummies | `python3 -m abbot_settle.dummies GDS` (`make dummies`) | build/dummies/readout_slice.spice; exits non-zero on a dummy that is missing or on the wrong phase |
 | predict | `abbot-settle predict [--corner NAME]` | prints the predicted settling, settling at half the bias and read noise at each corner, with their parts |
+| datasheet | `abbot-settle datasheet [--signoff-run FOLDER]` (`make datasheet`) | doc/datasheet.rst and doc/datasheet/*.png from a whole signoff run of the GDS and netlist just built; then pytest's tests marked signoff_run, which read that run |
 | study | `abbot-settle study [--signoff-run FOLDER]` | build/study/settling_vs_bias.png, energy_vs_bias.png, swing_vs_bias.png, settling_vs_bias_sky130.png |
 | bench-predict | `make bench-predict` | prints the time of one settling prediction against one extracted transient at tt, after `make test` |
 | bench-size | `make bench-size` | times the whole flow from the specification to signoff's verdict and prints each stage's share |
