@@ -129,6 +129,38 @@ def test_energy_follows_the_order_of_the_biases(slice_fit):
     assert rising[0] != rising[1]
 
 
+def test_swing_at_the_design_bias_is_the_design_swing_row(slice_fit):
+    # the same chain table and bias curve, walked again here, must give the size stage's own figure
+    ibias = slice_fit.design["operating_point"]["ibias"]
+    swings = predict.swing_against_bias(design_path=ROOT / DESIGN, biases=[ibias], limits_path=LIMITS,
+                                        fit_folder=slice_fit.folder)
+    rows = slice_fit.design["prediction"]["rows"]["swing"]
+    assert sorted(swings) == sorted(rows)
+    for corner, (swing,) in swings.items():
+        assert swing == pytest.approx(rows[corner], rel=1e-3), corner
+
+
+def test_swing_follows_the_order_of_the_biases(slice_fit):
+    def swings(biases):
+        return predict.swing_against_bias(design_path=ROOT / DESIGN, biases=biases, corners=["ss_hot"],
+                                          limits_path=LIMITS, fit_folder=slice_fit.folder)["ss_hot"]
+
+    rising, falling = swings([0.6e-6, 1.4e-6]), swings([1.4e-6, 0.6e-6])
+    assert rising == falling[::-1]
+    # a larger bias lowers both ends of the transfer, the top by more, so the swing narrows
+    assert rising[0] > rising[1]
+
+
+def test_swing_needs_the_reset_step(slice_fit, tmp_path):
+    design = json.loads((ROOT / DESIGN).read_text())
+    del design["prediction"]["notes"]["reset_step_mv"]["tt"]
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(design))
+    with pytest.raises(predict.PredictionError, match="tt: the design file holds no predicted reset step"):
+        predict.swing_against_bias(design_path=path, biases=[1.2e-6], corners=["tt"], limits_path=LIMITS,
+                                   fit_folder=slice_fit.folder)
+
+
 def test_mux_alone_gives_its_kt_over_c():
     # the column is held by 1 S, so the channel's 0.85 * 4kT g works into 1 pF alone, pole at 47.7 MHz
     # kT / C = 1.380649e-23 * 300.15 / 1 pF = 4.144017e-9 V^2; times 0.85, 3.522415e-9 V^2, 59.350 uV

@@ -449,6 +449,27 @@ def energy_figure(biases, energies, run_label):
     return figure
 
 
+def swing_figure(biases, swings, extracted, design_bias, run_label):
+    """Predicted swing against bias per corner, with the run's swing row at the design bias (gid 'extracted')."""
+    figure = Figure(figsize=FIGURE_SIZE)
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    for index, (corner, values) in enumerate(swings.items()):
+        colour = f"C{index}"
+        axes.plot([bias * 1e6 for bias in biases], values, "-", color=colour, label=corner, gid=f"predicted {corner}")
+        if corner in extracted:
+            axes.plot([design_bias * 1e6], [extracted[corner]], "o", fillstyle="none", color=colour,
+                      gid=f"extracted {corner}")
+    axes.set_xlabel("IBIAS (uA)")
+    axes.set_ylabel("Swing at OUT (V)")
+    axes.set_title(f"SKY130 readout slice, predicted (lines) and extracted (circles)\n"
+                   f"signoff run {run_label}, swing row", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    return figure
+
+
 def bias_study(run, design_path, limits_path, fit_folder):
     biases = study.PROCESS_BIASES
     try:
@@ -456,11 +477,13 @@ def bias_study(run, design_path, limits_path, fit_folder):
                                                   fit_folder=fit_folder)
         energies = predict.energy_against_bias(design_path=design_path, biases=biases, limits_path=limits_path,
                                                fit_folder=fit_folder)
+        swings = predict.swing_against_bias(design_path=design_path, biases=biases, limits_path=limits_path,
+                                            fit_folder=fit_folder)
         simulated = study.bench_points(run, predicted)
     except (predict.PredictionError, study.StudyError, fit.FitError, ModelError, design_file.DesignError,
             spec.SpecError, kit.KitError) as error:
         raise DatasheetError(f"settling against bias: {error}") from None
-    return biases, predicted, simulated, energies
+    return biases, predicted, simulated, energies, swings
 
 
 # text
@@ -641,7 +664,7 @@ def render(report, run, design, limits, rows, tree, bias, figures, configuration
                       f"dashed.", ""]
 
     # bias study
-    biases, predicted, simulated, energies = bias
+    biases, predicted, simulated, energies, swings = bias
     design_bias = point["ibias"]
     lines += heading("Settling against bias")
     lines += [f"The curves are the tool's predicted settling at every corner from {biases[0] * 1e6:g} to "
@@ -669,9 +692,15 @@ def render(report, run, design, limits, rows, tree, bias, figures, configuration
               f"{high * 1e6:g} uA. No bench of the run measures it.", "",
               f".. figure:: {figures['energy']}", "",
               f"   Predicted energy of one read against IBIAS, fits of the signoff run {run_label}.", "",
-              "Swing against bias current is not drawn for SKY130, because the prediction reads the bias source's "
-              "fitted curve at the design's own current only. The paper's 0.35 um example draws it "
-              "(``abbot-settle study``).", ""]
+              ]
+    lines += heading("Swing against bias")
+    falls = [100 * (values[-1] / values[0] - 1) for values in swings.values()]
+    lines += [f"The swing is predicted on the chain table of each corner's fit, from a pixel at 0 V to the level that "
+              f"a reset to VRST leaves, with the column source's fitted curve scaled with IBIAS as the mirror scales "
+              f"it. From {low * 1e6:g} to {high * 1e6:g} uA it changes by {min(falls):+.1f}% to {max(falls):+.1f}%. "
+              f"The circles are the run's swing row at IBIAS {design_bias * 1e6:g} uA.", "",
+              f".. figure:: {figures['swing']}", "",
+              f"   Swing at OUT against IBIAS, signoff run {run_label}.", ""]
 
     # the run
     lines += heading("Sign-off run")
@@ -801,7 +830,10 @@ def build(run_folder=RUN, design_path=design_file.DESIGN, gds=layout.GDS, netlis
     drawn = {result.name: histogram(result, run_label) for result in rows if result.sampled}
     drawn["settling"] = settling_figure(*bias[:3], design["operating_point"]["ibias"], run_label)
     drawn["energy"] = energy_figure(bias[0], bias[3], run_label)
-    studies = {"settling": "settling_vs_bias", "energy": "energy_vs_bias"}
+    extracted = {value.corner: value.value for result in rows if result.name == "swing" for value in result.values
+                 if value.corner and value.sample is None}
+    drawn["swing"] = swing_figure(bias[0], bias[4], extracted, design["operating_point"]["ibias"], run_label)
+    studies = {"settling": "settling_vs_bias", "energy": "energy_vs_bias", "swing": "swing_vs_bias"}
     names = {name: f"{out.stem}/{studies.get(name, name + '_samples')}.png" for name in drawn}
     configuration = Path("signoff") / f"{report['name']}.toml"
     configuration = configuration if (root / configuration).is_file() else None

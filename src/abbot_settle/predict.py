@@ -14,6 +14,7 @@ from . import design as design_file
 from . import fit, kit, layout, mux, spec
 from .model import noise as noise_model
 from .model import settle as settle_model
+from .model import transfer as transfer_model
 from .model.readout import ModelError
 
 ROW = "settling"
@@ -289,6 +290,34 @@ def energy_against_bias(design_path=design_file.DESIGN, biases=(), corners=None,
     at each bias current, per corner."""
     return against_bias(lambda corner, column: corner.vdd * settle_model.drawn_charge(column)[0], design_path,
                         biases, corners, limits_path, fit_folder)
+
+
+def swing_against_bias(design_path=design_file.DESIGN, biases=(), corners=None, limits_path=fit.LIMITS,
+                       fit_folder=fit.FOLDER):
+    """Predicted swing (V) at each bias current, per corner, on the chain table of the final fit from a pixel at
+    0 V to the level a reset to the design's VRST leaves. The column source's fitted curve at the design current
+    is scaled with the bias, as the mirror scales it, so the design's own current gives the design's swing row."""
+    design, limits, _, _ = inputs(design_path, limits_path)
+    point = design["operating_point"]
+    steps = design.get("prediction", {}).get("notes", {}).get("reset_step_mv", {})
+    found = {}
+    for corner in fit.select_corners(limits, corners):
+        corner_fit = load_fit(corner, design, Path(fit_folder))
+        if corner.name not in steps:
+            raise PredictionError(f"{corner.name}: the design file holds no predicted reset step")
+        table = need(corner_fit, "chain")
+        chain = transfer_model.Chain(table["vpix"], table["vcol"], table["i"])
+        curve = need(corner_fit, "column_bias", "curve")
+        levels, currents = np.asarray(curve["vds"], float), np.asarray(curve["id"], float)
+        top = min(point["vrst"] - steps[corner.name] * 1e-3, float(chain.vpix[-1]))
+        swings = []
+        for ibias in biases:
+            try:
+                swings.append(transfer_model.transfer(chain, levels, currents * ibias / point["ibias"], top).swing)
+            except ModelError as error:
+                raise PredictionError(f"{corner.name} at {ibias * 1e6:g} uA: {error}") from None
+        found[corner.name] = swings
+    return found
 
 
 def predict(design_path=design_file.DESIGN, corners=None, limits_path=fit.LIMITS, fit_folder=fit.FOLDER):

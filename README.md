@@ -65,7 +65,7 @@ The guard-ring rule, rules/guard_ring.py, runs with KLayout's Python module (`$P
 
 The symbol's test (tests/test_symbol.py) opens it with the machine's xschem in batch mode, netlists one instance, and compares the pins, their order and directions with the subcircuit and the port table. The Verilog model's test (tests/test_verilog_model.py) runs the transistor-level mux of the schematic netlist in one ngspice run at tt, 27 C, for every enable pattern of one channel and of two, with each column driven at its own level over three sets of levels, and decides which column reaches OUT (within 2 mV of one column in all three sets, otherwise x), and holds after the enable falls. It runs the model in Icarus Verilog on the same patterns and fails on any difference. The planted tests/faults/verilog_swapped_enable.patch, which swaps the enables of channels 2 and 5 in the generator, must make it fail on exactly those two patterns. The LEF's pins are held to the port table when it is written, and signoff's lef check judges it against the layout.
 
-`abbot-settle datasheet` (`make datasheet`, which `make test` runs after signoff) writes doc/datasheet.rst and its figures in doc/datasheet/ from the whole signoff run in build/signoff/readout_slice: its report.json, spec/table.md and spec/values.csv. It names the run, its verdict and the commit of the tree, and gives the ports, the device sizes, the operating point, every row's figure at every corner with its margin and the tool's predicted figure beside it, a histogram of the samples of each mismatch row with its limit drawn in, the settling against bias current on SKY130, predicted and from the run's predict bench, and the predicted energy of one read against bias current, the charge that the follower draws from VDD until OUT settles times VDD. Swing against bias is not drawn for SKY130, because the prediction reads the bias source's fitted curve at the design current only. It refuses, and writes nothing, when the run was not whole (a check left out, or a verdict of PARTIAL or ERROR), when report.json's sha256 of the GDS or the schematic netlist differs from the files just built, and when a file of the run is missing or does not parse. Magic stamps each GDS it writes with the time, so a run made before the last `make slice` is always refused. The committed datasheet is the one that `.ci/run` made at the commit it names.
+`abbot-settle datasheet` (`make datasheet`, which `make test` runs after signoff) writes doc/datasheet.rst and its figures in doc/datasheet/ from the whole signoff run in build/signoff/readout_slice: its report.json, spec/table.md and spec/values.csv. It names the run, its verdict and the commit of the tree, and gives the ports, the device sizes, the operating point, every row's figure at every corner with its margin and the tool's predicted figure beside it, a histogram of the samples of each mismatch row with its limit drawn in, the settling against bias current on SKY130, predicted and from the run's predict bench, the predicted energy of one read against bias current (the charge that the follower draws from VDD until OUT settles, times VDD), and the predicted swing against bias current, on each corner's chain table with the column source's fitted curve scaled with IBIAS, beside the run's swing row. At the design bias that swing curve lies within 2.2% of the extracted swing row at every corner (sf the farthest, `.ci/run` at 9165f2e), which a test marked signoff_run holds to 3% on each run. It refuses, and writes nothing, when the run was not whole (a check left out, or a verdict of PARTIAL or ERROR), when report.json's sha256 of the GDS or the schematic netlist differs from the files just built, and when a file of the run is missing or does not parse. Magic stamps each GDS it writes with the time, so a run made before the last `make slice` is always refused. The committed datasheet is the one that `.ci/run` made at the commit it names.
 
 ## Faults
 
