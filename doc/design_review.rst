@@ -315,7 +315,7 @@ there.
        netlist differ from the files just built, or that was not whole.
      - signoff's rebuilt check, and tests/test_datasheet.py with runs of other
        inputs and a run that was not whole.
-     - Covered. In ``.ci/run`` at 9165f2e the rebuilt check passed on the
+     - Covered. In ``.ci/run`` at 379848c the rebuilt check passed on the
        three views and ``make datasheet`` wrote doc/datasheet.rst from that
        run's report. tests/test_datasheet.py refuses a run whose GDS or
        netlist hash differs, one that left a check out or ended PARTIAL or
@@ -417,7 +417,7 @@ These rows are findings 16 to 20 of the third review, numbered as there.
      - signoff's rebuilt check passing on both variants (issues 13 and 14).
      - Open for the variant. The default's symbol, Verilog and LEF are
        committed in views/ and built in build/views/, and the rebuilt check
-       judges them (``.ci/run`` at 9165f2e). No variant is built.
+       judges them (``.ci/run`` at 379848c). No variant is built.
    * - 20
      - A device folded to fit a narrower pitch has fingers of W/nf, which may
        fall in another model bin, and the native device does not scale, so
@@ -559,9 +559,9 @@ Budget
 ------
 
 ``.ci/run`` on a clean clone with an empty HOME, pinned to 2 cores with
-``taskset -c 2,3``, took 24 min 14 s at commit 9165f2e of the guard-ring rule
-and the views, while a second ``.ci/run`` (of 381ad9d, which lacks only the
-energy figure of the datasheet, 23 min 43 s) ran on cores 0 and 1. It took 21 min 8 s
+``taskset -c 0,1``, took 25 min 47 s at commit 379848c of the guard-ring rule
+and the views. It took 24 min 14 s at 9165f2e, before the datasheet drew the
+swing against bias, while a second ``.ci/run`` ran on the other cores, 21 min 8 s
 at 532d913 of the repairs after the search landing, 21 min 18 s at 50831f2
 and 13 min 36 s at e303ffd before the sizing search. Each stage's time on 2
 cores is taken from the run named in its row, whose output was stamped with the
@@ -581,35 +581,35 @@ check is about half the sum of its runs.
    * - install (``make install``)
      - none
      -
-     - 3 s
-     - 9165f2e
+     - 2 s
+     - 379848c
    * - ``make slice``: grid fit
      - 16 ngspice (grid, parts and mux decks a corner, one mismatch deck)
      -
-     - 130 s
-     - 9165f2e
+     - 149 s
+     - 379848c
    * - ``make slice``: size (search, one-point grid and final fit at the
        chosen sizes), mux, netlist, layout, views
      - 16 ngspice, 2 Magic
      -
-     - 85 s for size, 7 s for the rest
-     - 9165f2e
+     - 108 s for size, 7 s for the rest
+     - 379848c
    * - pytest
-     - 1654 tests, 1 of them a strict xfail; the datasheet's test of the
-       signoff run is left to ``make datasheet``
+     - 1660 tests, 1 of them a strict xfail; the datasheet's two tests of
+       the signoff run are left to ``make datasheet``
      -
-     - 236 s
-     - 9165f2e
+     - 296 s
+     - 379848c
    * - ``make dummies`` and ``make guard-ring``
      - 1 Magic, 1 KLayout
      -
      - 3 s
-     - 9165f2e
+     - 379848c
    * - signoff lef, rebuilt, drc, lvs, pex
      - KLayout, Magic, netgen
      -
-     - 5 s
-     - 9165f2e
+     - 6 s
+     - 379848c
    * - spec: transfer at the corners and its mismatch samples
      - 5 and 40
      - 24 to 30 s and under 1 s
@@ -644,31 +644,31 @@ check is about half the sum of its runs.
    * - spec check in all
      - 115
      -
-     - 447 s
-     - 9165f2e
+     - 424 s
+     - 379848c
    * - faults: seven builds (each searching the grid again, the two
        specification faults also fitting their pinned sizes), five transfer
        and five settle runs, drc, lvs, extraction, and the dummy and
        guard-ring commands
      - 7 entries
      -
-     - 524 s
-     - 9165f2e
+     - 542 s
+     - 379848c
    * - ``abbot-settle study``
      - none
      -
-     - 5 s
-     - 9165f2e
-   * - ``make datasheet``, with the test that reads the signoff run
+     - 4 s
+     - 379848c
+   * - ``make datasheet``, with the two tests that read the signoff run
      - none
      -
-     - 13 s
-     - 9165f2e
+     - 11 s
+     - 379848c
    * - total
      -
      -
-     - 1454 s, 24 min 14 s
-     - 9165f2e
+     - 1547 s, 25 min 47 s
+     - 379848c
 
 The sizing search adds the grid fit (148 s), the search and the fit at the
 chosen sizes (93 s, against a 62 s fit of the design before), about 70 s of
@@ -678,13 +678,14 @@ again and the two specification faults fit their own sizes. This leaves
 23 min 42 s of the 45 minutes for the rest of release one. The repairs after
 the search landing add 59 s of pytest, which now runs the search at the two
 raised margins (tests/test_size.py), and the size stage took 85 s against 93 s;
-at 532d913 that leaves 23 min 52 s. The guard-ring rule and the views add 38 s
-of pytest (the rule's GDS cases, the symbol's xschem runs, one ngspice run of
-the transistor-level mux for the Verilog model, the LEF and the datasheet's
-cases), 2 s of views, 13 s of datasheet and a seventh fault build, guard_ring_missing,
-which with run-to-run spread takes the faults from 471 s to 524 s. The spec
-check ran the same 115 runs in 447 s against 369 s at 532d913, with the second
-CI run on the other cores. At 9165f2e that leaves 20 min 46 s.
+at 532d913 that leaves 23 min 52 s. The guard-ring rule and the views add a
+seventh fault build, guard_ring_missing, which takes the faults from 471 s to
+542 s, 11 s of datasheet, 2 s of views, and about 40 s of pytest (the rule's GDS
+cases, the symbol's xschem runs, one ngspice run of the transistor-level mux for
+the Verilog model, the LEF and the datasheet's cases, 236 s in all at 9165f2e).
+At 379848c the grid fit, the size stage and pytest ran 19 s, 23 s and 60 s
+longer than at 9165f2e, with the same fits and search and six more tests of a
+few seconds, which is the spread between runs on this machine. At 379848c that leaves 19 min 13 s.
 
 Notes
 -----
