@@ -192,8 +192,8 @@ def test_settling_figure_draws_the_prediction_and_the_bench(mini):
     study_parts = datasheet.bias_study(RUN, "design.json", "limits.toml", "fit")
     figure = datasheet.settling_figure(*study_parts[:3], 1.2e-6, "build/signoff/readout_slice")
     lines = {line.get_gid(): line for line in figure.axes[0].get_lines()}
-    assert list(lines["simulated ss_hot"].get_xdata()) == pytest.approx([1.2, 0.6])
-    assert list(lines["simulated ss_hot"].get_ydata()) == pytest.approx([1200, 1824])
+    assert list(lines["extracted ss_hot"].get_xdata()) == pytest.approx([1.2, 0.6])
+    assert list(lines["extracted ss_hot"].get_ydata()) == pytest.approx([1200, 1824])
     assert len(lines["predicted tt"].get_xdata()) == len(study.PROCESS_BIASES)
     assert lines["predicted tt"].get_ydata()[list(study.PROCESS_BIASES).index(1.2e-6)] == pytest.approx(840)
 

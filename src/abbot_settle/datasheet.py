@@ -411,63 +411,46 @@ def histogram(result, run_label):
     return figure
 
 
-def settling_figure(biases, predicted, simulated, design_bias, run_label):
+def bias_figure(biases, curves, scale, ylabel, title, points=None):
+    """Predicted curves against IBIAS, one a corner (gid 'predicted CORNER'), with each corner's extracted points
+    as circles (gid 'extracted CORNER'), given as (IBIAS, value) pairs."""
     figure = Figure(figsize=FIGURE_SIZE)
     FigureCanvasAgg(figure)
     axes = figure.add_subplot()
-    for index, (corner, times) in enumerate(predicted.items()):
+    for index, (corner, values) in enumerate(curves.items()):
         colour = f"C{index}"
-        axes.plot([bias * 1e6 for bias in biases], [time * 1e9 for time in times], "-", color=colour,
-                  label=f"{corner}", gid=f"predicted {corner}")
-        points = simulated[corner]
-        axes.plot([design_bias * 1e6, design_bias / 2 * 1e6],
-                  [points["settling_ns_simulated"], points["half_bias_ns_simulated"]], "o", fillstyle="none",
-                  color=colour, gid=f"simulated {corner}")
+        axes.plot([bias * 1e6 for bias in biases], [value * scale for value in values], "-", color=colour,
+                  label=corner, gid=f"predicted {corner}")
+        if points and corner in points:
+            axes.plot([bias * 1e6 for bias, _ in points[corner]], [value for _, value in points[corner]], "o",
+                      fillstyle="none", color=colour, gid=f"extracted {corner}")
     axes.set_xlabel("IBIAS (uA)")
-    axes.set_ylabel("Settling time at OUT (ns)")
-    axes.set_title(f"SKY130 readout slice, predicted (lines) and extracted (circles)\n"
-                   f"signoff run {run_label}, predict bench", fontsize=9)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
     return figure
+
+
+def settling_figure(biases, predicted, simulated, design_bias, run_label):
+    points = {corner: [(design_bias, one["settling_ns_simulated"]), (design_bias / 2, one["half_bias_ns_simulated"])]
+              for corner, one in simulated.items()}
+    return bias_figure(biases, predicted, 1e9, "Settling time at OUT (ns)",
+                       f"SKY130 readout slice, predicted (lines) and extracted (circles)\n"
+                       f"signoff run {run_label}, predict bench", points)
 
 
 def energy_figure(biases, energies, run_label):
-    figure = Figure(figsize=FIGURE_SIZE)
-    FigureCanvasAgg(figure)
-    axes = figure.add_subplot()
-    for index, (corner, values) in enumerate(energies.items()):
-        axes.plot([bias * 1e6 for bias in biases], [value * 1e12 for value in values], "-", color=f"C{index}",
-                  label=corner, gid=f"predicted {corner}")
-    axes.set_xlabel("IBIAS (uA)")
-    axes.set_ylabel("Energy from VDD until OUT settles (pJ)")
-    axes.set_title(f"SKY130 readout slice, one column, predicted\nfits of the signoff run {run_label}", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    return figure
+    return bias_figure(biases, energies, 1e12, "Energy from VDD until OUT settles (pJ)",
+                       f"SKY130 readout slice, one column, predicted\nfits of the signoff run {run_label}")
 
 
 def swing_figure(biases, swings, extracted, design_bias, run_label):
-    """Predicted swing against bias per corner, with the run's swing row at the design bias (gid 'extracted')."""
-    figure = Figure(figsize=FIGURE_SIZE)
-    FigureCanvasAgg(figure)
-    axes = figure.add_subplot()
-    for index, (corner, values) in enumerate(swings.items()):
-        colour = f"C{index}"
-        axes.plot([bias * 1e6 for bias in biases], values, "-", color=colour, label=corner, gid=f"predicted {corner}")
-        if corner in extracted:
-            axes.plot([design_bias * 1e6], [extracted[corner]], "o", fillstyle="none", color=colour,
-                      gid=f"extracted {corner}")
-    axes.set_xlabel("IBIAS (uA)")
-    axes.set_ylabel("Swing at OUT (V)")
-    axes.set_title(f"SKY130 readout slice, predicted (lines) and extracted (circles)\n"
-                   f"signoff run {run_label}, swing row", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    return figure
+    points = {corner: [(design_bias, value)] for corner, value in extracted.items()}
+    return bias_figure(biases, swings, 1.0, "Swing at OUT (V)",
+                       f"SKY130 readout slice, predicted (lines) and extracted (circles)\n"
+                       f"signoff run {run_label}, swing row", points)
 
 
 def bias_study(run, design_path, limits_path, fit_folder):
