@@ -42,7 +42,7 @@ def test_lef_has_every_port_as_a_pin_on_metal(built_lef, design):
     assert list(found) == [port.name for port in table]
     for port in table:
         direction, use, layers = found[port.name]
-        assert direction == lef.CLASSES[port.direction].upper(), port
+        assert direction == port.pin.upper(), port
         assert use == port.use.upper(), port
         assert layers and set(layers) <= {"met2", "met3"}, port
     assert re.search(r"^\s*OBS\n", text, re.MULTILINE)
@@ -59,7 +59,7 @@ def table_text(design, drop=None, extra=None, direction=None):
     for port in ports.table(design["columns"]):
         if port.name == drop:
             continue
-        given = direction[1] if direction and direction[0] == port.name else lef.CLASSES[port.direction].upper()
+        given = direction[1] if direction and direction[0] == port.name else port.pin.upper()
         lines += [f"  PIN {port.name}", f"    DIRECTION {given} ;", f"  END {port.name}"]
     if extra:
         lines += [f"  PIN {extra}", "    DIRECTION INPUT ;", f"  END {extra}"]

@@ -12,6 +12,11 @@ class Port:
     description: str
     use: str
 
+    @property
+    def pin(self):
+        """input, output or inout, as a Verilog module and a LEF pin name the direction; supplies are inout."""
+        return "inout" if self.direction in ("supply", "ground") else self.direction
+
 
 # direction, description and what the LEF's USE calls it
 RAILS = {

@@ -10,10 +10,6 @@ from .. import kit, ports
 from ..layout import GDS
 from . import NOTE
 
-# Magic's port classes for the port table's directions
-CLASSES = {"supply": "inout", "ground": "inout", "input": "input", "output": "output", "inout": "inout"}
-
-
 class LefError(RuntimeError):
     pass
 
@@ -28,7 +24,7 @@ def script(design, gds, lef):
              f'if {{[lsearch -exact [cellname list allcells] {cell}] < 0}} {{puts stderr "{MISSING}"; quit -noprompt}}',
              f"load {cell}", "select top cell"]
     for port in ports.table(design["columns"]):
-        lines += [f"port {{{port.name}}} class {CLASSES[port.direction]}", f"port {{{port.name}}} use {port.use}"]
+        lines += [f"port {{{port.name}}} class {port.pin}", f"port {{{port.name}}} use {port.use}"]
     lines += [f"lef write {Path(lef).resolve()} -hide", "quit -noprompt"]
     return "\n".join(lines) + "\n"
 
@@ -65,7 +61,7 @@ def write(design, folder, gds=GDS):
 def check(text, design):
     """Every port of the table a pin with its direction, and no pin that the table lacks."""
     found = dict(re.findall(r"^\s*PIN (\S+)\s*\n(?:\s*DIRECTION (\w+) ;)?", text, re.MULTILINE))
-    expected = {port.name: CLASSES[port.direction].upper() for port in ports.table(design["columns"])}
+    expected = {port.name: port.pin.upper() for port in ports.table(design["columns"])}
     if missing := [name for name in expected if name not in found]:
         raise LefError(f"the LEF has no pin {missing[0]}")
     if extra := [name for name in found if name not in expected]:

@@ -11,7 +11,6 @@ from . import NOTE
 from ..design import DesignError
 from ..ports import table
 
-DIRECTIONS = {"supply": "inout", "ground": "inout", "input": "input", "inout": "inout", "output": "output"}
 TIMEOUT_S = 60
 
 
@@ -37,11 +36,11 @@ def ports(columns):
         match = re.fullmatch(r"(\w+)\[(\d+)\]", port.name)
         name, bit = (match[1], int(match[2])) if match else (port.name, None)
         if bit is None:
-            found.append([name, DIRECTIONS[port.direction], 0, port.description])
+            found.append([name, port.pin, 0, port.description])
         elif found and found[-1][0] == name and found[-1][2] == bit:
             found[-1][2] += 1
         elif bit == 0:
-            found.append([name, DIRECTIONS[port.direction], 1, port.description])
+            found.append([name, port.pin, 1, port.description])
         else:
             raise DesignError(f"port {port.name} is not the next bit of bus {name}")
     return [tuple(one) for one in found]
