@@ -8,8 +8,9 @@ cover stands. Findings 1 to 10 come from the review of the plan, which was made
 on schematic-level ngspice decks with an ideal 2 pF column and a 1 pF sample
 capacitor and no extraction. Findings 11 and 12 come from a second review, which
 found its cases by reading the design, finding 15 from the review of the second
-plan, findings 16 to 20 from the third review, made after the mux landing, and
-the last nine rows from the review of the sizing search.
+plan, findings 16 to 20 from the third review, made after the mux landing, the
+nine rows after them from the review of the sizing search, and the last row from
+issue 31.
 
 The slice as built contains the eight test pixels, the eight column bias sources,
 the diode-connected bias reference, the 8:1 mux inside its tap ring and the
@@ -554,6 +555,28 @@ These rows are the nine repairs of the review of the sizing search, numbered as 
      - Every quoted figure names the run that made it.
      - The README and doc/sizing.rst.
      - Covered for the figures changed here.
+
+Issue 31
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 18 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - The datasheet named no precharge before a read; the reset_step row
+       named the wrong reset level.
+     - wrong text
+     - The Operation text states the precharge a read needs; the row names
+       VRST.
+     - doc/datasheet.rst, signoff/readout_slice.toml.
+     - Covered.
 
 Budget
 ------

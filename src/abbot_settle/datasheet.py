@@ -564,10 +564,13 @@ def render(report, run, design, limits, rows, tree, bias, figures, configuration
 
     # operation
     lines += heading("Operation")
-    lines += ["With SEL low the column bias sources hold every column at VSS. RST is pulsed with VRST at its "
-              "operating level, which resets the photodiode node. SEL then rises, and the follower charges its "
-              "column and, through the enabled mux channel, the sample capacitor. The sample is held when the "
-              "channel's enable falls. Only one enable may be high at a time.", "",
+    lines += ["With SEL low the column bias sources hold every column at VSS. Only the bias source discharges a "
+              "column and the enabled sample capacitor, so SEL must stay low until both reach VSS before the next "
+              "read. The settling figures hold from there, and a read that follows a higher level after a shorter "
+              "precharge settles later. RST is pulsed with VRST at its operating level, which resets the photodiode "
+              "node. SEL then rises, and the follower charges its column and, through the enabled mux channel, the "
+              "sample capacitor. The sample is held when the channel's enable falls. Only one enable may be high at "
+              "a time.", "",
               "The benches of the settling, noise and transfer rows hold RST high with the pixel at the maximum "
               "pixel level, because the photodiode node leaks once RST is released.", ""]
     lines += list_table("Operating point", ["Quantity", "Value", "Source"], _operating_rows(point, limits, design))
